@@ -1,0 +1,42 @@
+# aardvark-sizer flow
+
+PYTHON_BASE ?= python3
+VENV ?= .venv
+PYTHON = $(VENV)/bin/python
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS = ota
+
+.PHONY: all venv netlists layout signoff test clean
+
+all: signoff
+
+# python environment
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# cell netlists
+netlists: venv
+	$(PYTHON) -m aardvark_sizer.cli netlists
+
+# layouts
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl sizes/%.json
+	mkdir -p build/gds build/magic/$*
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null > build/magic/$*/magic.log 2>&1 || (tail -n 30 build/magic/$*/magic.log; exit 1)
+	test -s $@
+
+# sign-off
+signoff: netlists layout
+	signoff run signoff/frontend.toml
+
+test: venv
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build
