@@ -35,7 +35,7 @@ build/gds/%.gds: layout/%.tcl sizes/%.json
 signoff: netlists layout
 	signoff run signoff/frontend.toml
 
-test: venv
+test: netlists
 	$(PYTHON) -m pytest -q
 
 clean:

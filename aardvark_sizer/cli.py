@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import netlists
+from . import hand, netlists
 
 
 def main(argv=None):
@@ -13,6 +13,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     render = commands.add_parser("netlists", help="render build/cells/*.spice from the templates and sizes/*.json")
     render.add_argument("--output", default="build/cells", help="folder of the rendered netlists")
+    compare = commands.add_parser("hand", help="compare the hand calculation of a cell with ngspice at tt")
+    compare.add_argument("cell", choices=["ota"])
     arguments = parser.parse_args(argv)
 
     root = Path(arguments.root)
@@ -27,7 +29,26 @@ def main(argv=None):
             return 1
         for path in written:
             print(f"wrote {path}")
+    elif arguments.command == "hand":
+        return hand_command(root)
     return 0
+
+
+def hand_command(root):
+    print("hand calculation of ota against ngspice, schematic at tt, 27 C")
+    try:
+        _, simulated, _, figures = hand.run(root)
+        misses = hand.ratio_misses(figures, simulated)
+    except hand.HandError as error:
+        print(f"aardvark-sizer: {error}", file=sys.stderr)
+        return 1
+    print(f"{'figure':<20} {'hand':>12} {'ngspice':>12}")
+    for name in hand.COMPARED:
+        print(f"{name:<20} {figures[name]:>12.4g} {simulated[name]:>12.4g}")
+    print(f"{'white density V2/Hz':<20} {figures['white_density']:>12.4g} {simulated['white_density']:>12.4g} (ngspice at 1 MHz, with flicker)")
+    for name, hand_value, simulated_value, ratio in misses:
+        print(f"miss: {name} hand {hand_value:.4g} against ngspice {simulated_value:.4g} (ratio {ratio:.2f})")
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

@@ -98,7 +98,7 @@ def render(cell, sizes_path, root):
 
     text = environment.get_template(template_path.name).render(
         device=device,
-        template=_relative(template_path, root),
+        template=f"{PACKAGE.name}/{TEMPLATES.name}/{template_path.name}",
         sizes=_relative(sizes_path, root),
     )
 

@@ -6,8 +6,9 @@ vref inp 0 dc 0.9 ac 1
 ibias vdd ibias dc 10u
 xdut inp inn out ibias vdd vss ota
 
-* hold the output at vref for dc, open the loop above 1 Hz
-lhold out inn 1e9
+* hold the output at vref plus vshift for dc, open the loop above 1 Hz
+lhold out shifted 1e9
+vshift inn shifted dc 0
 chold inn 0 1
 cload out 0 1p
 
@@ -17,5 +18,19 @@ meas ac dc_gain_db find vdb(out) at=10
 meas ac unity_gain_hz when vdb(out)=0
 let phase_deg = 180 / pi * cph(out)
 meas ac phase_at_unity_deg find phase_deg when vdb(out)=0
+
+* hold the output at the ends of the swing
+alter vshift dc = -0.57
+ac dec 10 5 20
+meas ac gain_at_0v33_db find vdb(out) at=10
+alter vshift dc = -0.50
+ac dec 10 5 20
+meas ac gain_at_0v4_db find vdb(out) at=10
+alter vshift dc = 0.50
+ac dec 10 5 20
+meas ac gain_at_1v4_db find vdb(out) at=10
+alter vshift dc = 0.57
+ac dec 10 5 20
+meas ac gain_at_1v47_db find vdb(out) at=10
 .endc
 .end

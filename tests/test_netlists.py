@@ -1,0 +1,103 @@
+"""Tests of netlist rendering."""
+
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from aardvark_sizer import cli, netlists
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture
+def project(tmp_path):
+    (tmp_path / "sizes").mkdir()
+    shutil.copy(ROOT / "sizes/ota.json", tmp_path / "sizes/ota.json")
+    return tmp_path
+
+
+def render_ota(project):
+    return netlists.render("ota", project / "sizes/ota.json", project)
+
+
+def test_title_names_template_and_sizes(project):
+    first = render_ota(project).splitlines()[0]
+    assert first == "* ota: aardvark_sizer/templates/ota.spice.j2 with sizes/ota.json"
+
+
+def test_every_sized_device_is_present(project):
+    text = render_ota(project)
+    sizes = json.loads((project / "sizes/ota.json").read_text())
+    for name, device in sizes["devices"].items():
+        group = sizes["groups"][device["group"]]
+        match = re.search(rf"^x{name} \S+ \S+ \S+ \S+ sky130_fd_pr__(\S+) w=(\S+) l=(\S+) m=(\d+)$", text, re.M)
+        assert match, name
+        assert match.group(1) == group["model"]
+        assert float(match.group(2)) == group["w"]
+        assert float(match.group(3)) == group["l"]
+        assert int(match.group(4)) == group["fingers"] * device["count"]
+
+
+def test_ports(project):
+    assert ".subckt ota inp inn out ibias vdd vss" in render_ota(project)
+
+
+def run_cli(project, capsys):
+    code = cli.main(["--root", str(project), "netlists"])
+    captured = capsys.readouterr()
+    return code, captured.err.strip().splitlines()
+
+
+def test_command_writes_netlist(project, capsys):
+    code, errors = run_cli(project, capsys)
+    assert code == 0 and errors == []
+    assert (project / "build/cells/ota.spice").is_file()
+
+
+def test_missing_sizes_file_fails(project, capsys):
+    (project / "sizes/ota.json").unlink()
+    code, errors = run_cli(project, capsys)
+    assert code != 0 and len(errors) == 1
+    assert not (project / "build").exists()
+
+
+def test_garbled_sizes_file_fails(project, capsys):
+    (project / "sizes/ota.json").write_text('{"groups": {"input": ')
+    code, errors = run_cli(project, capsys)
+    assert code != 0 and len(errors) == 1 and "not JSON" in errors[0]
+    assert not (project / "build").exists()
+
+
+def edit_sizes(project, change):
+    path = project / "sizes/ota.json"
+    sizes = json.loads(path.read_text())
+    change(sizes)
+    path.write_text(json.dumps(sizes))
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda s: s["devices"].pop("tail"), "needs device tail"),
+    (lambda s: s["devices"].update(spare={"group": "input", "count": 1}), "not in template"),
+    (lambda s: s["devices"]["tail"].update(group="nogroup"), "not defined"),
+    (lambda s: s["groups"]["input"].update(w=-1), "not a positive number"),
+    (lambda s: s["groups"]["input"].update(w="12"), "not a positive number"),
+    (lambda s: s["groups"]["input"].update(fingers=2.5), "not a positive whole number"),
+    (lambda s: s["devices"]["tail"].update(count=0), "not a positive whole number"),
+    (lambda s: s["groups"]["input"].update(model="nfet_01v8_lvt"), "not one of"),
+    (lambda s: s["groups"]["input"].pop("l"), "needs exactly"),
+])
+def test_bad_sizes_fail_with_one_line(project, capsys, change, words):
+    edit_sizes(project, change)
+    code, errors = run_cli(project, capsys)
+    assert code != 0 and len(errors) == 1 and words in errors[0]
+    assert not (project / "build").exists()
+
+
+def test_nothing_written_when_one_cell_fails(project, capsys):
+    (project / "sizes/second.json").write_text("[]")
+    code, errors = run_cli(project, capsys)
+    assert code != 0 and len(errors) == 1
+    assert not (project / "build").exists()

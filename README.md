@@ -1,0 +1,53 @@
+# aardvark-sizer
+
+aardvark-sizer sizes, draws and signs off one readout channel for an uncooled microbolometer array on SKY130. The channel holds the pixel node at 0.9 V, cancels the bolometer bias with a blind reference resistor, cancels the pixel offset with a 7-bit current DAC and integrates the rest on a capacitor for 250 ns. A window comparator and a calibration state machine find the DAC code of each pixel. The project holds both the Python tool, which renders cell netlists from templates and sizes files, and the cells themselves, with their Magic layout generators and ngspice testbenches.
+
+The first cell is `ota`, a folded-cascode amplifier with an NMOS input pair, which the integrator uses. Its design and hand calculation are in [docs/ota.md](docs/ota.md).
+
+## Set-up
+
+You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
+
+Run the main job (render the netlists, lay out the cells and sign off):
+
+```
+make
+```
+
+Run the tests:
+
+```
+make test
+```
+
+Both commands create the Python environment in `.venv` on first use. `.ci/run` also installs the Debian packages and is what CI runs.
+
+## Tool
+
+| command | what it does |
+|---|---|
+| `aardvark-sizer netlists` | renders `build/cells/*.spice` from `aardvark_sizer/templates/` and `sizes/*.json` |
+| `aardvark-sizer hand ota` | compares the amplifier's hand calculation with ngspice at tt and lists every miss over 30 % |
+
+A missing or garbled sizes file stops `netlists` with a one-line error and writes nothing.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make netlists` | renders the cell netlists |
+| `make layout` | runs the Magic generators in `layout/` and writes `build/gds/*.gds` |
+| `make signoff` | runs `signoff run signoff/frontend.toml` |
+| `make test` | runs the pytest tests |
+
+## Repository
+
+| path | contents |
+|---|---|
+| `aardvark_sizer/` | the tool and its templates |
+| `sizes/` | sizes files of the cells |
+| `layout/` | Magic Tcl layout generators |
+| `benches/` | sign-off testbenches |
+| `signoff/` | `frontend.toml`, the locked specification `frontend.limits.toml` and `pending` |
+| `tests/` | pytest tests, with `cases/` for inputs the project writes |
+| `docs/` | design notes and the design review table |
