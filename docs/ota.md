@@ -94,24 +94,34 @@ The kit's thermal noise model (tnoimod = 1) gives γ near 1.5 at these inversion
 
 The noise analysis gives 27.3 uV rms in the same run, and `ota_noise` gives 27.3 uV rms on the schematic at tt. Flicker noise and white noise contribute about equally. The mirror devices carry almost half of the flicker noise, so they are the place to add area if the noise must come down.
 
+## Layout
+
+`layout/ota.tcl` draws the cell from `sizes/ota.json` with the kit's device generators, so a new sizing changes the layout and the schematic together. Run it with `make layout`, which writes `build/gds/ota.gds`. The cell is 41.4 um wide and 55.8 um high (2308 um²).
+
+The rows are, from the bottom: the tail, split in two halves either side of the bias diode and its copies; the input pair; the NMOS mirror row (sink, cascode, cascode bias diode, cascode, sink); and one n-well that holds the PMOS cascode row and the PMOS source row. The input pair is drawn as four segments in the order plus, minus, minus, plus, with a dummy at each end whose gate, drain, source and body are tied to `vss`, inside a closed p-tap guard ring. The left and right halves of every row mirror each other about the centre line, and so do the metal3 columns that carry `fold_left`, `fold_right`, `mirror`, `out` and `tail`.
+
+The n-well has three tap strips, because Magic's full rules require every p-diffusion within 15 um of an n-tap (LU.3), which the KLayout deck does not check. Magic exits with status 0 even when the script stops with an error, so the generator deletes `build/gds/ota.gds` first, and `make layout` fails when no new file is written.
+
+The generator was also run on two other sizings (short fingers with odd counts, and 15 to 20 um fingers), and both were clean in DRC and LVS. It stops with an error where a finger is too narrow for its routing tracks (about 1.8 um, 2.4 um for the input pair).
+
 ## Results
 
-Both rows of the specification hold at every corner with margin on the schematic. The figures below come from `signoff sim signoff/frontend.toml ota_ac --corner C --schematic` and the same for `ota_noise`, run on the sizes in this document.
+Both rows of the specification hold at every corner with margin on the extracted netlist, with wire resistance and capacitance (`parasitics = "rc"`, 363 fF of wiring). The figures below come from `signoff run signoff/frontend.toml` on the sizes in this document (`build/signoff/frontend/spec/values.csv` and each run's log). The schematic gives the same figures within 0.1 dB and 0.1 uV.
 
 | corner | DC gain (dB) | input noise (uV rms) | unity gain, 1 pF (MHz) | phase at unity (deg) | gain at 0.4 V / 1.4 V out (dB) |
 |---|---|---|---|---|---|
-| tt | 76.9 | 27.3 | 53.8 | −144 | 67.4 / 69.7 |
-| ss_hot | 76.4 | 30.6 | 47.9 | −142 | 59.4 / 65.7 |
-| ss_cold | 77.0 | 24.1 | 60.8 | −146 | 72.4 / 72.0 |
-| ff_hot | 75.9 | 30.5 | 48.2 | −142 | 59.7 / 66.0 |
-| ff_cold | 76.5 | 24.1 | 61.2 | −146 | 72.2 / 71.8 |
-| sf | 77.1 | 27.1 | 53.9 | −144 | 67.6 / 70.0 |
-| fs | 76.7 | 27.5 | 53.8 | −144 | 67.1 / 69.4 |
+| tt | 76.9 | 27.3 | 51.2 | −148 | 67.1 / 69.7 |
+| ss_hot | 76.4 | 30.6 | 45.5 | −146 | 59.0 / 65.7 |
+| ss_cold | 77.1 | 24.2 | 57.8 | −150 | 72.4 / 72.1 |
+| ff_hot | 76.0 | 30.6 | 45.9 | −146 | 59.3 / 66.0 |
+| ff_cold | 76.6 | 24.2 | 58.3 | −149 | 72.2 / 71.9 |
+| sf | 77.1 | 27.2 | 51.2 | −148 | 67.4 / 70.0 |
+| fs | 76.7 | 27.5 | 51.2 | −148 | 66.9 / 69.5 |
 
 The specification rows are 60 dB and 60 uV rms, and the design targets were 70 dB and 40 uV rms.
 
 ## Known limits
 
-The gain falls at the ends of the swing. At the hot corners it is 59 dB at 0.4 V and 44 dB at 0.33 V, where the NMOS mirror leaves saturation. `ota_ac` prints the gain at 0.33 V, 0.4 V, 1.4 V and 1.47 V so that the integrator's nonlinearity work starts from measured figures.
+The gain falls at the ends of the swing. At the hot corners it is 59 dB at 0.4 V and 43 dB at 0.33 V, where the NMOS mirror leaves saturation. `ota_ac` prints the gain at 0.33 V, 0.4 V, 1.4 V and 1.47 V so that the integrator's nonlinearity work starts from measured figures.
 
-The open-loop phase at unity gain with 1 pF of load is about −144°. In the integrator the feedback factor is near 0.85 and the load includes the series combination of `Ci` and the pixel node, so the closed-loop phase margin must be checked in `ctia_transfer` before the integrator is signed off.
+The open-loop phase at unity gain with 1 pF of load is about −148° after extraction. In the integrator the feedback factor is near 0.85 and the load includes the series combination of `Ci` and the pixel node, so the closed-loop phase margin must be checked in `ctia_transfer` before the integrator is signed off.
