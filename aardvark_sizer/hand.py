@@ -1,10 +1,10 @@
 """Hand calculation of the amplifier's gain and noise."""
 
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
+
+from . import spice
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -199,22 +199,9 @@ def run(root, temperature_c=27):
     netlist = root / "build/cells/ota.spice"
     if not netlist.is_file():
         raise HandError(f"{netlist}: missing, run aardvark-sizer netlists first")
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise HandError("PDK_ROOT is not set")
-    models = Path(pdk) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not models.is_file():
-        raise HandError(f"{models}: missing")
-    folder = root / "build/hand/ota"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "hand.sp").write_text(deck(netlist.resolve(), models, temperature_c))
     try:
-        result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    except FileNotFoundError:
-        raise HandError("ngspice is not on PATH") from None
-    (folder / "hand.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "rror" in result.stderr:
-        raise HandError(f"ngspice failed, see {folder / 'hand.log'}")
-    op, simulated, flicker = parse(result.stdout)
+        output = spice.run(deck(netlist.resolve(), spice.models(), temperature_c), root / "build/hand/ota", "hand")
+    except spice.SpiceError as error:
+        raise HandError(str(error)) from None
+    op, simulated, flicker = parse(output)
     return op, simulated, flicker, hand_figures(op, flicker, temperature_c)

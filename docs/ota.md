@@ -51,7 +51,7 @@ The gm/ID sizer of the next release replaces these hand sizes. Until then `brief
 
 ## Hand calculation
 
-`aardvark-sizer hand ota` runs one ngspice operating point of the schematic at tt in the `ota_ac` circuit, reads the small-signal parameters of the right-hand branch and the flicker density of each noise-carrying device, computes the gain and the noise by the formulas below and compares them with the AC and noise results of the same run. It fails when a figure lies more than 30 % off (2.3 dB for the gain), which catches a factor of 2. Its last recorded output is `tests/cases/ota_hand_tt.txt`, and the test `tests/test_hand.py` runs it again.
+`aardvark-sizer hand ota` runs one ngspice operating point of the schematic at tt in the `ota_ac` circuit, reads the small-signal parameters of the right-hand branch and the flicker density of each noise-carrying device, computes the gain and the noise by the formulas below and compares them with the AC and noise results of the same run. It fails when a figure lies more than 30 % off (2.3 dB for the gain), which catches a factor of 2. Its last recorded output is `tests/cases/ota_hand_tt.txt`, and the test `tests/test_hand.py` runs it again. `tests/test_benches.py` runs the three benches on the schematic at tt in ngspice and compares their figures with this second simulation, with the hand value of the loop gain below, and with the output levels that `ota_ac` claims to hold.
 
 ### DC gain
 
