@@ -122,6 +122,8 @@ Both rows of the specification hold at every corner with margin on the extracted
 
 The specification rows are 60 dB and 60 uV rms, and the design targets were 70 dB and 40 uV rms.
 
+`ota_offset` connects the amplifier as a unity-gain follower and prints its input offset. The project's stretch row `amplifier_offset_mismatch` runs it on 40 fixed-seed mismatch samples at tt and bounds three sigma at 6 mV. The samples give a mean of −5 uV and a sigma of 1.09 mV (three sigma 3.26 mV), from −2.06 mV to +2.65 mV. The integrator's headroom sum takes this offset times 2/R as a current.
+
 Between the amplifier's dominant pole and the pole of the pixel node (5 kΩ with 2 pF, 16 MHz) the loop gain is flat, at about gm_input × (R/2) × `Ci` / (`Ci` + C_load) = 425 uS × 5 kΩ × 8/9 = 1.9 (5.5 dB). `ota_loop` gives 5.0 dB at 1 MHz at tt. The fraction k is T / (1 + T), 0.65 by hand against 0.64 simulated.
 
 ## Known limits
