@@ -101,3 +101,16 @@ def test_figures_reads_names_and_values():
 def test_figures_refuses_nan():
     with pytest.raises(spice.SpiceError):
         spice.figures("input_noise_uvrms = nan")
+
+
+def test_offset_sense_and_scale(tmp_path):
+    # 1 mV in series with the inverting input moves the follower's output 1 mV down
+    bench = ROOT / "benches/ota_offset.sp"
+    plain = spice.figures(spice.run(spice.bench_deck(bench, NETLIST), RUNS / "ota_offset", "ota_offset"))
+    planted_bench = tmp_path / "ota_offset.sp"
+    text = bench.read_text().replace("xdut inp out out ibias", "vplanted planted out dc 1m\nxdut inp planted out ibias")
+    assert text != bench.read_text()
+    planted_bench.write_text(text)
+    planted = spice.figures(spice.run(spice.bench_deck(planted_bench, NETLIST), tmp_path, "planted"))
+    assert abs(plain["offset_mv"]) < 0.5
+    assert planted["offset_mv"] - plain["offset_mv"] == pytest.approx(-1.0, abs=0.01)
