@@ -106,7 +106,7 @@ The generator was also run on the first sizing of this document and on two other
 
 ## Results
 
-Both rows of the specification hold at every corner with margin on the extracted netlist, with wire resistance and capacitance (`parasitics = "rc"`). The figures below come from `signoff run signoff/frontend.toml` on the sizes in this document (`build/signoff/frontend/spec/values.csv` and each run's log). The schematic gives the same DC gain and noise within 0.2 dB and 0.1 uV.
+Both rows of the specification hold at every corner with margin on the extracted netlist, with wire resistance and capacitance (`parasitics = "rc"`). The figures below come from `signoff run signoff/frontend.toml` on the sizes in this document (`build/signoff/frontend/spec/values.csv` and each run's log). The schematic gives the same DC gain and noise within 0.3 dB and 0.1 uV.
 
 `ota_loop` breaks the integrator's loop at the inverting input, with `Ci` of 8 pF, 2 pF on the pixel node, both 10 kΩ resistors and 1 pF of load. It prints the crossover, the phase margin and the fraction k of the pixel current that reaches `Ci` at 1 MHz. The project's stretch row `integrator_loop_phase_margin` (at least 60°) makes `signoff run` run it at every corner.
 
