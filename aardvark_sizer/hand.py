@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-from . import spice
+from . import netlists, spice
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -14,9 +14,6 @@ COMPARED = ("dc_gain_db", "input_noise_uvrms")
 NOISE_DEVICES = ("input_plus", "input_minus", "source_left", "source_right", "sink_left", "sink_right")
 OP_DEVICES = ("input_minus", "source_right", "cascode_p_right", "cascode_n_right", "sink_right")
 OP_KEYS = ("gm", "gds", "gmbs", "id")
-MODELS = {"input_minus": "nfet", "source_right": "pfet", "cascode_p_right": "pfet",
-          "cascode_n_right": "nfet", "sink_right": "nfet", "input_plus": "nfet",
-          "source_left": "pfet", "sink_left": "nfet"}
 BAND_HZ = (1e3, 1e6)
 
 
@@ -68,10 +65,10 @@ def input_noise_uvrms(white, flicker, band=BAND_HZ):
     return math.sqrt(power) * 1e6
 
 
-def deck(netlist, models, temperature_c, vdd=1.8):
+def deck(netlist, library, device_models, temperature_c, vdd=1.8):
     lines = [
         "* ota hand-calculation operating point",
-        f".lib {models} tt",
+        f".lib {library} tt",
         f".include {netlist}",
         f".temp {temperature_c}",
         f"vdd vdd 0 {vdd}",
@@ -88,7 +85,7 @@ def deck(netlist, models, temperature_c, vdd=1.8):
 
     # print small-signal parameters
     for name in OP_DEVICES:
-        device = f"@m.xdut.x{name}.msky130_fd_pr__{MODELS[name]}_01v8"
+        device = f"@m.xdut.x{name}.msky130_fd_pr__{device_models[name]}"
         for key in OP_KEYS:
             lines.append(f"echo op {name} {key} $&{device}[{key}]")
 
@@ -106,7 +103,7 @@ def deck(netlist, models, temperature_c, vdd=1.8):
         "echo sim white_density $&white_end",
     ]
     for name in NOISE_DEVICES:
-        vector = f"onoise.m.xdut.x{name}.msky130_fd_pr__{MODELS[name]}_01v8.1overf"
+        vector = f"onoise.m.xdut.x{name}.msky130_fd_pr__{device_models[name]}.1overf"
         lines += [
             f"let start_{name} = {vector}[0]^2 * refer_start",
             f"let stop_{name} = {vector}[last]^2 * refer_stop",
@@ -200,7 +197,16 @@ def run(root, temperature_c=27):
     if not netlist.is_file():
         raise HandError(f"{netlist}: missing, run aardvark-sizer netlists first")
     try:
-        output = spice.run(deck(netlist.resolve(), spice.models(), temperature_c), root / "build/hand/ota", "hand")
+        sizes = netlists.load_sizes(root / "sizes/ota.json")
+    except netlists.SizesError as error:
+        raise HandError(str(error)) from None
+    device_models = {name: sizes["groups"][device["group"]]["model"] for name, device in sizes["devices"].items()}
+    missing = [name for name in OP_DEVICES + NOISE_DEVICES if name not in device_models]
+    if missing:
+        raise HandError(f"sizes/ota.json has no device {', '.join(missing)}")
+    try:
+        text = deck(netlist.resolve(), spice.models(), device_models, temperature_c)
+        output = spice.run(text, root / "build/hand/ota", "hand")
     except spice.SpiceError as error:
         raise HandError(str(error)) from None
     op, simulated, flicker = parse(output)
