@@ -4,7 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import hand, netlists
+from . import budget, hand, kit, netlists
+from .specification import SpecificationError
 
 
 def main(argv=None):
@@ -15,6 +16,7 @@ def main(argv=None):
     render.add_argument("--output", default="build/cells", help="folder of the rendered netlists")
     compare = commands.add_parser("hand", help="compare the hand calculation of a cell with ngspice at tt")
     compare.add_argument("cell", choices=["ota"])
+    commands.add_parser("budget", help="print the front-end arithmetic, the bias headroom, the loop gain and the supply current")
     arguments = parser.parse_args(argv)
 
     root = Path(arguments.root)
@@ -31,6 +33,18 @@ def main(argv=None):
             print(f"wrote {path}")
     elif arguments.command == "hand":
         return hand_command(root)
+    elif arguments.command == "budget":
+        return budget_command(root)
+    return 0
+
+
+def budget_command(root):
+    try:
+        result = budget.run(root)
+    except (budget.BudgetError, kit.KitError, SpecificationError) as error:
+        print(f"aardvark-sizer: {error}", file=sys.stderr)
+        return 1
+    print(budget.report(result))
     return 0
 
 

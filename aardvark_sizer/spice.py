@@ -71,3 +71,18 @@ def bench_deck(bench, netlist, corner="tt", temperature=27, vdd=1.8):
         f".include {Path(netlist).resolve()}",
     ]
     return "\n".join(lines[:1] + header + lines[1:]) + "\n"
+
+
+def corner_header(process, res=None, cap=None):
+    """Model lines for a process corner with its own resistor and capacitor corners."""
+    continuous = models().parent / "continuous"
+    levels = {None: "nom", "low": "low", "high": "high"}
+    if process not in ("tt", "ss", "ff", "sf", "fs") or res not in levels or cap not in levels:
+        raise SpiceError(f"no models for process {process!r}, res {res!r}, cap {cap!r}")
+    lines = [f".param {name}={value}" for name, value in (
+        ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1)
+    )]
+    names = [f"parameters_fet_{process}", f"parameters_res_{levels[res]}", f"parameters_cap_{levels[cap]}"]
+    names += ["models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
+    lines += [f".include {continuous / name}.spice" for name in names]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,409 @@
+"""Channel budget: bias headroom, the integrator's loop gain and the supply current."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy
+from scipy.optimize import brentq
+
+from . import arithmetic, kit
+from .specification import Specification, SpecificationError
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+
+@dataclass(frozen=True)
+class Paper:
+    """Inputs of A CMOS Readout Circuit for Uncooled Micro-Bolometer Arrays, Sections II.1 and III.2."""
+
+    rows: int = 256
+    columns: int = 256
+    frame_rate_hz: float = 30.0
+    heating_slope_a_per_s: float = 0.463e-6 / 1e-6
+    span_a: float = 41.6e-6
+    swing_v: float = 1.0
+    bits: int = 7
+
+
+@dataclass(frozen=True)
+class Channel:
+    """Design inputs of the channel that the specification does not give."""
+
+    rows: int = 256
+    columns: int = 256
+    frame_rate_hz: float = 30.0
+    clock_grid_hz: float = 1e6
+    vdd: float = 1.8
+    vref: float = 0.9
+    swing_v: float = 1.0
+    top_code: int = 63
+    bits: int = 7
+    planted_offsets: tuple = (-0.10, -0.075, -0.05, -0.025, 0.0, 0.025, 0.05, 0.075, 0.10)
+    transfer_currents_a: tuple = tuple(step * 2e-6 for step in range(-8, 9))
+    pixel_capacitance_f: float = 2e-12
+    comparator_load_f: float = 1e-12
+    # weak-inversion slope factor of the input pair, the lowest that the gm/ID tables give
+    slope_factor: float = 1.3
+    nonlinearity_margin: float = 2.0
+    bias_grid_a: float = 1e-6
+    mirror_ratio: int = 10
+    # ota_ac supply_ua at tt on the extracted ota (signoff run of the hand-sized amplifier)
+    amplifier_supply_a: float = 106e-6
+    # allowances until dac7 and comparator are sized
+    standing_supply_a: float = 10e-6
+    comparator_supply_a: float = 10e-6
+
+
+class BudgetError(Exception):
+    pass
+
+
+@dataclass
+class Design:
+    """Channel design values that follow from the arithmetic and the specification."""
+
+    pixel_rate_hz: float
+    clock_rate_hz: float
+    integration_time_s: float
+    self_heating_a: float
+    full_scale_a: float
+    lsb_a: float
+    residual_a: float
+    integrating_capacitor_f: float
+    headroom_limit_a: float
+    amplifier_offset_v: float
+    nonlinearity_limit_pct: float
+    supply_limit_a: float
+
+
+def paper_figures(paper=Paper()):
+    pixel_rate = arithmetic.pixel_rate_hz(paper.rows, paper.columns, paper.frame_rate_hz)
+    clock = arithmetic.clock_rate_hz(pixel_rate)
+    time = arithmetic.integration_time_s(clock)
+    return {
+        "pixel_rate_hz": pixel_rate,
+        "clock_rate_hz": clock,
+        "integration_time_s": time,
+        "self_heating_a": arithmetic.self_heating_current_a(paper.heating_slope_a_per_s, time),
+        "integrating_capacitor_f": arithmetic.integrating_capacitor_f(paper.span_a, time, paper.swing_v),
+        "residual_a": arithmetic.paper_residual_a(paper.span_a, paper.bits),
+    }
+
+
+def design(specification, channel=Channel(), paper=Paper()):
+    pixel_rate = arithmetic.pixel_rate_hz(channel.rows, channel.columns, channel.frame_rate_hz)
+    clock = arithmetic.clock_rate_hz(pixel_rate, channel.clock_grid_hz)
+    time = arithmetic.integration_time_s(clock)
+
+    # full scale and limits from the rows
+    lowest = [_bound(specification, row, "min", "uA") for row in ("dac_full_scale_source", "dac_full_scale_sink")]
+    highest = [_bound(specification, row, "max", "uA") for row in ("dac_full_scale_source", "dac_full_scale_sink")]
+    full_scale = (min(lowest) + max(highest)) / 2 * 1e-6
+    return Design(
+        pixel_rate_hz=pixel_rate,
+        clock_rate_hz=clock,
+        integration_time_s=time,
+        self_heating_a=arithmetic.self_heating_current_a(paper.heating_slope_a_per_s, time),
+        full_scale_a=full_scale,
+        lsb_a=arithmetic.channel_lsb_a(full_scale, channel.top_code),
+        residual_a=arithmetic.channel_residual_a(full_scale, channel.top_code),
+        integrating_capacitor_f=arithmetic.integrating_capacitor_f(full_scale, time, channel.swing_v / 2),
+        headroom_limit_a=min(lowest) * 1e-6,
+        amplifier_offset_v=_bound(specification, "amplifier_offset_mismatch", "max", "mV") * 1e-3,
+        nonlinearity_limit_pct=_bound(specification, "integrator_nonlinearity", "max", "% of 1.0 V"),
+        supply_limit_a=_bound(specification, "supply_current", "max", "uA") * 1e-6,
+    )
+
+
+def _bound(specification, row, side, unit):
+    try:
+        value = specification.bound(row, side)
+    except SpecificationError as error:
+        raise BudgetError(str(error)) from None
+    if specification.rows[row].get("unit") != unit:
+        raise BudgetError(f"row {row} is in {specification.rows[row].get('unit')!r}, not {unit!r}")
+    return value
+
+
+# Bias headroom
+
+
+@dataclass
+class Headroom:
+    corner: kit.Corner
+    resistance: float
+    bias_a: float
+    planted_a: float
+    amplifier_a: float
+    mismatch_a: float
+    half_lsb_a: float
+    total_a: float = field(init=False)
+
+    def __post_init__(self):
+        self.total_a = self.planted_a + self.amplifier_a + self.mismatch_a + self.half_lsb_a
+
+
+def largest_offset(offsets):
+    """The largest offset current, as a fraction of the bias, of a bolometer drawn off by each fraction."""
+    if not offsets:
+        raise BudgetError("no planted offsets")
+    fractions = []
+    for offset in offsets:
+        if not -1 < offset < 1:
+            raise BudgetError(f"planted offset {offset} is not a fraction of the resistance")
+        fractions.append(abs(1 / (1 + offset) - 1))
+    return max(fractions)
+
+
+def headroom(resistor, corners, nominal, bias_a, width, channel, values):
+    """The headroom sum at every corner for a bias current chosen at the nominal corner."""
+    if not bias_a > 0:
+        raise BudgetError(f"bias current {bias_a!r} must be positive")
+    length = resistor.length_for(channel.vref / bias_a, width, nominal)
+    sigma_pair = math.sqrt(2) * resistor.sigma(width, length)
+    offset = largest_offset(channel.planted_offsets)
+    rows = []
+    for corner in corners:
+        resistance = resistor.resistance(width, length, corner)
+        current = channel.vref / resistance
+        rows.append(
+            Headroom(
+                corner=corner,
+                resistance=resistance,
+                bias_a=current,
+                planted_a=offset * current,
+                amplifier_a=values.amplifier_offset_v * 2 / resistance,
+                mismatch_a=3 * sigma_pair * current,
+                half_lsb_a=values.residual_a,
+            )
+        )
+    return length, rows
+
+
+def limiting(rows):
+    """The row with the least headroom."""
+    if not rows:
+        raise BudgetError("no corners to judge")
+    return max(rows, key=lambda row: row.total_a)
+
+
+def holds(rows, limit_a):
+    return limiting(rows).total_a <= limit_a
+
+
+def choose_bias(resistor, corners, nominal, width, channel, values):
+    """The largest bias on the grid whose headroom sum holds at every corner."""
+    limit = values.headroom_limit_a
+    step = channel.bias_grid_a
+    count = 1
+    if not holds(headroom(resistor, corners, nominal, step, width, channel, values)[1], limit):
+        raise BudgetError(f"no bias current of {step * 1e6:g} uA or more holds the headroom sum at width {width} um")
+    high = 2
+    while holds(headroom(resistor, corners, nominal, high * step, width, channel, values)[1], limit):
+        count, high = high, high * 2
+        if high > 1e4:
+            raise BudgetError("the headroom sum holds at every bias, so it cannot be right")
+    while high - count > 1:
+        middle = (count + high) // 2
+        if holds(headroom(resistor, corners, nominal, middle * step, width, channel, values)[1], limit):
+            count = middle
+        else:
+            high = middle
+    return count * step
+
+
+# Integrator loop gain
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
+
+
+def integrator_outputs(gm, slope_voltage, resistance_half, channel, values):
+    """Output change after the integration for each input current, with a tanh input pair.
+
+    The sign is taken so that a current into the pixel node gives a positive change. A pair in weak
+    inversion bends most for its gm, so this bounds the bend of a real pair.
+    """
+    tail = gm * 2 * slope_voltage
+    share = values.integrating_capacitor_f / (values.integrating_capacitor_f + channel.comparator_load_f)
+    outputs = []
+    for current in channel.transfer_currents_a:
+
+        def balance(voltage):
+            return voltage / resistance_half + tail * share * math.tanh(voltage / (2 * slope_voltage)) - current
+
+        span = abs(current) * resistance_half + 1e-9
+        voltage = brentq(balance, -span, span, xtol=1e-15)
+        charge = (current - voltage / resistance_half) * values.integration_time_s - channel.pixel_capacitance_f * voltage
+        outputs.append(charge / values.integrating_capacitor_f - voltage)
+    return outputs
+
+
+def nonlinearity_pct(currents, outputs, swing_v=1.0):
+    """Largest deviation from the least-squares line, in percent of the swing."""
+    if len(currents) != len(outputs) or len(currents) < 3:
+        raise BudgetError("a transfer needs three or more points")
+    currents = numpy.asarray(currents, dtype=float)
+    outputs = numpy.asarray(outputs, dtype=float)
+    if not numpy.all(numpy.isfinite(outputs)):
+        raise BudgetError("a transfer output is not finite")
+    slope, offset = numpy.polyfit(currents, outputs, 1)
+    return float(numpy.max(numpy.abs(outputs - (slope * currents + offset)))) / swing_v * 100
+
+
+def loop_gain(gm, resistance_half, channel, values):
+    capacitor = values.integrating_capacitor_f
+    return gm * resistance_half * capacitor / (capacitor + channel.comparator_load_f)
+
+
+@dataclass
+class LoopNeed:
+    corner: kit.Corner
+    resistance_half: float
+    gm: float
+    loop_gain: float
+    fraction: float
+    nonlinearity_pct: float
+
+
+def loop_need(corner, resistance, channel, values):
+    """The least gm, and its loop gain, that keep the bend within the row by the margin."""
+    half = resistance / 2
+    slope_voltage = channel.slope_factor * thermal_voltage(corner.temp)
+    target = values.nonlinearity_limit_pct / channel.nonlinearity_margin
+
+    def bend(gm):
+        outputs = integrator_outputs(gm, slope_voltage, half, channel, values)
+        return nonlinearity_pct(channel.transfer_currents_a, outputs, channel.swing_v)
+
+    low, high = 1e-6, 1e-1
+    if bend(high) > target:
+        raise BudgetError(f"corner {corner.name}: no gm up to {high} S keeps the bend under {target} %")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if bend(middle) > target:
+            low = middle
+        else:
+            high = middle
+    gain = loop_gain(high, half, channel, values)
+    return LoopNeed(corner, half, high, gain, gain / (1 + gain), bend(high))
+
+
+# Supply current
+
+
+def supply(row, channel, values):
+    """Branches of the channel's vdd current at one corner, with the DAC at each planted offset."""
+    cancel = [abs(1 / (1 + offset) - 1) * row.bias_a for offset in channel.planted_offsets]
+    core = [channel.mirror_ratio * current for current in cancel]
+    branches = {
+        "amplifier": channel.amplifier_supply_a,
+        "reference resistor": row.bias_a,
+        "DAC core": max(core),
+        "DAC standing current": channel.standing_supply_a,
+        "comparator": channel.comparator_supply_a,
+    }
+    return branches, cancel, core
+
+
+# Whole budget
+
+
+@dataclass
+class Budget:
+    values: Design
+    paper: dict
+    width: float
+    length: float
+    bias_a: float
+    rows: list
+    widths: list
+    needs: list
+    supplies: dict
+
+
+def run(root, channel=Channel(), paper=Paper(), resistor=None):
+    specification = Specification(root)
+    values = design(specification, channel, paper)
+    resistor = resistor or kit.load_resistor()
+    nominal = specification.corner("tt")
+
+    # bias at each of the kit's widths, widest wins
+    widths = []
+    for width in resistor.widths:
+        try:
+            bias = choose_bias(resistor, specification.corners, nominal, width, channel, values)
+        except BudgetError:
+            continue
+        length, rows = headroom(resistor, specification.corners, nominal, bias, width, channel, values)
+        widths.append((width, length, bias))
+    if not widths:
+        raise BudgetError("no resistor width holds the headroom sum")
+    width, length, bias = max(widths, key=lambda entry: (entry[2], -entry[0]))
+    length, rows = headroom(resistor, specification.corners, nominal, bias, width, channel, values)
+
+    needs = [loop_need(row.corner, row.resistance, channel, values) for row in rows]
+    supplies = {row.corner.name: supply(row, channel, values) for row in rows}
+    return Budget(values, paper_figures(paper), width, length, bias, rows, widths, needs, supplies)
+
+
+def report(budget, channel=Channel()):
+    values = budget.values
+    paper = budget.paper
+    lines = ["Front-end arithmetic (A CMOS Readout Circuit for Uncooled Micro-Bolometer Arrays, equations (1) and (2))"]
+    lines.append(f"{'quantity':<36} {'paper':>12} {'channel':>12}")
+    pairs = [
+        ("pixel rate (MHz)", paper["pixel_rate_hz"] / 1e6, values.pixel_rate_hz / 1e6, "{:.4f}"),
+        ("clock rate (MHz)", paper["clock_rate_hz"] / 1e6, values.clock_rate_hz / 1e6, "{:.3f}"),
+        ("integration time (ns)", paper["integration_time_s"] * 1e9, values.integration_time_s * 1e9, "{:.1f}"),
+        ("self-heating current (uA)", paper["self_heating_a"] * 1e6, values.self_heating_a * 1e6, "{:.4f}"),
+        ("integrating capacitor (pF)", paper["integrating_capacitor_f"] * 1e12, values.integrating_capacitor_f * 1e12, "{:.2f}"),
+        ("residual after calibration (uA)", paper["residual_a"] * 1e6, values.residual_a * 1e6, "{:.4f}"),
+    ]
+    for name, left, right, form in pairs:
+        lines.append(f"{name:<36} {form.format(left):>12} {form.format(right):>12}")
+    lines.append(f"channel full scale {values.full_scale_a * 1e6:.2f} uA at code {channel.top_code}, LSB {values.lsb_a * 1e6:.4f} uA")
+
+    # headroom
+    lines += ["", f"Bias headroom sum, limit {values.headroom_limit_a * 1e6:.2f} uA (res_xhigh_po {budget.width} um wide, {budget.length:.2f} um long)"]
+    lines.append(f"{'corner':<8} {'temp':>5} {'R kOhm':>8} {'bias uA':>8} {'planted':>8} {'ampl':>6} {'3 sigma':>8} {'half LSB':>8} {'sum uA':>8} {'margin':>7}")
+    worst = limiting(budget.rows)
+    for row in budget.rows:
+        mark = "  limits" if row is worst else ""
+        lines.append(
+            f"{row.corner.name:<8} {row.corner.temp:>5.0f} {row.resistance / 1e3:>8.3f} {row.bias_a * 1e6:>8.2f} "
+            f"{row.planted_a * 1e6:>8.3f} {row.amplifier_a * 1e6:>6.3f} {row.mismatch_a * 1e6:>8.3f} {row.half_lsb_a * 1e6:>8.3f} "
+            f"{row.total_a * 1e6:>8.3f} {(values.headroom_limit_a - row.total_a) * 1e6:>7.3f}{mark}"
+        )
+    lines.append(f"limiting corner: {worst.corner.name}")
+    lines.append(f"chosen bias: {budget.bias_a * 1e6:.1f} uA at tt, R = {channel.vref / budget.bias_a / 1e3:.3f} kOhm")
+    lines.append("width  length  largest bias")
+    for width, length, bias in budget.widths:
+        lines.append(f"{width:5.2f} {length:7.2f} {bias * 1e6:9.1f} uA")
+
+    # loop gain
+    lines += ["", f"Integrator loop gain for a bend of at most {values.nonlinearity_limit_pct / channel.nonlinearity_margin:g} % "
+              f"(Ci {values.integrating_capacitor_f * 1e12:.1f} pF, load {channel.comparator_load_f * 1e12:g} pF, tanh pair with n = {channel.slope_factor})"]
+    lines.append(f"{'corner':<8} {'R/2 kOhm':>9} {'gm uS':>8} {'loop gain':>10} {'k':>6}")
+    for need in budget.needs:
+        lines.append(f"{need.corner.name:<8} {need.resistance_half / 1e3:>9.3f} {need.gm * 1e6:>8.1f} {need.loop_gain:>10.2f} {need.fraction:>6.3f}")
+
+    # supply
+    names = ["tt", max(budget.supplies, key=lambda name: sum(budget.supplies[name][0].values()))]
+    if names[1] == names[0]:
+        names = names[:1]
+    lines += ["", f"Supply current from vdd against the stretch row of {values.supply_limit_a * 1e6:g} uA"]
+    lines.append(f"{'branch':<22}" + "".join(f" {name:>9}" for name in names))
+    for branch in budget.supplies[names[0]][0]:
+        lines.append(f"{branch:<22}" + "".join(f" {budget.supplies[name][0][branch] * 1e6:>9.1f}" for name in names))
+    totals = [sum(budget.supplies[name][0].values()) for name in names]
+    lines.append(f"{'total':<22}" + "".join(f" {total * 1e6:>9.1f}" for total in totals))
+    lines.append("DAC at tt for each planted offset (uA out, uA core):")
+    _, cancel, core = budget.supplies["tt"]
+    lines.append("  " + ", ".join(f"{offset * 100:+.1f} %: {out * 1e6:.2f}/{inner * 1e6:.1f}" for offset, out, inner in zip(channel.planted_offsets, cancel, core)))
+    over = max(totals) - values.supply_limit_a
+    lines.append(f"stretch row: {'over by' if over > 0 else 'met with'} {abs(over) * 1e6:.1f} uA")
+    return "\n".join(lines)

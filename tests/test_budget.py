@@ -1,0 +1,297 @@
+"""Tests of the channel budget: the kit's resistor, the headroom sum, the loop gain and the supply."""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from aardvark_sizer import budget, kit, spice
+from aardvark_sizer.specification import Specification
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build/tests"
+KIT_FILES = [
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_res_low.spice",
+    "continuous/parameters_res_high.spice",
+    "continuous/models_global.spice",
+    "continuous/models_resistors.spice",
+    "rescap/sky130_fd_pr__model__res.model.spice",
+] + [f"continuous/parameters_fet_{process}.spice" for process in kit.PROCESSES]
+
+
+@pytest.fixture(scope="module")
+def resistor():
+    return kit.load_resistor()
+
+
+@pytest.fixture(scope="module")
+def result(resistor):
+    return budget.run(ROOT, resistor=resistor)
+
+
+@pytest.fixture(scope="module")
+def specification():
+    return Specification(ROOT)
+
+
+def kit_copy(folder):
+    """The resistor's kit files copied into a folder laid out as PDK_ROOT."""
+    source = kit.pdk_root() / kit.COMBINED
+    for name in KIT_FILES:
+        target = folder / kit.COMBINED / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source / name, target)
+    return folder
+
+
+def row(name, total_ua):
+    corner = kit.Corner(name, "tt", 27, None)
+    return budget.Headroom(corner, 10e3, 90e-6, total_ua * 1e-6, 0, 0, 0)
+
+
+# Kit's resistor
+
+
+def test_kit_corners_order(resistor):
+    assert resistor.sheet["low"] < resistor.sheet["nom"] < resistor.sheet["high"]
+    assert resistor.head_factor["low"] < 1 < resistor.head_factor["high"]
+    assert resistor.widths[0] < resistor.widths[-1]
+
+
+def test_ff_hot_is_three_quarters_of_tt(resistor, specification):
+    # the low corner and -2.3e-3 per K put res_xhigh_po near 0.745 of its tt value
+    tt, ff_hot = specification.corner("tt"), specification.corner("ff_hot")
+    ratio = resistor.resistance(5.73, 30, ff_hot) / resistor.resistance(5.73, 30, tt)
+    assert ratio == pytest.approx(0.745, abs=0.005)
+
+
+def test_length_for_resistance(resistor, specification):
+    tt = specification.corner("tt")
+    length = resistor.length_for(10e3, 2.85, tt)
+    assert resistor.resistance(2.85, length, tt) == pytest.approx(10e3, rel=1e-9)
+
+
+def test_pair_sigma_of_one_um_resistor(resistor):
+    # about 3 % for the pair of a 1 um wide, 5 square resistor
+    assert math.sqrt(2) * resistor.sigma(1, 5) == pytest.approx(0.029, abs=0.001)
+
+
+def test_missing_kit_file_fails(tmp_path):
+    root = kit_copy(tmp_path)
+    (root / kit.COMBINED / "continuous/parameters_res_low.spice").unlink()
+    with pytest.raises(kit.KitError, match="parameters_res_low"):
+        kit.load_resistor(root)
+
+
+def test_garbled_sheet_resistance_fails(tmp_path):
+    root = kit_copy(tmp_path)
+    path = root / kit.COMBINED / "continuous/parameters_res_high.spice"
+    path.write_text(path.read_text().replace("sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0", "sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0*("))
+    with pytest.raises(kit.KitError):
+        kit.load_resistor(root)
+
+
+def test_garbled_temperature_model_fails(tmp_path):
+    root = kit_copy(tmp_path)
+    path = root / kit.COMBINED / "continuous/models_resistors.spice"
+    path.write_text(path.read_text().replace(".model resbody r tc1", ".model resbody r tcone"))
+    with pytest.raises(kit.KitError, match="resbody"):
+        kit.load_resistor(root)
+
+
+def test_missing_matching_constant_fails(tmp_path):
+    root = kit_copy(tmp_path)
+    path = root / kit.COMBINED / "continuous/models_global.spice"
+    path.write_text(path.read_text().replace("sw_mm_sky130_fd_pr__res_xhigh_po ", "sw_mm_nokit_res "))
+    with pytest.raises(kit.KitError, match="sw_mm_sky130_fd_pr__res_xhigh_po"):
+        kit.load_resistor(root)
+
+
+def test_resistor_at_ff_hot_against_ngspice(resistor, specification):
+    # ngspice drops the body's tc1 and tc2 (an r expression of node voltages), so it is compared
+    # with the model without them, and the difference must be exactly that temperature term
+    corner = specification.corner("ff_hot")
+    width, length = 5.73, 31.2
+    deck = "\n".join([
+        "* one res_xhigh_po at ff_hot",
+        spice.corner_header(corner.process, corner.res, "low"),
+        f".temp {corner.temp:g}",
+        "vtop top 0 0.9",
+        f"xr top 0 0 sky130_fd_pr__res_xhigh_po w={width} l={length}",
+        ".control",
+        "op",
+        "let resistance = -0.9 / i(vtop)",
+        "print resistance",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    simulated = spice.figures(spice.run(deck, RUNS / "resistor_ff_hot", "resistor"))["resistance"]
+    assert resistor.resistance(width, length, corner, body_temperature=False) == pytest.approx(simulated, rel=2e-3)
+    with_temperature = resistor.resistance(width, length, corner)
+    assert with_temperature / simulated == pytest.approx(0.8705, abs=0.002)
+    swapped = kit.Corner("swapped", corner.process, corner.temp, "high")
+    assert resistor.resistance(width, length, swapped, body_temperature=False) / simulated > 1.3
+
+
+# Headroom sum
+
+
+def test_headroom_at_ff_hot_by_hand(result, resistor, specification):
+    ff_hot = next(entry for entry in result.rows if entry.corner.name == "ff_hot")
+    resistance = resistor.resistance(result.width, result.length, specification.corner("ff_hot"))
+    current = 0.9 / resistance
+    sigma = 0.0464 / math.sqrt(result.width * result.length)
+    by_hand = current / 9 + 2 * 6e-3 / resistance + 3 * math.sqrt(2) * sigma * current + 0.127e-6
+    assert ff_hot.total_a == pytest.approx(by_hand, rel=2e-3)
+    assert ff_hot.total_a <= 15.52e-6
+
+
+def test_ff_hot_limits(result):
+    assert budget.limiting(result.rows).corner.name == "ff_hot"
+
+
+def test_just_past_limit_fails():
+    assert budget.holds([row("tt", 15.519)], 15.52e-6)
+    assert not budget.holds([row("tt", 15.521)], 15.52e-6)
+
+
+def test_one_grid_step_more_bias_fails(result, resistor, specification):
+    values = budget.design(specification)
+    more = result.bias_a + budget.Channel().bias_grid_a
+    _, rows = budget.headroom(resistor, specification.corners, specification.corner("tt"), more, result.width, budget.Channel(), values)
+    assert not budget.holds(rows, values.headroom_limit_a)
+    assert budget.limiting(rows).corner.name == "ff_hot"
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_limiting_corner_in_either_order(order):
+    rows = {"a": row("a", 12.0), "b": row("b", 14.5)}
+    assert budget.limiting([rows[name] for name in order]).corner.name == "b"
+
+
+@pytest.mark.parametrize("offsets", [(-0.10, 0.10), (0.10, -0.10)])
+def test_largest_offset_is_the_low_resistor(offsets):
+    assert budget.largest_offset(offsets) == pytest.approx(1 / 9)
+
+
+def test_no_corners_fails():
+    with pytest.raises(budget.BudgetError):
+        budget.limiting([])
+
+
+def test_bad_offset_fails():
+    with pytest.raises(budget.BudgetError):
+        budget.largest_offset([-1.0])
+
+
+def test_row_in_another_unit_fails(tmp_path):
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    limits = tmp_path / "signoff/frontend.limits.toml"
+    limits.write_text(limits.read_text().replace('unit = "uA"\ncell = "dac7"\nabout = "current sourced', 'unit = "mA"\ncell = "dac7"\nabout = "current sourced'))
+    with pytest.raises(budget.BudgetError, match="mA"):
+        budget.design(Specification(tmp_path))
+
+
+# Integrator loop gain
+
+
+def test_loop_need_is_least(result, specification):
+    values = budget.design(specification)
+    channel = budget.Channel()
+    need = next(entry for entry in result.needs if entry.corner.name == "tt")
+    slope = channel.slope_factor * budget.thermal_voltage(27)
+    target = values.nonlinearity_limit_pct / channel.nonlinearity_margin
+
+    def bend(gm):
+        outputs = budget.integrator_outputs(gm, slope, need.resistance_half, channel, values)
+        return budget.nonlinearity_pct(channel.transfer_currents_a, outputs)
+
+    assert bend(need.gm) <= target < bend(need.gm * 0.98)
+    assert need.fraction == pytest.approx(need.loop_gain / (1 + need.loop_gain))
+
+
+def test_straight_transfer_has_no_bend():
+    assert budget.nonlinearity_pct([-1, 0, 1, 2], [2, 0, -2, -4]) == pytest.approx(0, abs=1e-12)
+
+
+def test_bend_of_a_known_cubic():
+    # x - x^3 / 10 over 21 points from -1 to 1: the line takes sum(x^4) / sum(x^2) of the cubic
+    points = [step / 10 for step in range(-10, 11)]
+    outputs = [x - x**3 / 10 for x in points]
+    share = sum(x**4 for x in points) / sum(x**2 for x in points)
+    assert budget.nonlinearity_pct(points, outputs) == pytest.approx(100 * 0.1 * (1 - share))
+
+
+def test_garbled_transfer_fails():
+    with pytest.raises(budget.BudgetError):
+        budget.nonlinearity_pct([0, 1, 2], [0, float("nan"), 2])
+    with pytest.raises(budget.BudgetError):
+        budget.nonlinearity_pct([0, 1], [0, 1])
+
+
+def test_tanh_integrator_against_ngspice(specification):
+    # the same integrator in ngspice: a tanh transconductor, Ci, load, pixel capacitance and R/2
+    values = budget.design(specification)
+    channel = budget.Channel()
+    gm, half = 500e-6, 5e3
+    slope = channel.slope_factor * budget.thermal_voltage(27)
+    predicted = budget.integrator_outputs(gm, slope, half, channel, values)
+    currents = " ".join(f"{current:g}" for current in channel.transfer_currents_a)
+    deck = "\n".join([
+        "* tanh pair integrator",
+        "vref reference 0 0.9",
+        "iin 0 pixel dc 0",
+        f"rhalf pixel reference {half:g}",
+        f"cpixel pixel 0 {channel.pixel_capacitance_f:g}",
+        f"ci pixel out {values.integrating_capacitor_f:g}",
+        f"cload out 0 {channel.comparator_load_f:g}",
+        f"bpair out 0 i = {gm * 2 * slope:g} * tanh((v(pixel) - 0.9) / {2 * slope:g})",
+        ".ic v(out)=0.9 v(pixel)=0.9",
+        ".control",
+        "let index = 0",
+        f"foreach current {currents}",
+        "  alter iin dc = $current",
+        f"  tran 0.1n {values.integration_time_s:g} uic",
+        "  let change = v(out)[length(v(out)) - 1] - 0.9",
+        "  echo out $&index $&change",
+        "  let index = index + 1",
+        "  destroy all",
+        "end",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    text = spice.run(deck, RUNS / "tanh_integrator", "tanh")
+    simulated = [-float(line.split()[2]) for line in text.splitlines() if line.startswith("out ")]
+    assert len(simulated) == len(predicted)
+    for model, simulation in zip(predicted, simulated):
+        assert model == pytest.approx(simulation, rel=0.02, abs=1e-4)
+    bend_model = budget.nonlinearity_pct(channel.transfer_currents_a, predicted)
+    bend_simulated = budget.nonlinearity_pct(channel.transfer_currents_a, simulated)
+    assert bend_model == pytest.approx(bend_simulated, rel=0.15)
+
+
+# Supply and command
+
+
+def test_supply_counts_ten_times_the_dac_output(result):
+    branches, cancel, core = result.supplies["tt"]
+    assert branches["DAC core"] == pytest.approx(10 * max(cancel))
+    assert branches["reference resistor"] == pytest.approx(result.bias_a, rel=1e-6)
+
+
+def test_budget_command_prints_limiting_corner():
+    done = subprocess.run([sys.executable, "-m", "aardvark_sizer.cli", "budget"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "limiting corner: ff_hot" in done.stdout
+    assert "chosen bias:" in done.stdout
+
+
+def test_budget_command_without_kit_fails(tmp_path):
+    environment = {"PATH": "/usr/bin:/bin", "PDK_ROOT": str(tmp_path / "nokit")}
+    done = subprocess.run([sys.executable, "-m", "aardvark_sizer.cli", "budget"], cwd=ROOT, capture_output=True, text=True, env=environment)
+    assert done.returncode == 1
+    assert "nokit" in done.stderr
