@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
+
+Severity is the worst outcome if the fix were left out:
+
+- high: the circuit fails a row of the specification at some corner or sample.
+- medium: the circuit can meet its rows, but a testbench or check cannot see the fault, so its result cannot be trusted.
+- low: only the flow or CI breaks, and no figure is wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 8 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - **DR-1** A PMOS input pair cannot bias at 0.9 V.
+     - A 100/1 pfet_01v8 with its gate at 0.9 V and 5 uA needs its source at 1.87 V at tt and 2.01 V at ss_cold, above the 1.8 V rail. A pair short enough to fit would miss the matching and flicker noise that the rows need, so gain, noise and every calibration row fail at every corner.
+     - high
+     - ``ota`` has an NMOS input pair that folds into PMOS cascodes. The gm/ID tables are swept at −40, 27 and 85 °C inside each corner's model load, so the sizer can check saturation at ss_cold and ff_hot.
+     - Covered now by ``ota_ac`` and ``ota_noise`` at all seven corners on the extracted netlist in ``signoff run``. The sizer's headroom check at ss_cold and ff_hot, with its test, comes with the gm/ID sizer.
+   * - **DR-2** A window fixed in volts around ``vref`` moves with offsets and with ``Ci``.
+     - After reset ``out`` sits at ``vref`` plus the amplifier offset (σ of 1 to 2 mV) and the reset step (about 1 mV). A ±3.97 mV window then lies at −0.81 to +0.19 LSB in a 2.5 mV sample, and a run of 40 samples will almost surely fail. ``Ci`` moves by +13 % at the ss corners and −12 % at the ff corners, which widens the window to ±0.56 LSB or narrows it to ±0.44 LSB, where some offsets have no code inside.
+     - high
+     - The comparator is auto-zeroed and judges the change of ``out`` since reset release. The window tracks ``Ci``, the DAC LSB and the fraction k, for example by integrating a half-LSB replica current on the same node. The decision error has a written budget.
+     - Comes with the comparator. A testbench applies a known amplifier offset and reset step and must show the same decision, and ``calibration`` runs at all seven corners with 40 samples.
+   * - **DR-3** The pixel node is not a virtual ground while the output ramps.
+     - A single-stage amplifier with gm near 0.7 mS needs about 20 mV at its input to drive a 16 uA ramp, so the two resistors (2/R, about 0.22 mS) take part of the current. Only k ≈ 0.73 of it reaches ``Ci`` at tt and 0.62 at ff_hot, and the measure step loads a code 9 to 19 codes short, past the step limit of seven. Because k follows the pair's large-signal gm, the transfer bends by about 0.2 %, twice the nonlinearity row. A testbench with an ideal current source shows none of this.
+     - high
+     - The tool's CTIA model includes 2/R, and ``ctia_transfer`` drives its currents into a pixel node that carries both resistors. The measure step takes its scale from an integration at a known DAC code in the same calibration, and the step limit follows from the error that remains.
+     - Comes with the integrator: ``ctia_transfer`` with both resistors, a test of the tool's k against a simulation at one point, and ``calibration`` with the −10 % pixel at ff_hot. ``ota_loop`` already measures k at every corner, and tests/test_benches.py checks it against the loop gain.
+   * - **DR-4** A bias chosen at 27 °C saturates the DAC at ff_hot.
+     - res_xhigh_po at ff_hot is 0.745 of its tt value, so a bias of about 122 uA becomes 164 uA and the −10 % pixel needs 18.2 uA (72 LSB). The DAC stops at 63, which leaves 9 LSB, and resistor-pair mismatch (3 % σ at 1 um width) and the amplifier offset add more. A state machine that counts past 63 wraps into the sign bit.
+     - high
+     - ``aardvark-sizer budget`` holds a headroom sum to at most 15.52 uA at every locked corner at its own temperature. The sum is the largest offset, the amplifier offset times 2/R, 3σ of resistor-pair mismatch and half an LSB, from the kit's sheet resistance corners, tc1, tc2 and mismatch constant. The resistor area comes from the same budget. The state machine saturates at ±63.
+     - Covered by the headroom sum of ``aardvark-sizer budget``, tests/test_budget.py, at ff_hot with the kit's values and with one case just past 15.52 uA. ``calibration`` with the −10 % pixel at ff_hot and a state-machine test at ±63 come with the calibration loop.
+   * - **DR-5** The source path's mirror must match to 1.6 % and is slow to start from off.
+     - End-point INL at level 0 is 31.5 times the source-to-sink gain difference, so the INL row holds the mirror to 1.6 % while each full-scale row allows 3 %. A matched PMOS mirror has about 5 pF of gate. Left off during sink or zero codes, it takes about 6 us to reach code +1 against a reset of 250 ns, so the search overshoots around the 0 % pixel. ``dac_static`` runs operating points and cannot see it.
+     - high
+     - ``size dac7`` sizes the sign path from the INL row. The sign is steered at the output, and the unused branch goes to a dump node near ``vref``. The code changes at the start of reset and must settle from 0 to ±1 within it at ss_cold.
+     - Comes with the DAC: a ``dac7`` settling testbench from code 0 to ±1 at ss_cold, ``dac_inl_mismatch``, and ``calibration`` with the 0 % pixel.
+   * - **DR-6** Half an LSB leaves no room for a DAC step larger than one LSB.
+     - With the mean LSB at exactly 16 uA / 63, about half the corners and samples have a mean step above one nominal LSB. An offset within (s − 1)/2 of the midpoint of a step s leaves s/2 > 0.5 LSB even with perfect decisions, and some of the 360 offset draws in 40 samples land there.
+     - high
+     - The written residual budget holds half the largest step plus the decision error to 0.5 LSB. The mean LSB is set 2 to 3 % below 16 uA / 63, a full scale of 15.6 to 15.7 uA that stays inside its row. The units are sized from the residual and INL rows, which are tighter than the DNL row.
+     - Comes with the DAC sizer: ``aardvark-sizer size dac7`` prints the largest step over 40 samples, with a test, and ``calibration_residual_mismatch`` checks the result.
+   * - **DR-7** CI does not fit in 60 minutes at the first planned run times.
+     - Five corners, 40 samples and the fault re-runs gave about 135 ngspice runs, about 100 core-minutes at 60 s per ``calibration`` and 30 s per ``dac_static``. That is 50 minutes on 2 cores before 10 minutes of installs, tables, layouts and Verilator, and a realistic ``calibration`` of 1 to 3 minutes takes CI past 85 minutes.
+     - low
+     - The CI budget is run count times measured run time, held to about 45 minutes on 2 cores with the seven locked corners. It allows 30 s per ``calibration`` and 15 s per ``dac_static``, steps trnoise at 250 ns, saves only measured nets, uses one offset in ``channel_supply`` and starts the search within a few codes. Samples and offsets are never cut to fit, and ``make mc500`` runs outside CI.
+     - Covered now by the time of each step in the CI log, which is quoted in the closing note of every landing. The measured time of one extracted ``calibration`` run comes with release 0.2.
+   * - **DR-8** Two fault entries for one mirror fault do not fit the locked pending list.
+     - The plan asked for a sink entry and a source entry, but the locked list holds one exact row for the fault, so the second entry would fail without a pending row through all of release 0.2.
+     - low
+     - One entry, ``mirror_unit_deleted``, fails ``spec:dac_full_scale_sink`` under the locked row ``frontend:faults:mirror_unit_deleted*``.
+     - Comes with the DAC: ``signoff run`` with the entry in place. Until then ``brief:fault:mirror_unit_deleted`` stays pending and the ``frontend:faults`` row is left out, because a pending row with nothing under it fails.
+   * - **DR-9** Fault entries without a build step run on stale files.
+     - A patch to ``sizes/*.json`` or ``rtl/calibration.v`` is not rebuilt into ``build/`` of the fault's copy, so the faults check sees the old netlist, layout or co-simulation library.
+     - medium
+     - Every ``[[fault]]`` entry has a ``build`` command, with relative paths, that remakes what its patch touches.
+     - Comes with the first fault entry. ``signoff run`` fails a fault whose copy still passes, so every entry must be caught there.
+   * - **DR-10** Steering the sign at the output leaves both DAC mirrors off at code 0.
+     - At magnitude 0 all 63 core units are off, so neither mirror carries current, whichever branch the sign selects, and every calibration starts there. A pixel that needs +1 gets 0.25 uA to charge about 5 pF of mirror gate, which takes about 6 us against a reset of 250 ns. The comparator judges a current that has not arrived and the search steps to a wrong code. ``dac_static`` cannot see it.
+     - high
+     - A fixed standing current runs through both mirrors at every code and is cancelled at ``out`` by a matched opposite current. Its mismatch is counted in the level-0 INL budget.
+     - Comes with the DAC (pending row ``brief:sizing:dac``): a settling testbench from code 0 to +1 and to −1 at ss_cold, and ``calibration`` with the 0 % pixel.
+   * - **DR-11** The calibration testbench leaves out resistor noise, which alone fills the decision budget.
+     - The two 10 kΩ resistors give about 2.6 nA rms over 250 ns at 27 °C, against a decision budget of about 3 nA. A transient analysis carries no device noise, so a pixel that leaves 0.51 LSB with the window edge at 0.49 LSB passes in the testbench but is read inside by 2σ of noise on silicon.
+     - high
+     - The injected noise carries the resistor, amplifier and DAC noise over 250 ns, and the decision budget counts it. A decision repeats its integration where the budget needs it.
+     - Comes with the noise sizing (pending row ``brief:noise:trnoise_sizing``): a test of the sizing against ``.noise`` on a static case, and ``calibration`` with the full noise.
+   * - **DR-12** A window of half the DAC's own LSB leaves some pixels with no code inside.
+     - With the mean LSB at 0.975 nominal, the window edges sit at ±0.4875 LSB while the largest step can reach almost 1.0 LSB. A pixel between codes with residuals of +0.49 and −0.51 is judged above at one code and below at the next, so the search swings between them until the step limit and can end at −0.51, outside the row, even without noise.
+     - high
+     - The window edge is 0.127 uA less the decision error, and half the largest step lies inside it by the same error. ``calibration`` fails when a planted pixel does not converge.
+     - Comes with the calibration state machine (pending rows ``brief:calibration:state_machine`` and ``frontend:spec:calibration_residual*``): a state-machine test of the non-converged flag, and ``calibration`` at all corners with 40 samples.
+   * - **DR-13** A trnoise step of one comparator period halves the double-sampled noise.
+     - With one trnoise value per 500 ns, ngspice interpolates linearly, so the sample stored at reset release holds (a + b)/2 and the decision sees b. Their difference has about half the 1.41σ of independent wideband noise, so the testbench applies half the noise.
+     - medium
+     - The trnoise step is 250 ns, aligned to both the ``sample`` instant and the ``clk`` decision.
+     - Comes with the co-simulation (pending row ``brief:calibration:cosimulation``): a test of the rms of the difference of the two samples against ``.noise``.
+
+Checks of the second review
+---------------------------
+
+DR-10 and DR-12 follow from the circuit as planned and needed no simulation. DR-11 and DR-13 were measured with the two decks in `doc/review <review/>`_, which you can run with ``ngspice -b``.
+
+`case2_resistor_noise.sp <review/case2_resistor_noise.sp>`_ holds the pixel node at 0.9 V between the two 10 kΩ resistors and reads their noise current at 27 °C. It gives 1.82 pA/√Hz, which is 2.57 nA rms when averaged over 250 ns, so the resistors alone take most of the decision budget.
+
+`case4_trnoise_step.sp <review/case4_trnoise_step.sp>`_ samples a trnoise source of one value per 500 ns at reset release and again at the decision 250 ns later, 3999 times. The rms of the difference came out at 0.70σ to 0.71σ over three runs, against 1.41σ for independent samples. ngspice does not repeat a trnoise sequence, so this figure moves by about 1 % from run to run.

@@ -2,7 +2,7 @@
 
 aardvark-sizer sizes, draws and signs off one readout channel for an uncooled microbolometer array on SKY130. The channel holds the pixel node at 0.9 V, cancels the bolometer bias with a blind reference resistor, cancels the pixel offset with a 7-bit current DAC and integrates the rest on a capacitor for 250 ns. A window comparator and a calibration state machine find the DAC code of each pixel. The project holds both the Python tool, which renders cell netlists from templates and sizes files, and the cells themselves, with their Magic layout generators and ngspice testbenches.
 
-The first cell is `ota`, a folded-cascode amplifier with an NMOS input pair, which the integrator uses. Its design and hand calculation are in [docs/ota.md](docs/ota.md).
+The first cell is `ota`, a folded-cascode amplifier with an NMOS input pair, which the integrator uses. Its design and hand calculation are in [doc/ota.md](doc/ota.md). The findings of the design review, with the test or run that covers each, are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Set-up
 
@@ -50,4 +50,4 @@ A missing or garbled sizes file stops `netlists` with a one-line error and write
 | `benches/` | sign-off testbenches |
 | `signoff/` | `frontend.toml`, the locked specification `frontend.limits.toml` and `pending` |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes |
-| `docs/` | design notes and the design review table |
+| `doc/` | design notes, the design review table and its check decks in `doc/review/` |

@@ -130,4 +130,4 @@ Between the amplifier's dominant pole and the pole of the pixel node (5 kΩ with
 
 The gain falls at the ends of the swing, to 59 dB at 0.33 V and at 1.47 V at the hot corners. `ota_ac` prints the gain and the held output level at 0.33 V, 0.4 V, 1.4 V and 1.47 V, so the integrator's nonlinearity work starts from measured figures.
 
-Only 61 % to 67 % of the pixel current reaches `Ci`, because the loop gain in the integrator is about 2. That is the gain error of design review finding DR-3. Calibration removes it at its null, but k also moves with gm over the swing, which bends the integrator's transfer. The lever is gm of the input pair: at 20 uA it is already near its weak-inversion limit, so the integrator work will have to raise the tail current.
+Only 61 % to 67 % of the pixel current reaches `Ci`, because the loop gain in the integrator is about 2. That is the gain error of [design review](design_review.rst) finding DR-3. Calibration removes it at its null, but k also moves with gm over the swing, which bends the integrator's transfer. The lever is gm of the input pair: at 20 uA it is already near its weak-inversion limit, so the integrator work will have to raise the tail current.
