@@ -3,6 +3,9 @@
 import json
 import re
 import shutil
+import tomllib
+from fnmatch import fnmatch
+from importlib import resources
 from pathlib import Path
 
 import pytest
@@ -39,6 +42,19 @@ def test_every_sized_device_is_present(project):
         assert float(match.group(2)) == group["w"]
         assert float(match.group(3)) == group["l"]
         assert int(match.group(4)) == group["fingers"] * device["count"]
+
+
+def test_templates_are_package_data():
+    # setuptools warns about a data folder that is not a listed package
+    setuptools = tomllib.loads((ROOT / "pyproject.toml").read_text())["tool"]["setuptools"]
+    assert "aardvark_sizer.templates" in setuptools["packages"]
+    patterns = setuptools["package-data"]["aardvark_sizer.templates"]
+    installed = resources.files("aardvark_sizer.templates")
+    templates = [path for path in netlists.TEMPLATES.iterdir() if path.is_file()]
+    assert templates
+    for template in templates:
+        assert any(fnmatch(template.name, pattern) for pattern in patterns), template.name
+        assert installed.joinpath(template.name).is_file(), template.name
 
 
 def test_ports(project):
