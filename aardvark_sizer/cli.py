@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import hand, netlists
+from . import hand, netlists, tables
 
 
 def main(argv=None):
@@ -15,6 +15,7 @@ def main(argv=None):
     render.add_argument("--output", default="build/cells", help="folder of the rendered netlists")
     compare = commands.add_parser("hand", help="compare the hand calculation of a cell with ngspice at tt")
     compare.add_argument("cell", choices=["ota"])
+    tables.add_arguments(commands.add_parser("tables", help="simulate the gm/ID tables of nfet_01v8 and pfet_01v8, one ngspice run per corner"))
     arguments = parser.parse_args(argv)
 
     root = Path(arguments.root)
@@ -31,6 +32,8 @@ def main(argv=None):
             print(f"wrote {path}")
     elif arguments.command == "hand":
         return hand_command(root)
+    elif arguments.command == "tables":
+        return tables_command(root, arguments)
     return 0
 
 
@@ -49,6 +52,17 @@ def hand_command(root):
     for name, hand_value, simulated_value, ratio in misses:
         print(f"miss: {name} hand {hand_value:.4g} against ngspice {simulated_value:.4g} (ratio {ratio:.2f})")
     return 1 if misses else 0
+
+
+def tables_command(root, arguments):
+    try:
+        grid = tables.make_grid(arguments.lengths, arguments.vds, arguments.temperatures, arguments.gate_steps)
+        runs = root / arguments.runs if arguments.runs else None
+        tables.build(arguments.corners, grid, root / arguments.output, runs, tables.command_line(arguments))
+    except tables.TableError as error:
+        print(f"aardvark-sizer: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
