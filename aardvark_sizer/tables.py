@@ -8,6 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+from scipy.optimize import brentq
 from spicelib import RawRead
 
 from . import spice
@@ -388,3 +390,171 @@ def build(corners, grid, output, runs=None, command="aardvark-sizer tables", rep
             (folder / "gmid.log").write_text("".join(outputs[corner]))
     report(f"{len(corners)} corners in {time.monotonic() - began:.1f} s")
     return written
+
+
+@dataclass(frozen=True)
+class Table:
+    corner: str
+    grid: Grid
+    values: np.ndarray
+
+    def index(self, device, temperature):
+        if device not in DEVICES:
+            raise TableError(f"no device {device} in the table, it holds {', '.join(DEVICES)}")
+        for index, known in enumerate(self.grid.temperatures):
+            if abs(known - temperature) < 1e-9:
+                return DEVICES.index(device), index
+        listed = ", ".join(f"{known:g}" for known in self.grid.temperatures)
+        raise TableError(f"temperature {temperature:g} C is not in the table at {self.corner} ({listed} C)")
+
+    def point(self, device, temperature, length, vds, vgs):
+        """The values at one grid point, at the table's width."""
+        device_index, temperature_index = self.index(device, temperature)
+        found = []
+        for name, axis, value in (("length", self.grid.lengths, length), ("vds", self.grid.drain_voltages, vds), ("vgs", self.grid.gate_voltages, vgs)):
+            matches = [index for index, known in enumerate(axis) if abs(known - value) < 1e-9]
+            if not matches:
+                raise TableError(f"{name} {value:g} is not a grid point of the table")
+            found.append(matches[0])
+        row = self.values[device_index, temperature_index, found[0], found[1], found[2]]
+        return dict(zip(QUANTITIES, row))
+
+    def curves(self, device, temperature, length, vds):
+        """Every quantity against the gate sweep at one length and drain voltage, interpolated in log L and VDS."""
+        device_index, temperature_index = self.index(device, temperature)
+        data = self.values[device_index, temperature_index]
+        positive = np.all(data > 0, axis=(0, 1, 2))
+        data = np.where(positive, np.log(np.where(data > 0, data, 1)), data)
+
+        # interpolate over axes of two or more values
+        axes = []
+        coordinates = []
+        for name, unit, grid_values, value in (("L", "um", self.grid.lengths, length), ("VDS", "V", self.grid.drain_voltages, vds)):
+            low, high = grid_values[0], grid_values[-1]
+            if not low - 1e-9 <= value <= high + 1e-9:
+                raise TableError(f"{name} = {value:g} {unit} is outside the table's {low:g} to {high:g} {unit} for {device} at {self.corner}")
+            if len(grid_values) == 1:
+                data = np.take(data, 0, axis=len(axes))
+                continue
+            axis = np.log(grid_values) if name == "L" else np.array(grid_values)
+            axes.append(axis)
+            coordinates.append(min(max(np.log(value) if name == "L" else value, axis[0]), axis[-1]))
+        if axes:
+            data = RegularGridInterpolator(tuple(axes), data)(np.array([coordinates]))[0]
+        return data, positive
+
+    def look_up(self, device, temperature, length, vds, gm_id):
+        """VGS and every quantity per um of width where gm/ID meets the target.
+
+        Temperature must be one of the table's, L (um) and VDS (V) within its grid. The
+        returned dict holds vgs, gm_id and QUANTITIES, with currents, conductances,
+        capacitances and noise densities per um of width.
+        """
+        data, positive = self.curves(device, temperature, length, vds)
+        gates = self.grid.gate_voltages
+        actual = np.where(positive, np.exp(data), data)
+        ratio = actual[:, QUANTITIES.index("gm")] / actual[:, QUANTITIES.index("id")]
+
+        # check the target from the peak to the sweep end
+        peak = int(np.argmax(ratio))
+        where = f"{device} at L = {length:g} um, VDS = {vds:g} V, {temperature:g} C, {self.corner}"
+        if peak > len(ratio) - 2:
+            raise TableError(f"gm/ID does not fall with VGS for {where}")
+        low, high = float(np.min(ratio[peak:])), float(ratio[peak])
+        if not low <= gm_id <= high:
+            raise TableError(f"gm/ID {gm_id:g} /V is outside the table's {low:.4g} to {high:.4g} /V for {where}")
+
+        # The pfet's gm/ID has a hump in moderate inversion at some lengths and
+        # temperatures, so a target can be met more than once. Take the crossing
+        # at the highest VGS, bracketed by two gate steps.
+        crossings = [index for index in range(peak, len(ratio) - 1) if (ratio[index] - gm_id) * (ratio[index + 1] - gm_id) <= 0]
+        bracket = crossings[-1]
+        curve = PchipInterpolator(gates, ratio)
+        vgs = brentq(lambda gate: curve(gate) - gm_id, gates[bracket], gates[bracket + 1], xtol=1e-9)
+        found = {"vgs": float(vgs), "gm_id": float(gm_id)}
+        for index, quantity in enumerate(QUANTITIES):
+            value = float(PchipInterpolator(gates, data[:, index])(vgs))
+            found[quantity] = float(np.exp(value)) if positive[index] else value
+        found["gm"] = gm_id * found["id"]
+        for quantity in SCALED:
+            found[quantity] /= self.grid.width
+        return found
+
+
+def read_table(path):
+    """One table file as written by write_table, checked for a full grid."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2 or not lines[0].startswith("# written by "):
+        raise TableError(f"{path}: not a table written by aardvark-sizer tables")
+    settings = dict(item.split("=", 1) for item in lines[1][1:].split() if "=" in item)
+    try:
+        corner = settings["corner"]
+        width = float(settings["width_um"])
+        gate_steps = int(settings["gate_steps"])
+        flicker = float(settings["flicker_hz"])
+    except (KeyError, ValueError):
+        raise TableError(f"{path}: garbled settings line: {lines[1]}") from None
+    if flicker != FLICKER_HZ:
+        raise TableError(f"{path}: flicker noise at {flicker:g} Hz, not {FLICKER_HZ:g} Hz")
+    rows = [line for line in lines if not line.startswith("#")]
+    if not rows or rows[0] != ",".join(COLUMNS):
+        raise TableError(f"{path}: the column line is not {','.join(COLUMNS)}")
+
+    # parse every row
+    devices = []
+    numbers = []
+    for number, line in enumerate(rows[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(COLUMNS) or fields[0] not in DEVICES:
+            raise TableError(f"{path}: garbled row {number}: {line}")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise TableError(f"{path}: garbled row {number}: {line}") from None
+        if not all(np.isfinite(values)):
+            raise TableError(f"{path}: value is not finite in row {number}: {line}")
+        devices.append(DEVICES.index(fields[0]))
+        numbers.append(values)
+    if not numbers:
+        raise TableError(f"{path}: no rows")
+    numbers = np.array(numbers)
+    devices = np.array(devices)
+
+    # rebuild the grid, place every row
+    try:
+        table_grid = make_grid(np.unique(numbers[:, 1]), np.unique(numbers[:, 2]), np.unique(numbers[:, 0]), gate_steps)
+    except TableError as error:
+        raise TableError(f"{path}: {error}") from None
+    table_grid = Grid(table_grid.lengths, table_grid.drain_voltages, table_grid.temperatures, gate_steps, width)
+    expected = int(np.prod(table_grid.shape))
+    if len(numbers) != expected:
+        raise TableError(f"{path}: {len(numbers)} rows where the grid makes {expected}")
+    values = np.full(table_grid.shape + (len(QUANTITIES),), np.nan)
+    filled = np.zeros(table_grid.shape, dtype=bool)
+    axes = (table_grid.temperatures, table_grid.lengths, table_grid.drain_voltages, table_grid.gate_voltages)
+    for device, row in zip(devices, numbers):
+        place = [device]
+        for axis, value in zip(axes, row[:4]):
+            matches = np.flatnonzero(np.abs(np.array(axis) - value) < 1e-6)
+            if len(matches) != 1:
+                raise TableError(f"{path}: row at {value:g} is off the grid")
+            place.append(int(matches[0]))
+        place = tuple(place)
+        if filled[place]:
+            raise TableError(f"{path}: a grid point is given twice")
+        filled[place] = True
+        values[place] = row[4:]
+    if not filled.all():
+        raise TableError(f"{path}: grid points are missing")
+    return Table(corner, table_grid, values)
+
+
+def load(folder, corner):
+    """The table of one corner from a folder that aardvark-sizer tables wrote."""
+    path = table_path(folder, corner)
+    if not path.is_file():
+        raise TableError(f"no table for corner {corner} in {folder}, run aardvark-sizer tables")
+    return read_table(path)
