@@ -28,6 +28,7 @@ Both commands create the Python environment in `.venv` on first use. `.ci/run` a
 |---|---|
 | `aardvark-sizer netlists` | renders `build/cells/*.spice` from `aardvark_sizer/templates/` and `sizes/*.json` |
 | `aardvark-sizer hand ota` | compares the amplifier's hand calculation with ngspice at tt and lists every miss over 30 % |
+| `aardvark-sizer tables` | simulates the gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff and -40, 27 and 85 C into `build/gmid/gmid_CORNER.csv`, which `aardvark_sizer.tables.load` reads for look-ups |
 
 A missing or garbled sizes file stops `netlists` with a one-line error and writes nothing.
 
