@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import budget, hand, kit, netlists
+from . import budget, hand, kit, netlists, tables
 from .specification import SpecificationError
 
 
@@ -17,6 +17,7 @@ def main(argv=None):
     compare = commands.add_parser("hand", help="compare the hand calculation of a cell with ngspice at tt")
     compare.add_argument("cell", choices=["ota"])
     commands.add_parser("budget", help="print the front-end arithmetic, the bias headroom, the loop gain and the supply current")
+    tables.add_arguments(commands.add_parser("tables", help="simulate the gm/ID tables of nfet_01v8 and pfet_01v8, one ngspice run per corner"))
     arguments = parser.parse_args(argv)
 
     root = Path(arguments.root)
@@ -35,6 +36,8 @@ def main(argv=None):
         return hand_command(root)
     elif arguments.command == "budget":
         return budget_command(root)
+    elif arguments.command == "tables":
+        return tables_command(root, arguments)
     return 0
 
 
@@ -63,6 +66,17 @@ def hand_command(root):
     for name, hand_value, simulated_value, ratio in misses:
         print(f"miss: {name} hand {hand_value:.4g} against ngspice {simulated_value:.4g} (ratio {ratio:.2f})")
     return 1 if misses else 0
+
+
+def tables_command(root, arguments):
+    try:
+        grid = tables.make_grid(arguments.lengths, arguments.vds, arguments.temperatures, arguments.gate_steps)
+        runs = root / arguments.runs if arguments.runs else None
+        tables.build(arguments.corners, grid, root / arguments.output, runs, tables.command_line(arguments))
+    except tables.TableError as error:
+        print(f"aardvark-sizer: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
