@@ -6,9 +6,9 @@ PYTHON = $(VENV)/bin/python
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = ota
 
-.PHONY: all venv netlists layout signoff test clean
+.PHONY: all venv budget tables netlists layout signoff test clean
 
-all: signoff
+all: budget tables signoff
 
 # python environment
 venv: $(VENV)/.installed
@@ -18,6 +18,13 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
+
+# channel budget and gm/ID tables
+budget: venv
+	$(PYTHON) -m aardvark_sizer.cli budget
+
+tables: venv
+	$(PYTHON) -m aardvark_sizer.cli tables
 
 # cell netlists
 netlists: venv

@@ -44,9 +44,10 @@ class Channel:
     transfer_currents_a: tuple = tuple(step * 2e-6 for step in range(-8, 9))
     pixel_capacitance_f: float = 2e-12
     comparator_load_f: float = 1e-12
-    # weak-inversion slope factor of the input pair, the lowest that the gm/ID tables give
-    slope_factor: float = 1.3
-    nonlinearity_margin: float = 2.0
+    # weak-inversion slope factor of the input pair, at or below what the gm/ID tables give
+    slope_factor: float = 1.4
+    # share of the nonlinearity row for the pair's bend, the rest for the gain drop over the swing
+    pair_share: float = 0.5
     bias_grid_a: float = 1e-6
     mirror_ratio: int = 10
     # ota_ac supply_ua at tt on the extracted ota (signoff run of the hand-sized amplifier)
@@ -221,14 +222,14 @@ def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + KELVIN) / CHARGE
 
 
-def integrator_outputs(gm, slope_voltage, resistance_half, channel, values):
+def integrator_outputs(gm, slope_voltage, resistance_half, capacitor, channel, values):
     """Output change after the integration for each input current, with a tanh input pair.
 
     The sign is taken so that a current into the pixel node gives a positive change. A pair in weak
     inversion bends most for its gm, so this bounds the bend of a real pair.
     """
     tail = gm * 2 * slope_voltage
-    share = values.integrating_capacitor_f / (values.integrating_capacitor_f + channel.comparator_load_f)
+    share = capacitor / (capacitor + channel.comparator_load_f)
     outputs = []
     for current in channel.transfer_currents_a:
 
@@ -238,7 +239,7 @@ def integrator_outputs(gm, slope_voltage, resistance_half, channel, values):
         span = abs(current) * resistance_half + 1e-9
         voltage = brentq(balance, -span, span, xtol=1e-15)
         charge = (current - voltage / resistance_half) * values.integration_time_s - channel.pixel_capacitance_f * voltage
-        outputs.append(charge / values.integrating_capacitor_f - voltage)
+        outputs.append(charge / capacitor - voltage)
     return outputs
 
 
@@ -254,9 +255,28 @@ def nonlinearity_pct(currents, outputs, swing_v=1.0):
     return float(numpy.max(numpy.abs(outputs - (slope * currents + offset)))) / swing_v * 100
 
 
-def loop_gain(gm, resistance_half, channel, values):
-    capacitor = values.integrating_capacitor_f
+def loop_gain(gm, resistance_half, capacitor, channel):
     return gm * resistance_half * capacitor / (capacitor + channel.comparator_load_f)
+
+
+def cubic_bend_pct(currents):
+    """Bend of x^3 over the transfer's currents, scaled to 1 at the largest current."""
+    largest = max(abs(current) for current in currents)
+    points = [current / largest for current in currents]
+    return nonlinearity_pct(points, [point**3 for point in points])
+
+
+def gain_bend_pct(end_gain, end_voltage, resistance_half, capacitor, channel, values):
+    """Bend from an amplifier gain that falls with the square of the output excursion to end_gain at end_voltage.
+
+    The input error out / A(out) grows as the cube of the output. Over a linear ramp it leaves the
+    pixel node's charge short by its time average (a quarter of the final error) through R/2, by its
+    final value on the pixel capacitance, and it adds to the output once more.
+    """
+    if not end_gain > 0:
+        raise BudgetError(f"end gain {end_gain!r} must be positive")
+    factor = 1 + channel.pixel_capacitance_f / capacitor + values.integration_time_s / (4 * resistance_half * capacitor)
+    return factor * end_voltage / end_gain * cubic_bend_pct(channel.transfer_currents_a)
 
 
 @dataclass
@@ -267,16 +287,18 @@ class LoopNeed:
     loop_gain: float
     fraction: float
     nonlinearity_pct: float
+    end_voltage: float
+    end_gain: float
 
 
-def loop_need(corner, resistance, channel, values):
-    """The least gm, and its loop gain, that keep the bend within the row by the margin."""
+def loop_need(corner, resistance, capacitor, channel, values):
+    """The least gm and end-of-swing gain that keep their shares of the nonlinearity row."""
     half = resistance / 2
     slope_voltage = channel.slope_factor * thermal_voltage(corner.temp)
-    target = values.nonlinearity_limit_pct / channel.nonlinearity_margin
+    target = values.nonlinearity_limit_pct * channel.pair_share
 
     def bend(gm):
-        outputs = integrator_outputs(gm, slope_voltage, half, channel, values)
+        outputs = integrator_outputs(gm, slope_voltage, half, capacitor, channel, values)
         return nonlinearity_pct(channel.transfer_currents_a, outputs, channel.swing_v)
 
     low, high = 1e-6, 1e-1
@@ -288,8 +310,28 @@ def loop_need(corner, resistance, channel, values):
             low = middle
         else:
             high = middle
-    gain = loop_gain(high, half, channel, values)
-    return LoopNeed(corner, half, high, gain, gain / (1 + gain), bend(high))
+    gain = loop_gain(high, half, capacitor, channel)
+
+    # least gain at the ends of the swing, where the bend is linear in 1 / A
+    end_voltage = max(abs(output) for output in integrator_outputs(high, slope_voltage, half, capacitor, channel, values))
+    share = values.nonlinearity_limit_pct * (1 - channel.pair_share)
+    end_gain = gain_bend_pct(1.0, end_voltage, half, capacitor, channel, values) / share
+    return LoopNeed(corner, half, high, gain, gain / (1 + gain), bend(high), end_voltage, end_gain)
+
+
+def integrator_capacitor(rows, channel, values):
+    """Ci that gives the full swing at tt for the current that reaches it, with the least gm found there."""
+    tt = next((row for row in rows if row.corner.name == "tt"), None)
+    if tt is None:
+        raise BudgetError("no tt corner to size Ci at")
+    capacitor = values.integrating_capacitor_f
+    for _ in range(20):
+        need = loop_need(tt.corner, tt.resistance, capacitor, channel, values)
+        scaled = capacitor * 2 * need.end_voltage / channel.swing_v
+        if abs(scaled - capacitor) < 1e-4 * capacitor:
+            return scaled
+        capacitor = scaled
+    raise BudgetError("Ci does not settle for the full swing")
 
 
 # Supply current
@@ -321,6 +363,7 @@ class Budget:
     bias_a: float
     rows: list
     widths: list
+    capacitor: float
     needs: list
     supplies: dict
 
@@ -345,9 +388,10 @@ def run(root, channel=Channel(), paper=Paper(), resistor=None):
     width, length, bias = max(widths, key=lambda entry: (entry[2], -entry[0]))
     length, rows = headroom(resistor, specification.corners, nominal, bias, width, channel, values)
 
-    needs = [loop_need(row.corner, row.resistance, channel, values) for row in rows]
+    capacitor = integrator_capacitor(rows, channel, values)
+    needs = [loop_need(row.corner, row.resistance, capacitor, channel, values) for row in rows]
     supplies = {row.corner.name: supply(row, channel, values) for row in rows}
-    return Budget(values, paper_figures(paper), width, length, bias, rows, widths, needs, supplies)
+    return Budget(values, paper_figures(paper), width, length, bias, rows, widths, capacitor, needs, supplies)
 
 
 def report(budget, channel=Channel()):
@@ -385,11 +429,15 @@ def report(budget, channel=Channel()):
         lines.append(f"{width:5.2f} {length:7.2f} {bias * 1e6:9.1f} uA")
 
     # loop gain
-    lines += ["", f"Integrator loop gain for a bend of at most {values.nonlinearity_limit_pct / channel.nonlinearity_margin:g} % "
-              f"(Ci {values.integrating_capacitor_f * 1e12:.1f} pF, load {channel.comparator_load_f * 1e12:g} pF, tanh pair with n = {channel.slope_factor})"]
-    lines.append(f"{'corner':<8} {'R/2 kOhm':>9} {'gm uS':>8} {'loop gain':>10} {'k':>6}")
+    pair = values.nonlinearity_limit_pct * channel.pair_share
+    lines += ["", f"Integrator: loop gain for a pair bend of at most {pair:g} %, gain at the swing ends for the other {values.nonlinearity_limit_pct - pair:g} %",
+              f"(Ci {budget.capacitor * 1e12:.2f} pF for {channel.swing_v:g} V at tt, load {channel.comparator_load_f * 1e12:g} pF, tanh pair with n = {channel.slope_factor})"]
+    lines.append(f"{'corner':<8} {'R/2 kOhm':>9} {'gm uS':>8} {'loop gain':>10} {'k':>6} {'end V':>6} {'end gain dB':>12}")
     for need in budget.needs:
-        lines.append(f"{need.corner.name:<8} {need.resistance_half / 1e3:>9.3f} {need.gm * 1e6:>8.1f} {need.loop_gain:>10.2f} {need.fraction:>6.3f}")
+        lines.append(
+            f"{need.corner.name:<8} {need.resistance_half / 1e3:>9.3f} {need.gm * 1e6:>8.1f} {need.loop_gain:>10.2f} "
+            f"{need.fraction:>6.3f} {need.end_voltage:>6.3f} {20 * math.log10(need.end_gain):>12.1f}"
+        )
 
     # supply
     names = ["tt", max(budget.supplies, key=lambda name: sum(budget.supplies[name][0].values()))]

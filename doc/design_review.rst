@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
+The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, by the runs named in their rows. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
 
 Severity is the worst outcome if the fix were left out:
 
 - high: the circuit fails a row of the specification at some corner or sample.
 - medium: the circuit can meet its rows, but a testbench or check cannot see the fault, so its result cannot be trusted.
-- low: only the flow or CI breaks, and no figure is wrong.
+- low: only the flow or CI breaks, and no figure is wrong, or only a stretch row fails.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ Severity is the worst outcome if the fix were left out:
      - A 100/1 pfet_01v8 with its gate at 0.9 V and 5 uA needs its source at 1.87 V at tt and 2.01 V at ss_cold, above the 1.8 V rail. A pair short enough to fit would miss the matching and flicker noise that the rows need, so gain, noise and every calibration row fail at every corner.
      - high
      - ``ota`` has an NMOS input pair that folds into PMOS cascodes. The gm/ID tables are swept at −40, 27 and 85 °C inside each corner's model load, so the sizer can check saturation at ss_cold and ff_hot.
-     - Covered now by ``ota_ac`` and ``ota_noise`` at all seven corners on the extracted netlist in ``signoff run``. The sizer's headroom check at ss_cold and ff_hot, with its test, comes with the gm/ID sizer.
+     - Covered now by ``ota_ac`` and ``ota_noise`` at all seven corners on the extracted netlist in ``signoff run``. The gm/ID tables hold all three temperatures (tests/test_tables.py). The sizer's saturation check at ss_cold and ff_hot, with its test, comes with the gm/ID sizer.
    * - **DR-2** A window fixed in volts around ``vref`` moves with offsets and with ``Ci``.
      - After reset ``out`` sits at ``vref`` plus the amplifier offset (σ of 1 to 2 mV) and the reset step (about 1 mV). A ±3.97 mV window then lies at −0.81 to +0.19 LSB in a 2.5 mV sample, and a run of 40 samples will almost surely fail. ``Ci`` moves by +13 % at the ss corners and −12 % at the ff corners, which widens the window to ±0.56 LSB or narrows it to ±0.44 LSB, where some offsets have no code inside.
      - high
@@ -37,7 +37,7 @@ Severity is the worst outcome if the fix were left out:
      - res_xhigh_po at ff_hot is 0.745 of its tt value, so a bias of about 122 uA becomes 164 uA and the −10 % pixel needs 18.2 uA (72 LSB). The DAC stops at 63, which leaves 9 LSB, and resistor-pair mismatch (3 % σ at 1 um width) and the amplifier offset add more. A state machine that counts past 63 wraps into the sign bit.
      - high
      - ``aardvark-sizer budget`` holds a headroom sum to at most 15.52 uA at every locked corner at its own temperature. The sum is the largest offset, the amplifier offset times 2/R, 3σ of resistor-pair mismatch and half an LSB, from the kit's sheet resistance corners, tc1, tc2 and mismatch constant. The resistor area comes from the same budget. The state machine saturates at ±63.
-     - Covered by the headroom sum of ``aardvark-sizer budget``, tests/test_budget.py, at ff_hot with the kit's values and with one case just past 15.52 uA. ``calibration`` with the −10 % pixel at ff_hot and a state-machine test at ±63 come with the calibration loop.
+     - Covered now by the headroom sum of ``aardvark-sizer budget`` and tests/test_budget.py, at ff_hot with the kit's values and with one case just past 15.52 uA. The sum chooses 82 uA with 5.73 um wide resistors, and ff_hot limits it with 0.05 uA to spare (`the channel budget <budget.md>`_). ``calibration`` with the −10 % pixel at ff_hot and a state-machine test at ±63 come with the calibration loop.
    * - **DR-5** The source path's mirror must match to 1.6 % and is slow to start from off.
      - End-point INL at level 0 is 31.5 times the source-to-sink gain difference, so the INL row holds the mirror to 1.6 % while each full-scale row allows 3 %. A matched PMOS mirror has about 5 pF of gate. Left off during sink or zero codes, it takes about 6 us to reach code +1 against a reset of 250 ns, so the search overshoots around the 0 % pixel. ``dac_static`` runs operating points and cannot see it.
      - high
@@ -83,6 +83,21 @@ Severity is the worst outcome if the fix were left out:
      - medium
      - The trnoise step is 250 ns, aligned to both the ``sample`` instant and the ``clk`` decision.
      - Comes with the co-simulation (pending row ``brief:calibration:cosimulation``): a test of the rms of the difference of the two samples against ``.noise``.
+   * - **DR-14** ngspice drops the temperature coefficient of the res_xhigh_po body.
+     - The kit writes the body's resistance as an expression of node voltages, and ngspice applies no tc1 or tc2 to such a resistor. An operating point of one resistor at ff_hot and 85 °C gives 0.853 of its tt value instead of the 0.744 that the kit's coefficients give. ``calibration`` at ff_hot would then see a −10 % pixel that needs 13 % less DAC current than on silicon, and the DAC's saturation there would not show.
+     - medium
+     - The headroom sum takes the temperature terms from the kit's files, not from a simulation. The hot and cold ``calibration`` runs must add the temperature term of the bolometer and the reference resistor in the testbench, for example as a planted length change.
+     - Covered now by tests/test_budget.py, which compares the resistor with ngspice at ff_hot and checks that the two differ by exactly the body's temperature term. The testbench term comes with ``calibration`` (pending row ``frontend:spec:calibration_residual*``).
+   * - **DR-15** The amplifier's gain drop at the ends of the swing bends the integrator.
+     - The input error out / A(out) leaks charge through R/2 for the whole 250 ns, so a gain that falls towards the ends of the swing bends the transfer. With 60 dB at the ends and much more at the centre, the bend is about 0.05 %, half the nonlinearity row. The hand-sized ``ota`` gives 59 dB at 0.33 V and 1.47 V at the hot corners.
+     - high
+     - ``aardvark-sizer budget`` splits the row in two halves, one for the pair's bend (the loop gain) and one for the gain drop (the least gain at the ends of the swing, about 60 dB at every corner), and the amplifier is sized for both.
+     - Covered by tests/test_budget.py, which checks the gain-drop model against an ngspice integrator with the same output conductance. ``ctia_transfer`` on the extracted ``ctia`` comes with the integrator (pending row ``frontend:spec:integrator_nonlinearity*``).
+   * - **DR-16** The supply stretch row cannot hold with a 10:1 DAC core and the chosen bias.
+     - The channel draws the amplifier's 106 uA, the 82 uA bias through the reference resistor and ten times the DAC's output current in the DAC core, 91 uA for the −10 % pixel at tt. The total is about 300 uA at tt and 360 uA at ff_hot against the stretch row of 150 uA, and even the 0 % pixel needs over 200 uA.
+     - low
+     - None in this release. The 10:1 count of equal mirror units is the DAC's matching scheme, and the bias sets the signal current, so the row stays a printed stretch figure.
+     - The supply sum of ``aardvark-sizer budget``, which CI prints. ``channel_supply`` comes with the channel (pending row ``brief:stretch:supply_current``).
 
 Checks of the second review
 ---------------------------

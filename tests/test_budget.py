@@ -204,10 +204,10 @@ def test_loop_need_is_least(result, specification):
     channel = budget.Channel()
     need = next(entry for entry in result.needs if entry.corner.name == "tt")
     slope = channel.slope_factor * budget.thermal_voltage(27)
-    target = values.nonlinearity_limit_pct / channel.nonlinearity_margin
+    target = values.nonlinearity_limit_pct * channel.pair_share
 
     def bend(gm):
-        outputs = budget.integrator_outputs(gm, slope, need.resistance_half, channel, values)
+        outputs = budget.integrator_outputs(gm, slope, need.resistance_half, result.capacitor, channel, values)
         return budget.nonlinearity_pct(channel.transfer_currents_a, outputs)
 
     assert bend(need.gm) <= target < bend(need.gm * 0.98)
@@ -233,13 +233,12 @@ def test_garbled_transfer_fails():
         budget.nonlinearity_pct([0, 1], [0, 1])
 
 
-def test_tanh_integrator_against_ngspice(specification):
-    # the same integrator in ngspice: a tanh transconductor, Ci, load, pixel capacitance and R/2
-    values = budget.design(specification)
+def tanh_integrator(gm, half, capacitor, end_gain, end_voltage, folder):
+    """Output changes of a tanh transconductor integrator in ngspice, with the gain falling as the square of the output."""
     channel = budget.Channel()
-    gm, half = 500e-6, 5e3
+    values = budget.design(Specification(ROOT))
     slope = channel.slope_factor * budget.thermal_voltage(27)
-    predicted = budget.integrator_outputs(gm, slope, half, channel, values)
+    conductance = gm / end_gain / end_voltage**2
     currents = " ".join(f"{current:g}" for current in channel.transfer_currents_a)
     deck = "\n".join([
         "* tanh pair integrator",
@@ -247,31 +246,76 @@ def test_tanh_integrator_against_ngspice(specification):
         "iin 0 pixel dc 0",
         f"rhalf pixel reference {half:g}",
         f"cpixel pixel 0 {channel.pixel_capacitance_f:g}",
-        f"ci pixel out {values.integrating_capacitor_f:g}",
+        f"ci pixel out {capacitor:g}",
         f"cload out 0 {channel.comparator_load_f:g}",
-        f"bpair out 0 i = {gm * 2 * slope:g} * tanh((v(pixel) - 0.9) / {2 * slope:g})",
+        f"bpair out 0 i = {gm * 2 * slope:g} * tanh((v(pixel) - 0.9) / {2 * slope:g}) + {conductance:g} * (v(out) - 0.9)^3",
         ".ic v(out)=0.9 v(pixel)=0.9",
         ".control",
-        "let index = 0",
         f"foreach current {currents}",
         "  alter iin dc = $current",
         f"  tran 0.1n {values.integration_time_s:g} uic",
         "  let change = v(out)[length(v(out)) - 1] - 0.9",
-        "  echo out $&index $&change",
-        "  let index = index + 1",
+        "  echo out $current $&change",
         "  destroy all",
         "end",
         ".endc",
         ".end",
     ]) + "\n"
-    text = spice.run(deck, RUNS / "tanh_integrator", "tanh")
-    simulated = [-float(line.split()[2]) for line in text.splitlines() if line.startswith("out ")]
+    text = spice.run(deck, folder, "tanh")
+    return [-float(line.split()[2]) for line in text.splitlines() if line.startswith("out ")]
+
+
+def test_tanh_integrator_against_ngspice(specification):
+    values = budget.design(specification)
+    channel = budget.Channel()
+    gm, half, capacitor = 500e-6, 5e3, values.integrating_capacitor_f
+    slope = channel.slope_factor * budget.thermal_voltage(27)
+    predicted = budget.integrator_outputs(gm, slope, half, capacitor, channel, values)
+    simulated = tanh_integrator(gm, half, capacitor, 1e12, 0.5, RUNS / "tanh_integrator")
     assert len(simulated) == len(predicted)
     for model, simulation in zip(predicted, simulated):
         assert model == pytest.approx(simulation, rel=0.02, abs=1e-4)
     bend_model = budget.nonlinearity_pct(channel.transfer_currents_a, predicted)
     bend_simulated = budget.nonlinearity_pct(channel.transfer_currents_a, simulated)
     assert bend_model == pytest.approx(bend_simulated, rel=0.15)
+
+
+def test_gain_drop_against_ngspice(specification):
+    # a high loop gain leaves the bend to an end gain of 60 dB
+    values = budget.design(specification)
+    channel = budget.Channel()
+    gm, half, capacitor, end_gain = 3e-3, 5e3, 6.4e-12, 1000
+    slope = channel.slope_factor * budget.thermal_voltage(27)
+    outputs = budget.integrator_outputs(gm, slope, half, capacitor, channel, values)
+    end_voltage = max(abs(output) for output in outputs)
+    pair = budget.nonlinearity_pct(channel.transfer_currents_a, outputs)
+    predicted = pair + budget.gain_bend_pct(end_gain, end_voltage, half, capacitor, channel, values)
+    simulated = tanh_integrator(gm, half, capacitor, end_gain, end_voltage, RUNS / "gain_drop_integrator")
+    bend_simulated = budget.nonlinearity_pct(channel.transfer_currents_a, simulated)
+    assert pair < bend_simulated / 3
+    assert predicted == pytest.approx(bend_simulated, rel=0.15)
+
+
+def test_end_gain_need_meets_its_share(result, specification):
+    values = budget.design(specification)
+    channel = budget.Channel()
+    for need in result.needs:
+        bend = budget.gain_bend_pct(need.end_gain, need.end_voltage, need.resistance_half, result.capacitor, channel, values)
+        assert bend == pytest.approx(values.nonlinearity_limit_pct * (1 - channel.pair_share))
+
+
+def test_capacitor_gives_full_swing_at_tt(result):
+    tt = next(need for need in result.needs if need.corner.name == "tt")
+    assert 2 * tt.end_voltage == pytest.approx(1.0, rel=1e-3)
+
+
+def test_end_gain_just_past_need_fails(result, specification):
+    values = budget.design(specification)
+    channel = budget.Channel()
+    need = result.needs[0]
+    limit = values.nonlinearity_limit_pct * (1 - channel.pair_share)
+    assert budget.gain_bend_pct(need.end_gain * 1.01, need.end_voltage, need.resistance_half, result.capacitor, channel, values) < limit
+    assert budget.gain_bend_pct(need.end_gain * 0.99, need.end_voltage, need.resistance_half, result.capacitor, channel, values) > limit
 
 
 # Supply and command
@@ -295,3 +339,28 @@ def test_budget_command_without_kit_fails(tmp_path):
     done = subprocess.run([sys.executable, "-m", "aardvark_sizer.cli", "budget"], cwd=ROOT, capture_output=True, text=True, env=environment)
     assert done.returncode == 1
     assert "nokit" in done.stderr
+
+
+def test_landed_amplifier_inside_the_pair_bound(specification):
+    # the hand-sized ota as an integrator at tt with ideal Ci, resistors and reset
+    netlist = ROOT / "build/cells/ota.spice"
+    assert netlist.is_file(), "run aardvark-sizer netlists first"
+    deck = spice.bench_deck(ROOT / "tests/cases/integrator_bend.sp", netlist)
+    text = spice.run(deck, RUNS / "integrator_bend", "integrator_bend")
+    gm = spice.figures(text)["gm_input"]
+    steps = [line.split() for line in text.splitlines() if line.startswith("step ")]
+    currents = [float(step[1].replace("u", "e-6")) for step in steps]
+    outputs = [-float(step[2]) for step in steps]
+    assert currents == pytest.approx(list(budget.Channel().transfer_currents_a))
+    simulated = budget.nonlinearity_pct(currents, outputs)
+
+    values = budget.design(specification)
+    channel = budget.Channel()
+    slope = channel.slope_factor * budget.thermal_voltage(27)
+    bound = budget.nonlinearity_pct(currents, budget.integrator_outputs(gm, slope, 5e3, 8e-12, channel, values))
+    assert bound / 3 < simulated <= bound
+
+    # share of the current reaching Ci, from the slope over the 248 ns after the reset opens
+    fraction = budget.numpy.polyfit(currents, outputs, 1)[0] * 8e-12 / 248e-9
+    gain = budget.loop_gain(gm, 5e3, 8e-12, channel)
+    assert fraction == pytest.approx(gain / (1 + gain), rel=0.05)

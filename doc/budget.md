@@ -1,0 +1,105 @@
+# Channel budget
+
+`aardvark-sizer budget` computes the values that every cell of the channel is sized against. It reproduces the front-end arithmetic of A CMOS Readout Circuit for Uncooled Micro-Bolometer Arrays (Section II.1, equation (1), and Section III.2, equation (2)), derives the channel's own values from the specification, chooses the bolometer bias current from a headroom sum at every corner, states the loop gain that the integrator's amplifier must reach, and adds up the supply current branch by branch. Run it from the project folder:
+
+```
+aardvark-sizer budget
+```
+
+It reads the corners and rows from `signoff/frontend.toml` and the limits file that it includes, and the res_xhigh_po model from the kit under `$PDK_ROOT`. A missing or garbled kit file, a row in an unexpected unit, or a headroom sum that no bias can meet stops it with one line on stderr and exit status 1. The figures below come from the run of `aardvark-sizer budget` on the commit that added this document, and CI prints the same output.
+
+## Front-end arithmetic
+
+The equations are written once with sympy in `aardvark_sizer/arithmetic.py`, so a test can also solve them for another unknown (the current from `Ci`, or the frame rate from the pixel rate). Every input must be a positive number, and a zero, negative or missing one stops the calculation with an error.
+
+| quantity | paper | channel | how it follows |
+|---|---|---|---|
+| pixel rate | 1.966 MHz | 1.966 MHz | 256 × 256 pixels at 30 Hz |
+| clock rate | 2 MHz | 2 MHz | the pixel rate rounded up to a whole MHz |
+| integration time | 250 ns | 250 ns | half a clock period |
+| self-heating current in the window | 0.116 uA | 0.116 uA | 0.463 uA per us over the integration time |
+| integrating capacitor | 10.4 pF | 8.0 pF | Q = `Ci` × ΔV = I × Δt, with 41.6 uA over 1 V, and 16 uA over half of the 1.0 V swing |
+| residual after calibration | 0.325 uA | 0.127 uA | half an LSB |
+
+The paper counts 2^7 steps over twice its span, so its half LSB is 41.6 uA / 2^7. The channel's full scale is the current at magnitude code 63, the midpoint of the full-scale rows (15.52 uA to 16.48 uA), so its LSB is 16 uA / 63 = 0.254 uA and half an LSB is 0.127 uA.
+
+## Bias headroom
+
+The DAC must cancel the largest pixel offset at every corner, so the bias current is limited by a headroom sum at each corner of the specification, at that corner's temperature:
+
+    largest planted offset + amplifier offset × 2/R + 3σ of the resistor pair + half an LSB ≤ 15.52 uA
+
+| term | value used |
+|---|---|
+| largest planted offset | a bolometer 10 % low carries 1/0.9 of the bias, so 11.1 % of the bias at that corner |
+| amplifier offset | 6 mV, the bound of the project's row `amplifier_offset_mismatch` (three sigma) |
+| 3σ of the resistor pair | 3 × √2 × the kit's matching constant / √(W·L), times the bias at that corner |
+| half an LSB | 0.127 uA |
+| limit | 15.52 uA, the lowest full scale that the DAC rows allow |
+
+The resistance at each corner comes from the kit's own model of sky130_fd_pr__res_xhigh_po: the sheet resistance and head factor of the nominal, low and high corners, the body and head equations, tc1, tc2 and tnom of the body and the heads, the line-width bias of each process corner and the matching constant. `aardvark_sizer/kit.py` reads each of these from the files under `$PDK_ROOT/sky130A/libs.tech/combined` and evaluates the kit's expressions with sympy, so no kit value is written in the project. The voltage and substrate terms of the model are left out, because they change the resistance by less than 0.05 % at 0.9 V.
+
+The bias is set at tt and 27 °C, where the resistor is 0.9 V over the bias current. The tool tries each of the kit's fixed widths, finds the largest bias on a 1 uA grid that holds the sum at every corner, and keeps the widest resistor, because its matching term is the smallest.
+
+| corner | temp (°C) | R (kΩ) | bias (uA) | planted (uA) | amplifier (uA) | 3σ pair (uA) | half LSB (uA) | sum (uA) | margin (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 10.976 | 82.00 | 9.111 | 1.093 | 1.207 | 0.127 | 11.539 | 3.981 |
+| ss_hot | 85 | 10.817 | 83.20 | 9.245 | 1.109 | 1.225 | 0.127 | 11.706 | 3.814 |
+| ss_cold | −40 | 14.975 | 60.10 | 6.678 | 0.801 | 0.885 | 0.127 | 8.491 | 7.029 |
+| ff_hot | 85 | 8.165 | 110.22 | 12.247 | 1.470 | 1.623 | 0.127 | 15.467 | 0.053 |
+| ff_cold | −40 | 10.889 | 82.65 | 9.184 | 1.102 | 1.217 | 0.127 | 11.630 | 3.890 |
+| sf | 27 | 10.976 | 82.00 | 9.111 | 1.093 | 1.207 | 0.127 | 11.539 | 3.981 |
+| fs | 27 | 10.976 | 82.00 | 9.111 | 1.093 | 1.207 | 0.127 | 11.539 | 3.981 |
+
+ff_hot limits, because the low sheet-resistance corner and the body's tc1 of −2.32e-3 per K put the resistor at 0.744 of its tt value. The chosen bias is 82 uA at tt, with the bolometer and the reference resistor each 10.98 kΩ, drawn as res_xhigh_po 5.73 um wide and 31.2 um long. Narrower resistors match worse and allow less bias:
+
+| width (um) | length (um) | largest bias (uA) |
+|---|---|---|
+| 0.35 | 3.34 | 37 |
+| 0.69 | 5.62 | 51 |
+| 1.41 | 9.53 | 64 |
+| 2.85 | 17.01 | 74 |
+| 5.73 | 31.20 | 82 |
+
+Note that ngspice does not apply the body's tc1 and tc2 of res_xhigh_po, because the body's value in the kit is an expression of node voltages (the kit's issue "ngspice does not apply tc1, tc2 to resistors with equation for r" describes the same). In simulation the resistor at ff_hot is therefore 0.853 of its tt value, not 0.744, and only the heads change with temperature. The headroom sum keeps the kit's temperature terms, because they describe the silicon. The test `tests/test_budget.py::test_resistor_at_ff_hot_against_ngspice` runs an operating point of one resistor at ff_hot and 85 °C, matches the model without the body's temperature term to 0.2 %, and checks that the two differ by exactly that term. A swapped resistance corner is 35 % off and fails it.
+
+## Loop gain of the integrator
+
+The pixel node carries both resistors, so it is held at `vref` through R/2 and the amplifier must drive the output ramp with a small input error. With a single stage, the flat loop gain in the integration band is
+
+    T = gm × R/2 × Ci / (Ci + C_load)
+
+and only k = T / (1 + T) of the pixel current reaches `Ci`. The input error moves the pair away from balance, so gm falls as the current rises and the transfer bends. The tool bounds the bend by a pair in weak inversion, whose output current is I_tail × tanh(v / 2nU_T). For a given gm this is the most compressive pair, so a real pair in moderate inversion bends less. For each input current of the transfer (−16 uA to +16 uA in 2 uA steps) it solves the pixel node's balance, integrates the current left for `Ci` over 250 ns less the charge on the 2 pF pixel node, and takes the largest deviation from the least-squares line in percent of 1.0 V. The least gm that keeps this under half the nonlinearity row (0.05 %) is:
+
+| corner | R/2 (kΩ) | gm (uS) | loop gain T | k |
+|---|---|---|---|---|
+| tt | 5.488 | 918.6 | 4.48 | 0.818 |
+| ss_hot | 5.408 | 782.2 | 3.76 | 0.790 |
+| ss_cold | 7.488 | 1092.1 | 7.27 | 0.879 |
+| ff_hot | 4.083 | 782.2 | 2.84 | 0.739 |
+| ff_cold | 5.444 | 1145.8 | 5.55 | 0.847 |
+| sf | 5.488 | 918.6 | 4.48 | 0.818 |
+| fs | 5.488 | 918.6 | 4.48 | 0.818 |
+
+The cold corners need the most gm, because U_T is smallest there, and ss_cold also has the highest R/2 (resistance corner high and the negative tc1). A lower bias raises R/2 and with it T, but the bend follows the input error I × R/2 / (1 + T), which grows with R/2 as well. The table is the target of the amplifier's sizing in the next release.
+
+The bound was compared with two integrator runs of the hand-sized amplifier at tt (ideal `Ci` and resistors, 250 ns after a 250 ns reset). At its own loop gain of 1.9 the bound gives 0.27 % against 0.118 % simulated, and at a loop gain of 4.6 (three times the amplifier current) it gives 0.046 % against 0.032 %. The test `tests/test_budget.py::test_tanh_integrator_against_ngspice` runs the same tanh integrator in ngspice and matches the outputs to 2 % and the bend to 15 %. The slope factor n = 1.3 is the lowest that the gm/ID tables give in weak inversion, which makes the bound conservative.
+
+## Supply current
+
+The stretch row `supply_current` (at most 150 uA) is the average current that `channel` draws from `vdd`. It counts the amplifier, the reference resistor (the bias flows from `vdd` through it into the pixel node), the DAC core, the DAC's standing current and the comparator. It does not count the currents into `ibias` and `iref`, which come from outside the channel, or the bolometer's own current, which is the reference resistor's current on its way to `vss`. The DAC core draws ten times the output current, because the output mirror is ten input units against one output unit, so the core current follows the pixel offset that the DAC cancels.
+
+| branch | tt (uA) | ff_hot (uA) |
+|---|---|---|
+| amplifier (`ota_ac` at tt) | 106.0 | 106.0 |
+| reference resistor | 82.0 | 110.2 |
+| DAC core, −10 % pixel | 91.1 | 122.5 |
+| DAC standing current (allowance) | 10.0 | 10.0 |
+| comparator (allowance) | 10.0 | 10.0 |
+| total | 299.1 | 358.7 |
+
+The standing current and the comparator are allowances until `dac7` and `comparator` are sized. The sum is about twice the stretch row at every planted offset above 2.5 %, and the bias alone takes more than half of it. The row stays a printed stretch figure, and `brief:stretch:supply_current` stays in `signoff/pending`.
+
+## Tests
+
+`tests/test_arithmetic.py` recomputes every row of the arithmetic with the paper's and the channel's numbers, solves two equations for another unknown and checks that bad inputs fail. `tests/test_budget.py` checks the headroom sum at ff_hot by hand from the kit's values, a sum just past 15.52 uA and a bias one grid step above the chosen one (both fail), the limiting corner and the largest offset with unequal values in both orders, a missing or garbled kit file and a row in another unit (all fail), the resistor against ngspice, the tanh integrator against ngspice, and the command itself.
