@@ -380,12 +380,14 @@ def run(root, channel=Channel(), paper=Paper(), resistor=None):
         try:
             bias = choose_bias(resistor, specification.corners, nominal, width, channel, values)
         except BudgetError:
+            widths.append((width, None, None))
             continue
         length, rows = headroom(resistor, specification.corners, nominal, bias, width, channel, values)
         widths.append((width, length, bias))
-    if not widths:
+    held = [entry for entry in widths if entry[2] is not None]
+    if not held:
         raise BudgetError("no resistor width holds the headroom sum")
-    width, length, bias = max(widths, key=lambda entry: (entry[2], -entry[0]))
+    width, length, bias = max(held, key=lambda entry: (entry[2], -entry[0]))
     length, rows = headroom(resistor, specification.corners, nominal, bias, width, channel, values)
 
     capacitor = integrator_capacitor(rows, channel, values)
@@ -426,7 +428,10 @@ def report(budget, channel=Channel()):
     lines.append(f"chosen bias: {budget.bias_a * 1e6:.1f} uA at tt, R = {channel.vref / budget.bias_a / 1e3:.3f} kOhm")
     lines.append("width  length  largest bias")
     for width, length, bias in budget.widths:
-        lines.append(f"{width:5.2f} {length:7.2f} {bias * 1e6:9.1f} uA")
+        if bias is None:
+            lines.append(f"{width:5.2f} {'':>7} {'none':>9} holds the sum")
+        else:
+            lines.append(f"{width:5.2f} {length:7.2f} {bias * 1e6:9.1f} uA")
 
     # loop gain
     pair = values.nonlinearity_limit_pct * channel.pair_share

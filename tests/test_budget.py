@@ -364,3 +364,9 @@ def test_landed_amplifier_inside_the_pair_bound(specification):
     fraction = budget.numpy.polyfit(currents, outputs, 1)[0] * 8e-12 / 248e-9
     gain = budget.loop_gain(gm, 5e3, 8e-12, channel)
     assert fraction == pytest.approx(gain / (1 + gain), rel=0.05)
+
+
+def test_no_width_holds_fails(resistor):
+    # a 200 uA grid step is past the headroom at every width
+    with pytest.raises(budget.BudgetError, match="no resistor width"):
+        budget.run(ROOT, channel=budget.Channel(bias_grid_a=200e-6), resistor=resistor)

@@ -61,7 +61,7 @@ ff_hot limits, because the low sheet-resistance corner and the body's tc1 of −
 | 2.85 | 17.01 | 74 |
 | 5.73 | 31.20 | 82 |
 
-Note that ngspice does not apply the body's tc1 and tc2 of res_xhigh_po, because the body's value in the kit is an expression of node voltages (the kit's issue "ngspice does not apply tc1, tc2 to resistors with equation for r" describes the same). In simulation the resistor at ff_hot is therefore 0.853 of its tt value, not 0.744, and only the heads change with temperature. The headroom sum keeps the kit's temperature terms, because they describe the silicon. The test `tests/test_budget.py::test_resistor_at_ff_hot_against_ngspice` runs an operating point of one resistor at ff_hot and 85 °C, matches the model without the body's temperature term to 0.2 %, and checks that the two differ by exactly that term. A swapped resistance corner is 35 % off and fails it.
+Note that ngspice does not apply the body's tc1 and tc2 of res_xhigh_po, because the body's value in the kit is an expression of node voltages (the kit's issue "ngspice does not apply tc1, tc2 to resistors with equation for r" describes the same). In simulation the resistor at ff_hot is therefore 0.853 of its tt value, not 0.744, and only the heads change with temperature. The headroom sum keeps the kit's temperature terms, because they describe the silicon. The test `tests/test_budget.py::test_resistor_at_ff_hot_against_ngspice` runs an operating point of one resistor at ff_hot and 85 °C, matches the model without the body's temperature term to 0.2 %, and checks that the two differ by exactly that term. A swapped resistance corner is 35 % off and fails it. Design review finding DR-14 records what this means for the calibration testbench.
 
 ## Loop gain of the integrator
 
@@ -69,21 +69,33 @@ The pixel node carries both resistors, so it is held at `vref` through R/2 and t
 
     T = gm × R/2 × Ci / (Ci + C_load)
 
-and only k = T / (1 + T) of the pixel current reaches `Ci`. The input error moves the pair away from balance, so gm falls as the current rises and the transfer bends. The tool bounds the bend by a pair in weak inversion, whose output current is I_tail × tanh(v / 2nU_T). For a given gm this is the most compressive pair, so a real pair in moderate inversion bends less. For each input current of the transfer (−16 uA to +16 uA in 2 uA steps) it solves the pixel node's balance, integrates the current left for `Ci` over 250 ns less the charge on the 2 pF pixel node, and takes the largest deviation from the least-squares line in percent of 1.0 V. The least gm that keeps this under half the nonlinearity row (0.05 %) is:
+and only about k = T / (1 + T) of the pixel current reaches `Ci`. Two effects bend the transfer, and the tool gives each half of the nonlinearity row (0.05 % of 1.0 V).
 
-| corner | R/2 (kΩ) | gm (uS) | loop gain T | k |
-|---|---|---|---|---|
-| tt | 5.488 | 918.6 | 4.48 | 0.818 |
-| ss_hot | 5.408 | 782.2 | 3.76 | 0.790 |
-| ss_cold | 7.488 | 1092.1 | 7.27 | 0.879 |
-| ff_hot | 4.083 | 782.2 | 2.84 | 0.739 |
-| ff_cold | 5.444 | 1145.8 | 5.55 | 0.847 |
-| sf | 5.488 | 918.6 | 4.48 | 0.818 |
-| fs | 5.488 | 918.6 | 4.48 | 0.818 |
+The first is the input pair. The input error moves the pair away from balance, so gm falls as the current rises. The tool bounds this bend by a pair in weak inversion, whose output current is I_tail × tanh(v / 2nU_T). For a given gm this is the most compressive pair, so a real pair in moderate inversion bends less. For each input current of the transfer (−16 uA to +16 uA in 2 uA steps) it solves the pixel node's balance, integrates the current left for `Ci` over 250 ns less the charge on the 2 pF pixel node, adds the pixel node's own excursion to the output, and takes the largest deviation from the least-squares line. It then finds the least gm that keeps this bend within its half of the row. `Ci` is sized at tt so that ±16 uA spans 1.0 V with the current that reaches it, which gives 6.37 pF in place of the 8 pF that the arithmetic gives for the whole current.
 
-The cold corners need the most gm, because U_T is smallest there, and ss_cold also has the highest R/2 (resistance corner high and the negative tc1). A lower bias raises R/2 and with it T, but the bend follows the input error I × R/2 / (1 + T), which grows with R/2 as well. The table is the target of the amplifier's sizing in the next release.
+The second is the amplifier's gain drop at the ends of the swing. An input error of out / A(out) leaks charge through R/2 for the whole integration, so a gain that falls towards the ends of the swing bends the transfer as well. The tool takes a gain that falls with the square of the output excursion, to A_end at the end of the swing, and gives the least A_end that keeps this bend within the other half of the row.
 
-The bound was compared with two integrator runs of the hand-sized amplifier at tt (ideal `Ci` and resistors, 250 ns after a 250 ns reset). At its own loop gain of 1.9 the bound gives 0.27 % against 0.118 % simulated, and at a loop gain of 4.6 (three times the amplifier current) it gives 0.046 % against 0.032 %. The test `tests/test_budget.py::test_tanh_integrator_against_ngspice` runs the same tanh integrator in ngspice and matches the outputs to 2 % and the bend to 15 %. The slope factor n = 1.3 is the lowest that the gm/ID tables give in weak inversion, which makes the bound conservative.
+| corner | R/2 (kΩ) | gm (uS) | loop gain T | k | output at 16 uA (V) | gain at the swing ends (dB) |
+|---|---|---|---|---|---|---|
+| tt | 5.488 | 1029.5 | 4.88 | 0.830 | 0.500 | 60.2 |
+| ss_hot | 5.408 | 880.2 | 4.11 | 0.804 | 0.481 | 59.9 |
+| ss_cold | 7.488 | 1230.5 | 7.96 | 0.888 | 0.539 | 59.3 |
+| ff_hot | 4.083 | 876.6 | 3.09 | 0.756 | 0.452 | 60.8 |
+| ff_cold | 5.444 | 1277.4 | 6.01 | 0.857 | 0.520 | 60.5 |
+| sf | 5.488 | 1029.5 | 4.88 | 0.830 | 0.500 | 60.2 |
+| fs | 5.488 | 1029.5 | 4.88 | 0.830 | 0.500 | 60.2 |
+
+The cold corners need the most gm, because U_T is smallest there, and ss_cold also has the highest R/2 (the high resistance corner and the negative tc1). A lower bias raises R/2 and with it T, but the pair's input error I × R/2 / (1 + T) grows with R/2 as well. The table is the target of the amplifier's sizing. The tool keeps the nominal `Ci` at every corner, so the capacitor's own corners (about −12 % and +13 %) are not in these figures yet, and the ff corners will swing about 12 % further than the table shows.
+
+Three runs check the model, each in `tests/test_budget.py`:
+
+| test | what it runs | result |
+|---|---|---|
+| `test_tanh_integrator_against_ngspice` | the tanh integrator of the model in ngspice, gm 500 uS, R/2 5 kΩ, 8 pF | outputs within 1 %, bend 0.203 % by the model against 0.194 % simulated |
+| `test_gain_drop_against_ngspice` | the same with gm 3 mS and an output conductance for 60 dB at the swing ends | bend 0.065 % by the model against 0.059 % simulated |
+| `test_landed_amplifier_inside_the_pair_bound` | the hand-sized `ota` as an integrator at tt with ideal `Ci` (8 pF), resistors and reset (`tests/cases/integrator_bend.sp`) | bend 0.143 % simulated against a bound of 0.229 %, k 0.634 simulated against 0.654 from T |
+
+One run of the same deck outside the tests, with 30 uA into `ibias`, gave gm 1083 uS, k 0.820 and a bend of 0.036 %, while the pair bound alone gives 0.035 %. At that loop gain the pair bound no longer covers the simulated bend by itself, and the rest comes from the gain drop at the ends of the swing, which is why the row is split between the two. The slope factor n = 1.4 is at or below the 1.41 that the nfet_01v8 tables give in weak inversion, and `tests/test_tables.py` checks that the budget's n stays at or below the tables' value.
 
 ## Supply current
 
@@ -98,8 +110,8 @@ The stretch row `supply_current` (at most 150 uA) is the average current that `c
 | comparator (allowance) | 10.0 | 10.0 |
 | total | 299.1 | 358.7 |
 
-The standing current and the comparator are allowances until `dac7` and `comparator` are sized. The sum is about twice the stretch row at every planted offset above 2.5 %, and the bias alone takes more than half of it. The row stays a printed stretch figure, and `brief:stretch:supply_current` stays in `signoff/pending`.
+The standing current and the comparator are allowances until `dac7` and `comparator` are sized. The total is over the stretch row at every planted offset, about twice it for the −10 % pixel, and the amplifier and the bias alone take 188 uA. Design review finding DR-16 records it. The row stays a printed stretch figure, and `brief:stretch:supply_current` stays in `signoff/pending`.
 
 ## Tests
 
-`tests/test_arithmetic.py` recomputes every row of the arithmetic with the paper's and the channel's numbers, solves two equations for another unknown and checks that bad inputs fail. `tests/test_budget.py` checks the headroom sum at ff_hot by hand from the kit's values, a sum just past 15.52 uA and a bias one grid step above the chosen one (both fail), the limiting corner and the largest offset with unequal values in both orders, a missing or garbled kit file and a row in another unit (all fail), the resistor against ngspice, the tanh integrator against ngspice, and the command itself.
+`tests/test_arithmetic.py` recomputes every row of the arithmetic with the paper's and the channel's numbers, solves two equations for another unknown and checks that bad inputs fail. `tests/test_budget.py` checks the headroom sum at ff_hot by hand from the kit's values, a sum just past 15.52 uA and a bias one grid step above the chosen one (both fail), the limiting corner and the largest offset with unequal values in both orders, a missing or garbled kit file and a row in another unit (all fail), the resistor against ngspice, the three integrator runs above, an end gain 1 % either side of the need, and the command itself, with and without a kit.
