@@ -87,27 +87,22 @@ def test_missing_kit_file_fails(tmp_path):
         kit.load_resistor(root)
 
 
-def test_garbled_sheet_resistance_fails(tmp_path):
+@pytest.mark.parametrize(
+    "name, old, new, message",
+    [
+        ("continuous/parameters_res_high.spice", "xhigh_po_rs = {2000.0", "xhigh_po_rs = {2000.0*(", "sw_sky130_fd_pr__res_xhigh_po_rs"),
+        ("continuous/models_resistors.spice", ".model resbody r tc1", ".model resbody r tcone", "resbody"),
+        ("continuous/models_global.spice", "sw_mm_sky130_fd_pr__res_xhigh_po ", "sw_mm_nokit_res ", "sw_mm_sky130_fd_pr__res_xhigh_po"),
+        ("continuous/models_resistors.spice", "+ rbody0 =", "+ rbodyzero =", "rbody0"),
+    ],
+)
+def test_garbled_kit_file_fails(tmp_path, name, old, new, message):
     root = kit_copy(tmp_path)
-    path = root / kit.COMBINED / "continuous/parameters_res_high.spice"
-    path.write_text(path.read_text().replace("sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0", "sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0*("))
-    with pytest.raises(kit.KitError):
-        kit.load_resistor(root)
-
-
-def test_garbled_temperature_model_fails(tmp_path):
-    root = kit_copy(tmp_path)
-    path = root / kit.COMBINED / "continuous/models_resistors.spice"
-    path.write_text(path.read_text().replace(".model resbody r tc1", ".model resbody r tcone"))
-    with pytest.raises(kit.KitError, match="resbody"):
-        kit.load_resistor(root)
-
-
-def test_missing_matching_constant_fails(tmp_path):
-    root = kit_copy(tmp_path)
-    path = root / kit.COMBINED / "continuous/models_global.spice"
-    path.write_text(path.read_text().replace("sw_mm_sky130_fd_pr__res_xhigh_po ", "sw_mm_nokit_res "))
-    with pytest.raises(kit.KitError, match="sw_mm_sky130_fd_pr__res_xhigh_po"):
+    path = root / kit.COMBINED / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(kit.KitError, match=message):
         kit.load_resistor(root)
 
 
