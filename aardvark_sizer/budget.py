@@ -39,7 +39,6 @@ class Channel:
     vref: float = 0.9
     swing_v: float = 1.0
     top_code: int = 63
-    bits: int = 7
     planted_offsets: tuple = (-0.10, -0.075, -0.05, -0.025, 0.0, 0.025, 0.05, 0.075, 0.10)
     transfer_currents_a: tuple = tuple(step * 2e-6 for step in range(-8, 9))
     pixel_capacitance_f: float = 2e-12
@@ -343,7 +342,7 @@ def supply(row, channel, values):
     core = [channel.mirror_ratio * current for current in cancel]
     branches = {
         "amplifier": channel.amplifier_supply_a,
-        "reference resistor": row.bias_a,
+        "reference resistor": (channel.vdd - channel.vref) / row.resistance,
         "DAC core": max(core),
         "DAC standing current": channel.standing_supply_a,
         "comparator": channel.comparator_supply_a,
