@@ -34,6 +34,23 @@ def write_lines(path, lines):
     return path
 
 
+def with_field(lines, row, column, value):
+    fields = lines[row].split(",")
+    fields[tables.COLUMNS.index(column)] = value
+    lines[row] = ",".join(fields)
+    return lines
+
+
+def shaped_table(ratio, temperatures=(27,)):
+    """A table of one length and drain voltage whose gm/ID follows ratio over the gate sweep."""
+    grid = tables.Grid((1.0,), (0.9,), tuple(float(temperature) for temperature in temperatures), len(ratio) - 1)
+    values = np.ones(grid.shape + (len(tables.QUANTITIES),))
+    current = 1e-9 * np.exp(np.linspace(0, 12, len(ratio)))
+    values[..., tables.QUANTITIES.index("id")] = current
+    values[..., tables.QUANTITIES.index("gm")] = np.array(ratio, dtype=float) * current
+    return tables.Table("tt", grid, values)
+
+
 # recorded case
 
 def test_case_names_the_command_that_wrote_it():
@@ -157,6 +174,105 @@ def test_off_grid_point_fails(case):
         case.point(NFET, 27, 1, 0.9, 0.85)
 
 
+@pytest.mark.parametrize("vds", [0.6, 0.9])
+def test_drain_voltage_at_the_grid_ends_is_taken(case, vds):
+    assert case.look_up(NFET, 27, 1, vds, 15)["vgs"] > 0
+
+
+@pytest.mark.parametrize("length", [0.5 - 1e-10, 1 + 1e-10])
+def test_length_within_the_rounding_of_a_grid_end_is_taken(case, length):
+    assert case.look_up(NFET, 27, length, 0.9, 15)["vgs"] > 0
+
+
+@pytest.mark.parametrize("length", [0.5 - 1e-6, 1 + 1e-6])
+def test_length_just_past_the_rounding_of_a_grid_end_fails(case, length):
+    with pytest.raises(tables.TableError, match="L = "):
+        case.look_up(NFET, 27, length, 0.9, 15)
+
+
+@pytest.mark.parametrize("temperature", [26.99, 27.01, 84.99, 85.01])
+def test_temperature_just_off_a_table_temperature_fails(case, temperature):
+    with pytest.raises(tables.TableError, match="is not in the table"):
+        case.look_up(NFET, temperature, 1, 0.9, 15)
+
+
+@pytest.mark.parametrize("name", ["temperature", "length", "vds", "gm_id"])
+def test_look_up_with_a_nan_input_fails(case, name):
+    inputs = {"temperature": 27, "length": 1, "vds": 0.9, "gm_id": 15}
+    inputs[name] = math.nan
+    with pytest.raises(tables.TableError):
+        case.look_up(NFET, **inputs)
+
+
+# gm/ID peaks at the first gate point or further up the sweep
+PEAKS = {
+    "first": [30, 26, 22, 18, 14, 10, 8, 6, 5, 4.5, 4, 3.5, 3],
+    "later": [10, 14, 18, 22, 26, 30, 26, 22, 18, 14, 10, 6, 3],
+}
+
+
+@pytest.mark.parametrize("shape", PEAKS)
+def test_gm_id_range_tops_out_at_the_peak_wherever_it_lies(shape):
+    table = shaped_table(PEAKS[shape])
+    _, high = gm_id_range(table, NFET, 27, 1, 0.9)
+    assert high == pytest.approx(30)
+    found = table.look_up(NFET, 27, 1, 0.9, high)
+    assert found["vgs"] == pytest.approx(table.grid.gate_voltages[PEAKS[shape].index(30)], abs=1e-6)
+    with pytest.raises(tables.TableError, match="outside the table's"):
+        table.look_up(NFET, 27, 1, 0.9, 30.01)
+
+
+def test_gm_id_below_the_peak_is_met_after_the_peak():
+    table = shaped_table(PEAKS["later"])
+    found = table.look_up(NFET, 27, 1, 0.9, 12)
+    assert found["vgs"] > table.grid.gate_voltages[5]
+    assert found["gm"] / found["id"] == pytest.approx(12)
+
+
+# least gm/ID after the peak at the sweep end, before it, and below the start
+BOTTOMS = {
+    "at the end": ([30, 25, 20, 15, 10, 6, 4, 3.5, 3.2, 3], 3),
+    "before the end": ([30, 25, 20, 15, 10, 6, 4, 3, 4, 5], 3),
+    "above the start": ([4, 10, 20, 30, 20, 10, 6, 5], 5),
+}
+
+
+@pytest.mark.parametrize("shape", BOTTOMS)
+def test_gm_id_range_bottoms_out_at_the_least_after_the_peak(shape):
+    ratio, least = BOTTOMS[shape]
+    table = shaped_table(ratio)
+    low, _ = gm_id_range(table, NFET, 27, 1, 0.9)
+    assert low == pytest.approx(least)
+    found = table.look_up(NFET, 27, 1, 0.9, low)
+    assert found["gm"] / found["id"] == pytest.approx(least)
+    with pytest.raises(tables.TableError, match="outside the table's"):
+        table.look_up(NFET, 27, 1, 0.9, least * 0.999)
+
+
+# a hump after the first fall meets 13 /V three times, 20 /V once
+HUMP = [30, 24, 18, 12, 14, 16, 14, 10, 6, 4, 3]
+
+
+@pytest.mark.parametrize("target, bracket", [(13, 6), (20, 1)])
+def test_look_up_takes_the_crossing_at_the_highest_gate_voltage(target, bracket):
+    table = shaped_table(HUMP)
+    gates = table.grid.gate_voltages
+    found = table.look_up(NFET, 27, 1, 0.9, target)
+    assert gates[bracket] < found["vgs"] < gates[bracket + 1]
+    assert found["gm"] / found["id"] == pytest.approx(target)
+
+
+def test_gm_id_peak_one_step_before_the_sweep_end_is_taken():
+    table = shaped_table([5, 10, 15, 20, 25, 30, 29])
+    assert table.look_up(NFET, 27, 1, 0.9, 29.5)["vgs"] > table.grid.gate_voltages[5]
+
+
+def test_gm_id_peak_at_the_sweep_end_fails():
+    table = shaped_table([5, 10, 15, 20, 25, 29, 30])
+    with pytest.raises(tables.TableError, match="does not fall"):
+        table.look_up(NFET, 27, 1, 0.9, 29.5)
+
+
 # table file
 
 def test_table_file_reads_back_exactly(case, tmp_path):
@@ -239,6 +355,122 @@ def test_same_currents_at_two_temperatures_fail(case):
         tables.check_temperatures(values, case.grid, "case")
 
 
+def three_temperatures(case, order):
+    """The case's values at 27, 50 and 85 C, with the currents of two given temperatures alike."""
+    first, second = case.values[:, 0], case.values[:, 1]
+    layers = {"first pair alike": (first, first, second), "last pair alike": (first, second, second), "all differ": (first, second, 1.1 * second)}
+    grid = tables.Grid(case.grid.lengths, case.grid.drain_voltages, (27.0, 50.0, 85.0), case.grid.gate_steps)
+    return np.stack(layers[order], axis=1), grid
+
+
+@pytest.mark.parametrize("order", ["first pair alike", "last pair alike"])
+def test_same_currents_at_either_pair_of_three_temperatures_fail(case, order):
+    values, grid = three_temperatures(case, order)
+    with pytest.raises(tables.TableError, match="temperature took no effect"):
+        tables.check_temperatures(values, grid, "case")
+
+
+def test_different_currents_at_three_temperatures_pass(case):
+    values, grid = three_temperatures(case, "all differ")
+    tables.check_temperatures(values, grid, "case")
+
+
+def test_rows_in_reverse_order_read_to_the_same_table(case, tmp_path):
+    lines = case_lines()
+    table = tables.read_table(write_lines(tmp_path / "gmid_tt.csv", lines[:5] + lines[:4:-1]))
+    assert table.grid == case.grid
+    assert np.array_equal(table.values, case.values)
+
+
+def test_extra_row_fails(tmp_path):
+    lines = case_lines()
+    lines.append(lines[40])
+    with pytest.raises(tables.TableError, match="rows where the grid makes"):
+        tables.read_table(write_lines(tmp_path / "gmid_tt.csv", lines))
+
+
+@pytest.mark.parametrize("column", ["temperature", "length", "vds", "vgs"])
+def test_garbled_grid_value_fails(tmp_path, column):
+    lines = with_field(case_lines(), 10, column, "0.5x")
+    with pytest.raises(tables.TableError, match="garbled row 7"):
+        tables.read_table(write_lines(tmp_path / "gmid_tt.csv", lines))
+
+
+@pytest.mark.parametrize("change", ["field missing", "field added", "unknown device"])
+def test_row_of_the_wrong_shape_fails(tmp_path, change):
+    lines = case_lines()
+    edits = {"field missing": lines[10].rsplit(",", 1)[0], "field added": lines[10] + ",0", "unknown device": lines[10].replace(NFET, "nfet_03v3")}
+    lines[10] = edits[change]
+    with pytest.raises(tables.TableError, match="garbled row 7"):
+        tables.read_table(write_lines(tmp_path / "gmid_tt.csv", lines))
+
+
+def test_table_with_a_column_removed_fails(tmp_path):
+    column = tables.COLUMNS.index("gds")
+    lines = case_lines()
+    for number in range(4, len(lines)):
+        fields = lines[number].split(",")
+        del fields[column]
+        lines[number] = ",".join(fields)
+    with pytest.raises(tables.TableError, match="column line"):
+        tables.read_table(write_lines(tmp_path / "gmid_tt.csv", lines))
+
+
+@pytest.mark.parametrize("line, message", [(0, "not a table written by"), (1, "garbled settings line"), (4, "column line")])
+def test_table_with_a_header_line_gone_fails(tmp_path, line, message):
+    lines = case_lines()
+    del lines[line]
+    with pytest.raises(tables.TableError, match=message):
+        tables.read_table(write_lines(tmp_path / "gmid_tt.csv", lines))
+
+
+@pytest.mark.parametrize("setting, value", [("width_um", "five"), ("gate_steps", "18.5"), ("corner", None), ("gate_steps", None)])
+def test_garbled_or_missing_setting_fails(tmp_path, setting, value):
+    lines = case_lines()
+    current = next(item for item in lines[1].split() if item.startswith(setting + "="))
+    lines[1] = lines[1].replace(current, f"{setting}={value}" if value is not None else "")
+    with pytest.raises(tables.TableError, match="garbled settings line"):
+        tables.read_table(write_lines(tmp_path / "gmid_tt.csv", lines))
+
+
+@pytest.mark.parametrize("width", ["0", "-5", "nan", "inf"])
+def test_width_that_is_no_positive_number_fails(tmp_path, width):
+    # Every per-um value of a look-up divides by this width.
+    lines = case_lines()
+    lines[1] = lines[1].replace("width_um=5", f"width_um={width}")
+    with pytest.raises(tables.TableError):
+        tables.read_table(write_lines(tmp_path / "gmid_tt.csv", lines))
+
+
+@pytest.mark.parametrize("flicker, taken", [("1000", True), ("1e3", True), ("1001", False), ("999", False)])
+def test_flicker_frequency_other_than_1_khz_fails(tmp_path, flicker, taken):
+    lines = case_lines()
+    lines[1] = lines[1].replace("flicker_hz=1000", f"flicker_hz={flicker}")
+    path = write_lines(tmp_path / "gmid_tt.csv", lines)
+    if taken:
+        assert tables.read_table(path).corner == "tt"
+    else:
+        with pytest.raises(tables.TableError, match="flicker noise at"):
+            tables.read_table(path)
+
+
+@pytest.mark.parametrize("vgs, taken", [("0.1000005", True), ("0.100002", False), ("0.15", False)])
+def test_gate_voltage_off_the_sweep_fails(tmp_path, vgs, taken):
+    lines = with_field(case_lines(), 6, "vgs", vgs)
+    path = write_lines(tmp_path / "gmid_tt.csv", lines)
+    if taken:
+        assert np.array_equal(tables.read_table(path).values, tables.read_table(CASE_TABLE).values)
+    else:
+        with pytest.raises(tables.TableError, match="off the grid"):
+            tables.read_table(path)
+
+
+def test_table_of_another_corner_under_a_corner_name_fails(tmp_path):
+    shutil.copy(CASE_TABLE, tmp_path / "gmid_ss.csv")
+    with pytest.raises(tables.TableError, match="corner"):
+        tables.load(tmp_path, "ss")
+
+
 # grid limits
 
 @pytest.mark.parametrize("lengths", [[0.15], [100], [0.15 + 0.1 * index for index in range(12)]])
@@ -285,6 +517,62 @@ def test_cli_refuses_a_grid_past_limits_with_one_line(tmp_path, capsys):
     error = capsys.readouterr().err
     assert error.startswith("aardvark-sizer: 181 gate steps")
     assert len(error.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_grid_is_sorted_whatever_the_order_given(order):
+    grid = tables.make_grid(lengths=[0.5, 2][::order], drain_voltages=[0.3, 0.9][::order], temperatures=[-40, 85][::order])
+    assert grid.lengths == (0.5, 2)
+    assert grid.drain_voltages == (0.3, 0.9)
+    assert grid.temperatures == (-40, 85)
+
+
+@pytest.mark.parametrize("lengths", [[0.14, 1], [1, 0.14], [1, 101], [101, 1]])
+def test_length_past_a_limit_fails_first_or_last(lengths):
+    with pytest.raises(tables.TableError, match="outside 0.15 to 100 um"):
+        tables.make_grid(lengths=lengths)
+
+
+@pytest.mark.parametrize("drain_voltages", [[1e-3], [1.8], [0.1 * (index + 1) for index in range(12)]])
+def test_drain_voltages_within_limits_are_taken(drain_voltages):
+    assert len(tables.make_grid(drain_voltages=drain_voltages).drain_voltages) == len(drain_voltages)
+
+
+@pytest.mark.parametrize("drain_voltages", [[0.9e-3], [1.801], [], [0.9, 0.9]])
+def test_drain_voltages_just_past_limits_fail(drain_voltages):
+    with pytest.raises(tables.TableError, match="drain voltage"):
+        tables.make_grid(drain_voltages=drain_voltages)
+
+
+@pytest.mark.parametrize("temperatures", [[-55], [150], list(range(6))])
+def test_temperatures_within_limits_are_taken(temperatures):
+    assert len(tables.make_grid(temperatures=temperatures).temperatures) == len(temperatures)
+
+
+@pytest.mark.parametrize("temperatures", [[-55.1], [150.1], [], [27, 27]])
+def test_temperatures_just_past_limits_fail(temperatures):
+    with pytest.raises(tables.TableError, match="temperature"):
+        tables.make_grid(temperatures=temperatures)
+
+
+@pytest.mark.parametrize("corners, message", [([], "no corner given"), (["tt", "ss", "tt"], "a corner is given twice")])
+def test_corner_list_empty_or_repeated_fails(tmp_path, corners, message):
+    with pytest.raises(tables.TableError, match=message):
+        tables.build(corners, tables.make_grid(), tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def test_missing_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(tables.TableError, match="PDK_ROOT is not set"):
+        tables.build(["tt"], tables.make_grid(), tmp_path)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(tables.TableError, match="ngspice is not on PATH"):
+        tables.build(["tt"], tables.make_grid(), tmp_path)
+    assert not tables.table_path(tmp_path, "tt").exists()
 
 
 # deck
@@ -374,6 +662,16 @@ def test_rawfile_with_nan_fails(built, tmp_path):
     data[start + 8 : start + 16] = struct.pack("<d", math.nan)
     (copy / "dc.raw").write_bytes(bytes(data))
     with pytest.raises(tables.TableError, match="not finite"):
+        tables.read_run(copy, grid)
+
+
+def test_rawfile_without_a_vector_fails(built, tmp_path):
+    copy, grid = run_copy(built, tmp_path)
+    data = (copy / "dc.raw").read_bytes()
+    name = b"@m.xn0_0.msky130_fd_pr__nfet_01v8[gm]\t"
+    assert name in data
+    (copy / "dc.raw").write_bytes(data.replace(name, name.replace(b"[gm]", b"[gq]"), 1))
+    with pytest.raises(tables.TableError, match=r"no vector @m.xn0_0.msky130_fd_pr__nfet_01v8\[gm\]"):
         tables.read_run(copy, grid)
 
 
