@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from spicelib import RawRead
 
-from aardvark_sizer import cli, spice, tables
+from aardvark_sizer import budget, cli, spice, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests/cases/gmid_small"
@@ -770,3 +770,21 @@ def test_weak_inversion_n_holds_across_temperature(built):
         ratio = np.exp(data[:, tables.QUANTITIES.index("gm")] - data[:, tables.QUANTITIES.index("id")])
         implied.append(CHARGE / (np.max(ratio) * BOLTZMANN * (temperature + 273.15)))
     assert implied[0] == pytest.approx(implied[1], rel=0.03)
+
+
+# budget
+
+def test_budget_slope_factor_is_at_most_the_n_of_the_tables(case):
+    # A lower n bends the tanh pair sooner, so the budget's n must not exceed the least the nfet_01v8 gives.
+    # The peak is taken over every drain and gate voltage at each length and temperature.
+    ratio = case.values[0, ..., tables.QUANTITIES.index("gm")] / case.values[0, ..., tables.QUANTITIES.index("id")]
+    slopes = []
+    for temperature_index, temperature in enumerate(case.grid.temperatures):
+        thermal_voltage = BOLTZMANN * (temperature + 273.15) / CHARGE
+        for length_index, length in enumerate(case.grid.lengths):
+            peak = float(np.max(ratio[temperature_index, length_index]))
+            slopes.append(1 / (thermal_voltage * peak))
+            print(f"{temperature:g} C, L = {length:g} um: peak gm/ID {peak:.2f} /V, n {slopes[-1]:.4f}")
+    slope_factor = budget.Channel().slope_factor
+    print(f"budget n {slope_factor:g}, least n of the table {min(slopes):.4f}")
+    assert slope_factor <= min(slopes)
