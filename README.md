@@ -4,6 +4,8 @@ aardvark-sizer sizes, draws and signs off one readout channel for an uncooled mi
 
 The first cell is `ota`, a folded-cascode amplifier with an NMOS input pair, which the integrator uses. Its design and hand calculation are in [doc/ota.md](doc/ota.md). The findings of the design review, with the test or run that covers each, are in [doc/design_review.rst](doc/design_review.rst).
 
+The gm/ID tables of nfet_01v8 and pfet_01v8, how they are built and checked and how you look up a device in them, are described in [doc/gmid.md](doc/gmid.md).
+
 ## Set-up
 
 You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
