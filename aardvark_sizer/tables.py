@@ -499,6 +499,8 @@ def read_table(path):
         raise TableError(f"{path}: garbled settings line: {lines[1]}") from None
     if flicker != FLICKER_HZ:
         raise TableError(f"{path}: flicker noise at {flicker:g} Hz, not {FLICKER_HZ:g} Hz")
+    if not (np.isfinite(width) and width > 0):
+        raise TableError(f"{path}: width {settings['width_um']} um is not a positive number")
     rows = [line for line in lines if not line.startswith("#")]
     if not rows or rows[0] != ",".join(COLUMNS):
         raise TableError(f"{path}: the column line is not {','.join(COLUMNS)}")
@@ -557,4 +559,7 @@ def load(folder, corner):
     path = table_path(folder, corner)
     if not path.is_file():
         raise TableError(f"no table for corner {corner} in {folder}, run aardvark-sizer tables")
-    return read_table(path)
+    table = read_table(path)
+    if table.corner != corner:
+        raise TableError(f"{path}: holds corner {table.corner}, not {corner}")
+    return table
