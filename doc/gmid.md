@@ -77,7 +77,7 @@ The three corners run at once, one ngspice each, and each reports its progress. 
 | `--output` | `build/gmid` | |
 | `--runs` | the output folder | |
 
-The whole run must finish within 900 s. The time of the default build was measured on three cores of an 8-core machine that had other jobs running, in the worktree after `make netlists`:
+The whole run must finish within 900 s. The time of the default build was measured on three cores of an 8-core machine that had other jobs running, in a clone of the project after `make netlists`:
 
 ```
 time taskset -c 0-2 .venv/bin/aardvark-sizer tables
@@ -120,14 +120,14 @@ Every failure raises `tables.TableError` with a one-line message. On the command
 | NaN or infinity in a table | `value is not finite in row N` |
 | garbled table row, number or missing field | `garbled row N` |
 | table with a header line gone or a column missing | `not a table written by aardvark-sizer tables`, `garbled settings line`, `the column line is not ...` |
+| width in the settings line that is not a positive number | `width ... um is not a positive number` |
+| table file whose settings line names another corner | `holds corner tt, not ss` |
 | table with missing, extra or repeated rows | `... rows where the grid makes ...`, `a grid point is given twice`, `grid points are missing` |
 | grid past an option limit | `... values of length, a table takes 1 to 12` and similar |
 | look-up outside the table | `gm/ID 40 /V is outside the table's 1.229 to 27.43 /V ...`, `L = 5 um is outside ...`, `temperature 30 C is not in the table ...` |
 | gm/ID that still rises at 1.8 V | `gm/ID does not fall with VGS ...` |
 
 At the start of a build the old tables of the requested corners are removed. When one corner fails, the others that are still running are stopped and their logs written, and the tables of corners that had already finished stay.
-
-Two inputs are not caught yet, and their tests in `tests/test_tables.py` fail. A settings line whose `width_um` is zero, negative, NaN or infinite is read without complaint, and a look-up then divides by it (`test_width_that_is_no_positive_number_fails`). `tables.load(folder, "ss")` returns the table in `gmid_ss.csv` even when its settings line names another corner (`test_table_of_another_corner_under_a_corner_name_fails`).
 
 ## Checks
 
