@@ -6,7 +6,7 @@
 aardvark-sizer budget
 ```
 
-It reads the corners and rows from `signoff/frontend.toml` and the limits file that it includes, and the res_xhigh_po model from the kit under `$PDK_ROOT`. A missing or garbled kit file, a row in an unexpected unit, or a headroom sum that no bias can meet stops it with one line on stderr and exit status 1. The figures below come from the run of `aardvark-sizer budget` on the commit that added this document, and CI prints the same output.
+It reads the corners and rows from `signoff/frontend.toml` and the limits file that it includes, and the res_xhigh_po model from the kit under `$PDK_ROOT`. A missing or garbled kit file, a row in an unexpected unit, or a headroom sum that no bias can meet stops it with one line on stderr and exit status 1. The figures below are the output of `aardvark-sizer budget` at the commit that last changed this document, and CI prints the same output in its budget step.
 
 ## Front-end arithmetic
 
