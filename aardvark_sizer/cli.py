@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import budget, hand, kit, netlists, tables
+from . import budget, checking, hand, kit, netlists, sizing, tables
 from .specification import SpecificationError
 
 
@@ -17,6 +17,12 @@ def main(argv=None):
     compare = commands.add_parser("hand", help="compare the hand calculation of a cell with ngspice at tt")
     compare.add_argument("cell", choices=["ota"])
     commands.add_parser("budget", help="print the front-end arithmetic, the bias headroom, the loop gain and the supply current")
+    sizer = commands.add_parser("size", help="size a cell from the gm/ID tables and write sizes/CELL.json")
+    sizer.add_argument("cell", choices=["ota"])
+    sizer.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
+    checker = commands.add_parser("check", help="compare a sized cell's predictions with ngspice at tt, ss and ff")
+    checker.add_argument("cell", choices=["ota"])
+    checker.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
     tables.add_arguments(commands.add_parser("tables", help="simulate the gm/ID tables of nfet_01v8 and pfet_01v8, one ngspice run per corner"))
     arguments = parser.parse_args(argv)
 
@@ -38,6 +44,10 @@ def main(argv=None):
         return budget_command(root)
     elif arguments.command == "tables":
         return tables_command(root, arguments)
+    elif arguments.command == "size":
+        return size_command(root, arguments)
+    elif arguments.command == "check":
+        return checking.command(root, root / arguments.tables)
     return 0
 
 
@@ -66,6 +76,24 @@ def hand_command(root):
     for name, hand_value, simulated_value, ratio in misses:
         print(f"miss: {name} hand {hand_value:.4g} against ngspice {simulated_value:.4g} (ratio {ratio:.2f})")
     return 1 if misses else 0
+
+
+def size_command(root, arguments):
+    try:
+        amplifier, needs, predictions, margins, study, inputs, output = sizing.run(root, table_folder=root / arguments.tables)
+    except sizing.SizingError as error:
+        print(f"aardvark-sizer: {error}", file=sys.stderr)
+        return 1
+    print(sizing.report(amplifier, needs, predictions, margins, study))
+    misses = sizing.checked(predictions, margins)
+    for miss in misses:
+        print(f"aardvark-sizer: {miss}", file=sys.stderr)
+    if misses:
+        print("aardvark-sizer: the sizing misses its targets, sizes not written", file=sys.stderr)
+        return 1
+    sizing.write_sizes(output, amplifier, inputs, predictions, study)
+    print(f"wrote {output}")
+    return 0
 
 
 def tables_command(root, arguments):

@@ -242,3 +242,69 @@ def load_resistor(root=None):
         mismatch=mismatch,
         widths=widths,
     )
+
+
+# MIM capacitor
+
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+CAPACITANCE_FILES = {"nom": "parameters_cap_nom.spice", "low": "parameters_cap_low.spice", "high": "parameters_cap_high.spice"}
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """cap_mim_m3_1: area capacitance and edge bias per capacitance corner."""
+
+    area_f_per_um2: dict
+    edge_bias_um: dict
+
+    def capacitance(self, width, length, cap=None):
+        level = cap or "nom"
+        if level not in self.area_f_per_um2:
+            raise KitError(f"capacitance corner {level!r} is not one of {', '.join(self.area_f_per_um2)}")
+        bias = self.edge_bias_um[level]
+        return self.area_f_per_um2[level] * (width + bias) * (length + bias)
+
+
+def load_capacitor(root=None):
+    root = Path(root) if root else pdk_root()
+    continuous = root / COMBINED / "continuous"
+    switches = {"MC_PR_SWITCH": 0, "MC_MM_SWITCH": 0, "process_mc_factor": 1, "corner_factor": 1, "mismatch_factor": 1}
+
+    # the subcircuit must still be area times ca with dw on both sides
+    lines = subcircuit(continuous / "models_capacitors.spice", CAPACITOR)
+    text = " ".join(lines).replace(" ", "")
+    for needed in ("wc={w+sw_cap_mim_dw*1e6}", "lc={l+sw_cap_mim_dw*1e6}", "carea={sw_cap_mim_ca*wc*lc"):
+        if needed not in text:
+            raise KitError(f"{continuous / 'models_capacitors.spice'}: {CAPACITOR} is not written as {needed}")
+    area, bias = {}, {}
+    for level, name in CAPACITANCE_FILES.items():
+        area[level] = parameter(continuous / name, "sw_cap_mim_ca", switches)
+        bias[level] = parameter(continuous / name, "sw_cap_mim_dw", switches) * 1e6
+        if not area[level] > 0:
+            raise KitError(f"{continuous / name}: sw_cap_mim_ca {area[level]} is not positive")
+    return Capacitor(area, bias)
+
+
+# flicker noise exponent of the transistor bins
+
+
+def flicker_exponent(model, width, length, root=None):
+    """The kit's ef of the bin that holds a finger of width by length um."""
+    root = Path(root) if root else pdk_root()
+    path = root / COMBINED / "continuous/models_fet.spice"
+    found = []
+    for line in subcircuit(path, f"sky130_fd_pr__{model}"):
+        if not line.lower().startswith(".model"):
+            continue
+        values = assignments(line)
+        try:
+            limits = [float(values[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax")]
+        except (KeyError, ValueError):
+            raise KitError(f"{path}: {line.split()[1]} has no bin limits") from None
+        if limits[0] <= length < limits[1] and limits[2] <= width < limits[3]:
+            if "ef" not in values:
+                raise KitError(f"{path}: {line.split()[1]} has no ef")
+            found.append(number(values["ef"], f"{line.split()[1]} ef"))
+    if len(found) != 1:
+        raise KitError(f"{path}: {len(found)} bins of {model} hold W = {width:g} um, L = {length:g} um")
+    return found[0]

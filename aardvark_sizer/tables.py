@@ -481,6 +481,39 @@ class Table:
         return found
 
 
+    def at_gate(self, device, temperature, length, vds, vgs):
+        """Every quantity per um of width at one VGS, interpolated along the sweep."""
+        data, positive = self.curves(device, temperature, length, vds)
+        gates = self.grid.gate_voltages
+        if not gates[0] <= vgs <= gates[-1]:
+            raise TableError(f"VGS {vgs:g} V is outside the table's {gates[0]:g} to {gates[-1]:g} V")
+        found = {"vgs": float(vgs)}
+        for index, quantity in enumerate(QUANTITIES):
+            value = float(PchipInterpolator(gates, data[:, index])(vgs))
+            found[quantity] = float(np.exp(value)) if positive[index] else value
+        for quantity in SCALED:
+            found[quantity] /= self.grid.width
+        found["gm_id"] = found["gm"] / found["id"]
+        return found
+
+    def at_current(self, device, temperature, length, vds, id_per_um):
+        """Every quantity per um of width where the drain current per um of width meets the target."""
+        data, positive = self.curves(device, temperature, length, vds)
+        gates = self.grid.gate_voltages
+        current = data[:, QUANTITIES.index("id")]
+        if not positive[QUANTITIES.index("id")]:
+            raise TableError(f"drain current of {device} is not positive over the sweep at {self.corner}")
+        target = np.log(id_per_um * self.grid.width) if id_per_um > 0 else None
+        where = f"{device} at L = {length:g} um, VDS = {vds:g} V, {temperature:g} C, {self.corner}"
+        if target is None or not current[0] <= target <= current[-1]:
+            raise TableError(f"{id_per_um:g} A per um is outside the table's sweep for {where}")
+        if np.any(np.diff(current) <= 0):
+            raise TableError(f"drain current does not rise with VGS for {where}")
+        curve = PchipInterpolator(gates, current)
+        vgs = brentq(lambda gate: curve(gate) - target, gates[0], gates[-1], xtol=1e-9)
+        return self.at_gate(device, temperature, length, vds, float(vgs))
+
+
 def read_table(path):
     """One table file as written by write_table, checked for a full grid."""
     path = Path(path)

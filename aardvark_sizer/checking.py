@@ -1,0 +1,3 @@
+"""placeholder"""
+def command(root, tables):
+    raise SystemExit(2)
