@@ -575,3 +575,61 @@ def checked(predictions, margins, choices=Choices()):
             if margin < 0:
                 misses.append(f"{corner}: {name} leaves saturation at the swing ends ({margin:.3f} V)")
     return misses
+
+
+# Predictions of a written sizing, for aardvark-sizer check
+
+CHECK_CORNERS = ("tt", "ss", "ff")
+
+
+def load_amplifier(path, choices=Choices()):
+    """An Amplifier from a sizes file that aardvark-sizer size wrote."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
+    try:
+        groups = {name: Group(group["model"], group["w"], group["l"], group["fingers"]) for name, group in data["groups"].items()}
+        devices = data["devices"]
+        integrator = data["integrator"]
+        unit_f = kit.load_capacitor().capacitance(integrator["capacitor_unit_um"], integrator["capacitor_unit_um"])
+        return Amplifier(
+            groups=groups,
+            devices=devices,
+            tail_units=devices["tail"]["count"],
+            source_units=devices["source_right"]["count"],
+            capacitor_units=integrator["capacitor_units"],
+            capacitor_f=integrator["capacitor_units"] * unit_f,
+            resistance=integrator["resistance_kohm"] * 1e3,
+        )
+    except (KeyError, TypeError, AttributeError) as error:
+        raise SizingError(f"{path}: not a sizing written by aardvark-sizer size ({error!r} is missing)") from None
+
+
+def check_predictions(root, table_folder=None, choices=Choices(), channel=budget.Channel()):
+    """Predicted figures of the written sizing at tt, ss and ff at 27 C, and the circuit they assume.
+
+    The integrator around the amplifier is ideal here: Ci of its nominal value, both resistors of
+    the budget's value at tt, the pixel capacitance and the comparator load.
+    """
+    root = Path(root)
+    amplifier = load_amplifier(root / "sizes/ota.json", choices)
+    tables_ = Tables(Path(table_folder) if table_folder else root / "build/gmid")
+    circuit = {
+        "capacitor_f": amplifier.capacitor_f,
+        "resistance": amplifier.resistance,
+        "pixel_f": channel.pixel_capacitance_f,
+        "load_f": channel.comparator_load_f,
+        "bias_a": choices.unit_a,
+    }
+    predictions = {}
+    for process in CHECK_CORNERS:
+        corner = kit.Corner(process, process, NOMINAL_TEMP, None)
+        try:
+            predictions[process] = predict(amplifier, tables_, corner, choices, channel)
+        except kit.KitError as error:
+            raise SizingError(str(error)) from None
+    return predictions, circuit
