@@ -12,6 +12,7 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 BAND_HZ = (1e3, 1e6)
 NOMINAL_TEMP = 27
+VDD = 1.8
 # the table of each device type at each process corner
 PROCESS_TABLES = {
     "tt": {"nfet_01v8": "tt", "pfet_01v8": "tt"},
@@ -45,9 +46,9 @@ class Choices:
     # current into ibias, the unit of every mirror ratio
     unit_a: float = 10e-6
     # gm of the pair over the budget's least gm, at every corner
-    loop_margin: float = 1.5
+    loop_margin: float = 1.3
     # current of each cascode branch at rest: the output must carry k x 16 uA into Ci and the load's ramp
-    cascode_a: float = 20e-6
+    cascode_a: float = 30e-6
     # ends of the output swing (design review, DR-1) and the saturation margin there
     swing_v: tuple = (0.33, 1.47)
     margin_v: float = 0.04
@@ -63,9 +64,9 @@ class Choices:
         "pair": Role("nfet_01v8", 1.0, 20.0, 12.5),
         "unit_n": Role("nfet_01v8", 2.0, 12.0, 8.0),
         "source_p": Role("pfet_01v8", 1.0, 14.0, 12.5),
-        "cascode_p": Role("pfet_01v8", 1.0, 16.0, 12.5),
-        "cascode_n": Role("nfet_01v8", 1.0, 16.0, 8.0),
-        "sink_n": Role("nfet_01v8", 2.0, 12.0, 8.0),
+        "cascode_p": Role("pfet_01v8", 1.0, 15.0, 12.5),
+        "cascode_n": Role("nfet_01v8", 1.0, 18.0, 8.0),
+        "sink_n": Role("nfet_01v8", 1.0, 14.0, 8.0),
         "bias_cascode_p": Role("pfet_01v8", 2.0, 0.0, 12.5),
         "bias_cascode_n": Role("nfet_01v8", 4.0, 0.0, 8.0),
     })
@@ -186,51 +187,57 @@ DEVICE_GROUPS = {
 
 
 def operating_point(amplifier, tables_, process, temperature, choices, out_v=None, vdd=1.8, vref=0.9):
-    """Node voltages and every device's small-signal values at one corner, from the tables.
+    """Node voltages, branch currents and every device's small-signal values at one corner, from the tables.
 
-    The tables hold no body effect, so the pair's source and the cascodes' sources sit a
-    little higher here than in ngspice.
+    Each copy of a diode runs at the diode's VGS and its own VDS, so the mirror ratios carry the
+    drain's effect. The tables hold no body effect, so each source above its body raises VGS by
+    gmb / gm times VSB, to first order.
     """
     groups = amplifier.groups
     roles = choices.roles
     out_v = vref if out_v is None else out_v
     unit = choices.unit_a
-    pair_a = amplifier.tail_units * unit / 2
-    cascode_a = amplifier.source_units * unit - pair_a
     width = {name: group.width for name, group in groups.items()}
 
     def look(role, vds, current, group):
         return tables_.at_current(process, temperature, roles[role], vds, current, width[group])
 
-    def diode(role, group):
-        found = look(role, FIRST_VDS, unit, group)
+    def copy(role, group, vgs, vds, count=1):
+        found = tables_.at_gate(process, temperature, roles[role], _clip(vds), vgs)
+        return count * found["id"] * width[group]
+
+    def diode(role, group, current):
+        found = look(role, FIRST_VDS, current, group)
         for _ in range(3):
-            found = look(role, found["vgs"], unit, group)
+            found = look(role, found["vgs"], current, group)
         found["vds"] = found["vgs"]
         return found
 
-    diodes = {
-        "unit": diode("unit_n", "bias_n"),
-        "bias_source": diode("source_p", "source_p"),
-        "bias_cascode_p": diode("bias_cascode_p", "cascode_bias_p"),
-        "bias_cascode_n": diode("bias_cascode_n", "cascode_bias_n"),
-    }
-    vds = {name: FIRST_VDS for name in ("pair", "tail", "source", "cascode_p", "cascode_n", "sink")}
+    # bias branches, each a copy of the unit diode or of the PMOS source diode
+    bias_diode = diode("unit_n", "bias_n", unit)
+    gate_n = bias_diode["vgs"]
+    source_current = unit
     for _ in range(3):
-        devices = {
-            "pair": look("pair", vds["pair"], pair_a, "input"),
-            "tail": _scaled_group(look("unit_n", vds["tail"], unit, "bias_n"), amplifier.tail_units),
-            "source": _scaled_group(look("source_p", vds["source"], unit, "source_p"), amplifier.source_units),
-            "cascode_p": look("cascode_p", vds["cascode_p"], cascode_a, "cascode_p"),
-            "cascode_n": look("cascode_n", vds["cascode_n"], cascode_a, "cascode_n"),
-            "sink": look("sink_n", vds["sink"], cascode_a, "sink_n"),
-        }
-        nodes = {
-            "tail": vref - devices["pair"]["vgs"],
-            "fold": vdd - diodes["bias_cascode_p"]["vgs"] + devices["cascode_p"]["vgs"],
-            "sink": diodes["bias_cascode_n"]["vgs"] - devices["cascode_n"]["vgs"],
-            "out": out_v,
-        }
+        bias_source = diode("source_p", "source_p", source_current)
+        source_current = copy("unit_n", "bias_n", gate_n, vdd - bias_source["vgs"])
+    gate_p = bias_source["vgs"]
+    cascode_p_current = unit
+    cascode_n_current = unit
+    for _ in range(3):
+        bias_cascode_p = diode("bias_cascode_p", "cascode_bias_p", cascode_p_current)
+        bias_cascode_n = diode("bias_cascode_n", "cascode_bias_n", cascode_n_current)
+        cascode_p_current = copy("unit_n", "bias_n", gate_n, vdd - bias_cascode_p["vgs"])
+        cascode_n_current = copy("source_p", "source_p", gate_p, vdd - bias_cascode_n["vgs"])
+
+    # main branches with the body effect of the pair and both cascodes
+    nodes = {"tail": 0.3, "fold": vdd - 0.2, "sink": 0.2, "out": out_v}
+    for _ in range(6):
+        tail_a = copy("unit_n", "bias_n", gate_n, nodes["tail"], amplifier.tail_units)
+        source_a = copy("source_p", "source_p", gate_p, vdd - nodes["fold"], amplifier.source_units)
+        pair_a = tail_a / 2
+        cascode_a = source_a - pair_a
+        if cascode_a <= 0:
+            raise SizingError(f"the pair takes all of the folding current at {process}, {temperature:g} C")
         vds = {
             "pair": nodes["fold"] - nodes["tail"],
             "tail": nodes["tail"],
@@ -239,9 +246,25 @@ def operating_point(amplifier, tables_, process, temperature, choices, out_v=Non
             "cascode_n": out_v - nodes["sink"],
             "sink": nodes["sink"],
         }
-    devices.update(diodes)
+        devices = {
+            "pair": look("pair", vds["pair"], pair_a, "input"),
+            "tail": _scaled_group(look("unit_n", vds["tail"], tail_a / amplifier.tail_units, "bias_n"), amplifier.tail_units),
+            "source": _scaled_group(look("source_p", vds["source"], source_a / amplifier.source_units, "source_p"), amplifier.source_units),
+            "cascode_p": look("cascode_p", vds["cascode_p"], cascode_a, "cascode_p"),
+            "cascode_n": look("cascode_n", vds["cascode_n"], cascode_a, "cascode_n"),
+            "sink": look("sink_n", vds["sink"], cascode_a, "sink_n"),
+        }
+        body = {name: devices[name]["gmb"] / devices[name]["gm"] for name in ("pair", "cascode_p", "cascode_n")}
+        nodes = {
+            "tail": (vref - devices["pair"]["vgs"]) / (1 + body["pair"]),
+            "fold": vdd - (bias_cascode_p["vgs"] - devices["cascode_p"]["vgs"]) / (1 + body["cascode_p"]),
+            "sink": (bias_cascode_n["vgs"] - devices["cascode_n"]["vgs"]) / (1 + body["cascode_n"]),
+            "out": out_v,
+        }
+    devices.update({"bias_diode": bias_diode, "bias_source": bias_source, "bias_cascode_p": bias_cascode_p, "bias_cascode_n": bias_cascode_n})
     for name, value in vds.items():
         devices[name]["vds"] = value
+    nodes["supply_a"] = 2 * source_a + cascode_p_current + source_current + cascode_n_current
     return nodes, devices
 
 
@@ -267,12 +290,19 @@ def saturation(amplifier, tables_, process, temperature, choices):
 # Predicted figures
 
 
+def transconductance(devices):
+    """gm of the pair less the share of its current lost in the folding node's conductance."""
+    pair, source, cascode_p = (devices[name] for name in ("pair", "source", "cascode_p"))
+    cascode = cascode_p["gm"] + cascode_p["gmb"]
+    return pair["gm"] * cascode / (cascode + source["gds"] + pair["gds"])
+
+
 def dc_gain_db(devices):
-    """Folded cascode with a cascoded mirror: gm1 times the two cascoded output resistances in parallel."""
+    """Folded cascode with a cascoded mirror: its transconductance times the two cascoded output resistances in parallel."""
     pair, source, cascode_p, cascode_n, sink = (devices[name] for name in ("pair", "source", "cascode_p", "cascode_n", "sink"))
     upper = (cascode_p["gm"] + cascode_p["gmb"]) / cascode_p["gds"] / (source["gds"] + pair["gds"])
     lower = (cascode_n["gm"] + cascode_n["gmb"]) / cascode_n["gds"] / sink["gds"]
-    return 20 * math.log10(pair["gm"] * upper * lower / (upper + lower))
+    return 20 * math.log10(transconductance(devices) * upper * lower / (upper + lower))
 
 
 def noise_uvrms(devices, exponents, band=BAND_HZ):
@@ -299,7 +329,7 @@ def loop_gain(gm, resistance_half, capacitor_f, load_f):
 
 
 def supply_a(amplifier, choices):
-    """Current from vdd: both folding sources and the two PMOS-fed bias branches, and the cascode diode's sink."""
+    """Current from vdd by design: both folding sources and the three bias branches."""
     unit = choices.unit_a
     return 2 * amplifier.source_units * unit + 3 * unit
 
@@ -311,7 +341,7 @@ def predict(amplifier, tables_, corner, choices, channel, capacitor_f=None, resi
                  for name, group in (("pair", "input"), ("source", "source_p"), ("sink", "sink_n"))}
     capacitor_f = capacitor_f or amplifier.capacitor_f
     resistance = resistance or amplifier.resistance
-    gain = loop_gain(devices["pair"]["gm"], resistance / 2, capacitor_f, channel.comparator_load_f)
+    gain = loop_gain(transconductance(devices), resistance / 2, capacitor_f, channel.comparator_load_f)
     return {
         "gm_input_us": devices["pair"]["gm"] * 1e6,
         "dc_gain_db": dc_gain_db(devices),
@@ -361,17 +391,20 @@ def build(tail_units, capacitor_f, resistance, tables_, choices):
         found = tables_.at_gm_id("tt", NOMINAL_TEMP, roles[name], vds)
         groups[name] = group_for(roles[name], cascode_a / found["id"], choices)
 
-    # cascode bias diodes: each puts the device below its cascode at vdsat plus the margin
-    cascode_p = tables_.at_current("tt", NOMINAL_TEMP, roles["cascode_p"], 0.5, cascode_a, groups["cascode_p"].width)
-    source_device = tables_.at_current("tt", NOMINAL_TEMP, roles["source_p"], 0.2, unit, groups["source_p"].width)
-    gate = cascode_p["vgs"] + source_device["vdsat"] + choices.margin_v
-    diode = tables_.at_gate("tt", NOMINAL_TEMP, roles["bias_cascode_p"], gate, gate)
-    groups["cascode_bias_p"] = group_for(roles["bias_cascode_p"], unit / diode["id"], choices)
-    cascode_n = tables_.at_current("tt", NOMINAL_TEMP, roles["cascode_n"], 0.5, cascode_a, groups["cascode_n"].width)
-    sink = tables_.at_current("tt", NOMINAL_TEMP, roles["sink_n"], 0.2, cascode_a, groups["sink_n"].width)
-    gate = cascode_n["vgs"] + sink["vdsat"] + choices.margin_v
-    diode = tables_.at_gate("tt", NOMINAL_TEMP, roles["bias_cascode_n"], gate, gate)
-    groups["cascode_bias_n"] = group_for(roles["bias_cascode_n"], unit / diode["id"], choices)
+    # cascode bias diodes: each splits the headroom at its end of the swing evenly above the two vdsat
+    for cascode_role, lower_role, lower_group, lower_a, diode_role, diode_group, headroom in (
+        ("cascode_p", "source_p", "source_p", unit, "bias_cascode_p", "cascode_bias_p", VDD - choices.swing_v[1]),
+        ("cascode_n", "sink_n", "sink_n", cascode_a, "bias_cascode_n", "cascode_bias_n", choices.swing_v[0]),
+    ):
+        lower = tables_.at_current("tt", NOMINAL_TEMP, roles[lower_role], 0.2, lower_a, groups[lower_group].width)
+        cascode = tables_.at_current("tt", NOMINAL_TEMP, roles[cascode_role], 0.4, cascode_a, groups[cascode_role].width)
+        spare = (headroom - lower["vdsat"] - cascode["vdsat"]) / 2
+        if spare < choices.margin_v:
+            raise SizingError(f"{cascode_role} and {lower_role} leave {spare * 1e3:.0f} mV each at the end of the swing, less than {choices.margin_v * 1e3:.0f} mV")
+        below = lower["vdsat"] + spare
+        gate = cascode["vgs"] + below * (1 + cascode["gmb"] / cascode["gm"])
+        diode = tables_.at_gate("tt", NOMINAL_TEMP, roles[diode_role], gate, gate)
+        groups[diode_group] = group_for(roles[diode_role], unit / diode["id"], choices)
 
     counts = {"tail": tail_units, "source_left": source_units, "source_right": source_units}
     devices = {name: {"group": group, "count": counts.get(name, 1)} for name, group in DEVICE_GROUPS.items()}
@@ -397,14 +430,14 @@ def size(budget_result, tables_, corners, choices=Choices(), channel=budget.Chan
         amplifier = None
         for tail_units in range(2, 200, 2):
             candidate = build(tail_units, capacitor, resistances["tt"], tables_, choices)
-            if all(_pair_gm(candidate, tables_, corner, choices) >= choices.loop_margin * needs[corner.name].gm for corner in corners):
+            if all(_transconductance(candidate, tables_, corner, choices) >= choices.loop_margin * needs[corner.name].gm for corner in corners):
                 amplifier = candidate
                 break
         if amplifier is None:
             raise SizingError("no tail current up to 2 mA gives the pair the gm that the loop needs")
 
         # Ci for the full swing at tt with the current that reaches it
-        gm_tt = _pair_gm(amplifier, tables_, next(corner for corner in corners if corner.name == "tt"), choices)
+        gm_tt = _transconductance(amplifier, tables_, next(corner for corner in corners if corner.name == "tt"), choices)
         slope_voltage = channel.slope_factor * budget.thermal_voltage(NOMINAL_TEMP)
         outputs = budget.integrator_outputs(gm_tt, slope_voltage, resistances["tt"] / 2, capacitor, channel, values)
         wanted = capacitor * 2 * max(abs(output) for output in outputs) / channel.swing_v
@@ -425,15 +458,15 @@ def size(budget_result, tables_, corners, choices=Choices(), channel=budget.Chan
     raise SizingError("Ci and the tail current do not settle")
 
 
-def _pair_gm(amplifier, tables_, corner, choices):
+def _transconductance(amplifier, tables_, corner, choices):
     _, devices = operating_point(amplifier, tables_, corner.process, corner.temp, choices)
-    return devices["pair"]["gm"]
+    return transconductance(devices)
 
 
 # Two-stage study
 
 
-def two_stage_study(amplifier, tables_, choices, channel, loop_target, resistance_half, pixel_f):
+def two_stage_study(amplifier, tables_, choices, channel, loop_target, resistance_half, pixel_f, single_gm):
     """The current of a Miller two-stage amplifier that gives the same flat loop gain.
 
     The flat loop gain is gm1 x R/2 x Ci / Cc, so the loop crosses over at T x f_p, where f_p is the pole
@@ -453,9 +486,11 @@ def two_stage_study(amplifier, tables_, choices, channel, loop_target, resistanc
         gm2 = 2.5 * 2 * math.pi * crossover * effective
         pair = tables_.at_gm_id("tt", NOMINAL_TEMP, choices.roles["pair"], 1.0)
         second = tables_.at_gm_id("tt", NOMINAL_TEMP, choices.roles["source_p"], 0.9)
-        first_a = 2 * gm1 / pair["gm_id"] + 2 * choices.cascode_a + 3 * choices.unit_a
+        # the second stage carries the output current, so one unit in each cascode branch is enough
+        first_a = 2 * gm1 / pair["gm_id"] + 2 * choices.unit_a + 3 * choices.unit_a
         second_a = gm2 / second["gm_id"] + choices.unit_a
         rows.append({"miller_pf": miller * 1e12, "gm1_us": gm1 * 1e6, "crossover_mhz": crossover / 1e6,
+                     "white_noise_ratio": math.sqrt(single_gm / gm1),
                      "gm2_us": gm2 * 1e6, "first_ua": first_a * 1e6, "second_ua": second_a * 1e6,
                      "total_ua": (first_a + second_a) * 1e6})
     return rows
@@ -509,8 +544,8 @@ def run(root, output=None, table_folder=None, choices=Choices(), channel=budget.
         figures["loop_need"] = needs[corner.name].loop_gain
         predictions[corner.name] = {key: round(value, 4) for key, value in figures.items()}
         margins[corner.name] = saturation(amplifier, tables_, corner.process, corner.temp, choices)
-    study = two_stage_study(amplifier, tables_, choices, channel, predictions["tt"]["loop_gain_db"] and 10 ** (predictions["tt"]["loop_gain_db"] / 20),
-                            resistances["tt"] / 2, channel.pixel_capacitance_f)
+    study = two_stage_study(amplifier, tables_, choices, channel, 10 ** (predictions["tt"]["loop_gain_db"] / 20),
+                            resistances["tt"] / 2, channel.pixel_capacitance_f, predictions["tt"]["gm_input_us"] * 1e-6)
     inputs = {
         "tables": str(_relative(folder, root)),
         "budget": "aardvark-sizer budget",
@@ -554,10 +589,10 @@ def report(amplifier, needs, predictions, margins, study, choices=Choices()):
     for corner, least in margins.items():
         lines.append(f"{corner:<8}" + "".join(f" {least[name]:>9.3f}" for name in names))
     lines += ["", "two-stage study: a Miller second stage with the same flat loop gain at tt"]
-    lines.append(f"{'Cc pF':>6} {'gm1 uS':>7} {'crossover MHz':>14} {'gm2 uS':>7} {'stage 1 uA':>11} {'stage 2 uA':>11} {'total uA':>9}")
+    lines.append(f"{'Cc pF':>6} {'gm1 uS':>7} {'crossover MHz':>14} {'gm2 uS':>7} {'stage 1 uA':>11} {'stage 2 uA':>11} {'total uA':>9} {'white noise':>12}")
     for row in study:
         lines.append(f"{row['miller_pf']:>6.2f} {row['gm1_us']:>7.0f} {row['crossover_mhz']:>14.1f} {row['gm2_us']:>7.0f} "
-                     f"{row['first_ua']:>11.0f} {row['second_ua']:>11.0f} {row['total_ua']:>9.0f}")
+                     f"{row['first_ua']:>11.0f} {row['second_ua']:>11.0f} {row['total_ua']:>9.0f} {row['white_noise_ratio']:>11.2f}x")
     return "\n".join(lines)
 
 
