@@ -5,8 +5,9 @@ VENV ?= .venv
 PYTHON = $(VENV)/bin/python
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = ota
+GMID_TT = build/gmid/gmid_tt.csv
 
-.PHONY: all venv budget tables netlists layout signoff test clean
+.PHONY: all venv budget tables netlists check layout signoff test clean
 
 all: budget tables signoff
 
@@ -26,9 +27,17 @@ budget: venv
 tables: venv
 	$(PYTHON) -m aardvark_sizer.cli tables
 
+# tables for the tests, built only when missing
+$(GMID_TT): | venv
+	$(PYTHON) -m aardvark_sizer.cli tables
+
 # cell netlists
 netlists: venv
 	$(PYTHON) -m aardvark_sizer.cli netlists
+
+# sizing predictions against ngspice
+check: netlists
+	$(PYTHON) -m aardvark_sizer.cli check ota
 
 # layouts
 layout: $(CELLS:%=build/gds/%.gds)
@@ -42,7 +51,7 @@ build/gds/%.gds: layout/%.tcl sizes/%.json
 signoff: netlists layout
 	signoff run signoff/frontend.toml
 
-test: netlists
+test: netlists $(GMID_TT)
 	$(PYTHON) -m pytest -q
 
 clean:
