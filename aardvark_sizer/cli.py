@@ -4,8 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import budget, checking, hand, kit, netlists, sizing, tables
-from .specification import SpecificationError
+from . import budget, checking, crossings, hand, kit, netlists, sizing, tables
+from .specification import Specification, SpecificationError
 
 
 def main(argv=None):
@@ -23,6 +23,9 @@ def main(argv=None):
     checker = commands.add_parser("check", help="compare a sized cell's predictions with ngspice at tt, ss and ff")
     checker.add_argument("cell", choices=["ota"])
     checker.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
+    crossing = commands.add_parser("crossings", help="run a bench at every process at -40, 27 and 85 C")
+    crossing.add_argument("bench", help="bench deck, such as benches/ota_ac.sp")
+    crossing.add_argument("--netlist", default="build/cells/ota.spice", help="cell netlist the bench includes")
     tables.add_arguments(commands.add_parser("tables", help="simulate the gm/ID tables of nfet_01v8 and pfet_01v8, one ngspice run per corner"))
     arguments = parser.parse_args(argv)
 
@@ -46,6 +49,13 @@ def main(argv=None):
         return tables_command(root, arguments)
     elif arguments.command == "size":
         return size_command(root, arguments)
+    elif arguments.command == "crossings":
+        try:
+            corners = [corner.name for corner in Specification(root).corners]
+        except SpecificationError as error:
+            print(f"aardvark-sizer: {error}", file=sys.stderr)
+            return 1
+        return crossings.command(root, arguments.bench, arguments.netlist, corners)
     elif arguments.command == "check":
         return checking.command(root, root / arguments.tables)
     return 0

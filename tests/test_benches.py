@@ -1,5 +1,6 @@
 """Tests of the amplifier testbenches, run on the schematic at tt."""
 
+import json
 import math
 from pathlib import Path
 
@@ -51,8 +52,11 @@ def test_gain_matches_second_simulation(ac, second):
 
 
 def test_supply_current_near_design(ac):
-    # 80 uA in the folding sources and 30 uA in the bias branches
-    assert ac["supply_ua"] == pytest.approx(110, rel=0.1)
+    # both folding sources and the three bias branches, in units of the bias current
+    sizes = json.loads((ROOT / "sizes/ota.json").read_text())
+    unit = sizes["bias_current_ua"]
+    design = 2 * sizes["devices"]["source_right"]["count"] * unit + 3 * unit
+    assert ac["supply_ua"] == pytest.approx(design, rel=0.1)
 
 
 def test_nodes_near_rails(ac):
@@ -68,9 +72,11 @@ def test_noise_matches_second_simulation(noise, second):
 
 
 def test_loop_gain_by_hand(loop, second):
-    # gm of the pair times R/2 times Ci over Ci plus the 1 pF load
+    # gm of the pair, less its share lost in the folding node, times R/2 times Ci over Ci plus the 1 pF load
     op, _ = second
-    by_hand = op["input_minus"]["gm"] * 5e3 * 8 / 9
+    cascode = op["cascode_p_right"]["gm"] + op["cascode_p_right"]["gmbs"]
+    share = cascode / (cascode + op["source_right"]["gds"] + op["input_minus"]["gds"])
+    by_hand = op["input_minus"]["gm"] * share * 5e3 * 8 / 9
     assert loop["loop_gain_at_1meg_db"] == pytest.approx(20 * math.log10(by_hand), abs=1.5)
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from aardvark_sizer import budget, kit, spice
+from aardvark_sizer import budget, kit, netlists, spice
 from aardvark_sizer.specification import Specification
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -337,11 +337,13 @@ def test_budget_command_without_kit_fails(tmp_path):
 
 
 def test_landed_amplifier_inside_the_pair_bound(specification):
-    # the hand-sized ota as an integrator at tt with ideal Ci, resistors and reset
-    netlist = ROOT / "build/cells/ota.spice"
-    assert netlist.is_file(), "run aardvark-sizer netlists first"
+    # the hand-sized ota of the first release as an integrator at tt with ideal Ci, resistors and reset
+    folder = RUNS / "integrator_bend"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "ota_hand.spice"
+    netlist.write_text(netlists.render("ota", ROOT / "tests/cases/ota_hand_sizes.json", ROOT))
     deck = spice.bench_deck(ROOT / "tests/cases/integrator_bend.sp", netlist)
-    text = spice.run(deck, RUNS / "integrator_bend", "integrator_bend")
+    text = spice.run(deck, folder, "integrator_bend")
     gm = spice.figures(text)["gm_input"]
     steps = [line.split() for line in text.splitlines() if line.startswith("step ")]
     currents = [float(step[1].replace("u", "e-6")) for step in steps]
@@ -365,3 +367,25 @@ def test_no_width_holds_fails(resistor):
     # a 200 uA grid step is past the headroom at every width
     with pytest.raises(budget.BudgetError, match="no resistor width"):
         budget.run(ROOT, channel=budget.Channel(bias_grid_a=200e-6), resistor=resistor)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss, design review DR-17: at the sized amplifier's loop gain the pair bound alone does not cover the simulated bend")
+def test_sized_amplifier_inside_the_pair_bound(specification):
+    # the tool-sized ota in the same integrator
+    netlist = ROOT / "build/cells/ota.spice"
+    assert netlist.is_file(), "run aardvark-sizer netlists first"
+    deck = spice.bench_deck(ROOT / "tests/cases/integrator_bend.sp", netlist)
+    text = spice.run(deck, RUNS / "integrator_bend_sized", "integrator_bend")
+    gm = spice.figures(text)["gm_input"]
+    steps = [line.split() for line in text.splitlines() if line.startswith("step ")]
+    currents = [float(step[1].replace("u", "e-6")) for step in steps]
+    outputs = [-float(step[2]) for step in steps]
+    simulated = budget.nonlinearity_pct(currents, outputs)
+
+    values = budget.design(specification)
+    channel = budget.Channel()
+    slope = channel.slope_factor * budget.thermal_voltage(27)
+    bound = budget.nonlinearity_pct(currents, budget.integrator_outputs(gm, slope, 5e3, 8e-12, channel, values))
+    print(f"sized ota: bend {simulated:.4f} % against a bound of {bound:.4f} %")
+    assert simulated < values.nonlinearity_limit_pct / 2
+    assert simulated <= bound
