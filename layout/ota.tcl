@@ -183,14 +183,18 @@ proc ota::pitch {name} {
     return [expr {[dict get $placed $name l] + 2 * [rule gate_to_diffcont]}]
 }
 
+# Give the box width of a device that the strip positions assume
+proc ota::box_width {model l fingers} {
+    variable well_margin
+    set inset [expr {[rule diff_surround] + [rule contact_size] / 2.0}]
+    return [expr {$fingers * ($l + 2 * [rule gate_to_diffcont]) + 2 * $inset + 2 * $well_margin($model)}]
+}
+
 # Compare the drawn width with the one that the strip positions assume
 proc ota::check_width {name} {
     variable placed
-    variable well_margin
     set entry [dict get $placed $name]
-    set model [dict get $entry model]
-    set inset [expr {[rule diff_surround] + [rule contact_size] / 2.0}]
-    set expected [expr {[dict get $entry fingers] * [pitch $name] + 2 * $inset + 2 * $well_margin($model)}]
+    set expected [box_width [dict get $entry model] [dict get $entry l] [dict get $entry fingers]]
     if {abs($expected - [dict get $entry width]) > 0.006} {
         error "$name: generator drew [dict get $entry width] um wide, expected $expected um"
     }
@@ -409,15 +413,48 @@ proc ota::column {spans y1 y2} {
 
 # Lay out a row centred on x = 0, left to right
 proc ota::row {names edge gap} {
-    set total [expr {$gap * ([llength $names] - 1)}]
-    foreach name $names {
-        set total [expr {$total + [width $name]}]
-    }
-    set left [expr {-$total / 2.0}]
+    set left [expr {-[row_width $names $gap] / 2.0}]
     foreach name $names {
         place $name $left $edge
         set left [expr {$left + [width $name] + $gap}]
     }
+}
+
+# Share fingers among sub-rows of the given widths, one at a time to the narrowest
+# Every sub-row keeps at least one finger, which the widths already include.
+proc ota::share {fingers widths finger_width} {
+    set counts [lrepeat [llength $widths] 1]
+    for {set left [expr {$fingers - [llength $widths]}]} {$left > 0} {incr left -1} {
+        set narrowest 0
+        for {set k 1} {$k < [llength $widths]} {incr k} {
+            if {[lindex $widths $k] < [lindex $widths $narrowest] - 0.001} {
+                set narrowest $k
+            }
+        }
+        lset counts $narrowest [expr {[lindex $counts $narrowest] + 1}]
+        lset widths $narrowest [expr {[lindex $widths $narrowest] + $finger_width}]
+    }
+    return [list $counts $widths]
+}
+
+# Share a left and right device's fingers among sub-rows, the first also holding devices of the given width
+proc ota::fold {fingers count extra model l gap} {
+    set one [box_width $model $l 1]
+    set finger_width [expr {2 * ([box_width $model $l 2] - $one)}]
+    set starts {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend starts [expr {2 * $one + $gap + ($k == 0 ? $extra : 0)}]
+    }
+    return [share $fingers $starts $finger_width]
+}
+
+# Give the width of a row of drawn devices
+proc ota::row_width {names gap} {
+    set total [expr {$gap * ([llength $names] - 1)}]
+    foreach name $names {
+        set total [expr {$total + [width $name]}]
+    }
+    return $total
 }
 
 # Pick the least or greatest of one value over devices
@@ -463,7 +500,7 @@ units microns
 
 puts "ota: drawing devices"
 
-# Draw the bias and tail row, gates at the bottom
+# Draw the bias devices of the tail row, gates at the bottom
 foreach {name device mirrored} {
     bias_sink_p bias_sink_p 0
     bias_diode bias_diode 0
@@ -472,13 +509,6 @@ foreach {name device mirrored} {
     set size [ota::size $sizes $device]
     ota::device $name [dict get $size model] [dict get $size w] [dict get $size l] [dict get $size fingers] bottom $mirrored
 }
-
-# Split the tail in two around the diode
-set size [ota::size $sizes tail]
-set half [expr {[dict get $size fingers] / 2}]
-ota::device tail_left [dict get $size model] [dict get $size w] [dict get $size l] $half bottom 0
-ota::device tail_right [dict get $size model] [dict get $size w] [dict get $size l] \
-    [expr {[dict get $size fingers] - $half}] bottom 1
 
 # Split each input device in two for an ABBA row between dummies
 set plus [ota::size $sizes input_plus]
@@ -504,9 +534,10 @@ foreach {name mirrored} {
     ota::device $name [dict get $size model] [dict get $size w] [dict get $size l] [dict get $size fingers] top $mirrored
 }
 
-# Draw the source row, gates at the bottom
+# Draw the bias sources, gates at the bottom
+# The tail halves and the folding sources are drawn once the placement has chosen their sub-rows.
 foreach {name mirrored} {
-    source_left 0 bias_source_p 0 bias_source_n 1 source_right 1
+    bias_source_p 0 bias_source_n 1
 } {
     set size [ota::size $sizes $name]
     ota::device $name [dict get $size model] [dict get $size w] [dict get $size l] [dict get $size fingers] bottom $mirrored
@@ -515,15 +546,20 @@ foreach {name mirrored} {
 # Placement
 
 puts "ota: placing rows"
-set tail_row {bias_sink_p tail_left bias_diode tail_right bias_sink_c}
+set tail_bias {bias_sink_p bias_diode bias_sink_c}
 set pair_row {dummy_left input_plus_a input_minus_a input_minus_b input_plus_b dummy_right}
 set mirror_row {sink_left cascode_n_left bias_cascode_n cascode_n_right sink_right}
 set cascode_row {cascode_p_left bias_cascode_p cascode_p_right}
-set source_row {source_left bias_source_p bias_source_n source_right}
+set tail [ota::size $sizes tail]
+set tail_model [dict get $tail model]
+set tail_w [dict get $tail w]
+set tail_gap $ota::device_gap(nfet_01v8)
 
-# Place the tail row with its diffusion bottoms on y = 0
-ota::row $tail_row 0 $ota::device_gap(nfet_01v8)
-set tail_top [ota::extent $tail_row top max]
+# Find the top of the first tail sub-row, whose diffusion bottoms lie on y = 0
+set tail_top [expr {$tail_w + [ota::rule gate_extension] + $ota::well_margin($tail_model)}]
+foreach name $tail_bias {
+    set tail_top [expr {max($tail_top, [ota::get $name w] + [ota::far_inset $name])}]
+}
 
 # Place the pair above the lower rail
 set lower_rail [expr {$tail_top + $ota::tap_clearance}]
@@ -554,18 +590,111 @@ foreach name $cascode_row {
 }
 ota::row $cascode_row [expr {$well_tap_top + $ota::tap_clearance + $widest}] $ota::device_gap(pfet_01v8)
 
-# Place a well tap between the two gate bars, then the source row above it
+# Place a well tap between the two gate bars
 set middle_tap [expr {[lindex [ota::get cascode_p_left bar] 3] + 0.3}]
-set middle_tap_top [expr {$middle_tap + $ota::tap_width}]
-set source_edge [expr {$middle_tap_top + 0.3 + $ota::bar_height - $ota::metal_half + $ota::gate_contact(pfet_01v8)}]
-ota::row $source_row $source_edge $ota::device_gap(pfet_01v8)
-set vdd_rail [expr {[ota::extent $source_row diff_top max] + $ota::tap_clearance}]
+
+# Give the steps from a tap up to the next source diffusion and from a tail diffusion down to the next tap
+# A tap under a tail gate bar keeps 0.4 um of metal1 space from it, as the well tap does.
+set above_tap [expr {$ota::tap_width + 0.3 + $ota::bar_height - $ota::metal_half + $ota::gate_contact(pfet_01v8)}]
+set below_edge [expr {$ota::gate_contact($tail_model) + $ota::bar_height - $ota::metal_half + 0.4}]
+
+# Fold the tail and source rows into the sub-rows that give the least cell area
+# The tail halves and the folding sources are split into a left and a right device in each
+# sub-row, the first of which also holds the row's bias devices. Extra tail sub-rows go
+# below the first, extra source sub-rows above it, each with its own tap.
+set source_left [ota::size $sizes source_left]
+set source_right [ota::size $sizes source_right]
+set source_model [dict get $source_left model]
+set source_gap $ota::device_gap(pfet_01v8)
+set source_w [tcl::mathfunc::max [dict get $source_left w] [ota::get bias_source_p w] [ota::get bias_source_n w]]
+set tail_fingers [dict get $tail fingers]
+set tail_half [expr {$tail_fingers / 2}]
+set tail_extra [expr {[ota::row_width $tail_bias $tail_gap] + 2 * $tail_gap}]
+set source_extra [expr {[ota::row_width {bias_source_p bias_source_n} $source_gap] + $source_gap}]
+set fixed_width [tcl::mathfunc::max [ota::row_width $pair_row $ota::pair_gap] \
+    [ota::row_width $mirror_row $ota::device_gap(nfet_01v8)] [ota::row_width $cascode_row $source_gap]]
+set tail_bottom [expr {$tail_top - [ota::extent $tail_bias height max]}]
+set tail_pitch [expr {$below_edge + $ota::tap_width + $ota::tap_clearance + $tail_w}]
+set source_pitch [expr {$above_tap + $source_w + $ota::tap_clearance}]
+set best_area 1e12
+for {set tail_count 1} {$tail_count <= $tail_half} {incr tail_count} {
+    set tail_widths [lindex [ota::fold $tail_half $tail_count $tail_extra $tail_model [dict get $tail l] $tail_gap] 1]
+    for {set source_count 1} {$source_count <= [dict get $source_left fingers]} {incr source_count} {
+        set source_widths [lindex [ota::fold [dict get $source_left fingers] $source_count $source_extra \
+            $source_model [dict get $source_left l] $source_gap] 1]
+        set width [tcl::mathfunc::max $fixed_width {*}$tail_widths {*}$source_widths]
+        set top [expr {$middle_tap + $source_count * $source_pitch + $ota::tap_width}]
+        set bottom [expr {$tail_bottom - ($tail_count - 1) * $tail_pitch}]
+        set area [expr {($width + 2 * $ota::lane_offset) * ($top - $bottom)}]
+        if {$area < $best_area - 0.01} {
+            set best_area $area
+            set plan [list $tail_count $source_count]
+        }
+    }
+}
+lassign $plan tail_count source_count
+puts "ota: tail row in $tail_count sub-rows, source row in $source_count sub-rows"
+
+# Draw the tail halves and the folding sources of every sub-row
+lassign [ota::fold $tail_half $tail_count $tail_extra $tail_model [dict get $tail l] $tail_gap] tail_lefts
+lassign [ota::fold [expr {$tail_fingers - $tail_half}] $tail_count $tail_extra $tail_model [dict get $tail l] $tail_gap] tail_rights
+lassign [ota::fold [dict get $source_left fingers] $source_count $source_extra $source_model \
+    [dict get $source_left l] $source_gap] source_lefts
+lassign [ota::fold [dict get $source_right fingers] $source_count $source_extra [dict get $source_right model] \
+    [dict get $source_right l] $source_gap] source_rights
+set tail_rows {}
+set k 1
+foreach left_fingers $tail_lefts right_fingers $tail_rights {
+    ota::device tail_left_$k $tail_model $tail_w [dict get $tail l] $left_fingers bottom 0
+    ota::device tail_right_$k $tail_model $tail_w [dict get $tail l] $right_fingers bottom 1
+    if {$k == 1} {
+        lappend tail_rows [list bias_sink_p tail_left_1 bias_diode tail_right_1 bias_sink_c]
+    } else {
+        lappend tail_rows [list tail_left_$k tail_right_$k]
+    }
+    incr k
+}
+set source_rows {}
+set k 1
+foreach left_fingers $source_lefts right_fingers $source_rights {
+    ota::device source_left_$k $source_model [dict get $source_left w] [dict get $source_left l] $left_fingers bottom 0
+    ota::device source_right_$k [dict get $source_right model] [dict get $source_right w] \
+        [dict get $source_right l] $right_fingers bottom 1
+    if {$k == 1} {
+        lappend source_rows [list source_left_1 bias_source_p bias_source_n source_right_1]
+    } else {
+        lappend source_rows [list source_left_$k source_right_$k]
+    }
+    incr k
+}
+
+# Stack the tail sub-rows downwards from y = 0, each below a substrate tap
+set tail_taps {}
+set edge 0
+foreach names $tail_rows {
+    if {$names ne [lindex $tail_rows 0]} {
+        set tap [expr {$edge - $below_edge - $ota::tap_width}]
+        lappend tail_taps $tap
+        set edge [expr {$tap - $ota::tap_clearance - $tail_w}]
+    }
+    ota::row $names $edge $tail_gap
+}
+
+# Stack the source sub-rows upwards, each above a well tap
+set source_taps {}
+set tap $middle_tap
+foreach names $source_rows {
+    ota::row $names [expr {$tap + $above_tap}] $source_gap
+    set tap [expr {[ota::extent $names diff_top max] + $ota::tap_clearance}]
+    lappend source_taps $tap
+}
+set vdd_rail [lindex $source_taps end]
 set vdd_rail_top [expr {$vdd_rail + $ota::tap_width}]
 
 # Outline
 
 # Leave room outside the rows for the well straps and the bias lanes
-set all_devices [concat $tail_row $pair_row $mirror_row $cascode_row $source_row]
+set all_devices [concat {*}$tail_rows $pair_row $mirror_row $cascode_row {*}$source_rows]
 set x_min [ota::extent $all_devices left min]
 set x_max [ota::extent $all_devices right max]
 set strap_left [expr {$x_min - $ota::strap_offset - $ota::tap_width}]
@@ -577,9 +706,9 @@ set right_lane [expr {$x_max + $ota::lane_offset}]
 
 puts "ota: drawing rails, guard ring and well"
 
-# Draw the vdd rail, two more well taps and the n-well around the PMOS rows
+# Draw the well taps, the top one being the vdd rail, and the n-well around the PMOS rows
 # Magic's LU.3 wants every p-diffusion within 15 um of an n-tap, so each PMOS row has a tap on both sides.
-set well_taps [list $vdd_rail $middle_tap $well_tap]
+set well_taps [concat [list $well_tap $middle_tap] $source_taps]
 foreach y $well_taps {
     ota::tap_strip n $strap_left $y $strap_right [expr {$y + $ota::tap_width}]
 }
@@ -595,22 +724,44 @@ foreach x [list $strap_left [expr {$strap_right - $ota::tap_width}]] {
 }
 
 # Draw the guard ring, its lower and upper sides running the full width as vss rails
+# The sides stop at the rails, so their contacts keep clear of the rails' contacts wherever
+# the ring ends against the rows around it.
 set ring_left [expr {[ota::get dummy_left left] - $ota::tap_clearance - $ota::tap_width}]
 set ring_right [expr {[ota::get dummy_right right] + $ota::tap_clearance + $ota::tap_width}]
-ota::tap_strip p $x_min $lower_rail $x_max $lower_rail_top
-ota::tap_strip p $x_min $upper_rail $x_max $upper_rail_top
-ota::tap_strip p $ring_left $lower_rail [expr {$ring_left + $ota::tap_width}] $upper_rail_top
-ota::tap_strip p [expr {$ring_right - $ota::tap_width}] $lower_rail $ring_right $upper_rail_top
+set rail_left [expr {min($x_min, $ring_left)}]
+set rail_right [expr {max($x_max, $ring_right)}]
+if {[llength $tail_taps] > 0} {
+    set rail_left [expr {min($rail_left, $x_min - $ota::tap_clearance - $ota::tap_width)}]
+    set rail_right [expr {max($rail_right, $x_max + $ota::tap_clearance + $ota::tap_width)}]
+}
+ota::tap_strip p $rail_left $lower_rail $rail_right $lower_rail_top
+ota::tap_strip p $rail_left $upper_rail $rail_right $upper_rail_top
+ota::tap_strip p $ring_left $lower_rail_top [expr {$ring_left + $ota::tap_width}] $upper_rail
+ota::tap_strip p [expr {$ring_right - $ota::tap_width}] $lower_rail_top $ring_right $upper_rail
+
+# Draw a substrate tap between tail sub-rows, joined to the one above at both ends
+set above $lower_rail
+foreach y $tail_taps {
+    set y2 [expr {$y + $ota::tap_width}]
+    ota::tap_strip p $rail_left $y $rail_right $y2
+    ota::tap_strip p $rail_left $y2 [expr {$rail_left + $ota::tap_width}] $above
+    ota::tap_strip p [expr {$rail_right - $ota::tap_width}] $y2 $rail_right $above
+    set above $y
+}
 
 # Tie the sources of the rail devices
-foreach name $tail_row {
-    ota::tie $name sources [expr {$lower_rail + 0.2}]
+foreach names $tail_rows tap [concat [list $lower_rail] $tail_taps] {
+    foreach name $names {
+        ota::tie $name sources [expr {$tap + 0.2}]
+    }
 }
 foreach name {sink_left bias_cascode_n sink_right} {
     ota::tie $name sources [expr {$upper_rail_top - 0.2}]
 }
-foreach name $source_row {
-    ota::tie $name sources [expr {$vdd_rail + 0.2}]
+foreach names $source_rows tap $source_taps {
+    foreach name $names {
+        ota::tie $name sources [expr {$tap + 0.2}]
+    }
 }
 ota::tie bias_cascode_p sources [expr {$well_tap_top - 0.2}]
 
@@ -626,17 +777,42 @@ foreach name {dummy_left dummy_right} {
 
 puts "ota: routing the bias and tail row"
 
-# Draw the ibias bar and the drain tracks, the outer ones out to their lanes
-set ibias_bar [ota::bar $tail_row]
-ota::tie_to_bar bias_diode drains
-set tail_track [lindex [ota::tracks $tail_row 1] 0]
-foreach name {bias_sink_p tail_left tail_right bias_sink_c} {
-    ota::strips_to_track $name drains $tail_track
+# Draw the ibias bar and the drain track of every tail sub-row
+set ibias_bars {}
+set tail_tracks {}
+set k 1
+foreach names $tail_rows {
+    lappend ibias_bars [ota::bar $names]
+    set y [lindex [ota::tracks $names 1] 0]
+    foreach name [lsearch -all -inline -not -exact $names bias_diode] {
+        ota::strips_to_track $name drains $y
+    }
+    ota::track $y {*}[ota::span tail_left_$k drains]
+    ota::track $y {*}[ota::span tail_right_$k drains]
+    lappend tail_tracks $y
+    incr k
 }
+set ibias_bar [lindex $ibias_bars 0]
+set tail_track [lindex $tail_tracks 0]
+ota::tie_to_bar bias_diode drains
+
+# Run the bias sinks' drains out to their lanes
 ota::track $tail_track $left_lane [lindex [ota::span bias_sink_p drains] 1]
-ota::track $tail_track {*}[ota::span tail_left drains]
-ota::track $tail_track {*}[ota::span tail_right drains]
 ota::track $tail_track [lindex [ota::span bias_sink_c drains] 0] $right_lane
+
+# Join the ibias bars of the tail sub-rows on metal3
+if {[llength $ibias_bars] > 1} {
+    set spans {}
+    set ys {}
+    foreach bar $ibias_bars {
+        lappend spans [list [lindex $bar 0] [lindex $bar 2]]
+        lappend ys [expr {([lindex $bar 1] + [lindex $bar 3]) / 2.0}]
+    }
+    set x [ota::column $spans [lindex $ys 0] [lindex $ys end]]
+    foreach y $ys {
+        ota::stack $x $y
+    }
+}
 
 # Input pair
 
@@ -671,9 +847,15 @@ ota::via1 $inp_x2 $inp_y
 ota::track $inp_y $inp_x1 $inp_x2
 
 # Run the tail up from both tail halves
-foreach name {tail_left tail_right} {
-    set x [ota::column [list [ota::span $name drains] [list $pair_left $pair_right]] $tail_track $pair_tail_y]
-    ota::via2 $x $tail_track
+foreach side {left right} {
+    set spans [list [list $pair_left $pair_right]]
+    for {set k 1} {$k <= [llength $tail_rows]} {incr k} {
+        lappend spans [ota::span tail_${side}_$k drains]
+    }
+    set x [ota::column $spans [lindex $tail_tracks end] $pair_tail_y]
+    foreach y $tail_tracks {
+        ota::via2 $x $y
+    }
     ota::via2 $x $pair_tail_y
 }
 
@@ -711,12 +893,18 @@ ota::track $bus_y $stub_left $stub_right
 
 puts "ota: routing the PMOS rows"
 
-# Draw the drain tracks of the sources and both tracks of the cascodes
-set source_track_y [lindex [ota::tracks {source_left bias_source_n source_right} 1] 0]
-foreach name {source_left bias_source_n source_right} {
-    ota::strips_to_track $name drains $source_track_y
-    ota::track $source_track_y {*}[ota::span $name drains]
+# Draw a drain track in every source sub-row and both tracks of the cascodes
+set source_tracks {}
+foreach names $source_rows {
+    set drained [lsearch -all -inline -not -exact $names bias_source_p]
+    set y [lindex [ota::tracks $drained 1] 0]
+    foreach name $drained {
+        ota::strips_to_track $name drains $y
+        ota::track $y {*}[ota::span $name drains]
+    }
+    lappend source_tracks $y
 }
+set source_track_y [lindex $source_tracks 0]
 lassign [ota::tracks {cascode_p_left cascode_p_right} 2] fold_track_y cascode_drain_y
 foreach name {cascode_p_left cascode_p_right} {
     ota::strips_to_track $name sources $fold_track_y
@@ -727,8 +915,12 @@ foreach name {cascode_p_left cascode_p_right} {
 
 # Draw the gate bars, each running out to its outer lane
 set cascode_bar [ota::bar $cascode_row 0 [expr {$right_lane + 0.3 - [lindex [ota::get cascode_p_right bar] 2]}]]
-ota::bar $source_row [expr {[lindex [ota::get source_left bar] 0] - $left_lane + 0.3}] 0
-set bias_p_y [ota::bar_middle source_left]
+set bias_p_ys {}
+foreach names $source_rows {
+    set first [lindex $names 0]
+    ota::bar $names [expr {[lindex [ota::get $first bar] 0] - $left_lane + 0.3}] 0
+    lappend bias_p_ys [ota::bar_middle $first]
+}
 ota::tie_to_bar bias_source_p drains
 ota::tie_to_bar bias_cascode_p drains
 
@@ -740,7 +932,6 @@ puts "ota: routing the vertical nets"
 foreach {side fold_net} {left fold_left_y right fold_right_y} {
     set cascode_p cascode_p_$side
     set cascode_n cascode_n_$side
-    set source source_$side
     set drain_x [ota::column [list [ota::span $cascode_p drains] [ota::span $cascode_n drains]] \
         $cascode_drain_y $mirror_track_y]
     ota::via2 $drain_x $cascode_drain_y
@@ -749,9 +940,14 @@ foreach {side fold_net} {left fold_left_y right fold_right_y} {
         ota::via2 $drain_x $bus_y
     }
     set pair_y [set $fold_net]
-    set fold_x [ota::column [list [ota::span $source drains] [ota::span $cascode_p sources] [list $pair_left $pair_right]] \
-        $source_track_y $pair_y]
-    ota::via2 $fold_x $source_track_y
+    set spans [list [ota::span $cascode_p sources] [list $pair_left $pair_right]]
+    for {set k 1} {$k <= [llength $source_rows]} {incr k} {
+        lappend spans [ota::span source_${side}_$k drains]
+    }
+    set fold_x [ota::column $spans [lindex $source_tracks end] $pair_y]
+    foreach y $source_tracks {
+        ota::via2 $fold_x $y
+    }
     ota::via2 $fold_x $fold_track_y
     ota::via2 $fold_x $pair_y
 }
@@ -764,8 +960,10 @@ ota::stack $gate_x $mirror_bar
 
 # Run bias_p and cascode_p_gate up the outer lanes
 ota::via2 $left_lane $tail_track
-ota::stack $left_lane $bias_p_y
-ota::m3_line $left_lane $tail_track $bias_p_y
+foreach y $bias_p_ys {
+    ota::stack $left_lane $y
+}
+ota::m3_line $left_lane $tail_track [lindex $bias_p_ys end]
 set cascode_bar_y [expr {([lindex $cascode_bar 1] + [lindex $cascode_bar 3]) / 2.0}]
 ota::via2 $right_lane $tail_track
 ota::stack $right_lane $cascode_bar_y
