@@ -334,21 +334,43 @@ def supply_a(amplifier, choices):
     return 2 * amplifier.source_units * unit + 3 * unit
 
 
-def predict(amplifier, tables_, corner, choices, channel, capacitor_f=None, resistance=None):
-    """gm of the pair, DC gain, input noise, and loop gain and k in the integrator at one corner."""
+def predict(amplifier, tables_, corner, choices, channel, capacitor_f=None, resistance=None, values=None):
+    """gm of the pair, DC gain, input noise, and loop gain and k in the integrator at one corner.
+
+    With the budget's design values it also gives the integrator's bend: the tanh pair's bound at
+    the amplifier's transconductance plus the bend of the gain at the end of the swing.
+    """
     _, devices = operating_point(amplifier, tables_, corner.process, corner.temp, choices)
     exponents = {name: kit.flicker_exponent(amplifier.groups[group].model, amplifier.groups[group].w, amplifier.groups[group].l)
                  for name, group in (("pair", "input"), ("source", "source_p"), ("sink", "sink_n"))}
     capacitor_f = capacitor_f or amplifier.capacitor_f
     resistance = resistance or amplifier.resistance
     gain = loop_gain(transconductance(devices), resistance / 2, capacitor_f, channel.comparator_load_f)
-    return {
+    found = {
         "gm_input_us": devices["pair"]["gm"] * 1e6,
         "dc_gain_db": dc_gain_db(devices),
         "input_noise_uvrms": noise_uvrms(devices, exponents),
         "loop_gain_db": 20 * math.log10(gain),
         "charge_fraction": gain / (1 + gain),
     }
+    if values is not None:
+        found["nonlinearity_pct"] = bend_pct(amplifier, tables_, corner, choices, channel, values, devices, capacitor_f, resistance)
+    return found
+
+
+def bend_pct(amplifier, tables_, corner, choices, channel, values, devices, capacitor_f, resistance):
+    """The integrator's bend: the tanh pair's bound plus the gain drop at the end of the swing."""
+    transconductance_ = transconductance(devices)
+    slope_voltage = channel.slope_factor * budget.thermal_voltage(corner.temp)
+    currents = list(channel.transfer_currents_a)
+    outputs = budget.integrator_outputs(transconductance_, slope_voltage, resistance / 2, capacitor_f, channel, values)
+    pair = budget.nonlinearity_pct(currents, outputs, channel.swing_v)
+    end = max(abs(output) for output in outputs)
+    gains = []
+    for out_v in (channel.vref - end, channel.vref + end):
+        _, held = operating_point(amplifier, tables_, corner.process, corner.temp, choices, out_v)
+        gains.append(10 ** (dc_gain_db(held) / 20))
+    return pair + budget.gain_bend_pct(min(gains), end, resistance / 2, capacitor_f, channel, values)
 
 
 # Sizing
@@ -540,7 +562,7 @@ def run(root, output=None, table_folder=None, choices=Choices(), channel=budget.
     predictions = {}
     margins = {}
     for corner in corners:
-        figures = predict(amplifier, tables_, corner, choices, channel, resistance=resistances[corner.name])
+        figures = predict(amplifier, tables_, corner, choices, channel, resistance=resistances[corner.name], values=result.values)
         figures["loop_need"] = needs[corner.name].loop_gain
         predictions[corner.name] = {key: round(value, 4) for key, value in figures.items()}
         margins[corner.name] = saturation(amplifier, tables_, corner.process, corner.temp, choices)
@@ -579,10 +601,11 @@ def report(amplifier, needs, predictions, margins, study, choices=Choices()):
     for name, group in amplifier.groups.items():
         lines.append(f"{name:<16} {group.model:<10} {group.w:>8.2f} {group.l:>5g} {group.fingers:>7d} {group.width:>8.2f}")
     lines += ["", "predictions (tables), the integrator with its own Ci and each corner's R/2:"]
-    lines.append(f"{'corner':<8} {'gm uS':>8} {'gain dB':>8} {'noise uV':>9} {'T':>6} {'T need':>7} {'k':>6}")
+    lines.append(f"{'corner':<8} {'gm uS':>8} {'gain dB':>8} {'noise uV':>9} {'T':>6} {'T need':>7} {'k':>6} {'bend %':>7}")
     for name, figures in predictions.items():
         lines.append(f"{name:<8} {figures['gm_input_us']:>8.1f} {figures['dc_gain_db']:>8.2f} {figures['input_noise_uvrms']:>9.2f} "
-                     f"{10 ** (figures['loop_gain_db'] / 20):>6.2f} {figures['loop_need']:>7.2f} {figures['charge_fraction']:>6.3f}")
+                     f"{10 ** (figures['loop_gain_db'] / 20):>6.2f} {figures['loop_need']:>7.2f} {figures['charge_fraction']:>6.3f} "
+                     f"{figures['nonlinearity_pct']:>7.4f}")
     lines += ["", f"least VDS - vdsat over the swing {choices.swing_v[0]:g} V to {choices.swing_v[1]:g} V (V):"]
     names = list(next(iter(margins.values())))
     lines.append(f"{'corner':<8}" + "".join(f" {name:>9}" for name in names))

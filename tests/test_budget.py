@@ -389,3 +389,26 @@ def test_sized_amplifier_inside_the_pair_bound(specification):
     print(f"sized ota: bend {simulated:.4f} % against a bound of {bound:.4f} %")
     assert simulated < values.nonlinearity_limit_pct / 2
     assert simulated <= bound
+
+
+def test_sized_amplifier_inside_the_whole_bound(specification):
+    # the pair's bound plus the gain drop at the swing ends, with the gain that ota_ac holds at 0.4 V and 1.4 V
+    netlist = ROOT / "build/cells/ota.spice"
+    assert netlist.is_file(), "run aardvark-sizer netlists first"
+    text = spice.run(spice.bench_deck(ROOT / "tests/cases/integrator_bend.sp", netlist), RUNS / "integrator_bend_whole", "integrator_bend")
+    gm = spice.figures(text)["gm_input"]
+    steps = [line.split() for line in text.splitlines() if line.startswith("step ")]
+    currents = [float(step[1].replace("u", "e-6")) for step in steps]
+    outputs = [-float(step[2]) for step in steps]
+    simulated = budget.nonlinearity_pct(currents, outputs)
+    held = spice.figures(spice.run(spice.bench_deck(ROOT / "benches/ota_ac.sp", netlist), RUNS / "integrator_bend_whole_ac", "ota_ac"))
+    end_gain = 10 ** (min(held["gain_at_0v4_db"], held["gain_at_1v4_db"]) / 20)
+
+    values = budget.design(specification)
+    channel = budget.Channel()
+    slope = channel.slope_factor * budget.thermal_voltage(27)
+    modelled = budget.integrator_outputs(gm, slope, 5e3, 8e-12, channel, values)
+    end = max(abs(output) for output in modelled)
+    bound = budget.nonlinearity_pct(currents, modelled) + budget.gain_bend_pct(end_gain, end, 5e3, 8e-12, channel, values)
+    print(f"sized ota: bend {simulated:.4f} % against a whole bound of {bound:.4f} %")
+    assert bound / 3 < simulated <= bound
