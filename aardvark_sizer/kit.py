@@ -100,6 +100,7 @@ class Corner:
     process: str
     temp: float
     res: str
+    cap: str = None
 
 
 @dataclass

@@ -561,8 +561,11 @@ def run(root, output=None, table_folder=None, choices=Choices(), channel=budget.
     resistances = {row.corner.name: row.resistance for row in result.rows}
     predictions = {}
     margins = {}
+    unit_um = choices.capacitor_unit_um
+    capacitor_kit = kit.load_capacitor()
     for corner in corners:
-        figures = predict(amplifier, tables_, corner, choices, channel, resistance=resistances[corner.name], values=result.values)
+        capacitor_f = amplifier.capacitor_units * capacitor_kit.capacitance(unit_um, unit_um, corner.cap)
+        figures = predict(amplifier, tables_, corner, choices, channel, capacitor_f, resistances[corner.name], result.values)
         figures["loop_need"] = needs[corner.name].loop_gain
         predictions[corner.name] = {key: round(value, 4) for key, value in figures.items()}
         margins[corner.name] = saturation(amplifier, tables_, corner.process, corner.temp, choices)
@@ -600,7 +603,7 @@ def report(amplifier, needs, predictions, margins, study, choices=Choices()):
     lines.append(f"{'group':<16} {'model':<10} {'W/finger':>8} {'L':>5} {'fingers':>7} {'W total':>8}")
     for name, group in amplifier.groups.items():
         lines.append(f"{name:<16} {group.model:<10} {group.w:>8.2f} {group.l:>5g} {group.fingers:>7d} {group.width:>8.2f}")
-    lines += ["", "predictions (tables), the integrator with its own Ci and each corner's R/2:"]
+    lines += ["", "predictions (tables), the integrator with Ci and R/2 at each corner's capacitance and resistance:"]
     lines.append(f"{'corner':<8} {'gm uS':>8} {'gain dB':>8} {'noise uV':>9} {'T':>6} {'T need':>7} {'k':>6} {'bend %':>7}")
     for name, figures in predictions.items():
         lines.append(f"{name:<8} {figures['gm_input_us']:>8.1f} {figures['dc_gain_db']:>8.2f} {figures['input_noise_uvrms']:>9.2f} "

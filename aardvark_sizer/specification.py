@@ -52,7 +52,7 @@ class Specification:
             raise SpecificationError(f"corner {entry.get('name', '?')} has no {error.args[0]}") from None
         if isinstance(temp, bool) or not isinstance(temp, (int, float)):
             raise SpecificationError(f"corner {name} has temp = {temp!r}")
-        return Corner(name, process, float(temp), entry.get("res"))
+        return Corner(name, process, float(temp), entry.get("res"), entry.get("cap"))
 
     def corner(self, name):
         for corner in self.corners:
