@@ -11,7 +11,7 @@ Every table is simulated on single devices 5 um wide with source and bulk at gro
 | device | nfet_01v8, pfet_01v8 |
 | temperature | -40, 27, 85 C |
 | length | 0.15, 0.25, 0.5, 1, 2, 4 um |
-| drain voltage | 0.1, 0.3, 0.6, 0.9, 1.2 V |
+| drain voltage | 0.1, 0.15, 0.2, 0.3, 0.6, 0.9, 1.2 V |
 | gate voltage | 0 to 1.8 V in 90 steps of 20 mV |
 
 This makes 16380 rows per corner. Each row holds these columns:
@@ -49,7 +49,7 @@ The nfet_01v8 scales to within 5 %, but the pfet_01v8 does not. Size a pfet_01v8
 
 ## How the tables are built
 
-Each corner is one ngspice deck that loads the kit's models once (`.lib sky130.lib.spice CORNER`) and holds every device, length and drain voltage at once, 60 instances with the default grid. The nfet gates share one source swept from 0 to 1.8 V, and the pfet gates follow it inverted, with the pfet drains held below ground. The temperatures are stepped inside the run with `option temp=`, so the models are not loaded again.
+Each corner is one ngspice deck that loads the kit's models once (`.lib sky130.lib.spice CORNER`) and holds every device, length and drain voltage at once, 84 instances with the default grid. The nfet gates share one source swept from 0 to 1.8 V, and the pfet gates follow it inverted, with the pfet drains held below ground. The temperatures are stepped inside the run with `option temp=`, so the models are not loaded again.
 
 At each temperature the deck runs one DC sweep for the parameters and then, at each of the 91 gate voltages, a one-point noise analysis at 1 kHz. Every drain is held by a voltage source, and the drain currents are summed into one output through 1 Ω current-controlled voltage sources, so each device's `onoise` contribution is its short-circuit drain noise current. The thermal part (`id`) and the flicker part (`1overf`) are squared into A²/Hz. The plots are destroyed after each write, because they pile up and slow every later noise run.
 
@@ -83,7 +83,7 @@ The whole run must finish within 900 s. The time of the default build was measur
 time taskset -c 0-2 .venv/bin/aardvark-sizer tables
 ```
 
-Two runs took 23.9 s and 27.3 s of wall time (56 s and 63 s of user time). The tool's own count, from start to the last table, was 22.4 s and 25.8 s.
+With the seven drain voltages of the default grid one run took 29.0 s of wall time (68 s of user time), and the tool's own count was 27.8 s. With the earlier five drain voltages two runs took 23.9 s and 27.3 s.
 
 The small table `tests/cases/gmid_small/gmid_tt.csv`, which the tests read, was made by the command on its first line (tt, L = 0.5 and 1 um, VDS = 0.6 and 0.9 V, 27 and 85 C, 18 gate steps).
 
@@ -102,6 +102,8 @@ width = 20e-6 / pair["id"]
 Here the table gives VGS = 0.557 V and 0.145 uA/um, so 20 uA needs a width of about 138 um. `look_up` returns a dict with `vgs`, `gm_id` and every column from `id` to `sid_flicker`. The currents, conductances, capacitances and noise densities are per um of width, and `gm` is the target gm/ID times `id`.
 
 The temperature must be one of the table's. Length and drain voltage may lie anywhere inside the grid and are interpolated, the length on a log scale, and every quantity that is positive throughout is interpolated as its logarithm. Along the gate sweep the look-up uses a monotone cubic (PCHIP) through the points. The gm/ID target must lie between the peak of gm/ID and the least gm/ID above the peak. The pfet_01v8 has a hump in gm/ID in moderate inversion at some lengths and temperatures, so a target can be met more than once, and the look-up then takes the crossing at the highest VGS.
+
+`table.at_current(device, temperature, length, vds, id_per_um)` finds the VGS where the current per um of width meets a target and returns the same dict, and `table.at_gate(device, temperature, length, vds, vgs)` returns it at a given VGS. The sizer uses them for mirror copies, which run at the diode's VGS and their own VDS, and for devices whose current is fixed. The drain voltages of 0.15 V and 0.2 V were added for the folding sources and mirror sinks of `ota`, which sit there at the ends of the swing. With only 0.1 V and 0.3 V in the grid, the output conductance at 0.17 V came out 2.4 times too high.
 
 `table.point(device, temperature, length, vds, vgs)` returns the stored values of one grid point at the 5 um width, and `table.curves(device, temperature, length, vds)` returns every quantity along the gate sweep.
 

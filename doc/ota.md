@@ -1,8 +1,8 @@
 # ota: folded-cascode amplifier
 
-`ota` is the amplifier of the integrator. It holds the pixel node at `vref` (0.9 V) while the integrator output ramps over 0.4 V to 1.4 V, so its input pair must work with both gates at 0.9 V and its output must swing about 0.5 V either side of `vref`.
+`ota` is the amplifier of the integrator. It holds the pixel node at `vref` (0.9 V) while the integrator output ramps over 0.4 V to 1.4 V, so its input pair must work with both gates at 0.9 V and its output must swing about 0.5 V either side of `vref`. In the integrator the pixel node also carries the bolometer and the reference resistor, so the amplifier is sized for its loop gain there, not only for its own gain and noise.
 
-The input pair is NMOS (nfet_01v8) and folds into PMOS cascodes. A PMOS pair cannot be used, because a long pfet_01v8 needs about 1 V of source-gate voltage, which would put its source above the 1.8 V rail with the gates at 0.9 V. The NMOS pair's common source sits at 0.27 V at tt and 0.22 V at ss_cold (`tail_v` in `ota_ac`), which leaves room for the tail device. A low-voltage cascoded NMOS mirror turns the two branches into one output. Every device is nfet_01v8 or pfet_01v8.
+The input pair is NMOS (nfet_01v8) and folds into PMOS cascodes. A PMOS pair cannot be used, because a long pfet_01v8 needs about 1 V of source-gate voltage, which would put its source above the 1.8 V rail with the gates at 0.9 V. A low-voltage cascoded NMOS mirror turns the two branches into one output. Every device is nfet_01v8 or pfet_01v8.
 
 ## Ports
 
@@ -16,7 +16,7 @@ The input pair is NMOS (nfet_01v8) and folds into PMOS cascodes. A PMOS pair can
 
 ## Circuit
 
-The bias current enters the NMOS diode `bias_diode`. Copies of that unit set the tail (four units, 40 uA) and two 10 uA branches. One branch feeds the PMOS diode `bias_source_p`, whose gate voltage `bias_p` drives the folding sources. The other feeds the PMOS diode `bias_cascode_p`, which sets the PMOS cascode gate. A PMOS copy of the source unit feeds the NMOS diode `bias_cascode_n`, which sets the NMOS cascode gate. The two cascode diodes are narrower than the devices they bias, so their gates sit far enough from the rails to keep the current sources below the cascodes in saturation.
+The bias current enters the NMOS diode `bias_diode`. Copies of that unit set the tail and two 10 uA branches. One branch feeds the PMOS diode `bias_source_p`, whose gate voltage `bias_p` drives the folding sources. The other feeds the PMOS diode `bias_cascode_p`, which sets the PMOS cascode gate. A PMOS copy of the source unit feeds the NMOS diode `bias_cascode_n`, which sets the NMOS cascode gate. The two cascode diodes are narrower than the devices they bias, so their gates sit far enough from the rails to keep the current sources below the cascodes in saturation.
 
 | net | role |
 |---|---|
@@ -26,34 +26,91 @@ The bias current enters the NMOS diode `bias_diode`. Copies of that unit set the
 | `sink_left`, `sink_right` | drains of the mirror devices |
 | `bias_p`, `cascode_p_gate`, `cascode_n_gate` | bias voltages |
 
-Each PMOS source carries 40 uA, of which 20 uA flows into the input device and 20 uA into the cascode branch, so the output can source or sink well over the 16 uA that the integrator needs at full scale. The amplifier draws 106 uA from `vdd` at tt (103 uA to 107 uA over the corners, `supply_ua` in `ota_ac`), against 110 uA by design: 80 uA in the folding sources and 30 uA in the three bias branches. The copies run a little below their ratio because their drain voltages differ from the diode's.
+The tail is 18 units (180 uA), so each input device carries 90 uA. Each folding source is 12 units (120 uA), of which 90 uA flows into the input device and 30 uA into the cascode branch. The output can therefore source or sink up to 60 uA, well over the 16 uA into `Ci` and the load's ramp. The amplifier draws 257 uA from `vdd` at tt (251 uA to 260 uA over the corners, `supply_ua` in `ota_ac`), against 270 uA by design: 240 uA in the folding sources and 30 uA in the three bias branches. The copies run a little below their ratio because their drain voltages differ from the diode's.
 
-## Sizes
+## Sizing
 
-The sizes are in `sizes/ota.json`. A group gives the width of one finger, the length and the number of fingers of one unit, and a device is a count of units. The schematic writes each device with `m` equal to its number of fingers, so the layout can draw any finger arrangement and LVS still compares like with like.
+`aardvark-sizer size ota` sizes the amplifier from the gm/ID tables (see [gm/ID tables](gmid.md)) and writes `sizes/ota.json`. The file names the command that wrote it, its inputs and its predictions, and you should commit it. Build the tables first:
+
+```
+aardvark-sizer tables
+aardvark-sizer size ota
+```
+
+The command takes the integrator from `aardvark-sizer budget` (see [channel budget](budget.md)): the resistance of the bolometer and the reference resistor at every corner, the least gm that keeps the pair's bend within its half of the nonlinearity row, and the 2 pF pixel node and 1 pF comparator load. It then sizes in these steps:
+
+1. The unit devices of the NMOS mirrors and the PMOS sources are set at their inversion levels, at 10 uA each.
+2. The tail grows in steps of two units until the amplifier's transconductance, taken from its own operating point in the tables, is 1.3 times the budget's least gm at every corner. The transconductance is gm of the pair less the share of its current lost in the folding node's conductance.
+3. `Ci` is sized for a 1.0 V swing at tt with the share k of the pixel current that reaches it, in whole units of cap_mim_m3_1 10 um square. Steps 2 and 3 repeat until the unit count settles.
+4. Each folding source carries the pair's current and a 30 uA cascode branch, in whole units.
+5. The cascodes and the mirror are set at their inversion levels, and each cascode bias diode is sized so that the headroom at its end of the swing (0.33 V at the bottom, 0.33 V below `vdd` at the top) is split evenly above the saturation voltages of the two devices it stacks, with the cascode's body effect counted.
+6. The figures are predicted at every corner and checked against the targets: 70 dB of DC gain, 40 uV rms of noise, 1.3 times the least loop gain and every device saturated at both ends of the swing. A missed target stops the command without writing the file.
+
+The operating point is solved from the tables alone. Each copy of a diode runs at the diode's VGS and its own VDS, so the mirror ratios carry the drain's effect. The tables hold no body effect, so each source above its body raises VGS by gmb/gm times VSB, which is exact to first order. With these two terms the node voltages agree with ngspice to within 15 mV at tt.
+
+| role | device | L (um) | gm/ID (/V) | reason |
+|---|---|---|---|---|
+| input pair | nfet_01v8 | 1 | 20 | moderate inversion, with area for flicker noise and offset |
+| tail and bias unit | nfet_01v8 | 2 | 12 | low saturation voltage under the pair's source |
+| folding source | pfet_01v8 | 1 | 14 | shares 0.33 V at the top of the swing with the cascode |
+| PMOS cascode | pfet_01v8 | 1 | 15 | as above |
+| NMOS cascode | nfet_01v8 | 1 | 18 | shares 0.33 V at the bottom of the swing with the sink |
+| mirror sink | nfet_01v8 | 1 | 14 | short, so the mirror's pole stays above the loop's crossover |
+
+The mirror sink was first 2 um long, which put the mirror node's pole near the loop crossover of about 60 MHz and left 57° of phase margin at ss_cold in `ota_loop`. At 1 um the margin is 67° on the schematic.
+
+The tool's sizes are:
 
 | device | type | W/L per finger (um) | fingers | total W/L (um) | current |
 |---|---|---|---|---|---|
-| `input_plus`, `input_minus` | nfet_01v8 | 12.5 / 1 | 8 | 100 / 1 | 20 uA |
-| `tail` | nfet_01v8 | 4 / 2 | 8 | 32 / 2 | 40 uA |
-| `bias_diode`, `bias_sink_p`, `bias_sink_c` | nfet_01v8 | 4 / 2 | 2 | 8 / 2 | 10 uA |
-| `source_left`, `source_right` | pfet_01v8 | 12.5 / 1 | 16 | 200 / 1 | 40 uA |
-| `bias_source_p`, `bias_source_n` | pfet_01v8 | 12.5 / 1 | 4 | 50 / 1 | 10 uA |
-| `cascode_p_left`, `cascode_p_right` | pfet_01v8 | 10 / 1 | 8 | 80 / 1 | 20 uA |
-| `cascode_n_left`, `cascode_n_right` | nfet_01v8 | 4 / 1 | 8 | 32 / 1 | 20 uA |
-| `sink_left`, `sink_right` | nfet_01v8 | 8 / 2 | 4 | 32 / 2 | 20 uA |
-| `bias_cascode_p` | pfet_01v8 | 11 / 2 | 1 | 11 / 2 | 10 uA |
-| `bias_cascode_n` | nfet_01v8 | 3.5 / 4 | 1 | 3.5 / 4 | 10 uA |
+| `input_plus`, `input_minus` | nfet_01v8 | 11.74 / 1 | 20 | 234.8 / 1 | 90 uA |
+| `tail` | nfet_01v8 | 6.27 / 2 | 18 | 112.9 / 2 | 180 uA |
+| `bias_diode`, `bias_sink_p`, `bias_sink_c` | nfet_01v8 | 6.27 / 2 | 1 | 6.27 / 2 | 10 uA |
+| `source_left`, `source_right` | pfet_01v8 | 9.34 / 1 | 36 | 336.2 / 1 | 120 uA |
+| `bias_source_p`, `bias_source_n` | pfet_01v8 | 9.34 / 1 | 3 | 28.0 / 1 | 10 uA |
+| `cascode_p_left`, `cascode_p_right` | pfet_01v8 | 12.42 / 1 | 9 | 111.8 / 1 | 30 uA |
+| `cascode_n_left`, `cascode_n_right` | nfet_01v8 | 6.77 / 1 | 6 | 40.6 / 1 | 30 uA |
+| `sink_left`, `sink_right` | nfet_01v8 | 5.67 / 1 | 3 | 17.0 / 1 | 30 uA |
+| `bias_cascode_p` | pfet_01v8 | 8.67 / 2 | 1 | 8.67 / 2 | 10 uA |
+| `bias_cascode_n` | nfet_01v8 | 3.12 / 4 | 1 | 3.12 / 4 | 10 uA |
 
-The input pair is 100/1 because its area sets both the flicker noise and the offset. At 20 uA it runs in moderate inversion with gm/ID near 22 /V. The pfet_01v8 threshold is near 1 V, so the folding sources are wide (200/1) to keep their saturation voltage low. The folding nodes then sit at 1.63 V to 1.67 V, and the PMOS cascodes keep the gain above 58 dB up to 1.47 V at every corner. The NMOS cascodes are wide and their gate is set low for the same reason at the bottom of the swing, where the mirror drains sit at 0.15 V to 0.21 V. Both were widened from a first sizing (80/1 sources, 16/1 NMOS cascodes) that gave only 44 dB at 1.47 V at the hot corners. `ota_ac` prints both node voltages (`fold_right_v`, `sink_right_v`) at every corner.
+`Ci` is 33 units, 6.80 pF at the nominal capacitance. A group in the sizes file gives the width of one finger, the length and the number of fingers of one unit, and a device is a count of units. The schematic writes each device with `m` equal to its number of fingers, so the layout can draw any finger arrangement and LVS still compares like with like.
 
-The gm/ID sizer of the next release replaces these hand sizes. Until then `brief:sizing:ota` stays in `signoff/pending`.
+## Predictions and check
+
+`aardvark-sizer size ota` prints its predictions at every corner, with `Ci` at each corner's capacitance and the resistors at each corner's resistance:
+
+| corner | gm of the pair (uS) | DC gain (dB) | noise (uV rms) | loop gain T | least T | k | bend bound (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 1717 | 78.9 | 14.3 | 7.40 | 4.77 | 0.881 | 0.038 |
+| ss_hot | 1514 | 78.0 | 15.7 | 6.54 | 4.01 | 0.867 | 0.028 |
+| ss_cold | 1953 | 79.4 | 13.1 | 11.64 | 7.80 | 0.921 | 0.023 |
+| ff_hot | 1537 | 78.4 | 15.6 | 4.86 | 3.00 | 0.830 | 0.105 |
+| ff_cold | 1975 | 79.6 | 13.1 | 8.31 | 5.87 | 0.893 | 0.062 |
+| sf | 1707 | 78.7 | 14.4 | 7.37 | 4.77 | 0.880 | 0.037 |
+| fs | 1727 | 79.0 | 14.3 | 7.42 | 4.77 | 0.881 | 0.038 |
+
+The bend bound is the budget's tanh pair at the amplifier's transconductance plus the bend of a gain that falls to its predicted value at the end of the swing. It is an upper bound, and at ff_hot, where the low capacitance corner swings the output 0.56 V either side of `vref`, it lies just over the row. The integrator runs below give 1.6 to 2.3 times less.
+
+`aardvark-sizer check ota` compares the predictions with ngspice on the schematic at tt, ss and ff at 27 °C. It reads gm of the pair from an operating point, the DC gain from `ota_ac`, the noise from `ota_noise`, and the loop gain and k at 1 MHz from a loop deck made from `ota_loop` with the sized `Ci` and the budget's resistors. It prints every figure that lies more than 25 % off (dB figures compared in V/V) as a miss. Misses do not fail the command, but a missing table or netlist, an ngspice error or an unreadable value does. CI prints its output. Its last run gave no miss:
+
+| corner | figure | predicted | simulated | ratio |
+|---|---|---|---|---|
+| tt | gm of the pair (uS) | 1717 | 1776 | 0.967 |
+| tt | DC gain (dB) | 78.85 | 80.80 | 0.799 |
+| tt | noise (uV rms) | 14.31 | 14.70 | 0.973 |
+| tt | loop gain (dB) | 17.38 | 17.73 | 0.960 |
+| tt | k | 0.881 | 0.886 | 0.995 |
+| ss | DC gain (dB) | 78.72 | 80.84 | 0.783 |
+| ff | DC gain (dB) | 78.96 | 80.72 | 0.817 |
+
+The other ss and ff figures agree as closely as those at tt. The DC gain comes out about 2 dB low, because the tables' output conductance is about 25 % high at the 0.17 V to 0.19 V that the folding sources and the mirror sinks see, between the table's drain voltages of 0.15 V and 0.2 V.
+
+The check's first version found the largest error of the sizer. The loop gain was predicted 2.5 dB high, because a quarter of the pair's signal current was lost in the folding source's output conductance, which the sizer then left out. The sizer now counts that share in the transconductance, and the tables gained drain voltages of 0.15 V and 0.2 V so that the conductance there is read well.
 
 ## Hand calculation
 
-`aardvark-sizer hand ota` runs one ngspice operating point of the schematic at tt in the `ota_ac` circuit, reads the small-signal parameters of the right-hand branch and the flicker density of each noise-carrying device, computes the gain and the noise by the formulas below and compares them with the AC and noise results of the same run. It fails when a figure lies more than 30 % off (2.3 dB for the gain), which catches a factor of 2. Its last recorded output is `tests/cases/ota_hand_tt.txt`, and the test `tests/test_hand.py` runs it again. `tests/test_benches.py` runs the three benches on the schematic at tt in ngspice and compares their figures with this second simulation, with the hand value of the loop gain below, and with the output levels that `ota_ac` claims to hold.
-
-### DC gain
+`aardvark-sizer hand ota` runs one ngspice operating point of the schematic at tt in the `ota_ac` circuit, reads the small-signal parameters of the right-hand branch and the flicker density of each noise-carrying device, computes the gain and the noise by the formulas below and compares them with the AC and noise results of the same run. It fails when a figure lies more than 30 % off (2.3 dB for the gain), which catches a factor of 2. For the tool's sizing it gives 80.96 dB against 80.80 dB simulated, and 14.6 uV rms against 14.7 uV rms. `tests/test_hand.py` checks the recorded run of the hand sizing in `tests/cases/ota_hand_tt.txt`, and `tests/test_benches.py` compares the three benches on the schematic at tt with this second simulation.
 
 The gain is gm of the input pair times the output resistance, which is the PMOS cascode stack in parallel with the NMOS cascode stack:
 
@@ -61,73 +118,113 @@ The gain is gm of the input pair times the output resistance, which is the PMOS 
     R_down = (gm + gmbs)_cascode_n / gds_cascode_n × 1 / gds_sink
     A = gm_input × (R_up ∥ R_down)
 
-| quantity | value at tt |
-|---|---|
-| gm of `input_minus` | 425 uS |
-| resistance at the folding node, 1 / (gds_source + gds_input) | 61.9 kΩ |
-| intrinsic gain of the PMOS cascode, (gm + gmbs) / gds | 458 |
-| R_up | 28.3 MΩ |
-| intrinsic gain of the NMOS cascode | 190 |
-| 1 / gds of the mirror device | 155 kΩ |
-| R_down | 29.5 MΩ |
-| R_up ∥ R_down | 14.5 MΩ |
-| A | 6140, 75.8 dB |
-
-The AC analysis gives 75.7 dB in the same run, and `ota_ac` gives 75.9 dB on the extracted netlist at tt. The two stacks are about equal, so more gain needs longer devices on both sides.
-
-### Input noise
-
 The input-referred white density counts the pair and the two current-source devices on each side, each referred to the input by its gm over the pair's gm. The cascodes add almost nothing, because their noise current circulates inside the cascode.
 
     S_white = 2 × 4kT γ / gm_input × (1 + gm_source / gm_input + gm_sink / gm_input)
 
-The kit's thermal noise model (tnoimod = 1) gives γ near 1.5 at these inversion levels, not the long-channel 2/3. The flicker term of each device is taken from its density at 1 kHz and at 1 MHz in the noise analysis, and is integrated as a power law between them. The exponent comes out at 0.84 for the nfet devices and 1.0 for the pfet sources.
+The kit's thermal noise model (tnoimod = 1) gives γ near 1.5 at these inversion levels, not the long-channel 2/3. The flicker term of each device is taken from its density at 1 kHz and at 1 MHz in the noise analysis, and is integrated as a power law between them. The exponent is the kit's `ef` of the device's bin, 0.84 for the nfet devices and 1.0 for the pfet sources, which the sizer reads from the kit for its own prediction.
 
-| term | value at tt |
-|---|---|
-| load factor, 1 + gm_source / gm_input + gm_sink / gm_input | 3.14 |
-| S_white | 3.67e-16 V²/Hz (19.2 nV/√Hz) |
-| white power, 1 kHz to 1 MHz | 3.67e-10 V² |
-| flicker density at 1 kHz of the pair, the sources and the mirror devices (both sides) | 1.71e-14, 0.29e-14, 1.22e-14 V²/Hz |
-| flicker power of the pair, the sources and the mirror devices | 2.15e-10, 0.20e-10, 1.54e-10 V² |
-| total | 27.5 uV rms |
+## One stage or two
 
-The noise analysis gives 27.3 uV rms in the same run, and `ota_noise` gives 27.3 uV rms on the extracted netlist at tt. Flicker noise and white noise contribute about equally. The mirror devices carry 40 % of the flicker noise, so they are the place to add area if the noise must come down.
+In the integrator the loop gain of a single stage is flat between its dominant pole and the pole of the pixel node:
+
+    T = Gm × R/2 × Ci / (Ci + C_load)
+
+With R/2 at 5.5 kΩ, `Ci` near 7 pF and 1 pF of load, T of 7.4 at tt needs Gm near 1.6 mS, which the single stage buys with 270 uA. A Miller second stage with a capacitor Cc smaller than `Ci` gives T = gm1 × R/2 × `Ci` / Cc, so the first stage can run on far less current. The loop still crosses over at T times the pixel node's pole (R/2 with `Ci` and the pixel capacitance), about 24 MHz, whichever stage gives the gain, so the second stage's pole must sit above that with the comparator load, `Ci` in series with the pixel node and the first stage's output capacitance on it. `aardvark-sizer size ota` estimates the current for three values of Cc, with the second pole at 2.5 times the crossover:
+
+| Cc (pF) | gm1 (uS) | gm2 (uS) | first stage (uA) | second stage (uA) | total (uA) | white noise against one stage |
+|---|---|---|---|---|---|---|
+| 3.40 | 674 | 1175 | 117 | 94 | 211 | 1.60 × |
+| 1.70 | 337 | 1261 | 84 | 100 | 184 | 2.26 × |
+| 0.85 | 168 | 1433 | 67 | 112 | 179 | 3.19 × |
+
+TWO_STAGE_SIMULATION
+
+The two-stage amplifier would save about a third of the current, 70 uA to 90 uA. The single stage was kept, because the saving does not pay for what the second stage brings: a Miller capacitor and a nulling resistor in the cell, a second pole that must clear the crossover in both the integrating and the reset configuration, and 1.6 to 3.2 times the white noise density at the input. The supply stretch row cannot hold in either case (design review, DR-16).
+
+## Integrator runs
+
+`doc/review/integrator_study.py` runs `tests/cases/integrator_bend.sp` on the schematic with ideal `Ci`, resistors and reset: each of 17 currents from −16 uA to +16 uA is integrated for 250 ns after a 250 ns reset. `Ci` is the sized 33 units at the corner's capacitance and both resistors are at the budget's value for the corner. Its last run gave:
+
+| corner | R (kΩ) | `Ci` (pF) | bend (% of 1.0 V) | k | span for ±16 uA (V) |
+|---|---|---|---|---|---|
+| tt | 10.976 | 6.80 | 0.023 | 0.884 | 1.031 |
+| ss_hot | 10.817 | 7.72 | 0.021 | 0.871 | 0.894 |
+| ss_cold | 14.975 | 7.72 | 0.014 | 0.922 | 0.947 |
+| ff_hot | 8.165 | 5.94 | 0.046 | 0.833 | 1.112 |
+| ff_cold | 10.889 | 5.94 | 0.032 | 0.894 | 1.195 |
+
+The bend is at most 0.046 % of 1.0 V, at ff_hot with the low capacitance corner, against the row of 0.1 %. At ff_cold the output spans 1.2 V, 0.30 V to 1.50 V, a little past the swing of 0.33 V to 1.47 V, and the gain there is still above 70 dB. The same deck with 8 pF and 10 kΩ, as in the runs of the hand sizing, gives 0.0165 % (`tests/test_budget.py`).
+
+## Tool sizing against the hand sizing
+
+The hand sizing of the first release is kept as a test case in `tests/cases/ota_hand_sizes.json`. Both columns are from `signoff run` on the extracted netlist at tt unless named otherwise.
+
+| | hand sizing | tool sizing |
+|---|---|---|
+| input pair | 100 / 1 at 20 uA | 234.8 / 1 at 90 uA |
+| folding sources | 200 / 1 at 40 uA | 336.2 / 1 at 120 uA |
+| cascode branch current | 20 uA | 30 uA |
+| supply current | 106 uA | 257 uA |
+| gate area | 1200 um² | 1830 um² |
+| cell | 60.3 × 59.3 um (3574 um²) | 63.5 × 69.4 um (4405 um²) |
+| DC gain | 75.9 dB | 80.9 dB |
+| input noise | 27.3 uV rms | 14.6 uV rms |
+| loop gain at 1 MHz in `ota_loop` (8 pF, 10 kΩ) | 5.0 dB | 17.1 dB |
+| k at 1 MHz in `ota_loop` | 0.64 | 0.88 |
+| integrator bend, 8 pF and 10 kΩ, schematic | 0.143 % | 0.0165 % |
+| phase margin in `ota_loop` | 112° | 65° |
+| offset σ over 40 samples | 1.09 mV | 0.68 mV |
 
 ## Layout
 
-`layout/ota.tcl` draws the cell from `sizes/ota.json` with the kit's device generators, so a new sizing changes the layout and the schematic together. Run it with `make layout`, which writes `build/gds/ota.gds`. The cell is 60.3 um wide and 59.3 um high (3574 um²), with 517 fF of extracted wiring capacitance.
+`layout/ota.tcl` draws the cell from `sizes/ota.json` with the kit's device generators, so a new sizing changes the layout and the schematic together. Run it with `make layout`, which writes `build/gds/ota.gds`. The cell is 63.5 um wide and 69.4 um high (4405 um²), with 749 fF of extracted wiring capacitance.
 
-The rows are, from the bottom: the tail, split in two halves either side of the bias diode and its copies; the input pair; the NMOS mirror row (sink, cascode, cascode bias diode, cascode, sink); and one n-well that holds the PMOS cascode row and the PMOS source row. The input pair is drawn as four segments in the order plus, minus, minus, plus, with a dummy at each end whose gate, drain, source and body are tied to `vss`, inside a closed p-tap guard ring. The left and right halves of every row mirror each other about the centre line, and so do the metal3 columns that carry `fold_left`, `fold_right`, `mirror`, `out` and `tail`.
+The rows are, from the bottom: the tail, split in two halves either side of the bias diode and its copies; the input pair; the NMOS mirror row (sink, cascode, cascode bias diode, cascode, sink); and one n-well that holds the PMOS cascode row and the source row. The input pair is drawn as four segments in the order plus, minus, minus, plus, with a dummy at each end whose gate, drain, source and body are tied to `vss`, inside a closed p-tap guard ring. The left and right halves of every row mirror each other about the centre line, and so do the metal3 columns that carry `fold_left`, `fold_right`, `mirror`, `out` and `tail`.
 
-The n-well has three tap strips, because Magic's full rules require every p-diffusion within 15 um of an n-tap (LU.3), which the KLayout deck does not check. Magic exits with status 0 even when the script stops with an error, so the generator deletes `build/gds/ota.gds` first, and `make layout` fails when no new file is written.
+A wide tail or source row is split into sub-rows, each with a left and a right device, and the generator picks the number of sub-rows that gives the least cell area. For the tool's sizing the source row is two sub-rows: the lower one holds 13 fingers a side and both bias sources, the upper one 17 fingers a side. Extra source sub-rows go above the first, each with its own n-tap strip, and extra tail sub-rows go below it with a p-tap strip between them. The vss rails reach at least as far as the guard ring, and the ring's sides stop at the rails, so the ring stays closed at any row width.
 
-The generator was also run on the first sizing of this document and on two other sizings (short fingers with odd counts, and 15 to 20 um fingers), and each was clean in DRC and LVS. It stops with an error where a finger is too narrow for its routing tracks (about 1.8 um, 2.4 um for the input pair).
+The n-well has four tap strips, because Magic's full rules require every p-diffusion within 15 um of an n-tap (LU.3), which the KLayout deck does not check. Magic exits with status 0 even when the script stops with an error, so the generator deletes `build/gds/ota.gds` first, and `make layout` fails when no new file is written.
+
+The generator also draws the hand sizing unchanged (60.3 × 59.3 um, 517 fF) and five variants of the tool's sizing (pair of 16 to 28 fingers, 8 to 12 source units of 2 to 5 fingers, tail of 14 to 19 units of 1 to 3 fingers), each clean in DRC, LVS and extraction. It stops with an error where a finger is too narrow for its routing tracks (about 1.8 um, 2.4 um for the input pair).
 
 ## Results
 
-Both rows of the specification hold at every corner with margin on the extracted netlist, with wire resistance and capacitance (`parasitics = "rc"`). The figures below come from `signoff run signoff/frontend.toml` on the sizes in this document (`build/signoff/frontend/spec/values.csv` and each run's log). The schematic gives the same DC gain and noise within 0.3 dB and 0.1 uV.
+Both rows of the specification hold at every corner with margin on the extracted netlist, with wire resistance and capacitance (`parasitics = "rc"`). The figures below come from `signoff run signoff/frontend.toml` on the tool's sizes (`build/signoff/frontend/spec/values.csv` and each run's log).
 
 `ota_loop` breaks the integrator's loop at the inverting input, with `Ci` of 8 pF, 2 pF on the pixel node, both 10 kΩ resistors and 1 pF of load. It prints the crossover, the phase margin and the fraction k of the pixel current that reaches `Ci` at 1 MHz. The project's stretch row `integrator_loop_phase_margin` (at least 60°) makes `signoff run` run it at every corner.
 
-| corner | DC gain (dB) | input noise (uV rms) | gain at 0.33 / 0.4 / 1.4 / 1.47 V out (dB) | unity gain, 1 pF (MHz) | loop crossover (MHz) | phase margin (deg) | k at 1 MHz |
-|---|---|---|---|---|---|---|---|
-| tt | 75.9 | 27.3 | 66 / 72 / 70 / 64 | 49 | 15.0 | 112 | 0.64 |
-| ss_hot | 75.2 | 30.6 | 59 / 69 / 68 / 59 | 44 | 12.3 | 119 | 0.61 |
-| ss_cold | 76.0 | 24.2 | 70 / 73 / 72 / 68 | 55 | 17.9 | 106 | 0.67 |
-| ff_hot | 75.0 | 30.5 | 59 / 69 / 68 / 59 | 44 | 12.5 | 119 | 0.61 |
-| ff_cold | 75.8 | 24.2 | 70 / 73 / 72 / 69 | 56 | 18.2 | 106 | 0.67 |
-| sf | 75.9 | 27.2 | 66 / 72 / 70 / 64 | 49 | 15.1 | 112 | 0.64 |
-| fs | 75.8 | 27.5 | 66 / 71 / 70 / 64 | 49 | 14.9 | 113 | 0.64 |
+| corner | DC gain (dB) | input noise (uV rms) | gain at 0.33 / 0.4 / 1.4 / 1.47 V out (dB) | unity gain, 1 pF (MHz) | loop crossover (MHz) | phase margin (deg) | loop gain at 1 MHz (dB) | k at 1 MHz | supply (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 80.9 | 14.6 | 71 / 78 / 73 / 64 | 146 | 56.9 | 65 | 17.1 | 0.88 | 257 |
+| ss_hot | 80.0 | 16.0 | 62 / 74 / 69 / 57 | 131 | 50.7 | 68 | 16.0 | 0.86 | 259 |
+| ss_cold | 81.3 | 13.4 | 77 / 80 / 75 / 70 | 161 | 63.2 | 63 | 18.1 | 0.89 | 251 |
+| ff_hot | 79.9 | 16.0 | 63 / 75 / 69 / 57 | 134 | 51.9 | 68 | 16.1 | 0.87 | 260 |
+| ff_cold | 81.2 | 13.4 | 77 / 80 / 75 / 71 | 165 | 64.7 | 63 | 18.2 | 0.89 | 253 |
+| sf | 81.1 | 14.5 | 72 / 78 / 73 / 64 | 144 | 56.8 | 64 | 17.1 | 0.88 | 256 |
+| fs | 80.6 | 14.8 | 71 / 78 / 72 / 64 | 147 | 56.9 | 66 | 17.0 | 0.88 | 257 |
 
-The specification rows are 60 dB and 60 uV rms, and the design targets were 70 dB and 40 uV rms.
+The specification rows are 60 dB and 60 uV rms, and the sizer's targets were 70 dB and 40 uV rms. The least phase margin is 62.6° at ff_cold.
 
-`ota_offset` connects the amplifier as a unity-gain follower and prints its input offset. The project's stretch row `amplifier_offset_mismatch` runs it on 40 fixed-seed mismatch samples at tt and bounds three sigma at 6 mV. The samples give a mean of −5 uV and a sigma of 1.09 mV (three sigma 3.26 mV), from −2.06 mV to +2.65 mV. The integrator's headroom sum takes this offset times 2/R as a current.
+`ota_offset` connects the amplifier as a unity-gain follower and prints its input offset. The project's stretch row `amplifier_offset_mismatch` runs it on 40 fixed-seed mismatch samples at tt and bounds three sigma at 6 mV. The samples give a mean of −0.17 mV and a sigma of 0.68 mV, from −1.55 mV to +1.89 mV. The integrator's headroom sum takes the row's bound times 2/R as a current.
 
-Between the amplifier's dominant pole and the pole of the pixel node (5 kΩ with 2 pF, 16 MHz) the loop gain is flat, at about gm_input × (R/2) × `Ci` / (`Ci` + C_load) = 425 uS × 5 kΩ × 8/9 = 1.9 (5.5 dB). `ota_loop` gives 5.0 dB at 1 MHz at tt. The fraction k is T / (1 + T), 0.65 by hand against 0.64 simulated.
+## Crossings
+
+`aardvark-sizer crossings BENCH --netlist NETLIST` runs a bench at every process (tt, ss, ff, sf, fs) at −40, 27 and 85 °C, at 1.8 V, which takes in the specification's seven corners and the eight crossings that are not corners. `ota` holds no passive device, so the process and the temperature are the only ranges to cross. It was run once on the extracted netlist of the signoff run above, with `ota_ac` and with `ota_loop`:
+
+| figure | worst over the 15 crossings | where | worst over the corners |
+|---|---|---|---|
+| DC gain | 79.7 dB | fs_hot | 79.9 dB (ff_hot) |
+| gain at 0.33 V out | 62.2 dB | ss_hot | 62.2 dB (ss_hot) |
+| gain at 1.47 V out | 56.7 dB | fs_hot | 56.8 dB (ss_hot) |
+| phase margin in `ota_loop` | 61.3° | sf_cold | 62.6° (ff_cold) |
+
+No crossing misses a row, and none is worse than the corners by more than 1.3° or 0.2 dB.
 
 ## Known limits
 
-The gain falls at the ends of the swing, to 59 dB at 0.33 V and at 1.47 V at the hot corners. `ota_ac` prints the gain and the held output level at 0.33 V, 0.4 V, 1.4 V and 1.47 V, so the integrator's nonlinearity work starts from measured figures.
+The gain falls at the ends of the swing, to 57 dB at 1.47 V and 62 dB at 0.33 V at the hot corners, because the folding source and the PMOS cascode share 0.33 V there. The integrator runs above include this drop.
 
-Only 61 % to 67 % of the pixel current reaches `Ci`, because the loop gain in the integrator is about 2. That is the gain error of [design review](design_review.rst) finding DR-3. Calibration removes it at its null, but k also moves with gm over the swing, which bends the integrator's transfer. The lever is gm of the input pair: at 20 uA it is already near its weak-inversion limit, so the integrator work will have to raise the tail current.
+The amplifier draws 2.4 times the current of the hand sizing, which widens the miss of the supply stretch row (design review, DR-16).
+
+The phase margin in `ota_loop` is 62.6° at ff_cold and 61.3° at the sf_cold crossing, close to the stretch row of 60°. The loop crosses over near 60 MHz, where the folding nodes and the mirror add their phase.
