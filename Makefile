@@ -7,9 +7,9 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = ota
 GMID_TT = build/gmid/gmid_tt.csv
 
-.PHONY: all venv budget tables netlists check layout signoff test clean
+.PHONY: all venv budget tables size netlists check layout signoff test clean
 
-all: budget tables signoff
+all: budget tables check signoff
 
 # python environment
 venv: $(VENV)/.installed
@@ -27,16 +27,19 @@ budget: venv
 tables: venv
 	$(PYTHON) -m aardvark_sizer.cli tables
 
-# tables for the tests, built only when missing
-$(GMID_TT): | venv
+# tables for the sizer, the check and the tests, built when missing or when their generator changes
+$(GMID_TT): aardvark_sizer/tables.py | venv
 	$(PYTHON) -m aardvark_sizer.cli tables
 
 # cell netlists
 netlists: venv
 	$(PYTHON) -m aardvark_sizer.cli netlists
 
-# sizing predictions against ngspice
-check: netlists
+# amplifier sizing, and its predictions against ngspice
+size: $(GMID_TT)
+	$(PYTHON) -m aardvark_sizer.cli size ota
+
+check: netlists $(GMID_TT)
 	$(PYTHON) -m aardvark_sizer.cli check ota
 
 # layouts

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, by the runs named in their rows. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
+The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, and DR-17 to DR-19 while the amplifier was sized by the tool, each by the runs named in its row. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
 
 Severity is the worst outcome if the fix were left out:
 
@@ -22,7 +22,7 @@ Severity is the worst outcome if the fix were left out:
      - A 100/1 pfet_01v8 with its gate at 0.9 V and 5 uA needs its source at 1.87 V at tt and 2.01 V at ss_cold, above the 1.8 V rail. A pair short enough to fit would miss the matching and flicker noise that the rows need, so gain, noise and every calibration row fail at every corner.
      - high
      - ``ota`` has an NMOS input pair that folds into PMOS cascodes. The gm/ID tables are swept at −40, 27 and 85 °C inside each corner's model load, so the sizer can check saturation at ss_cold and ff_hot.
-     - Covered now by ``ota_ac`` and ``ota_noise`` at all seven corners on the extracted netlist in ``signoff run``. The gm/ID tables hold all three temperatures (tests/test_tables.py). The sizer's saturation check at ss_cold and ff_hot, with its test, comes with the gm/ID sizer.
+     - Covered now by ``ota_ac`` and ``ota_noise`` at all seven corners on the extracted netlist in ``signoff run``. The gm/ID tables hold all three temperatures (tests/test_tables.py). ``aardvark-sizer size ota`` predicts VDS − vdsat of every current-carrying device at 0.33 V and 1.47 V out at all seven corners and writes no sizes when one is negative (tests/test_sizing.py). ``aardvark-sizer crossings`` ran ``ota_ac`` on the extracted netlist at all fifteen crossings of process and temperature (doc/ota.md, Crossings).
    * - **DR-2** A window fixed in volts around ``vref`` moves with offsets and with ``Ci``.
      - After reset ``out`` sits at ``vref`` plus the amplifier offset (σ of 1 to 2 mV) and the reset step (about 1 mV). A ±3.97 mV window then lies at −0.81 to +0.19 LSB in a 2.5 mV sample, and a run of 40 samples will almost surely fail. ``Ci`` moves by +13 % at the ss corners and −12 % at the ff corners, which widens the window to ±0.56 LSB or narrows it to ±0.44 LSB, where some offsets have no code inside.
      - high
@@ -92,12 +92,27 @@ Severity is the worst outcome if the fix were left out:
      - The input error out / A(out) leaks charge through R/2 for the whole 250 ns, so a gain that falls towards the ends of the swing bends the transfer. With 60 dB at the ends and much more at the centre, the bend is about 0.05 %, half the nonlinearity row. The hand-sized ``ota`` gives 59 dB at 0.33 V and 1.47 V at the hot corners.
      - high
      - ``aardvark-sizer budget`` splits the row in two halves, one for the pair's bend (the loop gain) and one for the gain drop (the least gain at the ends of the swing, about 60 dB at every corner), and the amplifier is sized for both.
-     - Covered by tests/test_budget.py, which checks the gain-drop model against an ngspice integrator with the same output conductance. ``ctia_transfer`` on the extracted ``ctia`` comes with the integrator (pending row ``frontend:spec:integrator_nonlinearity*``).
+     - Covered by tests/test_budget.py, which checks the gain-drop model against an ngspice integrator with the same output conductance. The tool-sized ``ota`` holds 62 dB at 0.33 V and 57 dB at 1.47 V at the hot corners, and its integrator runs bend by at most 0.046 % of 1.0 V (doc/ota.md). ``ctia_transfer`` on the extracted ``ctia`` comes with the integrator (pending row ``frontend:spec:integrator_nonlinearity*``).
    * - **DR-16** The supply stretch row cannot hold with a 10:1 DAC core and the chosen bias.
-     - The channel draws the amplifier's 106 uA, the 82 uA bias through the reference resistor and ten times the DAC's output current in the DAC core, 91 uA for the −10 % pixel at tt. The total is about 300 uA at tt and 360 uA at ff_hot against the stretch row of 150 uA, and even the 0 % pixel needs over 200 uA.
+     - The channel draws the amplifier's 257 uA, the 82 uA bias through the reference resistor and ten times the DAC's output current in the DAC core, 91 uA for the −10 % pixel at tt. The total is about 450 uA at tt and 510 uA at ff_hot against the stretch row of 150 uA, and even the 0 % pixel needs over 350 uA. The amplifier's current is what the integrator's loop gain costs, and a two-stage amplifier would save about a third of it (doc/ota.md, One stage or two).
      - low
      - None in this release. The 10:1 count of equal mirror units is the DAC's matching scheme, and the bias sets the signal current, so the row stays a printed stretch figure.
      - The supply sum of ``aardvark-sizer budget``, which CI prints. ``channel_supply`` comes with the channel (pending row ``brief:stretch:supply_current``).
+   * - **DR-17** The pair's bound alone does not cover the bend of the sized amplifier.
+     - The budget bounds the pair's bend with a tanh pair in weak inversion and gives the gain drop at the swing ends its own half of the row. At the loop gain of the tool-sized ``ota`` the simulated bend in the 8 pF, 10 kΩ deck is 0.0165 % against 0.0102 % from the pair's bound, so a sizing that met only the pair's share could miss the row.
+     - medium
+     - The sizer predicts the bend as the pair's bound plus the gain drop at the end of the swing, with the gain from its own operating point there. That sum is 1.2 times the simulated bend in the 8 pF deck and 1.6 to 2.3 times the integrator runs at five corners (doc/ota.md, Integrator runs). ``ctia_transfer`` on the extracted ``ctia`` decides the row.
+     - tests/test_budget.py::test_sized_amplifier_inside_the_whole_bound. tests/test_budget.py::test_sized_amplifier_inside_the_pair_bound stays in as a listed miss (strict xfail). ``ctia_transfer`` comes with the integrator (pending row ``frontend:spec:integrator_nonlinearity*``).
+   * - **DR-18** The folding node takes a share of the pair's signal current.
+     - The first tool sizing left the folding sources only 0.12 V, where their output conductance (100 uS) was a third of the cascode's (gm + gmbs, 331 uS). A quarter of the pair's current then stayed in the folding node, and the loop gain in the integrator was 2.5 dB under the prediction gm × R/2 × ``Ci`` / (``Ci`` + C_load), with k 0.84 in place of 0.88.
+     - medium
+     - The sizer splits the headroom at each end of the swing evenly above the two saturation voltages, counts the cascode's body effect, and predicts the loop gain with gm less the folding node's share. The gm/ID tables gained drain voltages of 0.15 V and 0.2 V, so the conductance there is read within 25 %.
+     - ``aardvark-sizer check ota`` in CI compares the loop gain and k with ngspice at tt, ss and ff (within 4 % and 0.5 % in its last run), and tests/test_benches.py::test_loop_gain_by_hand counts the share from the operating point.
+   * - **DR-19** The mirror's pole limits the phase margin of the integrating loop.
+     - With the tool's gm the loop in ``ota_loop`` crosses over near 60 MHz. A mirror sink 2 um long put the mirror node's pole near 70 MHz, and the phase margin fell to 57° at ss_cold, under the stretch row of 60°.
+     - low
+     - The mirror sinks are 1 um long. The margin is 62.6° at ff_cold on the extracted netlist and 61.3° at the sf_cold crossing.
+     - ``ota_loop`` at all seven corners in ``signoff run`` (stretch row ``integrator_loop_phase_margin``) and the crossing run of doc/ota.md.
 
 Checks of the second review
 ---------------------------

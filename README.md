@@ -2,7 +2,7 @@
 
 aardvark-sizer sizes, draws and signs off one readout channel for an uncooled microbolometer array on SKY130. The channel holds the pixel node at 0.9 V, cancels the bolometer bias with a blind reference resistor, cancels the pixel offset with a 7-bit current DAC and integrates the rest on a capacitor for 250 ns. A window comparator and a calibration state machine find the DAC code of each pixel. The project holds both the Python tool, which renders cell netlists from templates and sizes files, and the cells themselves, with their Magic layout generators and ngspice testbenches.
 
-The first cell is `ota`, a folded-cascode amplifier with an NMOS input pair, which the integrator uses. Its design and hand calculation are in [doc/ota.md](doc/ota.md). The channel budget, which chooses the bias current and states what the integrator's amplifier must reach, is in [doc/budget.md](doc/budget.md). The findings of the design review, with the test or run that covers each, are in [doc/design_review.rst](doc/design_review.rst).
+The first cell is `ota`, a folded-cascode amplifier with an NMOS input pair, which the integrator uses. The tool sizes it from the gm/ID tables for the integrator's loop gain and checks its predictions against ngspice. Its design, sizing, hand calculation, study of a two-stage alternative and results are in [doc/ota.md](doc/ota.md). The channel budget, which chooses the bias current and states what the integrator's amplifier must reach, is in [doc/budget.md](doc/budget.md). The findings of the design review, with the test or run that covers each, are in [doc/design_review.rst](doc/design_review.rst).
 
 The gm/ID tables of nfet_01v8 and pfet_01v8, how they are built and checked and how you look up a device in them, are described in [doc/gmid.md](doc/gmid.md).
 
@@ -10,7 +10,7 @@ The gm/ID tables of nfet_01v8 and pfet_01v8, how they are built and checked and 
 
 You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
 
-Run the main job (print the budget, build the gm/ID tables, render the netlists, lay out the cells and sign off):
+Run the main job (print the budget, build the gm/ID tables, check the amplifier's predictions, render the netlists, lay out the cells and sign off):
 
 ```
 make
@@ -31,6 +31,9 @@ Both commands create the Python environment in `.venv` on first use. `.ci/run` a
 | `aardvark-sizer netlists` | renders `build/cells/*.spice` from `aardvark_sizer/templates/` and `sizes/*.json` |
 | `aardvark-sizer budget` | prints the front-end arithmetic, the bias headroom sum at every corner with the chosen bias, the integrator's loop gain and end-of-swing gain needs, and the supply current branch by branch |
 | `aardvark-sizer hand ota` | compares the amplifier's hand calculation with ngspice at tt and lists every miss over 30 % |
+| `aardvark-sizer size ota` | sizes the amplifier from the gm/ID tables for the integrator and writes `sizes/ota.json`, or writes nothing when a target is missed |
+| `aardvark-sizer check ota` | simulates the sized amplifier at tt, ss and ff and prints every prediction more than 25 % off |
+| `aardvark-sizer crossings BENCH` | runs a bench at every process at -40, 27 and 85 C |
 | `aardvark-sizer tables` | simulates the gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff and -40, 27 and 85 C into `build/gmid/gmid_CORNER.csv`, which `aardvark_sizer.tables.load` reads for look-ups |
 
 A missing or garbled sizes file stops `netlists` with a one-line error and writes nothing.
@@ -41,6 +44,8 @@ A missing or garbled sizes file stops `netlists` with a one-line error and write
 |---|---|
 | `make budget` | prints the channel budget |
 | `make tables` | builds the gm/ID tables in `build/gmid/` |
+| `make size` | sizes the amplifier again |
+| `make check` | compares the sizing's predictions with ngspice |
 | `make netlists` | renders the cell netlists |
 | `make layout` | runs the Magic generators in `layout/` and writes `build/gds/*.gds` |
 | `make signoff` | runs `signoff run signoff/frontend.toml` |
