@@ -1,4 +1,4 @@
-"""The integrator's amplifier sized from the gm/ID tables, and its predicted figures."""
+"""Amplifier sizing from the gm/ID tables."""
 
 import json
 import math
@@ -8,8 +8,6 @@ from pathlib import Path
 from . import budget, kit, tables
 from .specification import Specification, SpecificationError
 
-BOLTZMANN = 1.380649e-23
-KELVIN = 273.15
 BAND_HZ = (1e3, 1e6)
 NOMINAL_TEMP = 27
 VDD = 1.8
@@ -21,7 +19,7 @@ PROCESS_TABLES = {
     "sf": {"nfet_01v8": "ss", "pfet_01v8": "ff"},
     "fs": {"nfet_01v8": "ff", "pfet_01v8": "ss"},
 }
-# a first guess of each device's VDS, refined once from the node voltages
+# first guess of each device's VDS, refined from the node voltages
 FIRST_VDS = 0.6
 
 

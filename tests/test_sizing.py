@@ -289,3 +289,31 @@ def test_at_current_of_zero_fails():
     table = tables.load(TABLES, "tt")
     with pytest.raises(tables.TableError, match="outside"):
         table.at_current("nfet_01v8", 27, 1, 0.9, 0.0)
+
+
+def test_operating_point_against_ngspice(amplifier, tables_):
+    # node voltages and the saturation margins of the folding source and the mirror sink at tt, out at vref
+    from aardvark_sizer import spice
+
+    netlist = ROOT / "build/cells/ota.spice"
+    assert netlist.is_file(), "run aardvark-sizer netlists first"
+    probes = []
+    for device, model in (("source_right", "pfet_01v8"), ("sink_right", "nfet_01v8")):
+        for key in ("vds", "vdsat"):
+            probes.append(f"let {device}_{key} = abs(@m.xdut.x{device}.msky130_fd_pr__{model}[{key}])\nprint {device}_{key}")
+    bench = (ROOT / "benches/ota_ac.sp").read_text().replace(".control\nop\n", ".control\nop\n" + "\n".join(probes) + "\n", 1)
+    folder = ROOT / "build/tests/sizing_op"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ota_ac_op.sp").write_text(bench)
+    simulated = spice.figures(spice.run(spice.bench_deck(folder / "ota_ac_op.sp", netlist), folder, "ota_ac_op"))
+
+    nodes, devices = sizing.operating_point(amplifier, tables_, "tt", 27, sizing.Choices())
+    print(f"fold {nodes['fold']:.4f} V against {simulated['fold_right_v']:.4f} V, sink {nodes['sink']:.4f} V against {simulated['sink_right_v']:.4f} V")
+    assert nodes["fold"] == pytest.approx(simulated["fold_right_v"], abs=0.025)
+    assert nodes["sink"] == pytest.approx(simulated["sink_right_v"], abs=0.025)
+    assert nodes["tail"] == pytest.approx(simulated["tail_v"], abs=0.025)
+    for name, device in (("source", "source_right"), ("sink", "sink_right")):
+        predicted = devices[name]["vds"] - devices[name]["vdsat"]
+        margin = simulated[f"{device}_vds"] - simulated[f"{device}_vdsat"]
+        print(f"{name}: VDS - vdsat {predicted:.4f} V predicted, {margin:.4f} V simulated")
+        assert predicted == pytest.approx(margin, abs=0.02)
