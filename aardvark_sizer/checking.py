@@ -216,6 +216,8 @@ def command(root, tables_folder):
         print(f"aardvark-sizer: {error}", file=sys.stderr)
         return 1
     print(table(rows))
-    for corner, name, predicted, value, _, off in misses(rows):
+    found = misses(rows)
+    for corner, name, predicted, value, _, off in found:
         print(f"miss: {corner} {name} predicted {predicted:.4g} simulated {value:.4g} ({off * 100:.1f} % off)")
+    print(f"{len(found)} of {len(rows)} predictions more than {TOLERANCE * 100:g} % off")
     return 0

@@ -171,6 +171,8 @@ def test_check_against_ngspice(capsys):
     for line in output:
         if line.startswith("miss: "):
             assert line.endswith("% off)")
+    count = sum(line.startswith("miss: ") for line in output)
+    assert f"{count} of {len(rows)} predictions more than 25 % off" in output
     for corner in checking.CORNERS:
         for bench in checking.BENCHES:
             assert (ROOT / f"build/check/ota/{corner}_{bench}/ota_{bench}.log").is_file()
