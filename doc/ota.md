@@ -138,9 +138,18 @@ With R/2 at 5.5 kΩ, `Ci` near 7 pF and 1 pF of load, T of 7.4 at tt needs Gm ne
 | 1.70 | 337 | 1261 | 84 | 100 | 184 | 2.26 × |
 | 0.85 | 168 | 1433 | 67 | 112 | 179 | 3.19 × |
 
-TWO_STAGE_SIMULATION
+A study circuit checks the estimate by simulation at tt (see [two-stage amplifier study](review/two_stage_study.md), deck `doc/review/two_stage_study.sp`). Its first stage is this folded cascode scaled down to a 40 uA tail, and its second stage is a pfet_01v8 common source at 90 uA, with an ideal Miller capacitor and nulling resistor:
 
-The two-stage amplifier would save about a third of the current, 70 uA to 90 uA. The single stage was kept, because the saving does not pay for what the second stage brings: a Miller capacitor and a nulling resistor in the cell, a second pole that must clear the crossover in both the integrating and the reset configuration, and 1.6 to 3.2 times the white noise density at the input. The supply stretch row cannot hold in either case (design review, DR-16).
+| figure | `ota` | two stages, Cc 1.7 pF | two stages, Cc 1.4 pF |
+|---|---|---|---|
+| supply current (uA) | 256.9 | 177.7 | 177.7 |
+| loop gain in the integrator at 1 MHz | 7.70 | 6.29 | 7.62 |
+| k at 1 MHz | 0.886 | 0.869 | 0.889 |
+| phase margin, integrating / reset (deg) | 70 / 63 | 85 / 70 | 79 / 65 |
+| input noise, 1 kHz to 1 MHz (uV rms) | 14.7 | 45.8 | 45.8 |
+| integrator bend (% of 1.0 V) | 0.023 | 0.022 | 0.020 |
+
+The current estimate holds, and with Cc of 1.4 pF the two stages match the loop gain and k of `ota` for 79 uA less. The noise does not: the small pair and mirror sinks of the first stage bring flicker noise to 45.8 uV rms, over the sizer's target of 40 uV rms, and a pair and sinks large enough to meet it would take back part of the saving in area and input capacitance. The single stage was kept, because a saving of a third of the amplifier's current does not pay for what the second stage brings: a Miller capacitor and a nulling resistor in the cell, a second pole that must clear the crossover in the reset configuration as well, where the margin depends on the nulling resistor, and three times the input noise. The supply stretch row cannot hold in either case (design review, DR-16).
 
 ## Integrator runs
 
