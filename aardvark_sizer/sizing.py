@@ -5,7 +5,7 @@ import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import budget, kit, tables
+from . import budget, hand, kit, tables
 from .specification import Specification, SpecificationError
 
 BAND_HZ = (1e3, 1e6)
@@ -315,10 +315,7 @@ def noise_uvrms(devices, exponents, band=BAND_HZ):
         density = 2 * device["sid_flicker"] / gm**2
         slope = exponents[name]
         at = tables.FLICKER_HZ
-        if abs(slope - 1) < 1e-9:
-            power += density * at * math.log(stop / start)
-        else:
-            power += density * at**slope / (1 - slope) * (stop ** (1 - slope) - start ** (1 - slope))
+        power += hand.flicker_power(density * (at / start) ** slope, density * (at / stop) ** slope, band)
     return math.sqrt(power) * 1e6
 
 
