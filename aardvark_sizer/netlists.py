@@ -7,7 +7,7 @@ import jinja2
 
 PACKAGE = Path(__file__).resolve().parent
 TEMPLATES = PACKAGE / "templates"
-MODELS = {"nfet_01v8", "pfet_01v8"}
+MODELS = {"nfet_01v8", "pfet_01v8", "cap_mim_m3_1"}
 GROUP_KEYS = {"model", "w", "l", "fingers"}
 
 
