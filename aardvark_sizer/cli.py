@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import budget, checking, crossings, hand, kit, netlists, sizing, tables
+from . import budget, checking, crossings, hand, integrator, kit, netlists, sizing, tables
 from .specification import Specification, SpecificationError
 
 
@@ -18,14 +18,16 @@ def main(argv=None):
     compare.add_argument("cell", choices=["ota"])
     commands.add_parser("budget", help="print the front-end arithmetic, the bias headroom, the loop gain and the supply current")
     sizer = commands.add_parser("size", help="size a cell from the gm/ID tables and write sizes/CELL.json")
-    sizer.add_argument("cell", choices=["ota"])
+    sizer.add_argument("cell", choices=["ota", "ctia"])
     sizer.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
     checker = commands.add_parser("check", help="compare a sized cell's predictions with ngspice at tt, ss and ff")
     checker.add_argument("cell", choices=["ota"])
     checker.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
     crossing = commands.add_parser("crossings", help="run a bench at every process at -40, 27 and 85 C")
     crossing.add_argument("bench", help="bench deck, such as benches/ota_ac.sp")
-    crossing.add_argument("--netlist", default="build/cells/ota.spice", help="cell netlist the bench includes")
+    crossing.add_argument("--netlist", action="append", help="cell netlist the bench includes, once for each (default: build/cells/ota.spice)")
+    crossing.add_argument("--passives", action="store_true", help="also cross R and C, both low and both high")
+    crossing.add_argument("--figures", help="comma-separated figures to print (default: all)")
     tables.add_arguments(commands.add_parser("tables", help="simulate the gm/ID tables of nfet_01v8 and pfet_01v8, one ngspice run per corner"))
     arguments = parser.parse_args(argv)
 
@@ -51,11 +53,13 @@ def main(argv=None):
         return size_command(root, arguments)
     elif arguments.command == "crossings":
         try:
-            corners = [corner.name for corner in Specification(root).corners]
+            corners = Specification(root).corners
         except SpecificationError as error:
             print(f"aardvark-sizer: {error}", file=sys.stderr)
             return 1
-        return crossings.command(root, arguments.bench, arguments.netlist, corners)
+        netlists_ = arguments.netlist or ["build/cells/ota.spice"]
+        figures = arguments.figures.split(",") if arguments.figures else None
+        return crossings.command(root, arguments.bench, netlists_, corners, arguments.passives, figures)
     elif arguments.command == "check":
         return checking.command(root, root / arguments.tables)
     return 0
@@ -89,6 +93,8 @@ def hand_command(root):
 
 
 def size_command(root, arguments):
+    if arguments.cell == "ctia":
+        return size_integrator(root, arguments)
     try:
         amplifier, needs, predictions, margins, study, inputs, output = sizing.run(root, table_folder=root / arguments.tables)
     except sizing.SizingError as error:
@@ -102,6 +108,19 @@ def size_command(root, arguments):
         print("aardvark-sizer: the sizing misses its targets, sizes not written", file=sys.stderr)
         return 1
     sizing.write_sizes(output, amplifier, inputs, predictions, study)
+    print(f"wrote {output}")
+    return 0
+
+
+def size_integrator(root, arguments):
+    try:
+        sizes, lines = integrator.run(root, table_folder=root / arguments.tables)
+    except integrator.IntegratorError as error:
+        print(f"aardvark-sizer: {error}", file=sys.stderr)
+        return 1
+    print(lines)
+    output = root / "sizes/ctia.json"
+    integrator.write(output, sizes)
     print(f"wrote {output}")
     return 0
 

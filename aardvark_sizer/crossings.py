@@ -1,4 +1,4 @@
-"""A bench at the crossings of process and temperature."""
+"""A bench at the crossings of process, temperature and passives."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,6 +8,8 @@ from . import spice
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 85)
+# resistors and capacitors together, as the specification's corners take them
+PASSIVES = (None, "low", "high")
 WORKERS = 4
 
 
@@ -15,29 +17,45 @@ class CrossingError(Exception):
     pass
 
 
-def cases(processes=PROCESSES, temperatures=TEMPERATURES):
-    """Every process at every temperature of the specification's range, named as the corners are."""
+def cases(processes=PROCESSES, temperatures=TEMPERATURES, passives=(None,)):
+    """Every process at every temperature, and with passives every level of R and C, named as the corners are."""
     names = {-40: "cold", 27: None, 85: "hot"}
     found = []
     for process in processes:
         for temperature in temperatures:
-            suffix = names.get(temperature, f"{temperature:g}c")
-            found.append((f"{process}_{suffix}" if suffix else process, process, temperature))
+            for passive in passives:
+                suffix = names.get(temperature, f"{temperature:g}c")
+                name = f"{process}_{suffix}" if suffix else process
+                if passive:
+                    name += f"_rc_{passive}"
+                found.append((name, process, temperature, passive))
     return found
 
 
-def run(bench, netlist, folder, report=print, workers=WORKERS):
+def deck(bench, netlists, process, temperature, passive, vdd=1.8):
+    """A bench made runnable at one crossing: models with their R and C level, temperature, supply and cells."""
+    lines = Path(bench).read_text().splitlines()
+    header = [spice.corner_header(process, passive, passive).rstrip("\n"), f".temp {temperature}", f".param vdd={vdd}"]
+    header += [f".include {Path(netlist).resolve()}" for netlist in netlists]
+    return "\n".join(lines[:1] + header + lines[1:]) + "\n"
+
+
+def run(bench, netlists, folder, report=print, workers=WORKERS, passives=(None,)):
     """Run a bench at every crossing, each in its own folder with one thread, and return the figures in order."""
-    bench, netlist, folder = Path(bench), Path(netlist), Path(folder)
+    bench, folder = Path(bench), Path(folder)
+    netlists = [Path(netlist) for netlist in ([netlists] if isinstance(netlists, (str, Path)) else netlists)]
     if not bench.is_file():
         raise CrossingError(f"{bench}: missing")
-    if not netlist.is_file():
-        raise CrossingError(f"{netlist}: missing, run aardvark-sizer netlists first")
+    if not netlists:
+        raise CrossingError("no netlist given")
+    for netlist in netlists:
+        if not netlist.is_file():
+            raise CrossingError(f"{netlist}: missing, run aardvark-sizer netlists first")
 
     def one(case):
-        name, process, temperature = case
+        name, process, temperature, passive = case
         try:
-            text = spice.run(spice.bench_deck(bench, netlist, process, temperature), folder / name, bench.stem)
+            text = spice.run(deck(bench, netlists, process, temperature, passive), folder / name, bench.stem)
             found = spice.figures(text)
         except spice.SpiceError as error:
             raise CrossingError(f"{name}: {error}") from None
@@ -47,7 +65,7 @@ def run(bench, netlist, folder, report=print, workers=WORKERS):
         return name, found
 
     with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(one, cases()))
+        results = list(pool.map(one, cases(passives=passives)))
 
     # every crossing must print the same figures
     names = list(results[0][1])
@@ -57,22 +75,39 @@ def run(bench, netlist, folder, report=print, workers=WORKERS):
     return results
 
 
-def table(results, corners):
-    names = list(results[0][1])
-    lines = [f"{'crossing':<10} {'corner':>6}" + "".join(f" {name:>18}" for name in names)]
+def corner_name(case, corners):
+    """The specification's corner that a crossing equals, or None."""
+    _, process, temperature, passive = case
+    for corner in corners:
+        if (corner.process, corner.temp, corner.res, corner.cap) == (process, temperature, passive, passive):
+            return corner.name
+    return None
+
+
+def table(results, marks, figures=None):
+    names = figures or list(results[0][1])
+    lines = [f"{'crossing':<16} {'corner':>8}" + "".join(f" {name:>18}" for name in names)]
     for crossing, found in results:
-        mark = "yes" if crossing in corners else "no"
-        lines.append(f"{crossing:<10} {mark:>6}" + "".join(f" {found[name]:>18.5g}" for name in names))
+        mark = marks.get(crossing) or "-"
+        lines.append(f"{crossing:<16} {mark:>8}" + "".join(f" {found[name]:>18.5g}" for name in names))
     return "\n".join(lines)
 
 
-def command(root, bench, netlist, corners):
+def command(root, bench, netlists, corners, passives=False, figures=None):
     root = Path(root)
+    levels = PASSIVES if passives else (None,)
     try:
-        results = run(root / bench, root / netlist, root / "build/crossings" / Path(bench).stem, report=lambda line: print(line, file=sys.stderr))
+        results = run(root / bench, [root / netlist for netlist in netlists], root / "build/crossings" / Path(bench).stem,
+                      report=lambda line: print(line, file=sys.stderr), passives=levels)
+        if figures:
+            missing = [name for name in figures if name not in results[0][1]]
+            if missing:
+                raise CrossingError(f"{bench} printed no {', '.join(missing)}")
     except CrossingError as error:
         print(f"aardvark-sizer: {error}", file=sys.stderr)
         return 1
-    print(f"{bench} on {netlist} at 1.8 V, every process at -40, 27 and 85 C (corner: a corner of the specification)")
-    print(table(results, corners))
+    marks = {case[0]: corner_name(case, corners) for case in cases(passives=levels)}
+    span = "every process at -40, 27 and 85 C" + (", with R and C nominal, low and high" if passives else "")
+    print(f"{bench} on {', '.join(netlists)} at 1.8 V, {span} (corner: the specification's corner it equals)")
+    print(table(results, marks, figures))
     return 0

@@ -455,10 +455,7 @@ def size(budget_result, tables_, corners, choices=Choices(), channel=budget.Chan
 
         # Ci for the full swing at tt with the current that reaches it
         gm_tt = _transconductance(amplifier, tables_, next(corner for corner in corners if corner.name == "tt"), choices)
-        slope_voltage = channel.slope_factor * budget.thermal_voltage(NOMINAL_TEMP)
-        outputs = budget.integrator_outputs(gm_tt, slope_voltage, resistances["tt"] / 2, capacitor, channel, values)
-        wanted = capacitor * 2 * max(abs(output) for output in outputs) / channel.swing_v
-        units = max(1, round(wanted / unit_f))
+        units = capacitor_units_for(gm_tt, capacitor, resistances["tt"], unit_f, channel, values)
         if units == capacitor_units:
             amplifier.capacitor_units = units
             return amplifier, needs
@@ -473,6 +470,14 @@ def size(budget_result, tables_, corners, choices=Choices(), channel=budget.Chan
             return amplifier, needs
         capacitor_units = units
     raise SizingError("Ci and the tail current do not settle")
+
+
+def capacitor_units_for(gm, capacitor, resistance, unit_f, channel, values):
+    """Whole Ci units for the full swing at tt, from the output that a Ci of the given value reaches."""
+    slope_voltage = channel.slope_factor * budget.thermal_voltage(NOMINAL_TEMP)
+    outputs = budget.integrator_outputs(gm, slope_voltage, resistance / 2, capacitor, channel, values)
+    wanted = capacitor * 2 * max(abs(output) for output in outputs) / channel.swing_v
+    return max(1, round(wanted / unit_f))
 
 
 def _transconductance(amplifier, tables_, corner, choices):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from aardvark_sizer import crossings
+from aardvark_sizer import crossings, kit
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -12,10 +12,36 @@ ROOT = Path(__file__).resolve().parents[1]
 def test_every_process_at_every_temperature():
     found = crossings.cases()
     assert len(found) == 15
-    names = [name for name, _, _ in found]
+    names = [name for name, _, _, _ in found]
     for name in ("ss_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot", "tt", "sf"):
         assert name in names
-    assert ("sf_hot", "sf", 85) in found
+    assert ("sf_hot", "sf", 85, None) in found
+
+
+def test_passives_cross_every_process_and_temperature():
+    found = crossings.cases(passives=crossings.PASSIVES)
+    assert len(found) == 45
+    assert ("ss_cold_rc_low", "ss", -40, "low") in found
+    assert ("ff_hot_rc_high", "ff", 85, "high") in found
+
+
+def test_crossing_equals_its_corner_only_with_its_passives():
+    corners = [kit.Corner("ss_hot", "ss", 85.0, "high", "high"), kit.Corner("tt", "tt", 27.0, None, None)]
+    assert crossings.corner_name(("ss_hot_rc_high", "ss", 85, "high"), corners) == "ss_hot"
+    assert crossings.corner_name(("ss_hot_rc_low", "ss", 85, "low"), corners) is None
+    assert crossings.corner_name(("ss_hot", "ss", 85, None), corners) is None
+    assert crossings.corner_name(("tt", "tt", 27, None), corners) == "tt"
+
+
+def test_deck_takes_every_netlist_and_the_passive_level(tmp_path):
+    first, second = tmp_path / "ctia.spice", tmp_path / "ota.spice"
+    first.write_text("* ctia\n")
+    second.write_text("* ota\n")
+    text = crossings.deck(ROOT / "benches/ctia_transfer.sp", [first, second], "ss", -40, "low")
+    assert text.splitlines()[0].startswith("* ctia_transfer")
+    assert "parameters_res_low" in text and "parameters_cap_low" in text and "parameters_fet_ss" in text
+    assert f".include {first.resolve()}" in text and f".include {second.resolve()}" in text
+    assert ".temp -40" in text
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -32,5 +58,6 @@ def test_broken_netlist_fails(tmp_path):
 
 def test_table_marks_the_corners():
     results = [("tt", {"gain": 80.0}), ("sf_hot", {"gain": 79.0})]
-    text = crossings.table(results, ["tt"])
-    assert "tt" in text and "yes" in text.splitlines()[1] and "no" in text.splitlines()[2]
+    text = crossings.table(results, {"tt": "tt", "sf_hot": None})
+    lines = text.splitlines()
+    assert lines[1].split()[:2] == ["tt", "tt"] and lines[2].split()[:2] == ["sf_hot", "-"]

@@ -1,0 +1,18 @@
+* ctia_ideal: an integrator of ideal elements with a known bend, for tests of ctia_transfer
+
+.subckt ctia in vref out rst rst_b ibias vdd vss
+.param square=0 cube=0
+
+* amplifier of very high gain, so the pixel node stays at vref and every charge reaches Ci
+eamplifier inner 0 vref in 1e7
+
+* Ci of 6.8 pF, reset by 10 mS while rst is high
+ccapacitor in inner 6.8p
+breset in inner i = 10m * v(rst) / 1.8 * v(in, inner)
+
+* output of V + square V^2 + cube V^3 below vref, where V is the voltage across Ci
+boutput out 0 v = v(vref) - (v(in, inner) + square * v(in, inner) ^ 2 + cube * v(in, inner) ^ 3)
+
+* bias pin load
+rbias ibias vss 100k
+.ends ctia
