@@ -35,9 +35,10 @@ $(GMID_TT): aardvark_sizer/tables.py | venv
 netlists: venv
 	$(PYTHON) -m aardvark_sizer.cli netlists
 
-# amplifier sizing, and its predictions against ngspice
+# amplifier and integrator sizing, and the amplifier's predictions against ngspice
 size: $(GMID_TT)
 	$(PYTHON) -m aardvark_sizer.cli size ota
+	$(PYTHON) -m aardvark_sizer.cli size ctia
 
 check: netlists $(GMID_TT)
 	$(PYTHON) -m aardvark_sizer.cli check ota

@@ -32,8 +32,9 @@ Both commands create the Python environment in `.venv` on first use. `.ci/run` a
 | `aardvark-sizer budget` | prints the front-end arithmetic, the bias headroom sum at every corner with the chosen bias, the integrator's loop gain and end-of-swing gain needs, and the supply current branch by branch |
 | `aardvark-sizer hand ota` | compares the amplifier's hand calculation with ngspice at tt and lists every miss over 30 % |
 | `aardvark-sizer size ota` | sizes the amplifier from the gm/ID tables for the integrator and writes `sizes/ota.json`, or writes nothing when a target is missed |
+| `aardvark-sizer size ctia` | sizes the integrator around the sized amplifier (Ci units, reset gate) and writes `sizes/ctia.json` with its predictions of k, span and bend at every corner |
 | `aardvark-sizer check ota` | simulates the sized amplifier at tt, ss and ff and prints every prediction more than 25 % off |
-| `aardvark-sizer crossings BENCH` | runs a bench at every process at -40, 27 and 85 C |
+| `aardvark-sizer crossings BENCH --netlist N` | runs a bench at every process at -40, 27 and 85 C; `--passives` also crosses R and C, both low and both high; give `--netlist` once for each netlist the bench needs |
 | `aardvark-sizer tables` | simulates the gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff and -40, 27 and 85 C into `build/gmid/gmid_CORNER.csv`, which `aardvark_sizer.tables.load` reads for look-ups |
 
 A missing or garbled sizes file stops `netlists` with a one-line error and writes nothing.
@@ -44,7 +45,7 @@ A missing or garbled sizes file stops `netlists` with a one-line error and write
 |---|---|
 | `make budget` | prints the channel budget |
 | `make tables` | builds the gm/ID tables in `build/gmid/` |
-| `make size` | sizes the amplifier again |
+| `make size` | sizes the amplifier and the integrator again |
 | `make check` | compares the sizing's predictions with ngspice |
 | `make netlists` | renders the cell netlists |
 | `make layout` | runs the Magic generators in `layout/` and writes `build/gds/*.gds` |
