@@ -45,7 +45,7 @@ check: netlists $(GMID_TT)
 # layouts
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl sizes/%.json
+build/gds/%.gds: layout/%.tcl layout/draw.tcl sizes/%.json
 	mkdir -p build/gds build/magic/$*
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null > build/magic/$*/magic.log 2>&1 || (tail -n 30 build/magic/$*/magic.log; exit 1)
 	test -s $@

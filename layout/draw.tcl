@@ -1,0 +1,442 @@
+# Shared layout helpers
+
+namespace eval draw {
+    variable placed [dict create]
+    variable columns {}
+}
+
+# Wiring
+
+# Size the wiring, in um
+set draw::bar_height 0.4
+set draw::track_width 0.4
+set draw::pad_width 0.5
+set draw::m3_pitch 0.8
+
+# Generator geometry
+
+# The kit's nfet generator takes its gate contact distance from the rule set, the pfet generator
+# overrides it with 0.32 um and paints its own n-well 0.18 um around the diffusion and gate.
+set draw::gate_contact(nfet_01v8) [dict get $::sky130::ruleset gate_to_polycont]
+set draw::gate_contact(pfet_01v8) 0.32
+set draw::well_margin(nfet_01v8) 0
+set draw::well_margin(pfet_01v8) [dict get $::sky130::ruleset sub_surround]
+
+# Metal1 over a contact strip or gate pad reaches 0.03 um past its 0.17 um contacts
+set draw::metal_half [expr {[dict get $::sky130::ruleset contact_size] / 2.0 + 0.03}]
+
+# Units
+
+# Read a rule of the kit's generator
+proc draw::rule {name} {
+    return [dict get $::sky130::ruleset $name]
+}
+
+# Round to the 5 nm grid
+proc draw::on_grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+# Write a length for Magic
+proc draw::um {value} {
+    return [format %.3fum [on_grid $value]]
+}
+
+# Painting
+
+# Paint a rectangle given by two corners
+proc draw::rect {layer x1 y1 x2 y2} {
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    box values [um $left] [um $bottom] [um $right] [um $top]
+    paint $layer
+}
+
+# Put a via1 on metal1
+# A contact strip is narrower than the via, so metal1 runs 0.06 um past the via along the strip.
+proc draw::via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Fill an overlap of metal1 and metal2 with via1s
+proc draw::via1_grid {x1 y1 x2 y2} {
+    for {set x [expr {$x1 + 0.2}]} {$x <= $x2 - 0.2 + 0.001} {set x [expr {$x + 0.4}]} {
+        for {set y [expr {$y1 + 0.2}]} {$y <= $y2 - 0.2 + 0.001} {set y [expr {$y + 0.4}]} {
+            via1 $x $y
+        }
+    }
+}
+
+# Put a via2 with its metal3 cover
+proc draw::via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Stack vias from metal1 up to metal3
+proc draw::stack {x y} {
+    variable pad_width
+    set half [expr {$pad_width / 2.0}]
+    via1 $x $y
+    rect m2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    via2 $x $y
+}
+
+# Draw a metal2 track past its end vias
+proc draw::track {y x1 x2} {
+    variable track_width
+    set half [expr {$track_width / 2.0}]
+    rect m2 [expr {min($x1, $x2) - 0.2}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.2}] [expr {$y + $half}]
+}
+
+# Draw a metal3 line past its end vias
+proc draw::m3_line {x y1 y2} {
+    rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+# Draw a substrate or well tap strip with metal1 over its whole width
+proc draw::tap_strip {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        set diffusion nsd
+        set contact nsc
+    }
+    set half [expr {[rule contact_size] / 2.0}]
+    rect $diffusion $x1 $y1 $x2 $y2
+    if {abs($x2 - $x1) >= abs($y2 - $y1)} {
+        set middle [expr {($y1 + $y2) / 2.0}]
+        set left [expr {min($x1, $x2) + 0.2}]
+        set right [expr {max($x1, $x2) - 0.2}]
+        rect $contact $left [expr {$middle - $half}] $right [expr {$middle + $half}]
+        rect li [expr {$left - [rule metal_surround]}] [expr {$middle - $half}] \
+            [expr {$right + [rule metal_surround]}] [expr {$middle + $half}]
+        rect mcon $left [expr {$middle - $half}] $right [expr {$middle + $half}]
+    } else {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        set bottom [expr {min($y1, $y2) + 0.2}]
+        set top [expr {max($y1, $y2) - 0.2}]
+        rect $contact [expr {$middle - $half}] $bottom [expr {$middle + $half}] $top
+        rect li [expr {$middle - $half}] [expr {$bottom - [rule metal_surround]}] \
+            [expr {$middle + $half}] [expr {$top + [rule metal_surround]}]
+        rect mcon [expr {$middle - $half}] $bottom [expr {$middle + $half}] $top
+    }
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+# Devices
+
+# Look up a device's model, w, l and fingers in the sizes
+proc draw::size {sizes device} {
+    set entry [dict get $sizes devices $device]
+    set group [dict get $sizes groups [dict get $entry group]]
+    return [dict create \
+        model [dict get $group model] \
+        w [dict get $group w] \
+        l [dict get $group l] \
+        fingers [expr {[dict get $group fingers] * [dict get $entry count]}]]
+}
+
+# Draw one device with the kit's generator, gate contacts on one side only
+# Magic refuses a second use of a cell at the very place of the first, and equal sizes give
+# one generated cell, so each new device starts below the last.
+proc draw::device {name model w l fingers gate_side {mirrored 0}} {
+    variable placed
+    set top [expr {$gate_side eq "top"}]
+    set start [expr {-100 - 20 * [dict size $placed]}]
+    box values 0um ${start}um 0um ${start}um
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $fingers m 1 guard 0 \
+        topc $top botc [expr {!$top}]
+    select cell $name
+    if {$mirrored} {
+        sideways
+    }
+    set bounds [box values]
+    select clear
+    dict set placed $name [dict create model $model w $w l $l fingers $fingers \
+        gate_side $gate_side mirrored $mirrored \
+        width [expr {[lindex $bounds 2] - [lindex $bounds 0]}] \
+        height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
+    check_width $name
+}
+
+# Give the strip pitch of a device
+proc draw::pitch {name} {
+    variable placed
+    return [expr {[dict get $placed $name l] + 2 * [rule gate_to_diffcont]}]
+}
+
+# Give the box width of a device that the strip positions assume
+proc draw::box_width {model l fingers} {
+    variable well_margin
+    set inset [expr {[rule diff_surround] + [rule contact_size] / 2.0}]
+    return [expr {$fingers * ($l + 2 * [rule gate_to_diffcont]) + 2 * $inset + 2 * $well_margin($model)}]
+}
+
+# Compare the drawn width with the one that the strip positions assume
+proc draw::check_width {name} {
+    variable placed
+    set entry [dict get $placed $name]
+    set expected [box_width [dict get $entry model] [dict get $entry l] [dict get $entry fingers]]
+    if {abs($expected - [dict get $entry width]) > 0.006} {
+        error "$name: generator drew [dict get $entry width] um wide, expected $expected um"
+    }
+}
+
+# Give a device's box size
+proc draw::width {name} {
+    variable placed
+    return [dict get $placed $name width]
+}
+
+proc draw::height {name} {
+    variable placed
+    return [dict get $placed $name height]
+}
+
+# Give the distance from the box to the diffusion, on the side away from the gate contacts
+proc draw::far_inset {name} {
+    variable placed
+    variable well_margin
+    return [expr {[rule gate_extension] + $well_margin([dict get $placed $name model])}]
+}
+
+# Place a device by its gate-side diffusion edge
+proc draw::place {name left edge} {
+    variable placed
+    set entry [dict get $placed $name]
+    set w [dict get $entry w]
+    if {[dict get $entry gate_side] eq "top"} {
+        set bottom [expr {$edge - $w - [far_inset $name]}]
+    } else {
+        set bottom [expr {$edge + $w + [far_inset $name] - [height $name]}]
+    }
+    select cell $name
+    move to [um $left] [um $bottom]
+    select clear
+    dict set placed $name left [on_grid $left]
+    dict set placed $name bottom [on_grid $bottom]
+    measure $name
+}
+
+# Record the strips, diffusion and gate bar of a placed device
+proc draw::measure {name} {
+    variable placed
+    variable gate_contact
+    variable well_margin
+    variable bar_height
+    variable metal_half
+    set entry [dict get $placed $name]
+    set model [dict get $entry model]
+    set left [dict get $entry left]
+    set bottom [dict get $entry bottom]
+    set w [dict get $entry w]
+    set fingers [dict get $entry fingers]
+    set inset [expr {$well_margin($model) + [rule diff_surround] + [rule contact_size] / 2.0}]
+
+    # Number strips from the drain at finger zero
+    set strips {}
+    set drains {}
+    set sources {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        if {[dict get $entry mirrored]} {
+            set x [on_grid [expr {$left + [width $name] - $inset - $k * [pitch $name]}]]
+        } else {
+            set x [on_grid [expr {$left + $inset + $k * [pitch $name]}]]
+        }
+        lappend strips $x
+        if {$k % 2 == 0} {
+            lappend drains $x
+        } else {
+            lappend sources $x
+        }
+    }
+    set sorted [lsort -real $strips]
+
+    # Find the diffusion and the gate contact row
+    if {[dict get $entry gate_side] eq "top"} {
+        set diff_bottom [expr {$bottom + [far_inset $name]}]
+        set diff_top [expr {$diff_bottom + $w}]
+        set pad [expr {$diff_top + $gate_contact($model)}]
+        set bar_bottom [expr {$pad - $metal_half}]
+        set bar_top [expr {$bar_bottom + $bar_height}]
+    } else {
+        set diff_top [expr {$bottom + [height $name] - [far_inset $name]}]
+        set diff_bottom [expr {$diff_top - $w}]
+        set pad [expr {$diff_bottom - $gate_contact($model)}]
+        set bar_top [expr {$pad + $metal_half}]
+        set bar_bottom [expr {$bar_top - $bar_height}]
+    }
+    dict set entry strips $strips
+    dict set entry drains $drains
+    dict set entry sources $sources
+    dict set entry diff_bottom [on_grid $diff_bottom]
+    dict set entry diff_top [on_grid $diff_top]
+    dict set entry bar [list [on_grid [expr {[lindex $sorted 0] + [rule gate_to_diffcont]}]] [on_grid $bar_bottom] \
+        [on_grid [expr {[lindex $sorted end] - [rule gate_to_diffcont]}]] [on_grid $bar_top]]
+    dict set entry right [on_grid [expr {$left + [width $name]}]]
+    dict set entry top [on_grid [expr {$bottom + [height $name]}]]
+    dict set placed $name $entry
+}
+
+# Look up a placed device's value
+proc draw::get {name key} {
+    variable placed
+    return [dict get $placed $name $key]
+}
+
+# Give the middle of a device's gate bar
+proc draw::bar_middle {name} {
+    lassign [get $name bar] x1 y1 x2 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# Routing within devices
+
+# Run a device's strips of one kind on to a rail
+proc draw::tie {name kind to {half {}}} {
+    variable metal_half
+    if {$half eq {}} {
+        set half $metal_half
+    }
+    set diff_bottom [get $name diff_bottom]
+    set diff_top [get $name diff_top]
+    foreach x [get $name $kind] {
+        if {$to > $diff_top} {
+            rect m1 [expr {$x - $half}] $diff_top [expr {$x + $half}] $to
+        } else {
+            rect m1 [expr {$x - $half}] $to [expr {$x + $half}] $diff_bottom
+        }
+    }
+}
+
+# Tie strips to the device's own gate bar
+# A strip as narrow as its contact would leave 0.05 um notches beside the gate pads,
+# so the tie fills the whole space between neighbouring pads.
+proc draw::tie_to_bar {name kind} {
+    lassign [get $name bar] x1 y1 x2 y2
+    set half [expr {[rule gate_to_diffcont] + [rule poly_surround] - 0.06}]
+    if {$y1 > [get $name diff_top]} {
+        tie $name $kind $y2 $half
+    } else {
+        tie $name $kind $y1 $half
+    }
+}
+
+# Draw one gate bar over the gate contacts of several devices
+proc draw::bar {names {extra_left 0} {extra_right 0}} {
+    set lefts {}
+    set rights {}
+    foreach name $names {
+        lassign [get $name bar] x1 y1 x2 y2
+        lappend lefts $x1
+        lappend rights $x2
+    }
+    set left [expr {[tcl::mathfunc::min {*}$lefts] - $extra_left}]
+    set right [expr {[tcl::mathfunc::max {*}$rights] + $extra_right}]
+    rect m1 $left $y1 $right $y2
+    return [list $left $y1 $right $y2]
+}
+
+# Put vias from a device's strips of one kind onto a metal2 track
+proc draw::strips_to_track {name kind y} {
+    foreach x [get $name $kind] {
+        via1 $x $y
+    }
+}
+
+# Give the leftmost and rightmost strip of one kind
+proc draw::span {name kind} {
+    set xs [lsort -real [get $name $kind]]
+    return [list [lindex $xs 0] [lindex $xs end]]
+}
+
+# Run a metal3 column through every span
+# It takes the free place nearest the middle of the spans' overlap, clear of the earlier
+# columns that share its height.
+proc draw::column {spans y1 y2} {
+    variable m3_pitch
+    variable columns
+    set low -1e9
+    set high 1e9
+    foreach span $spans {
+        set low [expr {max($low, [lindex $span 0])}]
+        set high [expr {min($high, [lindex $span 1])}]
+    }
+    if {$low > $high} {
+        error "no common column in $spans"
+    }
+    set middle [on_grid [expr {($low + $high) / 2.0}]]
+    set candidates [list $middle]
+    for {set step 1} {$step <= 40} {incr step} {
+        foreach sign {-1 1} {
+            lappend candidates [on_grid [expr {$middle + $sign * $step * 0.25}]]
+        }
+    }
+    foreach x $candidates {
+        if {$x < $low || $x > $high} {
+            continue
+        }
+        set clear 1
+        foreach other $columns {
+            lassign $other other_x other_y1 other_y2
+            if {abs($x - $other_x) < $m3_pitch && min($y1, $y2) < $other_y2 + $m3_pitch
+                    && max($y1, $y2) > $other_y1 - $m3_pitch} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            lappend columns [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+            m3_line $x $y1 $y2
+            return $x
+        }
+    }
+    error "no free column in $spans from y = $y1 to $y2"
+}
+
+# Lay out a row centred on x = 0, left to right
+proc draw::row {names edge gap} {
+    set left [expr {-[row_width $names $gap] / 2.0}]
+    foreach name $names {
+        place $name $left $edge
+        set left [expr {$left + [width $name] + $gap}]
+    }
+}
+
+# Give the width of a row of drawn devices
+proc draw::row_width {names gap} {
+    set total [expr {$gap * ([llength $names] - 1)}]
+    foreach name $names {
+        set total [expr {$total + [width $name]}]
+    }
+    return $total
+}
+
+# Pick the least or greatest of one value over devices
+proc draw::extent {names key pick} {
+    set values {}
+    foreach name $names {
+        lappend values [get $name $key]
+    }
+    return [tcl::mathfunc::$pick {*}$values]
+}
+
+# Space metal2 tracks evenly inside the diffusion common to some devices, top first
+proc draw::tracks {names count} {
+    variable track_width
+    set bottom [extent $names diff_bottom max]
+    set top [extent $names diff_top min]
+    set step [expr {($top - $bottom) / ($count + 1.0)}]
+    if {$step < $track_width + 0.2} {
+        error "devices $names are too narrow for $count tracks"
+    }
+    set ys {}
+    for {set k $count} {$k >= 1} {incr k -1} {
+        lappend ys [on_grid [expr {$bottom + $k * $step}]]
+    }
+    return $ys
+}
