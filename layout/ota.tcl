@@ -410,7 +410,19 @@ set inp_x1 [expr {[lindex $inp_left 2] - 0.3}]
 set inp_x2 [expr {[lindex $inp_right 0] + 0.3}]
 draw::via1 $inp_x1 $inp_y
 draw::via1 $inp_x2 $inp_y
-draw::track $inp_y $inp_x1 $inp_x2
+
+# Jog the join over the upper rail in the middle and raise inn to metal3 there
+# Elsewhere the join covers the whole inn bar, so this stack is the only way in from the level above.
+set jog [expr {$draw::pad_width / 2.0 + 0.5}]
+set jog_y [expr {($upper_rail + $upper_rail_top) / 2.0}]
+draw::track $inp_y $inp_x1 -$jog
+draw::track $inp_y $jog $inp_x2
+foreach x [list -$jog $jog] {
+    draw::rect m2 [expr {$x - 0.2}] $inp_y [expr {$x + 0.2}] $jog_y
+}
+draw::track $jog_y -$jog $jog
+draw::stack 0 $inp_y
+draw::rect m3 -0.3 [expr {$inp_y - 0.3}] 0.3 [expr {$inp_y + 0.3}]
 
 # Run the tail up from both tail halves
 foreach side {left right} {
@@ -542,7 +554,7 @@ puts "ota: labelling ports"
 # Label each port on a drawn shape, in the schematic's order
 set out_span [draw::span cascode_n_right drains]
 set ports [list \
-    inp metal2 [list -0.2 [expr {$inp_y - 0.2}] 0.2 [expr {$inp_y + 0.2}]] \
+    inp metal2 [list -0.2 [expr {$jog_y - 0.2}] 0.2 [expr {$jog_y + 0.2}]] \
     inn metal1 [list -0.2 [lindex $inn_bar 1] 0.2 [lindex $inn_bar 3]] \
     out metal2 [list [lindex $out_span 0] [expr {$mirror_track_y - 0.2}] [lindex $out_span 1] [expr {$mirror_track_y + 0.2}]] \
     ibias metal1 $ibias_bar \
