@@ -70,6 +70,14 @@ proc draw::via1_grid {x1 y1 x2 y2} {
     }
 }
 
+# Put a via1 with a metal2 pad
+proc draw::via1_pad {x y} {
+    variable pad_width
+    set half [expr {$pad_width / 2.0}]
+    via1 $x $y
+    rect m2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 # Put a via2 with its metal3 cover
 proc draw::via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
@@ -95,6 +103,21 @@ proc draw::track {y x1 x2} {
 # Draw a metal3 line past its end vias
 proc draw::m3_line {x y1 y2} {
     rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+# Put a via3 with metal3 and metal4 covers
+# The metal3 cover alone meets the minimum metal3 area, so a via3 may land on a lone via2.
+proc draw::via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Draw a straight wire of a given width between two points, past both ends by half its width
+proc draw::wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 # Draw a substrate or well tap strip with metal1 over its whole width
@@ -129,6 +152,14 @@ proc draw::tap_strip {kind x1 y1 x2 y2} {
 }
 
 # Devices
+
+# Read a sizes file
+proc draw::read_sizes {path} {
+    set file [open $path]
+    set sizes [json::json2dict [read $file]]
+    close $file
+    return $sizes
+}
 
 # Look up a device's model, w, l and fingers in the sizes
 proc draw::size {sizes device} {

@@ -54,9 +54,7 @@ proc ota::fold {fingers count extra model l gap} {
 file delete build/gds/ota.gds
 
 puts "ota: reading sizes/ota.json"
-set file [open sizes/ota.json]
-set sizes [json::json2dict [read $file]]
-close $file
+set sizes [draw::read_sizes sizes/ota.json]
 
 # Open the top cell, in um
 load ota
