@@ -191,6 +191,8 @@ The hand sizing of the first release is kept as a test case in `tests/cases/ota_
 
 The rows are, from the bottom: the tail, split in two halves either side of the bias diode and its copies; the input pair; the NMOS mirror row (sink, cascode, cascode bias diode, cascode, sink); and one n-well that holds the PMOS cascode row and the source row. The input pair is drawn as four segments in the order plus, minus, minus, plus, with a dummy at each end whose gate, drain, source and body are tied to `vss`, inside a closed p-tap guard ring. The left and right halves of every row mirror each other about the centre line, and so do the metal3 columns that carry `fold_left`, `fold_right`, `mirror`, `out` and `tail`.
 
+The metal2 join of the two `inp` segments runs over the `inn` gate bar and jogs over the upper guard ring rail in the middle. There `inn` rises through a via stack to a metal3 pad, which is the only place where the level above can reach it. A cell that places the amplifier connects to `inn` with a via3 on that pad, to `out` with a via3 on the metal3 column over the `out` track's via2, and to `inp` through a via2 anywhere else on the join.
+
 A wide tail or source row is split into sub-rows, each with a left and a right device, and the generator picks the number of sub-rows that gives the least cell area. For the tool's sizing the source row is two sub-rows: the lower one holds 13 fingers a side and both bias sources, the upper one 17 fingers a side. Extra source sub-rows go above the first, each with its own n-tap strip, and extra tail sub-rows go below it with a p-tap strip between them. The vss rails reach at least as far as the guard ring, and the ring's sides stop at the rails, so the ring stays closed at any row width.
 
 The n-well has four tap strips, because Magic's full rules require every p-diffusion within 15 um of an n-tap (LU.3), which the KLayout deck does not check. Magic exits with status 0 even when the script stops with an error, so the generator deletes `build/gds/ota.gds` first, and `make layout` fails when no new file is written.
