@@ -4,7 +4,7 @@ PYTHON_BASE ?= python3
 VENV ?= .venv
 PYTHON = $(VENV)/bin/python
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = ota
+CELLS = ota ctia
 GMID_TT = build/gmid/gmid_tt.csv
 
 .PHONY: all venv budget tables size netlists check layout signoff test clean
@@ -49,6 +49,9 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl sizes/%.json
 	mkdir -p build/gds build/magic/$*
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null > build/magic/$*/magic.log 2>&1 || (tail -n 30 build/magic/$*/magic.log; exit 1)
 	test -s $@
+
+# rebuild the integrator whenever the amplifier it places changes
+build/gds/ctia.gds: build/gds/ota.gds
 
 # sign-off
 signoff: netlists layout
