@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, and DR-17 to DR-19 while the amplifier was sized by the tool, each by the runs named in its row. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
+The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
 
 Severity is the worst outcome if the fix were left out:
 
@@ -32,7 +32,7 @@ Severity is the worst outcome if the fix were left out:
      - A single-stage amplifier with gm near 0.7 mS needs about 20 mV at its input to drive a 16 uA ramp, so the two resistors (2/R, about 0.22 mS) take part of the current. Only k ≈ 0.73 of it reaches ``Ci`` at tt and 0.62 at ff_hot, and the measure step loads a code 9 to 19 codes short, past the step limit of seven. Because k follows the pair's large-signal gm, the transfer bends by about 0.2 %, twice the nonlinearity row. A testbench with an ideal current source shows none of this.
      - high
      - The tool's CTIA model includes 2/R, and ``ctia_transfer`` drives its currents into a pixel node that carries both resistors. The measure step takes its scale from an integration at a known DAC code in the same calibration, and the step limit follows from the error that remains.
-     - Comes with the integrator: ``ctia_transfer`` with both resistors, a test of the tool's k against a simulation at one point, and ``calibration`` with the −10 % pixel at ff_hot. ``ota_loop`` already measures k at every corner, and tests/test_benches.py checks it against the loop gain.
+     - ``ctia_transfer`` drives its currents into a pixel node with both resistors as res_xhigh_po devices, at all seven corners on the extracted ``ctia`` in ``signoff run``, and prints k. tests/test_integrator.py compares the tool's k (0.881) and bend with ``ctia_transfer`` on the schematic at tt (k 0.885). ``calibration`` with the −10 % pixel at ff_hot comes with the calibration loop.
    * - **DR-4** A bias chosen at 27 °C saturates the DAC at ff_hot.
      - res_xhigh_po at ff_hot is 0.745 of its tt value, so a bias of about 122 uA becomes 164 uA and the −10 % pixel needs 18.2 uA (72 LSB). The DAC stops at 63, which leaves 9 LSB, and resistor-pair mismatch (3 % σ at 1 um width) and the amplifier offset add more. A state machine that counts past 63 wraps into the sign bit.
      - high
@@ -62,7 +62,7 @@ Severity is the worst outcome if the fix were left out:
      - A patch to ``sizes/*.json`` or ``rtl/calibration.v`` is not rebuilt into ``build/`` of the fault's copy, so the faults check sees the old netlist, layout or co-simulation library.
      - medium
      - Every ``[[fault]]`` entry has a ``build`` command, with relative paths, that remakes what its patch touches.
-     - Comes with the first fault entry. ``signoff run`` fails a fault whose copy still passes, so every entry must be caught there.
+     - ``ci_halved`` has ``build = "make netlists layout"``, and its copy fails ``integrator_nonlinearity`` at all seven corners (3.6 % to 12.6 % of 1.0 V in the last run). ``signoff run`` fails a fault whose copy still passes.
    * - **DR-10** Steering the sign at the output leaves both DAC mirrors off at code 0.
      - At magnitude 0 all 63 core units are off, so neither mirror carries current, whichever branch the sign selects, and every calibration starts there. A pixel that needs +1 gets 0.25 uA to charge about 5 pF of mirror gate, which takes about 6 us against a reset of 250 ns. The comparator judges a current that has not arrived and the search steps to a wrong code. ``dac_static`` cannot see it.
      - high
@@ -92,7 +92,7 @@ Severity is the worst outcome if the fix were left out:
      - The input error out / A(out) leaks charge through R/2 for the whole 250 ns, so a gain that falls towards the ends of the swing bends the transfer. With 60 dB at the ends and much more at the centre, the bend is about 0.05 %, half the nonlinearity row. The hand-sized ``ota`` gives 59 dB at 0.33 V and 1.47 V at the hot corners.
      - high
      - ``aardvark-sizer budget`` splits the row in two halves, one for the pair's bend (the loop gain) and one for the gain drop (the least gain at the ends of the swing, about 60 dB at every corner), and the amplifier is sized for both.
-     - Covered by tests/test_budget.py, which checks the gain-drop model against an ngspice integrator with the same output conductance. The tool-sized ``ota`` holds 62 dB at 0.33 V and 57 dB at 1.47 V at the hot corners, and its integrator runs bend by at most 0.046 % of 1.0 V (doc/ota.md). ``ctia_transfer`` on the extracted ``ctia`` comes with the integrator (pending row ``frontend:spec:integrator_nonlinearity*``).
+     - Covered by tests/test_budget.py, which checks the gain-drop model against an ngspice integrator with the same output conductance. The tool-sized ``ota`` holds 62 dB at 0.33 V and 57 dB at 1.47 V at the hot corners, and its integrator runs bend by at most 0.046 % of 1.0 V (doc/ota.md). ``ctia_transfer`` on the extracted ``ctia`` holds the row at all seven corners in ``signoff run``, worst 0.052 % at ff_cold (doc/ctia.md).
    * - **DR-16** The supply stretch row cannot hold with a 10:1 DAC core and the chosen bias.
      - The channel draws the amplifier's 257 uA, the 82 uA bias through the reference resistor and ten times the DAC's output current in the DAC core, 91 uA for the −10 % pixel at tt. The total is about 450 uA at tt and 510 uA at ff_hot against the stretch row of 150 uA, and even the 0 % pixel needs over 350 uA. The amplifier's current is what the integrator's loop gain costs, and a two-stage amplifier would save about a third of it (doc/ota.md, One stage or two).
      - low
@@ -102,7 +102,7 @@ Severity is the worst outcome if the fix were left out:
      - The budget bounds the pair's bend with a tanh pair in weak inversion and gives the gain drop at the swing ends its own half of the row. At the loop gain of the tool-sized ``ota`` the simulated bend in the 8 pF, 10 kΩ deck is 0.0165 % against 0.0102 % from the pair's bound, so a sizing that met only the pair's share could miss the row.
      - medium
      - The sizer predicts the bend as the pair's bound plus the gain drop at the end of the swing, with the gain from its own operating point there. That sum is 1.2 times the simulated bend in the 8 pF deck and 1.6 to 2.3 times the integrator runs at five corners (doc/ota.md, Integrator runs). ``ctia_transfer`` on the extracted ``ctia`` decides the row.
-     - tests/test_budget.py::test_sized_amplifier_inside_the_whole_bound. tests/test_budget.py::test_sized_amplifier_inside_the_pair_bound stays in as a listed miss (strict xfail). ``ctia_transfer`` comes with the integrator (pending row ``frontend:spec:integrator_nonlinearity*``).
+     - tests/test_budget.py::test_sized_amplifier_inside_the_whole_bound. tests/test_budget.py::test_sized_amplifier_inside_the_pair_bound stays in as a listed miss (strict xfail). ``ctia_transfer`` on the extracted ``ctia`` in ``signoff run`` decides the row.
    * - **DR-18** The folding node takes a share of the pair's signal current.
      - The first tool sizing left the folding sources only 0.12 V, where their output conductance (100 uS) was a third of the cascode's (gm + gmbs, 331 uS). A quarter of the pair's current then stayed in the folding node, and the loop gain in the integrator was 2.5 dB under the prediction gm × R/2 × ``Ci`` / (``Ci`` + C_load), with k 0.84 in place of 0.88.
      - medium
@@ -113,6 +113,16 @@ Severity is the worst outcome if the fix were left out:
      - low
      - The mirror sinks are 1 um long. The margin is 62.6° at ff_cold on the extracted netlist and 61.3° at the sf_cold crossing.
      - ``ota_loop`` at all seven corners in ``signoff run`` (stretch row ``integrator_loop_phase_margin``) and the crossing run of doc/ota.md.
+   * - **DR-20** The reset gate's own resistance bends the reset level at ss_cold.
+     - The gate carries the pixel current during the reset and sits near 0.9 V, where both devices have only about 0.9 V of gate drive less their threshold with body effect. Its resistance falls with the current, so the reset level, and with it every final output, bends. On the schematic at ss_cold a 4 / 8 um gate gives 4.26 % of 1.0 V, 8 / 16 um 1.02 % and 12 / 24 um 0.118 %, while the bend since the release stays under 0.05 % (``doc/review/reset_gate_study.py``).
+     - high
+     - The gate is 16 / 32 um (``ResetChoices`` in ``aardvark_sizer/integrator.py``), which gives 0.021 % at ss_cold on the schematic and 0.020 % on the extracted ``ctia``.
+     - ``ctia_transfer`` at all seven corners in ``signoff run``, and its crossing run with R and C low and high (doc/ctia.md).
+   * - **DR-21** Magic's extraction adds capacitance between the plates of each MIM unit.
+     - Extracted alone, one 10 × 10 um unit from the kit's generator holds 9.49 fF between its plates besides the MIM itself, 313 fF over 33 units. With about 69 fF of wiring the extracted ``Ci`` is 5.6 % over the schematic's, and ``span_v`` on the extracted ``ctia`` reads 0.973 V at tt against 1.032 V on the schematic. A smaller span bends less, so the extracted bend may read low. How much of the 9.49 fF the MIM's top plate shields in silicon was not worked out.
+     - medium
+     - None in the extraction, which is the sign-off command's. ``ctia_transfer`` also runs on the schematic, without that capacitance, at all seven corners and at the 45 crossings of process, temperature, R and C (worst 0.075 % at ss with R and C low), and both stay under the row.
+     - tests/test_integrator.py::test_schematic_meets_the_row at tt, and the schematic crossing run of doc/ctia.md.
 
 Checks of the second review
 ---------------------------

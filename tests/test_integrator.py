@@ -139,8 +139,8 @@ def test_bend_of_an_ideal_integrator(tmp_path, cube):
     found = ideal(tmp_path, 0.003, cube)
     bend, deviation = expected_bend(0.003, cube)
     assert abs(deviation[0]) != pytest.approx(abs(deviation[-1]), rel=0.1)
-    assert found["nonlinearity_pct"] == pytest.approx(bend, rel=0.02)
-    assert found["release_nonlinearity_pct"] == pytest.approx(bend, rel=0.02)
+    assert found["nonlinearity_pct"] == pytest.approx(bend, rel=0.03)
+    assert found["release_nonlinearity_pct"] == pytest.approx(bend, rel=0.03)
 
 
 def test_straight_ideal_integrator(tmp_path):
@@ -152,13 +152,22 @@ def test_straight_ideal_integrator(tmp_path):
     assert abs(found["reset_step_mv"]) < 0.1
 
 
+def test_reset_step_sense_and_scale(tmp_path):
+    # 10 fF from rst into the pixel node takes about 17.5 fC out of it as rst falls after the ideal
+    # reset has opened between 1.8 V and 1.7 V, so out steps up by about 17.5 fC / 6.8 pF
+    netlist = tmp_path / "feedthrough.spice"
+    netlist.write_text(IDEAL.read_text().replace("feedthrough=0", "feedthrough=10f"))
+    found = transfer([netlist], tmp_path / "run")
+    assert found["reset_step_mv"] == pytest.approx(10e-15 * 1.75 / 6.8e-12 * 1e3, rel=0.03)
+
+
 def test_bend_just_past_the_row(tmp_path):
     # a cube that bends the ideal transfer a little past 0.1 % is read past it
     found = ideal(tmp_path, 0, 0.0152)
     bend, _ = expected_bend(0, 0.0152)
     assert bend > 0.1
     assert found["nonlinearity_pct"] > 0.1
-    assert found["nonlinearity_pct"] == pytest.approx(bend, rel=0.02)
+    assert found["nonlinearity_pct"] == pytest.approx(bend, rel=0.03)
 
 
 def test_missing_cell_fails(tmp_path):

@@ -2,7 +2,7 @@
 
 aardvark-sizer sizes, draws and signs off one readout channel for an uncooled microbolometer array on SKY130. The channel holds the pixel node at 0.9 V, cancels the bolometer bias with a blind reference resistor, cancels the pixel offset with a 7-bit current DAC and integrates the rest on a capacitor for 250 ns. A window comparator and a calibration state machine find the DAC code of each pixel. The project holds both the Python tool, which renders cell netlists from templates and sizes files, and the cells themselves, with their Magic layout generators and ngspice testbenches.
 
-The first cell is `ota`, a folded-cascode amplifier with an NMOS input pair, which the integrator uses. The tool sizes it from the gm/ID tables for the integrator's loop gain and checks its predictions against ngspice. Its design, sizing, hand calculation, study of a two-stage alternative and results are in [doc/ota.md](doc/ota.md). The channel budget, which chooses the bias current and states what the integrator's amplifier must reach, is in [doc/budget.md](doc/budget.md). The findings of the design review, with the test or run that covers each, are in [doc/design_review.rst](doc/design_review.rst).
+The first cell is `ota`, a folded-cascode amplifier with an NMOS input pair, which the integrator uses. The tool sizes it from the gm/ID tables for the integrator's loop gain and checks its predictions against ngspice. Its design, sizing, hand calculation, study of a two-stage alternative and results are in [doc/ota.md](doc/ota.md). The second cell is `ctia`, the integrator: `ota`, a feedback capacitor of 33 MIM units in a ring of dummies and a reset gate, which holds the nonlinearity row at every corner on its extracted layout. Its design, sizing, testbench, results and crossings are in [doc/ctia.md](doc/ctia.md). The channel budget, which chooses the bias current and states what the integrator's amplifier must reach, is in [doc/budget.md](doc/budget.md). The findings of the design review, with the test or run that covers each, are in [doc/design_review.rst](doc/design_review.rst).
 
 The gm/ID tables of nfet_01v8 and pfet_01v8, how they are built and checked and how you look up a device in them, are described in [doc/gmid.md](doc/gmid.md).
 
@@ -58,8 +58,8 @@ A missing or garbled sizes file stops `netlists` with a one-line error and write
 |---|---|
 | `aardvark_sizer/` | the tool and its templates |
 | `sizes/` | sizes files of the cells |
-| `layout/` | Magic Tcl layout generators |
+| `layout/` | Magic Tcl layout generators, with the drawing helpers that both share in `draw.tcl` |
 | `benches/` | sign-off testbenches |
 | `signoff/` | `frontend.toml`, the locked specification `frontend.limits.toml` and `pending` |
-| `tests/` | pytest tests, with `cases/` for inputs the project writes |
+| `tests/` | pytest tests, with `cases/` for inputs the project writes and `faults/` for the planted faults that `signoff run` applies to a copy |
 | `doc/` | design notes, the design review table and its check decks in `doc/review/` |

@@ -1,0 +1,165 @@
+# ctia: capacitive transimpedance integrator
+
+`ctia` is the first block of the channel that the pixel current reaches. The amplifier `ota` holds the pixel node at `vref` (0.9 V) while the pixel current charges the feedback capacitor `Ci` for 250 ns. A transmission gate across `Ci` resets it for the 250 ns before. The cell must hold the specification's integrator nonlinearity row: the final outputs for input currents from −16 uA to +16 uA lie within 0.1 % of 1.0 V of their best straight line, at every corner.
+
+The integrator inverts. A current into the pixel node drives `out` down, by about 30 mV per uA after 250 ns at tt.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| `in` | in | pixel node, the integrator's summing node |
+| `vref` | in | reference level, 0.9 V |
+| `out` | out | integrator output |
+| `rst`, `rst_b` | in | reset, asserted high, and its complement |
+| `ibias` | in | 10 uA into the pin, for `ota` |
+| `vdd`, `vss` | supply | 1.8 V and ground |
+
+## Circuit
+
+| instance | device | between |
+|---|---|---|
+| `xamplifier` | `ota` | `inp` on `vref`, `inn` on `in`, `out` on `out` |
+| `xcapacitor` | 33 units of cap_mim_m3_1, 10 × 10 um | top plates on `in`, bottom plates on `out` |
+| `xreset_n` | nfet_01v8 16 / 0.15 um, gate `rst` | `in` and `out` |
+| `xreset_p` | pfet_01v8 32 / 0.15 um, gate `rst_b` | `in` and `out` |
+
+The top plates of `Ci` face the pixel node. The bottom plate's larger capacitance to the substrate then loads `out`, which the amplifier drives, and not the summing node.
+
+The pixel node is not a perfect virtual ground while the output ramps. The amplifier needs an input error of about the output current over its gm, and the bolometer and the reference resistor (R/2 to a fixed level) take part of the pixel current through that error. Only the fraction k reaches `Ci` (about 0.88 at tt), and k follows the amplifier's gm over the swing, which is what bends the transfer (design review, DR-3). The amplifier is sized for this loop gain (see [ota](ota.md)).
+
+## Sizing
+
+`aardvark-sizer size ctia` writes `sizes/ctia.json` from the sized amplifier in `sizes/ota.json`:
+
+```
+aardvark-sizer size ota
+aardvark-sizer size ctia
+```
+
+`Ci` is the whole number of 10 × 10 um units that gives a 1.0 V span for ±16 uA at tt with the amplifier's k there, counted as `size ota` counts them when it sizes the amplifier around `Ci`. The command stops with an error when the amplifier was sized around another count, so the two files cannot disagree. The unit capacitance is read from the kit (2 fF/um² over the drawn size plus 0.15 um), 0.206 pF nominal, so 33 units give 6.80 pF (7.72 pF at the high capacitance corner and 5.94 pF at the low one).
+
+The file also holds the tool's predictions at every corner, with each corner's `Ci` and resistance. The bend is the tanh input pair's bound plus the amplifier's gain drop at the end of the swing (design review, DR-17), so it is an upper bound for the integration itself and leaves out the reset gate.
+
+| corner | `Ci` (pF) | R (kΩ) | k | span (V) | bend (% of 1.0 V) |
+|---|---|---|---|---|---|
+| tt | 6.800 | 10.976 | 0.881 | 1.036 | 0.038 |
+| ss_hot | 7.724 | 10.817 | 0.867 | 0.898 | 0.028 |
+| ss_cold | 7.724 | 14.975 | 0.921 | 0.954 | 0.023 |
+| ff_hot | 5.939 | 8.165 | 0.830 | 1.117 | 0.105 |
+| ff_cold | 5.939 | 10.889 | 0.893 | 1.202 | 0.062 |
+| sf | 6.800 | 10.976 | 0.881 | 1.036 | 0.037 |
+| fs | 6.800 | 10.976 | 0.881 | 1.037 | 0.038 |
+
+The bound at ff_hot is over the row, while the simulations of that corner give 0.044 % to 0.056 % (see Results). `tests/test_integrator.py` compares the model with `ctia_transfer` on the schematic at tt: k is predicted as 0.881 against 0.885 simulated, and the bend as 0.038 % against 0.043 % (0.023 % since the release). The test fails when either bend is off by a factor of 2, or k by 3 %.
+
+## Reset gate and charge injection
+
+The gate closes across `Ci` while `rst` is high. It carries the pixel current during the reset, so `out` settles at `vref` plus the amplifier's input error less the gate's drop. The gate sits near 0.9 V, where each device has only about 0.9 V of gate drive less its threshold with body effect. At ss_cold both devices are close to off there, and the gate's own resistance, which falls with the current through it, bends the reset level and with it every final output.
+
+`doc/review/reset_gate_study.py` runs `ctia_transfer` on the schematic with five gate widths (nfet / pfet, L = 0.15 um). Its last run gave:
+
+| gate (um) | tt bend (%) | ss_cold bend (%) | ff_cold bend (%) | reset step at tt (mV) |
+|---|---|---|---|---|
+| 4 / 8 | 0.071 | 4.260 | 0.063 | 0.05 |
+| 8 / 16 | 0.045 | 1.020 | 0.061 | 0.14 |
+| 12 / 24 | 0.046 | 0.118 | 0.059 | 0.24 |
+| 16 / 32 | 0.043 | 0.021 | 0.056 | 0.33 |
+| 32 / 64 | 0.036 | 0.057 | 0.046 | 0.72 |
+
+The bend since the release stays between 0.015 % and 0.043 % in every case, so the misses are the reset level alone. The gate is 16 / 32 um, the narrowest with margin at ss_cold (`ResetChoices` in `aardvark_sizer/integrator.py`).
+
+When `rst` falls, the channel charge of both devices and their overlap capacitance feed into `in` and `out`. The nfet and the pfet inject charges of opposite sign and partly cancel. The charge that reaches `in` is integrated on `Ci` and appears as a step of `out` at the release. `ctia_transfer` prints it as `reset_step_mv`, the change of `out` from 1 ns before the release to 10 ns after it with no input current. It is −0.1 mV to 0.6 mV over the corners on the extracted cell. The comparator judges the change of `out` since the release, so the step cancels there. The kT/C noise sampled on `Ci` at the release (25 uV rms at 27 °C) does not appear in a transient run.
+
+## Capacitor array
+
+`layout/ctia.tcl` draws `Ci` as a near-square block of active units with one ring of dummy units around it. For 33 units the block is 6 × 6 places, whose last row holds three active units in the middle and three dummies, inside a ring of 28 dummies, 8 × 8 units in all. Units come from the kit's generator at its array pitch of 13.06 × 11.6 um.
+
+| net | route |
+|---|---|
+| `out` | the bottom plates, joined into one metal3 sheet by filling the gaps between units, with a metal3 border at the side of the reset gate |
+| `in` | the active top plates on metal4, bridged up each column and joined by one metal4 bus in a row gap, which leaves the array past the reset gate to the amplifier's `inn` |
+| dummies | top plate shorted to its own bottom plate, so every dummy sits on `out`, and LVS drops it |
+
+The unit count comes from `sizes/ctia.json`, so halving `Ci` removes whole units from both the netlist and the array. 16 units give a 4 × 4 block in a 6 × 6 array.
+
+## Layout
+
+`make layout` builds `build/gds/ota.gds` and then `build/gds/ctia.gds`. The generator reads the amplifier's GDS unchanged and places it mirrored, with its `out` column facing the array. It finds every point where it joins the amplifier from the amplifier's labels and paint, so a new amplifier sizing needs no change here. The reset gate stands in a column between the array and the amplifier, nfet below the `in` bus and pfet above it in its own n-well, with its own taps. `rst` and `rst_b` run straight to the bottom and top edges on metal2.
+
+Both generators source `layout/draw.tcl`, which holds the drawing helpers that are not about one cell: units and grid, painting, vias, tracks, tap strips, the kit's device generator and the placement and measuring of its devices, rows and the generic routing within devices.
+
+The cell is 174.1 × 92.6 um (16,118 um²). Every port is labelled in the top cell: `in`, `vref` and `out` on metal4, `rst`, `rst_b`, `ibias` and `vdd` on metal2, `vss` on metal1. `signoff run` finds it clean in DRC and in LVS, with all 21 devices and 8 ports matched and the amplifier's 18 devices compared inside it.
+
+The extracted `in` node holds 11.8 fF to `vss`, of which 8.0 fF lies inside `ota`, and about 16 fF to all fixed nets together.
+
+## Testbench
+
+`benches/ctia_transfer.sp` drives 17 fixed currents from −16 uA to +16 uA in steps of 2 uA into the pixel node, one per 500 ns cycle, in one transient run. Each cycle resets `Ci` for 250 ns and integrates for 250 ns. The current steps at the start of each reset, so the reset also carries the pixel current, as it does in the channel. The pixel node holds the blind reference resistor from `vdd` and the bolometer to `vss`, both res_xhigh_po 5.73 × 31.2 um as in the channel budget, 2 pF for the bolometer line and the DAC output, and `out` carries 1 pF of comparator input.
+
+| figure | meaning |
+|---|---|
+| `nonlinearity_pct` | largest deviation of the 17 final outputs from their least-squares line, in % of 1.0 V (the row's figure) |
+| `release_nonlinearity_pct` | the same for the change of `out` since the release, which the comparator and the ADC see |
+| `gain_mv_per_ua` | slope of that line, negative because the integrator inverts |
+| `k` | fraction of the input charge that reaches `Ci`, from the pixel node's charge balance at +16 uA and −16 uA: the input charge less the charge into both resistors and into the 2 pF |
+| `span_v` | largest less smallest final output |
+| `reset_step_mv` | change of `out` across the release with no input current |
+
+`tests/test_integrator.py` checks the bench's arithmetic on `tests/cases/ctia_ideal.spice`, an integrator of ideal elements whose output bends by a known square and cube of the voltage on `Ci`. The bench reads the bend within 3 % of the value from numpy, with the larger deviation at +16 uA for one sign of the cube and at −16 uA for the other, and a bend just past 0.1 % reads past it. A known feedthrough capacitor from `rst` gives the reset step's sign and size, and the straight ideal integrator gives k = 1, the slope of 250 ns / 6.8 pF and its span. On the schematic, k from the charge balance agrees with k from the slope and the nominal `Ci` within 1 %.
+
+## Results
+
+The row holds at every corner on the extracted `ctia`, worst 0.052 % of 1.0 V at ff_cold. The figures below come from `signoff run signoff/frontend.toml` (each run's log under `build/signoff/frontend/spec/ctia_transfer/`), with `ctia` extracted with capacitance only, as `signoff/frontend.toml` sets it. Each corner takes its own process, temperature, and R and C levels.
+
+| corner | bend (% of 1.0 V) | since release (%) | gain (mV/uA) | k | span (V) | reset step (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.042 | 0.023 | −30.42 | 0.883 | 0.973 | 0.36 |
+| ss_hot | 0.037 | 0.020 | −26.97 | 0.886 | 0.863 | 0.21 |
+| ss_cold | 0.020 | 0.015 | −28.53 | 0.909 | 0.913 | 0.48 |
+| ff_hot | 0.044 | 0.038 | −33.01 | 0.849 | 1.056 | −0.10 |
+| ff_cold | 0.052 | 0.029 | −34.39 | 0.878 | 1.100 | 0.50 |
+| sf | 0.039 | 0.022 | −30.36 | 0.883 | 0.971 | 0.57 |
+| fs | 0.038 | 0.023 | −30.45 | 0.882 | 0.974 | 0.11 |
+
+The tool's bound (see Sizing) covers the bend since the release at every corner. The final outputs also carry the reset level's bend, which the model leaves out, and they lie over the bound at tt, ss_hot, sf and fs by up to 0.009 % of 1.0 V. At ff_hot the bound is 2.4 times the bend. The span is about 6 % under the schematic's, because the extraction adds capacitance between the plates of each unit (design review, DR-21).
+
+Wire resistance changes little. The same signoff run with `parasitics = "rc"` for `ctia` (12,338 wiring resistors, about 12 minutes for each corner's run) gave bends of 0.042 %, 0.039 %, 0.026 %, 0.048 %, 0.049 %, 0.039 % and 0.041 % in the order of the table, at most 0.006 % of 1.0 V from the figures above (ss_cold). CI therefore extracts `ctia` with capacitance only. `ota` keeps its wire resistance for its own benches.
+
+The two res_xhigh_po devices in the testbench are the bolometer and the blind reference resistor, which belongs to `channel`. `signoff run` notes that they lie in no layout yet.
+
+## Planted fault
+
+`tests/faults/ci_halved.patch` builds `Ci` from 16 of its 33 units in `sizes/ctia.json`, and its `[[fault]]` entry remakes the netlists and layouts in the fault's copy with `make netlists layout`. The same currents then ask for twice the output swing, the output runs into the rails, and `integrator_nonlinearity` fails at all seven corners, from 3.6 % (ss_hot) to 12.6 % (ff_cold) in the run above. The design is unchanged by it.
+
+## Crossings
+
+`aardvark-sizer crossings benches/ctia_transfer.sp --passives` runs the bench at every process at −40, 27 and 85 °C, each with R and C nominal, both low and both high, 45 runs that take in the seven corners. Slow transistors cold with low R and C (ss_cold_rc_low) and fast transistors hot with high R and C (ff_hot_rc_high) are the crossings of passives against transistors that the corners leave out. It was run once on the extracted netlist of the signoff run above and once on the schematic:
+
+```
+aardvark-sizer crossings benches/ctia_transfer.sp --passives --netlist build/signoff/frontend/netlists/ctia.spice
+aardvark-sizer crossings benches/ctia_transfer.sp --passives --netlist build/cells/ctia.spice --netlist build/cells/ota.spice
+```
+
+| figure | extracted, worst of 45 | where | schematic, worst of 45 | where |
+|---|---|---|---|---|
+| bend (% of 1.0 V) | 0.064 | ss_rc_low | 0.075 | ss_rc_low |
+| bend since release (%) | 0.042 | ss_hot_rc_low | 0.053 | ss_hot_rc_low |
+| k, least | 0.847 | ss_hot_rc_low | 0.849 | ss_hot_rc_low |
+| span (V), largest | 1.123 | ss_cold_rc_low | 1.198 | ss_cold_rc_low |
+| reset step (mV) | −0.22 to 0.65 | fs_hot_rc_low, sf_cold_rc_low | −0.12 to 0.54 | fs_hot_rc_low, sf_cold_rc_low |
+
+| crossing | extracted bend (%) | span (V) | schematic bend (%) | span (V) |
+|---|---|---|---|---|
+| ss_cold_rc_low | 0.022 | 1.123 | 0.026 | 1.198 |
+| ff_hot_rc_high | 0.024 | 0.858 | 0.025 | 0.904 |
+
+No crossing misses the row and none stops the integrator. The worst crossing is ss at 27 °C with low R and C, 0.064 % against 0.052 % at the worst corner. Low R and C together give the widest span, because the same current meets the smallest `Ci`, and the lowest k, because R/2 is smallest. At ss_cold_rc_low the schematic's output reaches 0.30 V to 1.50 V, a little past the swing of 0.33 V to 1.47 V, and still bends by only 0.026 %.
+
+## Known limits
+
+The tool's bend leaves out the reset gate, so it is not a bound on the row's figure, which includes the reset level (see Results). The test against the simulation allows a factor of 2.
+
+The extracted `Ci` holds Magic's extra capacitance between the plates of each unit, so the extracted span is about 6 % small and the extracted bend may read low (design review, DR-21). The schematic runs at every corner and crossing, which lack it, stay under the row.
+
+`k` in `ctia_transfer` counts only the testbench's own elements on the pixel node. The cell's own capacitance on `in` (about 16 fF to fixed nets) moves by the pixel node's 20 mV or so and is left out, an error of under 0.01 %.
