@@ -84,6 +84,13 @@ def corner_name(case, corners):
     return None
 
 
+def chosen(results, figures, bench):
+    """Refuse figures that the bench did not print."""
+    missing = [name for name in figures or () if name not in results[0][1]]
+    if missing:
+        raise CrossingError(f"{bench} printed no {', '.join(missing)}")
+
+
 def table(results, marks, figures=None):
     names = figures or list(results[0][1])
     lines = [f"{'crossing':<16} {'corner':>8}" + "".join(f" {name:>18}" for name in names)]
@@ -99,10 +106,7 @@ def command(root, bench, netlists, corners, passives=False, figures=None):
     try:
         results = run(root / bench, [root / netlist for netlist in netlists], root / "build/crossings" / Path(bench).stem,
                       report=lambda line: print(line, file=sys.stderr), passives=levels)
-        if figures:
-            missing = [name for name in figures if name not in results[0][1]]
-            if missing:
-                raise CrossingError(f"{bench} printed no {', '.join(missing)}")
+        chosen(results, figures, bench)
     except CrossingError as error:
         print(f"aardvark-sizer: {error}", file=sys.stderr)
         return 1

@@ -114,7 +114,7 @@ Severity is the worst outcome if the fix were left out:
      - The mirror sinks are 1 um long. The margin is 62.6° at ff_cold on the extracted netlist and 61.3° at the sf_cold crossing.
      - ``ota_loop`` at all seven corners in ``signoff run`` (stretch row ``integrator_loop_phase_margin``) and the crossing run of doc/ota.md.
    * - **DR-20** The reset gate's own resistance bends the reset level at ss_cold.
-     - The gate carries the pixel current during the reset and sits near 0.9 V, where both devices have only about 0.9 V of gate drive less their threshold with body effect. Its resistance falls with the current, so the reset level, and with it every final output, bends. On the schematic at ss_cold a 4 / 8 um gate gives 4.26 % of 1.0 V, 8 / 16 um 1.02 % and 12 / 24 um 0.118 %, while the bend since the release stays under 0.05 % (``doc/review/reset_gate_study.py``).
+     - The gate carries the pixel current during the reset and sits near 0.9 V, where both devices have only about 0.9 V of gate drive less their threshold with body effect. Its resistance changes with the current, so the reset level, and with it every final output, bends. On the schematic at ss_cold a 4 / 8 um gate gives 4.26 % of 1.0 V, 8 / 16 um 1.02 % and 12 / 24 um 0.118 %, while the bend since the release stays under 0.05 % (``doc/review/reset_gate_study.py``).
      - high
      - The gate is 16 / 32 um (``ResetChoices`` in ``aardvark_sizer/integrator.py``), which gives 0.021 % at ss_cold on the schematic and 0.020 % on the extracted ``ctia``.
      - ``ctia_transfer`` at all seven corners in ``signoff run``, and its crossing run with R and C low and high (doc/ctia.md).

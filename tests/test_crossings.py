@@ -61,3 +61,11 @@ def test_table_marks_the_corners():
     text = crossings.table(results, {"tt": "tt", "sf_hot": None})
     lines = text.splitlines()
     assert lines[1].split()[:2] == ["tt", "tt"] and lines[2].split()[:2] == ["sf_hot", "-"]
+
+
+def test_figure_not_printed_fails():
+    results = [("tt", {"nonlinearity_pct": 0.04})]
+    crossings.chosen(results, ["nonlinearity_pct"], "ctia_transfer")
+    crossings.chosen(results, None, "ctia_transfer")
+    with pytest.raises(crossings.CrossingError, match="printed no span_v"):
+        crossings.chosen(results, ["nonlinearity_pct", "span_v"], "ctia_transfer")

@@ -55,7 +55,7 @@ The bound at ff_hot is over the row, while the simulations of that corner give 0
 
 ## Reset gate and charge injection
 
-The gate closes across `Ci` while `rst` is high. It carries the pixel current during the reset, so `out` settles at `vref` plus the amplifier's input error less the gate's drop. The gate sits near 0.9 V, where each device has only about 0.9 V of gate drive less its threshold with body effect. At ss_cold both devices are close to off there, and the gate's own resistance, which falls with the current through it, bends the reset level and with it every final output.
+The gate closes across `Ci` while `rst` is high. It carries the pixel current during the reset, so `out` settles at `vref` plus the amplifier's input error less the gate's drop. The gate sits near 0.9 V, where each device has only about 0.9 V of gate drive less its threshold with body effect. At ss_cold both devices are close to off there, and the gate's own resistance, which changes with the current through it, bends the reset level and with it every final output.
 
 `doc/review/reset_gate_study.py` runs `ctia_transfer` on the schematic with five gate widths (nfet / pfet, L = 0.15 um). Its last run gave:
 
