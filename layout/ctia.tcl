@@ -390,22 +390,10 @@ set ports [list \
     ibias metal2 [list [expr {$ibias_cell_x - 0.2}] $floor [expr {$ibias_cell_x + 0.2}] [expr {$floor + 0.4}]] \
     vdd metal2 [list $ntap_x $ntap_y1 [expr {$ntap_x + $ctia::tap_width}] $ntap_y2] \
     vss metal1 [list $ptap_x [ctia::y $vss_y1] [expr {$ptap_x + $ctia::tap_width}] [ctia::y $vss_y2]]]
-set index 1
-foreach {name layer area} $ports {
-    lassign $area x1 y1 x2 y2
-    box values [draw::um $x1] [draw::um $y1] [draw::um $x2] [draw::um $y2]
-    label $name c $layer
-    port make $index
-    incr index
-}
+draw::ports $ports
 
 # Output
 
 # Report the size and write the GDS
-select top cell
-set bounds [box values]
-puts "ctia: cell is [format %.2f [expr {[lindex $bounds 2] - [lindex $bounds 0]}]] um wide and [format %.2f [expr {[lindex $bounds 3] - [lindex $bounds 1]}]] um high"
-file mkdir build/gds
-gds write build/gds/ctia.gds
-puts "ctia: wrote build/gds/ctia.gds"
+draw::write ctia
 quit -noprompt

@@ -471,3 +471,29 @@ proc draw::tracks {names count} {
     }
     return $ys
 }
+
+# Output
+
+# Label the ports on metal, numbered in order
+proc draw::ports {ports} {
+    set index 1
+    foreach {name layer area} $ports {
+        lassign $area x1 y1 x2 y2
+        box values [um $x1] [um $y1] [um $x2] [um $y2]
+        label $name c $layer
+        port make $index
+        incr index
+    }
+}
+
+# Report the top cell's size and write its GDS
+proc draw::write {cell} {
+    select top cell
+    set bounds [box values]
+    set width [format %.2f [expr {[lindex $bounds 2] - [lindex $bounds 0]}]]
+    set height [format %.2f [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
+    puts "$cell: cell is $width um wide and $height um high"
+    file mkdir build/gds
+    gds write build/gds/$cell.gds
+    puts "$cell: wrote build/gds/$cell.gds"
+}

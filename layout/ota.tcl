@@ -558,22 +558,10 @@ set ports [list \
     ibias metal1 $ibias_bar \
     vdd metal1 [list $x_min $vdd_rail $x_max $vdd_rail_top] \
     vss metal1 [list $x_min $lower_rail $x_max $lower_rail_top]]
-set index 1
-foreach {name layer area} $ports {
-    lassign $area x1 y1 x2 y2
-    box values [draw::um $x1] [draw::um $y1] [draw::um $x2] [draw::um $y2]
-    label $name c $layer
-    port make $index
-    incr index
-}
+draw::ports $ports
 
 # Output
 
 # Report the size and write the GDS
-select top cell
-set bounds [box values]
-puts "ota: cell is [format %.2f [expr {[lindex $bounds 2] - [lindex $bounds 0]}]] um wide and [format %.2f [expr {[lindex $bounds 3] - [lindex $bounds 1]}]] um high"
-file mkdir build/gds
-gds write build/gds/ota.gds
-puts "ota: wrote build/gds/ota.gds"
+draw::write ota
 quit -noprompt
