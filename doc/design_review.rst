@@ -119,7 +119,7 @@ Severity is the worst outcome if the fix were left out:
      - The gate is 16 / 32 um (``ResetChoices`` in ``aardvark_sizer/integrator.py``), which gives 0.021 % at ss_cold on the schematic and 0.020 % on the extracted ``ctia``.
      - ``ctia_transfer`` at all seven corners in ``signoff run``, and its crossing run with R and C low and high (doc/ctia.md).
    * - **DR-21** Magic's extraction adds capacitance between the plates of each MIM unit.
-     - Extracted alone, one 10 × 10 um unit from the kit's generator holds 9.49 fF between its plates besides the MIM itself, 313 fF over 33 units. With about 69 fF of wiring the extracted ``Ci`` is 5.6 % over the schematic's, and ``span_v`` on the extracted ``ctia`` reads 0.973 V at tt against 1.032 V on the schematic. A smaller span bends less, so the extracted bend may read low. How much of the 9.49 fF the MIM's top plate shields in silicon was not worked out.
+     - Extracted alone (``doc/review/mim_unit_extraction.tcl``), one 10 × 10 um unit from the kit's generator holds 9.49 fF between its plates besides the MIM itself, 313 fF over 33 units. With about 75 fF of wiring the extracted ``Ci`` is 5.7 % over the schematic's, and ``span_v`` on the extracted ``ctia`` reads 0.973 V at tt against 1.032 V on the schematic. A smaller span bends less, so the extracted bend may read low. How much of the 9.49 fF the MIM's top plate shields in silicon was not worked out.
      - medium
      - None in the extraction, which is the sign-off command's. ``ctia_transfer`` also runs on the schematic, without that capacitance, at all seven corners and at the 45 crossings of process, temperature, R and C (worst 0.075 % at ss with R and C low), and both stay under the row.
      - tests/test_integrator.py::test_schematic_meets_the_row at tt, and the schematic crossing run of doc/ctia.md.

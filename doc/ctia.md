@@ -91,7 +91,7 @@ Both generators source `layout/draw.tcl`, which holds the drawing helpers that a
 
 The cell is 174.1 × 92.6 um (16,118 um²). Every port is labelled in the top cell: `in`, `vref` and `out` on metal4, `rst`, `rst_b`, `ibias` and `vdd` on metal2, `vss` on metal1. `signoff run` finds it clean in DRC and in LVS, with all 21 devices and 8 ports matched and the amplifier's 18 devices compared inside it.
 
-The extracted `in` node holds 11.8 fF to `vss`, of which 8.0 fF lies inside `ota`, and about 16 fF to all fixed nets together.
+In the extracted netlist of the signoff run below, the `in` node holds 13 fF of wiring capacitance to `vss`, about 20 fF to all fixed nets together, and 388 fF to `out` besides `Ci` (design review, DR-21).
 
 ## Testbench
 
@@ -162,4 +162,4 @@ The tool's bend leaves out the reset gate, so it is not a bound on the row's fig
 
 The extracted `Ci` holds Magic's extra capacitance between the plates of each unit, so the extracted span is about 6 % small and the extracted bend may read low (design review, DR-21). The schematic runs at every corner and crossing, which lack it, stay under the row.
 
-`k` in `ctia_transfer` counts only the testbench's own elements on the pixel node. The cell's own capacitance on `in` (about 16 fF to fixed nets) moves by the pixel node's 20 mV or so and is left out, an error of under 0.01 %.
+`k` in `ctia_transfer` counts only the testbench's own elements on the pixel node. The cell's own capacitance from `in` to fixed nets (about 20 fF) moves by the pixel node's 20 mV or so and is left out, an error of about 0.01 %.
