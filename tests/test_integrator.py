@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from aardvark_sizer import integrator, netlists, sizing, spice
+from aardvark_sizer import crossings, integrator, netlists, sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/gmid"
@@ -23,9 +23,7 @@ CURRENTS = numpy.arange(-8, 9) * 2e-6
 
 
 def transfer(netlists_, folder):
-    deck = spice.bench_deck(BENCH, netlists_[0])
-    for extra in netlists_[1:]:
-        deck = deck.replace(".include", f".include {Path(extra).resolve()}\n.include", 1)
+    deck = crossings.deck(BENCH, netlists_, "tt", 27, None)
     return spice.figures(spice.run(deck, folder, "ctia_transfer"))
 
 
