@@ -6,8 +6,11 @@ PYTHON = $(VENV)/bin/python
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = ota ctia
 GMID_TT = build/gmid/gmid_tt.csv
+# signoff processes at a time for ctia-rc, and its corners (default: every corner of the specification)
+JOBS ?= 2
+CORNERS ?=
 
-.PHONY: all venv budget tables size netlists check layout signoff test clean
+.PHONY: all venv budget tables size netlists check layout signoff ctia-rc test clean
 
 all: budget tables check signoff
 
@@ -57,6 +60,11 @@ build/gds/ctia.gds: build/gds/ota.gds
 # sign-off
 signoff: netlists layout
 	signoff run signoff/frontend.toml
+
+# ctia_transfer with c and rc extraction of ctia, about 12 minutes for each rc corner, never in CI
+ctia-rc: netlists layout
+	$(PYTHON) -m aardvark_sizer.ctia_rc run --jobs $(JOBS) $(if $(CORNERS),--corners $(CORNERS)) --command "make ctia-rc JOBS=$(JOBS)$(if $(CORNERS), CORNERS=$(CORNERS))"
+	$(PYTHON) -m aardvark_sizer.ctia_rc table
 
 test: netlists $(GMID_TT)
 	$(PYTHON) -m pytest -q
