@@ -1,6 +1,7 @@
 """Wire resistance cross-check of ctia_transfer."""
 
 import argparse
+import functools
 import json
 import re
 import shutil
@@ -61,7 +62,7 @@ def _write(path, text):
 # Runs
 
 
-def run(root, folder, corners, jobs, command, report=print):
+def run(root, folder, corners, jobs, command, report=functools.partial(print, flush=True)):
     """Run the bench at every corner with both extractions, JOBS signoff processes at a time."""
     root, folder = Path(root), Path(folder)
     if jobs < 1:

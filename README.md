@@ -50,6 +50,7 @@ A missing or garbled sizes file stops `netlists` with a one-line error and write
 | `make netlists` | renders the cell netlists |
 | `make layout` | runs the Magic generators in `layout/` and writes `build/gds/*.gds` |
 | `make signoff` | runs `signoff run signoff/frontend.toml` |
+| `make ctia-rc` | runs `ctia_transfer` on `ctia` extracted with capacitance only and with wire resistance at every corner, `JOBS` runs at a time (default 2), and writes `doc/ctia_rc.md`. An rc run takes about 13 minutes, and CI never runs the target |
 | `make test` | runs the pytest tests |
 
 ## Repository
