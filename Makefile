@@ -63,7 +63,7 @@ signoff: netlists layout
 
 # ctia_transfer with c and rc extraction of ctia, about 12 minutes for each rc corner, never in CI
 ctia-rc: netlists layout
-	$(PYTHON) -m aardvark_sizer.ctia_rc run --jobs $(JOBS) $(if $(CORNERS),--corners $(CORNERS)) --command "make ctia-rc JOBS=$(JOBS)$(if $(CORNERS), CORNERS=$(CORNERS))"
+	$(PYTHON) -m aardvark_sizer.ctia_rc run --jobs $(JOBS) --command "make ctia-rc JOBS=$(JOBS)$(if $(CORNERS), CORNERS=$(CORNERS))"$(if $(CORNERS), --corners $(CORNERS))
 	$(PYTHON) -m aardvark_sizer.ctia_rc table
 
 test: netlists $(GMID_TT)
