@@ -8,6 +8,7 @@ import jinja2
 PACKAGE = Path(__file__).resolve().parent
 TEMPLATES = PACKAGE / "templates"
 MODELS = {"nfet_01v8", "pfet_01v8", "cap_mim_m3_1"}
+CAPACITORS = {"cap_mim_m3_1"}
 GROUP_KEYS = {"model", "w", "l", "fingers"}
 
 
@@ -45,6 +46,10 @@ def load_sizes(path):
                 raise SizesError(f"{path}: group {name} has {key} = {group[key]!r}, not a positive number")
         if not _count(group["fingers"]):
             raise SizesError(f"{path}: group {name} has fingers = {group['fingers']!r}, not a positive whole number")
+
+        # the layout draws one MIM unit for each count, so fingers must not multiply it here
+        if group["model"] in CAPACITORS and group["fingers"] != 1:
+            raise SizesError(f"{path}: group {name} has fingers = {group['fingers']!r}, but a {group['model']} unit has no fingers, so it needs 1")
 
     # check devices
     for name, device in devices.items():

@@ -117,3 +117,28 @@ def test_nothing_written_when_one_cell_fails(project, capsys):
     code, errors = run_cli(project, capsys)
     assert code != 0 and len(errors) == 1
     assert not (project / "build").exists()
+
+
+@pytest.fixture
+def integrator(project):
+    shutil.copy(ROOT / "sizes/ctia.json", project / "sizes/ctia.json")
+    return project
+
+
+def test_capacitor_units_set_the_multiplier(integrator):
+    text = netlists.render("ctia", integrator / "sizes/ctia.json", integrator)
+    count = json.loads((integrator / "sizes/ctia.json").read_text())["devices"]["capacitor"]["count"]
+    assert re.search(rf"^xcapacitor in out sky130_fd_pr__cap_mim_m3_1 w=\S+ l=\S+ m={count}$", text, re.M)
+
+
+@pytest.mark.parametrize("fingers", [2, 3])
+def test_capacitor_fingers_other_than_one_fail(integrator, capsys, fingers):
+    # the layout draws one unit for each count, so fingers would give the schematic more units
+    path = integrator / "sizes/ctia.json"
+    sizes = json.loads(path.read_text())
+    sizes["groups"]["capacitor"]["fingers"] = fingers
+    path.write_text(json.dumps(sizes))
+    code, errors = run_cli(integrator, capsys)
+    assert code != 0 and len(errors) == 1
+    assert f"group capacitor has fingers = {fingers}" in errors[0] and "needs 1" in errors[0]
+    assert not (integrator / "build").exists()
