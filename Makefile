@@ -44,12 +44,16 @@ check: netlists $(GMID_TT)
 	$(PYTHON) -m aardvark_sizer.cli check ota
 
 # layouts
+# A generator that stops prints one line tagged "CELL: error:" and exits with 1, which the rule
+# prints from the log; any other failure prints the log's end.
 layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/draw.tcl sizes/%.json
 	mkdir -p build/gds build/magic/$*
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null > build/magic/$*/magic.log 2>&1 || (tail -n 30 build/magic/$*/magic.log; exit 1)
-	test -s $@
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null > build/magic/$*/magic.log 2>&1 \
+		|| { grep '^$*: error: ' build/magic/$*/magic.log || tail -n 30 build/magic/$*/magic.log; exit 1; }
+	test -s $@ || { echo "$*: no $@ written, see build/magic/$*/magic.log"; exit 1; }
 
 # rebuild the integrator whenever the amplifier it places changes
 build/gds/ctia.gds: build/gds/ota.gds

@@ -3,6 +3,11 @@
 package require json
 source [file join [file dirname [info script]] draw.tcl]
 
+# Run the rest of this script inside a catch, so that an error stops Magic with status 1
+if {![info exists draw::running]} {
+    draw::run ctia [info script]
+}
+
 namespace eval ctia {}
 
 # Layout choices
@@ -80,14 +85,30 @@ proc ctia::active {column row} {
 
 # Sizes
 
-# Remove the last GDS first, since Magic exits with 0 even when this script fails
+# Remove the last GDS first, so that a run that stops leaves none
 file delete build/gds/ctia.gds
 
 puts "ctia: reading sizes/ctia.json"
 set sizes [draw::read_sizes sizes/ctia.json]
+
+# Check every device that the cell draws
+# The array draws one MIM unit for each count, and the netlist renderer refuses MIM fingers other than 1.
+foreach {name model} {capacitor cap_mim_m3_1 reset_n nfet_01v8 reset_p pfet_01v8} {
+    draw::check_device $sizes $name $model
+}
+set group [dict get $sizes devices capacitor group]
+if {[dict get $sizes groups $group fingers] != 1} {
+    draw::refuse groups.$group.fingers [dict get $sizes groups $group fingers] \
+        "a cap_mim_m3_1 unit has no fingers, and the array draws one unit for each of devices.capacitor.count, so it needs 1"
+}
+foreach name {reset_n reset_p} {
+    if {[dict get [draw::size $sizes $name] fingers] != 1} {
+        draw::refuse {*}[draw::finger_field $sizes $name] "the reset gate is drawn with one finger of $name, so it needs exactly 1"
+    }
+}
 set capacitor [draw::size $sizes capacitor]
 set count [dict get $sizes devices capacitor count]
-set rings [dict get $sizes array dummy_ring]
+set rings [draw::count $sizes array dummy_ring]
 
 # Amplifier
 

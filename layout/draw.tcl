@@ -3,6 +3,20 @@
 namespace eval draw {
     variable placed [dict create]
     variable columns {}
+    variable sizes_path {}
+}
+
+# Running
+
+# Run a generator's script inside a catch, so that any error stops Magic with one line and status 1
+# Magic reports an error in the script that it was started with and then exits with status 0.
+proc draw::run {cell script} {
+    variable running 1
+    if {[catch {uplevel #0 [list source $script]} message]} {
+        puts "$cell: error: [string map {"\n" " "} $message]"
+        exit 1
+    }
+    exit 0
 }
 
 # Wiring
@@ -10,6 +24,7 @@ namespace eval draw {
 # Size the wiring, in um
 set draw::bar_height 0.4
 set draw::track_width 0.4
+set draw::track_pitch 0.5
 set draw::pad_width 0.5
 set draw::m3_pitch 0.8
 
@@ -94,9 +109,12 @@ proc draw::stack {x y} {
 }
 
 # Draw a metal2 track past its end vias
-proc draw::track {y x1 x2} {
+proc draw::track {y x1 x2 {width {}}} {
     variable track_width
-    set half [expr {$track_width / 2.0}]
+    if {$width eq {}} {
+        set width $track_width
+    }
+    set half [expr {$width / 2.0}]
     rect m2 [expr {min($x1, $x2) - 0.2}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.2}] [expr {$y + $half}]
 }
 
@@ -155,10 +173,112 @@ proc draw::tap_strip {kind x1 y1 x2 y2} {
 
 # Read a sizes file
 proc draw::read_sizes {path} {
-    set file [open $path]
-    set sizes [json::json2dict [read $file]]
+    variable sizes_path $path
+    if {[catch {open $path} file]} {
+        error "$path: cannot read ($file)"
+    }
+    set text [read $file]
     close $file
+    if {[catch {json::json2dict $text} sizes] || [catch {dict size $sizes}]} {
+        error "$path: not a JSON object"
+    }
+
+    # Refuse a number written as a string, since the netlist renderer refuses it too
+    # The JSON reader gives both as the same Tcl value.
+    if {[regexp {"(count|fingers|w|l|dummy_ring)"\s*:\s*"([^"]*)"} $text -> key value]} {
+        error "$path: \"$key\" is \"$value\", a string, not a number"
+    }
     return $sizes
+}
+
+# Stop on a sizes field that cannot be drawn, naming the field
+proc draw::refuse {field value reason} {
+    variable sizes_path
+    error "$sizes_path $field = $value: $reason"
+}
+
+# Read a sizes field by its path of keys, stopping when it is missing
+proc draw::field {sizes args} {
+    variable sizes_path
+    set path {}
+    foreach key $args {
+        lappend path $key
+        if {[catch {dict exists $sizes {*}$path} found] || !$found} {
+            error "$sizes_path [join $path .] is missing"
+        }
+    }
+    return [dict get $sizes {*}$args]
+}
+
+# Read a whole number of 1 or more
+proc draw::count {sizes args} {
+    set value [field $sizes {*}$args]
+    if {![string is integer -strict $value] || $value < 1} {
+        refuse [join $args .] $value "not a whole number of 1 or more"
+    }
+    return $value
+}
+
+# Read a number within the kit generator's range
+proc draw::length {sizes least most args} {
+    set value [field $sizes {*}$args]
+    if {![string is double -strict $value]} {
+        refuse [join $args .] $value "not a number"
+    }
+    if {$value < $least || ($most ne {} && $value > $most)} {
+        set range [expr {$most eq {} ? "$least um or more" : "$least um to $most um"}]
+        refuse [join $args .] $value "the kit's generator draws $range"
+    }
+    return $value
+}
+
+# Check every field of a device that the generators read, and the model that its row needs
+proc draw::check_device {sizes device model} {
+    count $sizes devices $device count
+    set group [field $sizes devices $device group]
+    if {![dict exists $sizes groups $group]} {
+        refuse devices.$device.group $group "no such group"
+    }
+    set drawn [field $sizes groups $group model]
+    if {$drawn ne $model} {
+        refuse groups.$group.model $drawn "$device is drawn as $model"
+    }
+    count $sizes groups $group fingers
+    if {$model eq "cap_mim_m3_1"} {
+        set least 2.0
+        set most 30.0
+    } else {
+        set least [expr {[dict get [sky130::sky130_fd_pr__${model}_defaults] wmin] + 0}]
+        set most {}
+    }
+    length $sizes $least $most groups $group w
+    if {$model ne "cap_mim_m3_1"} {
+        set least [expr {[dict get [sky130::sky130_fd_pr__${model}_defaults] lmin] + 0}]
+    }
+    length $sizes $least $most groups $group l
+}
+
+# Name the field that sets a device's finger count, for a message about that count
+# The count is named unless the group has several fingers and the count is 1.
+proc draw::finger_field {sizes device} {
+    set group [dict get $sizes devices $device group]
+    set count [dict get $sizes devices $device count]
+    set fingers [dict get $sizes groups $group fingers]
+    if {$fingers > 1 && $count == 1} {
+        return [list groups.$group.fingers $fingers]
+    }
+    return [list devices.$device.count $count]
+}
+
+# Check that a device drawn against another has its group and count
+proc draw::check_match {sizes left right reason} {
+    foreach key {group count} {
+        set want [dict get $sizes devices $left $key]
+        set have [dict get $sizes devices $right $key]
+        if {$have ne $want} {
+            refuse devices.$right.$key $have "$reason, so it needs the $key of $left ($want)"
+        }
+    }
 }
 
 # Look up a device's model, w, l and fingers in the sizes
@@ -193,6 +313,12 @@ proc draw::device {name model w l fingers gate_side {mirrored 0}} {
         width [expr {[lindex $bounds 2] - [lindex $bounds 0]}] \
         height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
     check_width $name
+}
+
+# Number a device's strips from a source, so that an even finger count ends on sources
+proc draw::source_ends {name} {
+    variable placed
+    dict set placed $name source_ends 1
 }
 
 # Give the strip pitch of a device
@@ -286,6 +412,9 @@ proc draw::measure {name} {
             lappend sources $x
         }
     }
+    if {[dict exists $entry source_ends]} {
+        lassign [list $sources $drains] drains sources
+    }
     set sorted [lsort -real $strips]
 
     # Find the diffusion and the gate contact row
@@ -373,6 +502,64 @@ proc draw::bar {names {extra_left 0} {extra_right 0}} {
     return [list $left $y1 $right $y2]
 }
 
+# Draw one gate bar along a row, bridged on metal2 over its dummies, optionally from or to a given x
+# A dummy's gate is tied off, so the bar stops 0.2 um short of the dummy's box on each side.
+proc draw::bar_over {names dummies {from {}} {to {}}} {
+    set pieces {}
+    set current {}
+    set waiting {}
+    if {$from ne {}} {
+        set current [list $from $from]
+    }
+    foreach name $names {
+        lassign [get $name bar] x1 bottom x2 top
+        if {[lsearch -exact $dummies $name] >= 0} {
+            if {$current ne {}} {
+                set waiting $current
+                set current {}
+                set gap_left [get $name left]
+            }
+            set gap_right [get $name right]
+            continue
+        }
+        if {$waiting ne {}} {
+            lappend pieces [list [lindex $waiting 0] [expr {$gap_left - 0.2}]]
+            set waiting {}
+            set current [list [expr {$gap_right + 0.2}] $x2]
+        } elseif {$current eq {}} {
+            set current [list $x1 $x2]
+        } else {
+            lset current 1 $x2
+        }
+    }
+    if {$to ne {} && $waiting ne {}} {
+        lappend pieces [list [lindex $waiting 0] [expr {$gap_left - 0.2}]]
+        set current [list [expr {$gap_right + 0.2}] $to]
+    } elseif {$to ne {}} {
+        lset current 1 $to
+    } elseif {$waiting ne {}} {
+        set current $waiting
+    }
+    lappend pieces $current
+
+    # Paint the pieces and join each to the next over the dummies between them
+    set y [expr {($bottom + $top) / 2.0}]
+    set previous {}
+    foreach piece $pieces {
+        lassign $piece x1 x2
+        rect m1 $x1 $bottom $x2 $top
+        if {$previous ne {}} {
+            set left [expr {$previous - 0.13}]
+            set right [expr {$x1 + 0.13}]
+            via1 $left $y
+            via1 $right $y
+            track $y $left $right
+        }
+        set previous $x2
+    }
+    return [list [lindex $pieces 0 0] $bottom [lindex $pieces end 1] $top]
+}
+
 # Put vias from a device's strips of one kind onto a metal2 track
 proc draw::strips_to_track {name kind y} {
     foreach x [get $name $kind] {
@@ -380,16 +567,26 @@ proc draw::strips_to_track {name kind y} {
     }
 }
 
-# Give the leftmost and rightmost strip of one kind
-proc draw::span {name kind} {
-    set xs [lsort -real [get $name $kind]]
+# Give the leftmost and rightmost strip of one kind over one or more devices
+proc draw::span {names kind} {
+    set xs {}
+    foreach name $names {
+        lappend xs {*}[get $name $kind]
+    }
+    set xs [lsort -real $xs]
     return [list [lindex $xs 0] [lindex $xs end]]
 }
 
+# Keep later metal3 columns a pitch clear of metal3 that the cell or the level above puts at x
+proc draw::reserve {x y1 y2} {
+    variable columns
+    lappend columns [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+}
+
 # Run a metal3 column through every span
-# It takes the free place nearest the middle of the spans' overlap, clear of the earlier
-# columns that share its height.
-proc draw::column {spans y1 y2} {
+# It takes the free place nearest the given x, or else the middle of the spans' overlap, clear
+# of the earlier columns that share its height.
+proc draw::column {spans y1 y2 {prefer {}}} {
     variable m3_pitch
     variable columns
     set low -1e9
@@ -402,6 +599,9 @@ proc draw::column {spans y1 y2} {
         error "no common column in $spans"
     }
     set middle [on_grid [expr {($low + $high) / 2.0}]]
+    if {$prefer ne {} && $prefer >= $low && $prefer <= $high} {
+        set middle [on_grid $prefer]
+    }
     set candidates [list $middle]
     for {set step 1} {$step <= 40} {incr step} {
         foreach sign {-1 1} {
@@ -458,11 +658,11 @@ proc draw::extent {names key pick} {
 
 # Space metal2 tracks evenly inside the diffusion common to some devices, top first
 proc draw::tracks {names count} {
-    variable track_width
+    variable track_pitch
     set bottom [extent $names diff_bottom max]
     set top [extent $names diff_top min]
     set step [expr {($top - $bottom) / ($count + 1.0)}]
-    if {$step < $track_width + 0.2} {
+    if {$step < $track_pitch - 1e-6} {
         error "devices $names are too narrow for $count tracks"
     }
     set ys {}
@@ -470,6 +670,17 @@ proc draw::tracks {names count} {
         lappend ys [on_grid [expr {$bottom + $k * $step}]]
     }
     return $ys
+}
+
+# Give the width of tracks at these heights, narrowed to keep 0.2 um between neighbours
+proc draw::track_width_for {ys} {
+    variable track_width
+    set width $track_width
+    for {set k 1} {$k < [llength $ys]} {incr k} {
+        set gap [expr {abs([lindex $ys $k] - [lindex $ys [expr {$k - 1}]])}]
+        set width [expr {min($width, [on_grid [expr {$gap - 0.2}]])}]
+    }
+    return $width
 }
 
 # Output
@@ -493,7 +704,10 @@ proc draw::write {cell} {
     set width [format %.2f [expr {[lindex $bounds 2] - [lindex $bounds 0]}]]
     set height [format %.2f [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
     puts "$cell: cell is $width um wide and $height um high"
+
+    # Write under another name and rename, so that a stopped write leaves no GDS
     file mkdir build/gds
-    gds write build/gds/$cell.gds
+    gds write build/gds/$cell.part.gds
+    file rename -force build/gds/$cell.part.gds build/gds/$cell.gds
     puts "$cell: wrote build/gds/$cell.gds"
 }
