@@ -37,7 +37,7 @@ Both commands create the Python environment in `.venv` on first use. `.ci/run` a
 | `aardvark-sizer crossings BENCH --netlist N` | runs a bench at every process at -40, 27 and 85 C; `--passives` also crosses R and C, both low and both high; give `--netlist` once for each netlist the bench needs |
 | `aardvark-sizer tables` | simulates the gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff and -40, 27 and 85 C into `build/gmid/gmid_CORNER.csv`, which `aardvark_sizer.tables.load` reads for look-ups |
 
-A missing or garbled sizes file stops `netlists` with a one-line error and writes nothing.
+A missing or garbled sizes file stops `netlists` with a one-line error and writes nothing. The layout generators check every field that they read in the same way, and `make layout` prints the generator's one line, writes no GDS and fails.
 
 ## Make targets
 

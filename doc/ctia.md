@@ -81,7 +81,7 @@ When `rst` falls, the channel charge of both devices and their overlap capacitan
 | `in` | the active top plates on metal4, bridged up each column and joined by one metal4 bus in a row gap, which leaves the array past the reset gate to the amplifier's `inn` |
 | dummies | top plate shorted to its own bottom plate, so every dummy sits on `out`, and LVS drops it |
 
-The unit count comes from `sizes/ctia.json`, so halving `Ci` removes whole units from both the netlist and the array. 16 units give a 4 × 4 block in a 6 × 6 array.
+The unit count comes from `sizes/ctia.json`, so halving `Ci` removes whole units from both the netlist and the array. 16 units give a 4 × 4 block in a 6 × 6 array. A MIM unit has no fingers, so the capacitor group's `fingers` must be 1. The netlist renderer and the generator both stop on any other value, since the renderer would multiply it into `m` while the array draws one unit for each count.
 
 ## Layout
 
@@ -89,7 +89,7 @@ The unit count comes from `sizes/ctia.json`, so halving `Ci` removes whole units
 
 Both generators source `layout/draw.tcl`, which holds the drawing helpers that are not about one cell: units and grid, painting, vias, tracks, tap strips, the kit's device generator and the placement and measuring of its devices, rows and the generic routing within devices.
 
-The cell is 174.1 × 92.6 um (16,118 um²). Every port is labelled in the top cell: `in`, `vref` and `out` on metal4, `rst`, `rst_b`, `ibias` and `vdd` on metal2, `vss` on metal1. `signoff run` finds it clean in DRC and in LVS, with all 21 devices and 8 ports matched and the amplifier's 18 devices compared inside it.
+The cell is 175.7 × 92.6 um (16,272 um²). Every port is labelled in the top cell: `in`, `vref` and `out` on metal4, `rst`, `rst_b`, `ibias` and `vdd` on metal2, `vss` on metal1. `signoff run` finds it clean in DRC and in LVS, with all 21 devices and 8 ports matched and the amplifier's 18 devices compared inside it.
 
 In the extracted netlist of the signoff run below, the `in` node holds 13 fF of wiring capacitance to `vss`, about 20 fF to all fixed nets together, and 388 fF to `out` besides `Ci` (design review, DR-21).
 
@@ -110,19 +110,19 @@ In the extracted netlist of the signoff run below, the `in` node holds 13 fF of 
 
 ## Results
 
-The row holds at every corner on the extracted `ctia`, worst 0.052 % of 1.0 V at ff_cold. The figures below come from `signoff run signoff/frontend.toml` (each run's log under `build/signoff/frontend/spec/ctia_transfer/`), with `ctia` extracted with capacitance only, as `signoff/frontend.toml` sets it. Each corner takes its own process, temperature, and R and C levels.
+The row holds at every corner on the extracted `ctia`, worst 0.053 % of 1.0 V at ff_cold. The figures below come from `signoff run signoff/frontend.toml` (each run's log under `build/signoff/frontend/spec/ctia_transfer/`), with `ctia` extracted with capacitance only, as `signoff/frontend.toml` sets it. Each corner takes its own process, temperature, and R and C levels.
 
 | corner | bend (% of 1.0 V) | since release (%) | gain (mV/uA) | k | span (V) | reset step (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.042 | 0.023 | −30.42 | 0.883 | 0.973 | 0.36 |
-| ss_hot | 0.037 | 0.020 | −26.97 | 0.886 | 0.863 | 0.21 |
-| ss_cold | 0.020 | 0.015 | −28.53 | 0.909 | 0.913 | 0.48 |
-| ff_hot | 0.044 | 0.038 | −33.01 | 0.849 | 1.056 | −0.10 |
-| ff_cold | 0.052 | 0.029 | −34.39 | 0.878 | 1.100 | 0.50 |
-| sf | 0.039 | 0.022 | −30.36 | 0.883 | 0.971 | 0.57 |
-| fs | 0.038 | 0.023 | −30.45 | 0.882 | 0.974 | 0.11 |
+| tt | 0.042 | 0.023 | −30.41 | 0.883 | 0.973 | 0.36 |
+| ss_hot | 0.037 | 0.020 | −26.96 | 0.886 | 0.863 | 0.21 |
+| ss_cold | 0.020 | 0.016 | −28.52 | 0.908 | 0.912 | 0.49 |
+| ff_hot | 0.044 | 0.039 | −32.99 | 0.849 | 1.055 | −0.10 |
+| ff_cold | 0.053 | 0.030 | −34.38 | 0.878 | 1.100 | 0.51 |
+| sf | 0.040 | 0.023 | −30.34 | 0.883 | 0.971 | 0.57 |
+| fs | 0.038 | 0.024 | −30.43 | 0.882 | 0.974 | 0.11 |
 
-The tool's bound (see Sizing) covers the bend since the release at every corner. The final outputs also carry the reset level's bend, which the model leaves out, and they lie over the bound at tt, ss_hot, sf and fs by up to 0.009 % of 1.0 V. At ff_hot the bound is 2.4 times the bend. The span is about 6 % under the schematic's, because the extraction adds capacitance between the plates of each unit (design review, DR-21).
+The tool's bound (see Sizing) covers the bend since the release at every corner. The final outputs also carry the reset level's bend, which the model leaves out, and they lie over the bound at tt, ss_hot, sf and fs by up to 0.010 % of 1.0 V. At ff_hot the bound is 2.4 times the bend. The span is about 6 % under the schematic's, because the extraction adds capacitance between the plates of each unit (design review, DR-21).
 
 Wire resistance changes little. The same signoff run with `parasitics = "rc"` for `ctia` (12,338 wiring resistors, about 12 minutes for each corner's run) gave bends of 0.042 %, 0.039 %, 0.026 %, 0.048 %, 0.049 %, 0.039 % and 0.041 % in the order of the table, at most 0.006 % of 1.0 V from the figures above (ss_cold). CI therefore extracts `ctia` with capacitance only. `ota` keeps its wire resistance for its own benches.
 
@@ -134,7 +134,7 @@ The two res_xhigh_po devices in the testbench are the bolometer and the blind re
 
 ## Crossings
 
-`aardvark-sizer crossings benches/ctia_transfer.sp --passives` runs the bench at every process at −40, 27 and 85 °C, each with R and C nominal, both low and both high, 45 runs that take in the seven corners. Slow transistors cold with low R and C (ss_cold_rc_low) and fast transistors hot with high R and C (ff_hot_rc_high) are the crossings of passives against transistors that the corners leave out. It was run once on the extracted netlist of the signoff run above and once on the schematic:
+`aardvark-sizer crossings benches/ctia_transfer.sp --passives` runs the bench at every process at −40, 27 and 85 °C, each with R and C nominal, both low and both high, 45 runs that take in the seven corners. Slow transistors cold with low R and C (ss_cold_rc_low) and fast transistors hot with high R and C (ff_hot_rc_high) are the crossings of passives against transistors that the corners leave out. It was run once on the extracted netlist of a signoff run before the amplifier's loads were interdigitated, whose worst corner was 0.052 % at ff_cold, and once on the schematic:
 
 ```
 aardvark-sizer crossings benches/ctia_transfer.sp --passives --netlist build/signoff/frontend/netlists/ctia.spice
@@ -154,7 +154,7 @@ aardvark-sizer crossings benches/ctia_transfer.sp --passives --netlist build/cel
 | ss_cold_rc_low | 0.022 | 1.123 | 0.026 | 1.198 |
 | ff_hot_rc_high | 0.024 | 0.858 | 0.025 | 0.904 |
 
-No crossing misses the row and none stops the integrator. The worst crossing is ss at 27 °C with low R and C, 0.064 % against 0.052 % at the worst corner. Low R and C together give the widest span, because the same current meets the smallest `Ci`, and the lowest k, because R/2 is smallest. At ss_cold_rc_low the schematic's output reaches 0.30 V to 1.50 V, a little past the swing of 0.33 V to 1.47 V, and still bends by only 0.026 %.
+No crossing misses the row and none stops the integrator. The worst crossing is ss at 27 °C with low R and C, 0.064 % against 0.052 % at the worst corner of that run. Low R and C together give the widest span, because the same current meets the smallest `Ci`, and the lowest k, because R/2 is smallest. At ss_cold_rc_low the schematic's output reaches 0.30 V to 1.50 V, a little past the swing of 0.33 V to 1.47 V, and still bends by only 0.026 %.
 
 ## Known limits
 

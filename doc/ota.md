@@ -176,28 +176,81 @@ The hand sizing of the first release is kept as a test case in `tests/cases/ota_
 | cascode branch current | 20 uA | 30 uA |
 | supply current | 106 uA | 257 uA |
 | gate area | 1200 um² | 1830 um² |
-| cell | 60.3 × 59.3 um (3574 um²) | 63.5 × 69.4 um (4405 um²) |
+| cell | 60.3 × 59.3 um (3574 um²) | 65.2 × 69.4 um (4521 um²) |
 | DC gain | 75.9 dB | 80.9 dB |
 | input noise | 27.3 uV rms | 14.6 uV rms |
-| loop gain at 1 MHz in `ota_loop` (8 pF, 10 kΩ) | 5.0 dB | 17.1 dB |
-| k at 1 MHz in `ota_loop` | 0.64 | 0.88 |
+| loop gain at 1 MHz in `ota_loop` (8 pF, 10 kΩ) | 5.0 dB | 16.7 dB |
+| k at 1 MHz in `ota_loop` | 0.64 | 0.87 |
 | integrator bend, 8 pF and 10 kΩ, schematic | 0.143 % | 0.0165 % |
-| phase margin in `ota_loop` | 112° | 65° |
-| offset σ over 40 samples | 1.09 mV | 0.68 mV |
+| phase margin in `ota_loop` | 112° | 71° |
+| offset σ over 40 samples | 1.09 mV | 0.60 mV |
 
 ## Layout
 
-`layout/ota.tcl` draws the cell from `sizes/ota.json` with the kit's device generators, so a new sizing changes the layout and the schematic together. Run it with `make layout`, which writes `build/gds/ota.gds`. The cell is 63.5 um wide and 69.4 um high (4405 um²), with 749 fF of extracted wiring capacitance.
+`layout/ota.tcl` draws the cell from `sizes/ota.json` with the kit's device generators, so a new sizing changes the layout and the schematic together. Run it with `make layout`, which writes `build/gds/ota.gds`. The cell is 65.2 um wide and 69.4 um high (4521 um²), with 780 fF of extracted wiring capacitance (`signoff run signoff/frontend.toml`).
 
-The rows are, from the bottom: the tail, split in two halves either side of the bias diode and its copies; the input pair; the NMOS mirror row (sink, cascode, cascode bias diode, cascode, sink); and one n-well that holds the PMOS cascode row and the source row. The input pair is drawn as four segments in the order plus, minus, minus, plus, with a dummy at each end whose gate, drain, source and body are tied to `vss`, inside a closed p-tap guard ring. The left and right halves of every row mirror each other about the centre line, and so do the metal3 columns that carry `fold_left`, `fold_right`, `mirror`, `out` and `tail`.
+The rows are, from the bottom: the tail, split in two halves either side of the bias diode and its copies; the input pair; the NMOS mirror row (cascode bias diode, NMOS cascodes, mirror sinks); and one n-well that holds the PMOS cascode row, with its bias diode at the right end, and the source row. The input pair is drawn as four segments in the order plus, minus, minus, plus, with a dummy at each end whose gate, drain, source and body are tied to `vss`, inside a closed p-tap guard ring.
 
-The metal2 join of the two `inp` segments runs over the `inn` gate bar and jogs over the upper guard ring rail in the middle. There `inn` rises through a via stack to a metal3 pad, which is the only place where the level above can reach it. A cell that places the amplifier connects to `inn` with a via3 on that pad, to `out` with a via3 on the metal3 column over the `out` track's via2, and to `inp` through a via2 anywhere else on the join.
+### Matched loads
 
-A wide tail or source row is split into sub-rows, each with a left and a right device, and the generator picks the number of sub-rows that gives the least cell area. For the tool's sizing the source row is two sub-rows: the lower one holds 13 fingers a side and both bias sources, the upper one 17 fingers a side. Extra source sub-rows go above the first, each with its own n-tap strip, and extra tail sub-rows go below it with a p-tap strip between them. The vss rails reach at least as far as the guard ring, and the ring's sides stop at the rails, so the ring stays closed at any row width.
+The loads are placed like the input pair, so that a linear gradient along a row cancels in them as it does in the pair. Each matched pair (`source_left` and `source_right`, `cascode_p_left` and `cascode_p_right`, `cascode_n_left` and `cascode_n_right`, `sink_left` and `sink_right`) is split into segments that alternate between its two devices, with a one-finger dummy of the same width and length at each end. With n fingers a side in a row, A the device on the outside and B the other, the segments are:
 
-The n-well has four tap strips, because Magic's full rules require every p-diffusion within 15 um of an n-tap (LU.3), which the KLayout deck does not check. Magic exits with status 0 even when the script stops with an error, so the generator deletes `build/gds/ota.gds` first, and `make layout` fails when no new file is written.
+| n | segments | centroids of A and B |
+|---|---|---|
+| even, 2k | A(k) B(k) B(k) A(k) | both on the middle |
+| odd, 2k + 1 | A(k) B(k) A(1) B(k + 1) A(k) | one finger pitch plus one segment gap, over n, apart |
 
-The generator also draws the hand sizing unchanged (60.3 × 59.3 um, 517 fF) and five variants of the tool's sizing (pair of 16 to 28 fingers, 8 to 12 source units of 2 to 5 fingers, tail of 14 to 19 units of 1 to 3 fingers), each clean in DRC, LVS and extraction. It stops with an error where a finger is too narrow for its routing tracks (about 1.8 um, 2.4 um for the input pair).
+An odd count cannot be split symmetrically in one row, so the single middle finger leaves the smallest offset that one row allows. The segments right of the middle are mirrored. Where the source row is split into sub-rows, each odd sub-row takes the opposite order to the odd one before it, so an even total cancels over the sub-rows. The generator prints how far apart the two centroids of every load lie. For the tool's sizing they are:
+
+| load | fingers a side | apart, interdigitated (um) | apart, halves mirrored (um) |
+|---|---|---|---|
+| folding sources | 36, as 16 and 20 in two sub-rows | 0 | 29.1 |
+| PMOS cascodes | 9 | 0.27 | 16.2 |
+| NMOS cascodes | 6 | 0 | 13.8 |
+| mirror sinks | 3 | 0.73 | 27.2 |
+
+The last column is the layout before the loads were interdigitated, whose left and right halves mirrored each other about the centre line. The 40 mismatch samples of `ota_offset` carry no gradient, so they cannot show this difference.
+
+The gate, drain and source of every dummy are tied to the rail beside it (`vss` in the mirror row, `vdd` in the n-well), so LVS drops them. A gate bar that runs past a dummy, to the next device or out to its bias lane, leaves metal1 0.2 um short of the dummy and crosses it on metal2.
+
+Each pair's two or four nets run on metal2 tracks across the whole pair: two in every source sub-row, and four in the PMOS cascode row and in the mirror row, where the sinks' tracks run on into the NMOS cascodes. In the four-track rows the tracks of the folding nodes or of the sinks lie between `mirror` and `out`, which would couple side by side. The output side takes the outer segments of each cascode pair, so that its tracks are the long ones, and where a segment of even finger count has one strip more of one kind than of the other, that strip goes to a rail, to a folding or sink node or to `out`, never to `mirror`. `mirror` therefore carries the same wiring and drain area as in the mirrored layout, and the folding nodes a little less drain area and 4 fF to 6 fF more wiring. The metal3 columns of `fold_left` and `fold_right`, and those of `mirror` and `out`, stand 3 um apart where they can, since at the least pitch they couple several fF.
+
+### Level above
+
+The metal2 join of the two `inp` segments runs over the `inn` gate bar and jogs over the upper guard ring rail in the middle. There `inn` rises through a via stack to a metal3 pad, which is the only place where the level above can reach it. A cell that places the amplifier connects to `inn` with a via3 on that pad, to `out` with a via3 on the metal3 column over the `out` track's via2, and to `inp` through a via2 anywhere on the left half of the join. The metal3 columns keep clear of the `inn` pad and of the left half of the join, and the folding nodes' columns cross the right half.
+
+### Sub-rows and taps
+
+A wide tail or source row is split into sub-rows, and the generator picks the number of sub-rows that gives the least cell area. Each tail sub-row holds a left and a right half of the tail, and each source sub-row an interdigitated pair of folding sources. For the tool's sizing the source row is two sub-rows: the lower one holds 16 fingers a side and both bias sources, the upper one 20 fingers a side. Extra source sub-rows go above the first, each with its own n-tap strip, and extra tail sub-rows go below it with a p-tap strip between them. The vss rails reach at least as far as the guard ring, and the ring's sides stop at the rails, so the ring stays closed at any row width.
+
+The n-well has four tap strips, because Magic's full rules require every p-diffusion within 15 um of an n-tap (LU.3), which the KLayout deck does not check. Its metal2 straps stand 0.7 um outside the rows, which leaves room for a gate bar's via between a strap and a row's outer dummy.
+
+### Sizes the generator draws
+
+The generator checks every count, finger count and width that it reads before it draws anything:
+
+- every device that it draws has a group and a count, the count and the group's `fingers` are whole numbers of 1 or more, the group's model is the one of its row, and `w` and `l` are at least the kit generator's 0.42 um and 0.15 um;
+- the tail has 2 fingers or more, one half on each side of the bias diode;
+- `input_plus` and `input_minus` have the same group and count, with an even number of fingers;
+- the right device of each matched load has the group and count of the left one;
+- every finger is wide enough for the metal2 tracks across it.
+
+| devices | tracks | least `w` (um) |
+|---|---|---|
+| `tail`, `bias_diode`, `bias_sink_p`, `bias_sink_c` | 1 | 1.0 |
+| `input_plus`, `input_minus` | 3 | 2.0 |
+| `source_left`, `source_right`, `bias_source_n` | 2 | 1.5 |
+| `cascode_p_*`, `cascode_n_*`, `sink_*` | 4 | 2.5 |
+
+Tracks are 0.4 um wide, and narrow to 0.3 um where they lie less than 0.6 um apart. A field that fails stops the generator with one line that names it and the reason, for example:
+
+```
+ota: error: sizes/ota.json devices.tail.count = 1: the tail is drawn in two halves either side of the bias diode, so it needs 2 fingers or more
+```
+
+Magic exits with status 0 when its script stops with an error, so the generator runs the rest of its script inside a catch and exits with status 1 itself. `make layout` then prints the line and fails, and no GDS is left. Any other error in the generator stops it the same way, with Tcl's message on the line. `tests/test_layout.py` checks these stops and draws one sizing at every width limit.
+
+The generator also draws the hand sizing (67.5 × 59.3 um, 561 fF) and five variants of the tool's sizing, each clean in DRC, LVS and extraction: the pair at 16 and 28 fingers, 8 to 12 source units of 2 to 5 fingers with totals of 16 to 50 a side (33 among them), a tail of 3 to 19 units of 1 or 2 fingers in one or two sub-rows, PMOS cascodes of 1 and 10 fingers, NMOS cascodes of 3 and sinks of 1, and every finger at the least width of the table above. Each was run as `sizes/ota.json` in a copy of the project, with `make netlists layout` and `signoff run signoff/frontend.toml --only drc,lvs,pex`. A load of one finger a side leaves its centroids one finger pitch and one segment gap apart (2.2 um to 2.4 um), and 33 source fingers a side leave 0.07 um.
 
 ## Results
 
@@ -207,17 +260,19 @@ Both rows of the specification hold at every corner with margin on the extracted
 
 | corner | DC gain (dB) | input noise (uV rms) | gain at 0.33 / 0.4 / 1.4 / 1.47 V out (dB) | unity gain, 1 pF (MHz) | loop crossover (MHz) | phase margin (deg) | loop gain at 1 MHz (dB) | k at 1 MHz | supply (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 80.9 | 14.6 | 71 / 78 / 73 / 64 | 146 | 56.9 | 65 | 17.1 | 0.88 | 257 |
-| ss_hot | 80.0 | 16.0 | 62 / 74 / 69 / 57 | 131 | 50.7 | 68 | 16.0 | 0.86 | 259 |
-| ss_cold | 81.3 | 13.4 | 77 / 80 / 75 / 70 | 161 | 63.2 | 63 | 18.1 | 0.89 | 251 |
-| ff_hot | 79.9 | 16.0 | 63 / 75 / 69 / 57 | 134 | 51.9 | 68 | 16.1 | 0.87 | 260 |
-| ff_cold | 81.2 | 13.4 | 77 / 80 / 75 / 71 | 165 | 64.7 | 63 | 18.2 | 0.89 | 253 |
-| sf | 81.1 | 14.5 | 72 / 78 / 73 / 64 | 144 | 56.8 | 64 | 17.1 | 0.88 | 256 |
-| fs | 80.6 | 14.8 | 71 / 78 / 72 / 64 | 147 | 56.9 | 66 | 17.0 | 0.88 | 257 |
+| tt | 80.9 | 14.6 | 71 / 78 / 73 / 64 | 145 | 54.7 | 71 | 16.7 | 0.87 | 257 |
+| ss_hot | 80.0 | 16.0 | 62 / 74 / 69 / 57 | 130 | 48.8 | 73 | 15.7 | 0.86 | 259 |
+| ss_cold | 81.4 | 13.4 | 77 / 80 / 75 / 70 | 160 | 60.7 | 69 | 17.7 | 0.89 | 251 |
+| ff_hot | 79.9 | 15.9 | 63 / 75 / 69 / 57 | 133 | 49.9 | 74 | 15.8 | 0.86 | 260 |
+| ff_cold | 81.3 | 13.3 | 77 / 80 / 75 / 71 | 164 | 62.1 | 69 | 17.8 | 0.89 | 252 |
+| sf | 81.1 | 14.5 | 72 / 78 / 73 / 65 | 143 | 54.6 | 70 | 16.7 | 0.87 | 256 |
+| fs | 80.7 | 14.8 | 71 / 78 / 72 / 64 | 146 | 54.7 | 72 | 16.7 | 0.87 | 257 |
 
-The specification rows are 60 dB and 60 uV rms, and the sizer's targets were 70 dB and 40 uV rms. The least phase margin is 62.6° at ff_cold.
+The specification rows are 60 dB and 60 uV rms, and the sizer's targets were 70 dB and 40 uV rms. The least phase margin is 68.7° at ss_cold.
 
-`ota_offset` connects the amplifier as a unity-gain follower and prints its input offset. The project's stretch row `amplifier_offset_mismatch` runs it on 40 fixed-seed mismatch samples at tt and bounds three sigma at 6 mV. The samples give a mean of −0.17 mV and a sigma of 0.68 mV, from −1.55 mV to +1.89 mV. The integrator's headroom sum takes the row's bound times 2/R as a current.
+Note that `ota_loop` holds the output's DC level only through `rhold`, 1 GΩ against the 5 kΩ of the pixel node, so the output rests wherever the amplifier's systematic offset times its gain puts it, and the crossover and the margin follow that level. On the layout with mirrored loads the same run gave 62.6° to 68.4°. `ota_ac`, which holds the output at `vref`, moved by at most 0.1 dB of DC gain and 4 MHz of unity gain between the two layouts, so the higher margin comes from where the output rests in `ota_loop`, not from the amplifier.
+
+`ota_offset` connects the amplifier as a unity-gain follower and prints its input offset. The project's stretch row `amplifier_offset_mismatch` runs it on 40 fixed-seed mismatch samples at tt and bounds three sigma at 6 mV. The samples give a mean of −0.19 mV and a sigma of 0.60 mV, from −1.39 mV to +0.94 mV. The integrator's headroom sum takes the row's bound times 2/R as a current.
 
 ## Crossings
 
@@ -227,10 +282,10 @@ The specification rows are 60 dB and 60 uV rms, and the sizer's targets were 70 
 |---|---|---|---|
 | DC gain | 79.7 dB | fs_hot | 79.9 dB (ff_hot) |
 | gain at 0.33 V out | 62.2 dB | ss_hot | 62.2 dB (ss_hot) |
-| gain at 1.47 V out | 56.7 dB | fs_hot | 56.8 dB (ss_hot) |
-| phase margin in `ota_loop` | 61.3° | sf_cold | 62.6° (ff_cold) |
+| gain at 1.47 V out | 56.6 dB | fs_hot | 56.8 dB (ss_hot) |
+| phase margin in `ota_loop` | 67.7° | sf_cold | 68.7° (ss_cold) |
 
-No crossing misses a row, and none is worse than the corners by more than 1.3° or 0.2 dB.
+No crossing misses a row, and none is worse than the corners by more than 0.9° or 0.2 dB. The phase margins carry the caveat of Results on where the output rests.
 
 ## Known limits
 
@@ -238,4 +293,4 @@ The gain falls at the ends of the swing, to 57 dB at 1.47 V and 62 dB at 0.33 V 
 
 The amplifier draws 2.4 times the current of the hand sizing, which widens the miss of the supply stretch row (design review, DR-16).
 
-The phase margin in `ota_loop` is 62.6° at ff_cold and 61.3° at the sf_cold crossing, close to the stretch row of 60°. The loop crosses over near 60 MHz, where the folding nodes and the mirror add their phase.
+The margin that `ota_loop` reads moves with the output's resting level (see Results). On the layout with mirrored loads it read 62.6° at ff_cold and 61.3° at the sf_cold crossing, close to the stretch row of 60°. The loop crosses over near 60 MHz, where the folding nodes and the mirror add their phase.
