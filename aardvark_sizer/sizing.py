@@ -111,8 +111,8 @@ class Tables:
 
 
 def _clip(vds):
-    """VDS within the tables' grid of 0.1 V to 1.2 V."""
-    return min(max(vds, 0.1), 1.2)
+    """VDS within the tables' grid."""
+    return min(max(vds, tables.DRAIN_VOLTAGES[0]), tables.DRAIN_VOLTAGES[-1])
 
 
 def _scaled(found, width_um):

@@ -4,11 +4,11 @@ import re
 import subprocess
 import threading
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 from spicelib import RawRead
 
@@ -18,7 +18,8 @@ DEVICES = ("nfet_01v8", "pfet_01v8")
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 85)
 LENGTHS = (0.15, 0.25, 0.5, 1, 2, 4)
-DRAIN_VOLTAGES = (0.1, 0.15, 0.2, 0.3, 0.6, 0.9, 1.2)
+# dense near saturation, where the sources, sinks and cascodes sit, and up to the pair's 1.5 V
+DRAIN_VOLTAGES = (0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 0.9, 1.2, 1.5)
 WIDTH = 5
 GATE_MAX = 1.8
 GATE_STEPS = 90
@@ -29,7 +30,7 @@ TIMEOUT = 900
 MIN_LENGTH = 0.15
 MAX_LENGTH = 100
 MAX_LENGTHS = 12
-MAX_DRAIN_VOLTAGES = 12
+MAX_DRAIN_VOLTAGES = 16
 MAX_TEMPERATURES = 6
 TEMPERATURE_RANGE = (-55, 150)
 GATE_STEP_RANGE = (2, 180)
@@ -137,6 +138,8 @@ def deck(corner, grid, library):
         summed = f"sum{tag}"
 
     # save the parameters and the noise contributions
+    # The dc plot is written whole, because a write that names every parameter passes
+    # ngspice's limit on the arguments of one command.
     lines += [".control", "set filetype=binary", "set appendwrite", "save all"]
     for device_index, _, _, name in grid.instances():
         lines.append("save " + " ".join(f"@{model_name(device_index, name)}[{key}]" for key in PARAMETERS))
@@ -149,7 +152,7 @@ def deck(corner, grid, library):
         lines += [
             f"option temp={temperature:g}",
             f"dc vgn 0 {GATE_MAX:g} {step:.9g}",
-            "write dc.raw " + " ".join(dc_vectors(grid)),
+            "write dc.raw",
             f"echo progress {temperature:g} C dc sweep done",
             f"foreach vgs {gates}",
             "  alter vgn dc = $vgs",
@@ -397,6 +400,8 @@ class Table:
     corner: str
     grid: Grid
     values: np.ndarray
+    # drain-voltage curves of each device, temperature and length, built on first use
+    drain_curves: dict = field(default_factory=dict, compare=False, repr=False)
 
     def index(self, device, temperature):
         if device not in DEVICES:
@@ -420,28 +425,51 @@ class Table:
         return dict(zip(QUANTITIES, row))
 
     def curves(self, device, temperature, length, vds):
-        """Every quantity against the gate sweep at one length and drain voltage, interpolated in log L and VDS."""
-        device_index, temperature_index = self.index(device, temperature)
-        data = self.values[device_index, temperature_index]
-        positive = np.all(data > 0, axis=(0, 1, 2))
-        data = np.where(positive, np.log(np.where(data > 0, data, 1)), data)
+        """Every quantity against the gate sweep at one length and drain voltage.
 
-        # interpolate over axes of two or more values
-        axes = []
-        coordinates = []
+        Positive quantities are interpolated as logarithms, linearly in log L and by a monotone
+        cubic in VDS. gds falls by decades just above saturation, where a straight line between
+        coarse drain steps read it up to 30 % high.
+        """
+        device_index, temperature_index = self.index(device, temperature)
+
+        # check both coordinates against the grid
         for name, unit, grid_values, value in (("L", "um", self.grid.lengths, length), ("VDS", "V", self.grid.drain_voltages, vds)):
             low, high = grid_values[0], grid_values[-1]
             if not low - 1e-9 <= value <= high + 1e-9:
                 raise TableError(f"{name} = {value:g} {unit} is outside the table's {low:g} to {high:g} {unit} for {device} at {self.corner}")
-            if len(grid_values) == 1:
-                data = np.take(data, 0, axis=len(axes))
-                continue
-            axis = np.log(grid_values) if name == "L" else np.array(grid_values)
-            axes.append(axis)
-            coordinates.append(min(max(np.log(value) if name == "L" else value, axis[0]), axis[-1]))
-        if axes:
-            data = RegularGridInterpolator(tuple(axes), data)(np.array([coordinates]))[0]
+
+        # weigh the two lengths around L, linear in log L
+        lengths = np.log(self.grid.lengths)
+        place = min(max(np.log(length), lengths[0]), lengths[-1])
+        upper = int(min(max(np.searchsorted(lengths, place), 1), len(lengths) - 1)) if len(lengths) > 1 else 0
+        lower = max(upper - 1, 0)
+        weight = (place - lengths[lower]) / (lengths[upper] - lengths[lower]) if upper != lower else 0.0
+
+        # interpolate the drain voltage of each length, monotone between grid values
+        drains = self.grid.drain_voltages
+        place = min(max(vds, drains[0]), drains[-1])
+        found = []
+        for length_index in (lower, upper):
+            curve, positive = self.drain_curve(device_index, temperature_index, length_index)
+            found.append(curve(place))
+        data = (1 - weight) * found[0] + weight * found[1]
         return data, positive
+
+    def drain_curve(self, device_index, temperature_index, length_index):
+        """Every quantity of one length as a function of VDS, and which quantities are logarithms."""
+        key = (device_index, temperature_index, length_index)
+        if key not in self.drain_curves:
+            data = self.values[device_index, temperature_index]
+            positive = np.all(data > 0, axis=(0, 1, 2))
+            data = np.where(positive, np.log(np.where(data > 0, data, 1)), data)[length_index]
+            if len(self.grid.drain_voltages) > 1:
+                curve = PchipInterpolator(np.array(self.grid.drain_voltages), data, axis=0)
+            else:
+                def curve(_, single=data[0]):
+                    return single
+            self.drain_curves[key] = (curve, positive)
+        return self.drain_curves[key]
 
     def look_up(self, device, temperature, length, vds, gm_id):
         """VGS and every quantity per um of width where gm/ID meets the target.
@@ -472,9 +500,9 @@ class Table:
         curve = PchipInterpolator(gates, ratio)
         vgs = brentq(lambda gate: curve(gate) - gm_id, gates[bracket], gates[bracket + 1], xtol=1e-9)
         found = {"vgs": float(vgs), "gm_id": float(gm_id)}
+        values = PchipInterpolator(gates, data, axis=0)(vgs)
         for index, quantity in enumerate(QUANTITIES):
-            value = float(PchipInterpolator(gates, data[:, index])(vgs))
-            found[quantity] = float(np.exp(value)) if positive[index] else value
+            found[quantity] = float(np.exp(values[index])) if positive[index] else float(values[index])
         found["gm"] = gm_id * found["id"]
         for quantity in SCALED:
             found[quantity] /= self.grid.width
@@ -488,9 +516,9 @@ class Table:
         if not gates[0] <= vgs <= gates[-1]:
             raise TableError(f"VGS {vgs:g} V is outside the table's {gates[0]:g} to {gates[-1]:g} V")
         found = {"vgs": float(vgs)}
+        values = PchipInterpolator(gates, data, axis=0)(vgs)
         for index, quantity in enumerate(QUANTITIES):
-            value = float(PchipInterpolator(gates, data[:, index])(vgs))
-            found[quantity] = float(np.exp(value)) if positive[index] else value
+            found[quantity] = float(np.exp(values[index])) if positive[index] else float(values[index])
         for quantity in SCALED:
             found[quantity] /= self.grid.width
         found["gm_id"] = found["gm"] / found["id"]

@@ -484,10 +484,15 @@ def test_lengths_past_limits_fail(lengths):
         tables.make_grid(lengths=lengths)
 
 
-@pytest.mark.parametrize("drain_voltages", [[0], [1.81], [0.1 * (index + 1) for index in range(13)]])
+@pytest.mark.parametrize("drain_voltages", [[0], [1.81], [0.1 * (index + 1) for index in range(17)]])
 def test_drain_voltages_past_limits_fail(drain_voltages):
     with pytest.raises(tables.TableError):
         tables.make_grid(drain_voltages=drain_voltages)
+
+
+def test_sixteen_drain_voltages_are_taken():
+    grid = tables.make_grid(drain_voltages=[0.1 * (index + 1) for index in range(16)])
+    assert len(grid.drain_voltages) == 16
 
 
 @pytest.mark.parametrize("temperatures", [[-56], [151], list(range(7))])
@@ -788,3 +793,51 @@ def test_budget_slope_factor_is_at_most_the_n_of_the_tables(case):
     slope_factor = budget.Channel().slope_factor
     print(f"budget n {slope_factor:g}, least n of the table {min(slopes):.4f}")
     assert slope_factor <= min(slopes)
+
+
+# look-up between the drain steps of the built tables
+
+BUILT = ROOT / "build/gmid"
+OFF_GRID_VDS = (0.1625, 0.45, 0.8)
+OFF_GRID_LENGTH = {NFET: 2, PFET: 1}
+
+
+def operating_points(folder, corner, points):
+    """gds and gm of each (device, VGS, VDS) in one deck at one corner, devices of the table's width."""
+    lines = [f"* off-grid points at {corner}", f".lib {spice.models()} {corner}", ".temp 27"]
+    for index, (device, vgs, vds) in enumerate(points):
+        sign = 1 if device == NFET else -1
+        lines += [
+            f"vg{index} g{index} 0 {sign * vgs:.6f}",
+            f"vd{index} d{index} 0 {sign * vds:.6f}",
+            f"x{index} d{index} g{index} 0 0 sky130_fd_pr__{device} w={tables.WIDTH} l={OFF_GRID_LENGTH[device]}",
+        ]
+    lines += [".control", "op"]
+    for index, (device, _, _) in enumerate(points):
+        lines.append(f"let gds{index} = @m.x{index}.msky130_fd_pr__{device}[gds]")
+        lines.append(f"let gm{index} = @m.x{index}.msky130_fd_pr__{device}[gm]")
+        lines.append(f"print gds{index} gm{index}")
+    lines += [".endc", ".end"]
+    found = spice.figures(spice.run("\n".join(lines) + "\n", folder, "points"))
+    return [(found[f"gds{index}"], found[f"gm{index}"]) for index in range(len(points))]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_look_up_between_drain_steps_matches_an_operating_point(corner, tmp_path):
+    # Off-grid drain voltages where the sources, sinks, cascodes and the old 0.3 to 0.6 V gap lie.
+    # A straight line in log gds between the drain steps of the first tables read gds 5 to 30 % high here.
+    assert (BUILT / f"gmid_{corner}.csv").is_file(), "run aardvark-sizer tables first"
+    table = tables.load(BUILT, corner)
+    points, looked = [], []
+    for device in (NFET, PFET):
+        for vds in OFF_GRID_VDS:
+            assert min(abs(vds - grid) for grid in table.grid.drain_voltages) > 0.01
+            found = table.look_up(device, 27, OFF_GRID_LENGTH[device], vds, 12)
+            points.append((device, found["vgs"], vds))
+            looked.append(found)
+    print(f"simulating {len(points)} operating points at {corner}")
+    simulated = operating_points(tmp_path, corner, points)
+    for (device, vgs, vds), found, (gds, gm) in zip(points, looked, simulated):
+        print(f"{corner} {device} VDS {vds:g} V VGS {vgs:.4f} V: gds table {found['gds'] * tables.WIDTH:.4g} op {gds:.4g}, gm table {found['gm'] * tables.WIDTH:.4g} op {gm:.4g}")
+        assert found["gds"] * tables.WIDTH == pytest.approx(gds, rel=0.05), f"gds of {device} at {vds:g} V"
+        assert found["gm"] * tables.WIDTH == pytest.approx(gm, rel=0.02), f"gm of {device} at {vds:g} V"

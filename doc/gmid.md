@@ -11,10 +11,10 @@ Every table is simulated on single devices 5 um wide with source and bulk at gro
 | device | nfet_01v8, pfet_01v8 |
 | temperature | -40, 27, 85 C |
 | length | 0.15, 0.25, 0.5, 1, 2, 4 um |
-| drain voltage | 0.1, 0.15, 0.2, 0.3, 0.6, 0.9, 1.2 V |
+| drain voltage | 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 0.9, 1.2, 1.5 V |
 | gate voltage | 0 to 1.8 V in 90 steps of 20 mV |
 
-This makes 16380 rows per corner. Each row holds these columns:
+This makes 42588 rows per corner. The drain steps are dense from 0.1 V to 0.3 V, where the folding sources, mirror sinks and tail of `ota` sit and their output conductance falls by a decade, and the grid reaches 1.5 V, the drain voltage of the input pair. Each row holds these columns:
 
 | column | unit | contents |
 |---|---|---|
@@ -49,9 +49,9 @@ The nfet_01v8 scales to within 5 %, but the pfet_01v8 does not. Size a pfet_01v8
 
 ## How the tables are built
 
-Each corner is one ngspice deck that loads the kit's models once (`.lib sky130.lib.spice CORNER`) and holds every device, length and drain voltage at once, 84 instances with the default grid. The nfet gates share one source swept from 0 to 1.8 V, and the pfet gates follow it inverted, with the pfet drains held below ground. The temperatures are stepped inside the run with `option temp=`, so the models are not loaded again.
+Each corner is one ngspice deck that loads the kit's models once (`.lib sky130.lib.spice CORNER`) and holds every device, length and drain voltage at once, 156 instances with the default grid. The nfet gates share one source swept from 0 to 1.8 V, and the pfet gates follow it inverted, with the pfet drains held below ground. The temperatures are stepped inside the run with `option temp=`, so the models are not loaded again.
 
-At each temperature the deck runs one DC sweep for the parameters and then, at each of the 91 gate voltages, a one-point noise analysis at 1 kHz. Every drain is held by a voltage source, and the drain currents are summed into one output through 1 Ω current-controlled voltage sources, so each device's `onoise` contribution is its short-circuit drain noise current. The thermal part (`id`) and the flicker part (`1overf`) are squared into A²/Hz. The plots are destroyed after each write, because they pile up and slow every later noise run.
+At each temperature the deck runs one DC sweep for the parameters and then, at each of the 91 gate voltages, a one-point noise analysis at 1 kHz. Every drain is held by a voltage source, and the drain currents are summed into one output through 1 Ω current-controlled voltage sources, so each device's `onoise` contribution is its short-circuit drain noise current. The thermal part (`id`) and the flicker part (`1overf`) are squared into A²/Hz. The plots are destroyed after each write, because they pile up and slow every later noise run. The DC plot is saved with `save all` and written whole, because a `write` that names every parameter of 156 instances passes ngspice's limit on the arguments of one command (`write: too many args`).
 
 ngspice writes binary rawfiles with `appendwrite`, `dc.raw` with one plot per temperature and `noise.raw` with one plot per temperature and gate voltage. The tool reads them with spicelib, checks that every plot and vector is present, has the swept number of points and is finite, and checks the order of the gate voltages and temperatures. It also fails when two temperatures give the same currents, which would mean that `option temp` took no effect.
 
@@ -71,7 +71,7 @@ The three corners run at once, one ngspice each, and each reports its progress. 
 |---|---|---|
 | `--corners` | `tt ss ff` | kit section names, each once |
 | `--lengths` | `0.15 0.25 0.5 1 2 4` | 1 to 12 values, 0.15 to 100 um |
-| `--vds` | `0.1 0.3 0.6 0.9 1.2` | 1 to 12 values, 1 mV to 1.8 V |
+| `--vds` | `0.1 0.125 0.15 0.175 0.2 0.25 0.3 0.4 0.5 0.7 0.9 1.2 1.5` | 1 to 16 values, 1 mV to 1.8 V |
 | `--temperatures` | `-40 27 85` | 1 to 6 values, -55 to 150 C |
 | `--gate-steps` | `90` | 2 to 180 |
 | `--output` | `build/gmid` | |
@@ -101,9 +101,26 @@ width = 20e-6 / pair["id"]
 
 Here the table gives VGS = 0.557 V and 0.145 uA/um, so 20 uA needs a width of about 138 um. `look_up` returns a dict with `vgs`, `gm_id` and every column from `id` to `sid_flicker`. The currents, conductances, capacitances and noise densities are per um of width, and `gm` is the target gm/ID times `id`.
 
-The temperature must be one of the table's. Length and drain voltage may lie anywhere inside the grid and are interpolated, the length on a log scale, and every quantity that is positive throughout is interpolated as its logarithm. Along the gate sweep the look-up uses a monotone cubic (PCHIP) through the points. The gm/ID target must lie between the peak of gm/ID and the least gm/ID above the peak. The pfet_01v8 has a hump in gm/ID in moderate inversion at some lengths and temperatures, so a target can be met more than once, and the look-up then takes the crossing at the highest VGS.
+The temperature must be one of the table's. Length and drain voltage may lie anywhere inside the grid and are interpolated, and every quantity that is positive throughout is interpolated as its logarithm. The length is interpolated linearly on a log scale, and the drain voltage by a monotone cubic (PCHIP) through the drain steps of each length. Along the gate sweep the look-up uses a monotone cubic (PCHIP) through the points. The gm/ID target must lie between the peak of gm/ID and the least gm/ID above the peak. The pfet_01v8 has a hump in gm/ID in moderate inversion at some lengths and temperatures, so a target can be met more than once, and the look-up then takes the crossing at the highest VGS.
 
 `table.at_current(device, temperature, length, vds, id_per_um)` finds the VGS where the current per um of width meets a target and returns the same dict, and `table.at_gate(device, temperature, length, vds, vgs)` returns it at a given VGS. The sizer uses them for mirror copies, which run at the diode's VGS and their own VDS, and for devices whose current is fixed. The drain voltages of 0.15 V and 0.2 V were added for the folding sources and mirror sinks of `ota`, which sit there at the ends of the swing. With only 0.1 V and 0.3 V in the grid, the output conductance at 0.17 V came out 2.4 times too high.
+
+### Between drain steps
+
+The output conductance falls steeply just above saturation, so it is the quantity that suffers most between drain steps. With the earlier seven steps (0.1, 0.15, 0.2, 0.3, 0.6, 0.9 and 1.2 V) and a straight line in log gds between them, gds read 5 to 32 % high in the 0.3 V to 0.6 V gap, while gm and gm/ID stayed within 1.6 %. The drain steps and the cubic were chosen from one DC sweep of the drain from 0.1 V to 1.5 V in 5 mV steps, on 32 devices (both types, L = 0.5, 1, 2 and 4 um, gm/ID of 8 to 20 /V, 5 um wide, at ss), compared with each candidate look-up at 0.12 V to 0.32 V, 0.6 V to 0.8 V and 1.25 V to 1.5 V:
+
+| drain steps | straight line in log gds | cubic in log gds | straight line in ID / gds |
+|---|---|---|---|
+| the earlier seven | 24 % | 30 % | 40 % |
+| the thirteen of the default grid | 6.4 % | 1.7 % | 16 % |
+
+The figures are the worst error of gds over the 32 devices. The cubic through the thirteen steps is used. `test_look_up_between_drain_steps_matches_an_operating_point` in `tests/test_tables.py` looks up both devices at gm/ID = 12 /V at VDS = 0.1625, 0.45 and 0.8 V in the built tables at tt, ss and ff, and compares gds within 5 % and gm within 2 % with a direct ngspice `op` of the same device. In its last run gds agreed within 0.3 % at all 18 points, and gm within 0.03 %.
+
+### The amplifier's DC gain
+
+`aardvark-sizer check ota` reads the DC gain of the sized `ota` from the tables and compares it with `ota_ac` on the schematic. Predicted over simulated gain, in V/V, the ratio was 0.799 at tt, 0.783 at ss and 0.817 at ff with the earlier drain steps, and is 0.870, 0.852 and 0.888 with the default grid (`make check`, after `make tables` with the thirteen steps). The sizing moved by at most 0.04 um of finger width, and no device count changed.
+
+The remaining 1.2 dB is not a look-up error. An `op` of `ota` at tt with the output held at 0.9 V puts the sink node 10 mV higher than the sizer does, and the folding sources (9.34 um fingers) and cascodes read the 5 um table with the width scaling error above. Their gds differ from the table's by −20 % to +16 %, which nearly cancels in the output resistance (6.13 MΩ predicted against 6.29 MΩ). The sizer's formula with the simulated gm, gmb and gds of every device gives 80.2 dB against the simulated 80.8 dB, so about 0.6 dB comes from the formula itself, which leaves out the signal that the mirror side returns through the cascodes.
 
 `table.point(device, temperature, length, vds, vgs)` returns the stored values of one grid point at the 5 um width, and `table.curves(device, temperature, length, vds)` returns every quantity along the gate sweep.
 
