@@ -1,5 +1,6 @@
 """The kit's res_xhigh_po model, read from its files under PDK_ROOT."""
 
+import functools
 import math
 import os
 import re
@@ -293,19 +294,28 @@ def flicker_exponent(model, width, length, root=None):
     """The kit's ef of the bin that holds a finger of width by length um."""
     root = Path(root) if root else pdk_root()
     path = root / COMBINED / "continuous/models_fet.spice"
-    found = []
-    for line in subcircuit(path, f"sky130_fd_pr__{model}"):
+    found = [exponent for name, limits, exponent in _bins(str(path), model)
+             if limits[0] <= length < limits[1] and limits[2] <= width < limits[3]]
+    if len(found) != 1:
+        raise KitError(f"{path}: {len(found)} bins of {model} hold W = {width:g} um, L = {length:g} um")
+    if found[0] is None:
+        raise KitError(f"{path}: the bin of {model} for W = {width:g} um, L = {length:g} um has no ef")
+    return found[0]
+
+
+@functools.lru_cache(maxsize=None)
+def _bins(path, model):
+    """Every bin of a transistor model as (name, (lmin, lmax, wmin, wmax) in um, ef or None), read once a run."""
+    bins = []
+    for line in subcircuit(Path(path), f"sky130_fd_pr__{model}"):
         if not line.lower().startswith(".model"):
             continue
         values = assignments(line)
+        name = line.split()[1]
         try:
-            limits = [float(values[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax")]
+            limits = tuple(float(values[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax"))
         except (KeyError, ValueError):
-            raise KitError(f"{path}: {line.split()[1]} has no bin limits") from None
-        if limits[0] <= length < limits[1] and limits[2] <= width < limits[3]:
-            if "ef" not in values:
-                raise KitError(f"{path}: {line.split()[1]} has no ef")
-            found.append(number(values["ef"], f"{line.split()[1]} ef"))
-    if len(found) != 1:
-        raise KitError(f"{path}: {len(found)} bins of {model} hold W = {width:g} um, L = {length:g} um")
-    return found[0]
+            raise KitError(f"{path}: {name} has no bin limits") from None
+        exponent = number(values["ef"], f"{name} ef") if "ef" in values else None
+        bins.append((name, limits, exponent))
+    return tuple(bins)

@@ -268,6 +268,19 @@ def test_flicker_exponent_without_kit_fails(tmp_path):
         kit.flicker_exponent("nfet_01v8", 12.5, 1, tmp_path)
 
 
+def test_flicker_exponent_reads_the_model_file_once(monkeypatch):
+    # every prediction asks for three exponents, so a parse per call made size ota take 25 s
+    reads = []
+    original = kit.subcircuit
+    monkeypatch.setattr(kit, "subcircuit", lambda path, name: reads.append(name) or original(path, name))
+    kit._bins.cache_clear()
+    for width, length in ((12.5, 1), (6.27, 2), (9.34, 1), (12.5, 1)):
+        kit.flicker_exponent("nfet_01v8", width, length)
+        kit.flicker_exponent("pfet_01v8", width, length)
+    kit._bins.cache_clear()
+    assert sorted(reads) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"]
+
+
 # Table look-ups by current and by gate
 
 
