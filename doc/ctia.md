@@ -43,15 +43,15 @@ The file also holds the tool's predictions at every corner, with each corner's `
 
 | corner | `Ci` (pF) | R (kΩ) | k | span (V) | bend (% of 1.0 V) |
 |---|---|---|---|---|---|
-| tt | 6.800 | 10.976 | 0.881 | 1.036 | 0.038 |
-| ss_hot | 7.724 | 10.817 | 0.867 | 0.898 | 0.028 |
+| tt | 6.800 | 10.976 | 0.882 | 1.037 | 0.035 |
+| ss_hot | 7.724 | 10.817 | 0.868 | 0.899 | 0.026 |
 | ss_cold | 7.724 | 14.975 | 0.921 | 0.954 | 0.023 |
-| ff_hot | 5.939 | 8.165 | 0.830 | 1.117 | 0.105 |
-| ff_cold | 5.939 | 10.889 | 0.893 | 1.202 | 0.062 |
-| sf | 6.800 | 10.976 | 0.881 | 1.036 | 0.037 |
-| fs | 6.800 | 10.976 | 0.881 | 1.037 | 0.038 |
+| ff_hot | 5.939 | 8.165 | 0.830 | 1.118 | 0.097 |
+| ff_cold | 5.939 | 10.889 | 0.893 | 1.202 | 0.060 |
+| sf | 6.800 | 10.976 | 0.881 | 1.037 | 0.035 |
+| fs | 6.800 | 10.976 | 0.882 | 1.038 | 0.035 |
 
-The bound at ff_hot is over the row, while the simulations of that corner give 0.044 % to 0.056 % (see Results). `tests/test_integrator.py` compares the model with `ctia_transfer` on the schematic at tt: k is predicted as 0.881 against 0.885 simulated, and the bend as 0.038 % against 0.043 % (0.023 % since the release). The test fails when either bend is off by a factor of 2, or k by 3 %.
+The bound at ff_hot comes within 0.003 % of the row, while the simulations of that corner give 0.044 % to 0.056 % (see Results). `tests/test_integrator.py` compares the model with `ctia_transfer` on the schematic at tt: k is predicted as 0.882 against 0.885 simulated, and the bend as 0.035 % against 0.043 % (0.023 % since the release). The test fails when either bend is off by a factor of 2, or k by 3 %.
 
 ## Reset gate and charge injection
 

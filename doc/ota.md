@@ -82,29 +82,29 @@ The tool's sizes are:
 
 | corner | gm of the pair (uS) | DC gain (dB) | noise (uV rms) | loop gain T | least T | k | bend bound (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 1717 | 78.9 | 14.3 | 7.40 | 4.77 | 0.881 | 0.038 |
-| ss_hot | 1514 | 78.0 | 15.7 | 6.54 | 4.01 | 0.867 | 0.028 |
-| ss_cold | 1953 | 79.4 | 13.1 | 11.64 | 7.80 | 0.921 | 0.023 |
-| ff_hot | 1537 | 78.4 | 15.6 | 4.86 | 3.00 | 0.830 | 0.105 |
-| ff_cold | 1975 | 79.6 | 13.1 | 8.31 | 5.87 | 0.893 | 0.062 |
-| sf | 1707 | 78.7 | 14.4 | 7.37 | 4.77 | 0.880 | 0.037 |
-| fs | 1727 | 79.0 | 14.3 | 7.42 | 4.77 | 0.881 | 0.038 |
+| tt | 1719 | 79.6 | 14.3 | 7.45 | 4.77 | 0.882 | 0.035 |
+| ss_hot | 1519 | 78.7 | 15.7 | 6.59 | 4.01 | 0.868 | 0.026 |
+| ss_cold | 1949 | 79.7 | 13.1 | 11.63 | 7.80 | 0.921 | 0.023 |
+| ff_hot | 1538 | 78.9 | 15.6 | 4.88 | 3.00 | 0.830 | 0.097 |
+| ff_cold | 1972 | 79.9 | 13.1 | 8.31 | 5.87 | 0.892 | 0.060 |
+| sf | 1708 | 79.5 | 14.4 | 7.42 | 4.77 | 0.881 | 0.035 |
+| fs | 1729 | 79.7 | 14.3 | 7.47 | 4.77 | 0.882 | 0.035 |
 
-The bend bound is the budget's tanh pair at the amplifier's transconductance plus the bend of a gain that falls to its predicted value at the end of the swing. It is an upper bound, and at ff_hot, where the low capacitance corner swings the output 0.56 V either side of `vref`, it lies just over the row. The integrator runs below give 1.6 to 2.3 times less.
+The bend bound is the budget's tanh pair at the amplifier's transconductance plus the bend of a gain that falls to its predicted value at the end of the swing. It is an upper bound, and it comes closest to the row at ff_hot, where the low capacitance corner swings the output 0.56 V either side of `vref`. The integrator runs below give 1.6 to 2.3 times less.
 
 `aardvark-sizer check ota` compares the predictions with ngspice on the schematic at tt, ss and ff at 27 °C. It reads gm of the pair from an operating point, the DC gain from `ota_ac`, the noise from `ota_noise`, and the loop gain and k at 1 MHz from a loop deck made from `ota_loop` with the sized `Ci` and the budget's resistors. It prints every figure that lies more than 25 % off (dB figures compared in V/V) as a miss. Misses do not fail the command, but a missing table or netlist, an ngspice error or an unreadable value does. CI prints its output. Its last run gave no miss:
 
 | corner | figure | predicted | simulated | ratio |
 |---|---|---|---|---|
-| tt | gm of the pair (uS) | 1717 | 1776 | 0.967 |
-| tt | DC gain (dB) | 78.85 | 80.80 | 0.799 |
-| tt | noise (uV rms) | 14.31 | 14.70 | 0.973 |
-| tt | loop gain (dB) | 17.38 | 17.73 | 0.960 |
-| tt | k | 0.881 | 0.886 | 0.995 |
-| ss | DC gain (dB) | 78.72 | 80.84 | 0.783 |
-| ff | DC gain (dB) | 78.96 | 80.72 | 0.817 |
+| tt | gm of the pair (uS) | 1719 | 1776 | 0.968 |
+| tt | DC gain (dB) | 79.59 | 80.80 | 0.870 |
+| tt | noise (uV rms) | 14.32 | 14.70 | 0.975 |
+| tt | loop gain (dB) | 17.44 | 17.73 | 0.967 |
+| tt | k | 0.882 | 0.886 | 0.995 |
+| ss | DC gain (dB) | 79.46 | 80.84 | 0.852 |
+| ff | DC gain (dB) | 79.68 | 80.72 | 0.888 |
 
-The other ss and ff figures agree as closely as those at tt. The DC gain comes out about 2 dB low, because the tables' output conductance is about 25 % high at the 0.17 V to 0.19 V that the folding sources and the mirror sinks see, between the table's drain voltages of 0.15 V and 0.2 V.
+The other ss and ff figures agree as closely as those at tt. The DC gain comes out about 1.2 dB low. It came out 2 dB low while the tables had drain steps of 0.3 V and 0.6 V only and read gds up to 32 % high between them. What remains is the width scaling of the 5 um tables, a 10 mV error in the sink node and the gain formula itself ([gm/ID tables](gmid.md), The amplifier's DC gain).
 
 The check's first version found the largest error of the sizer. The loop gain was predicted 2.5 dB high, because a quarter of the pair's signal current was lost in the folding source's output conductance, which the sizer then left out. The sizer now counts that share in the transconductance, and the tables gained drain voltages of 0.15 V and 0.2 V so that the conductance there is read well.
 
