@@ -1,6 +1,7 @@
 """Front-end arithmetic of the readout channel."""
 
 import math
+import numbers
 
 import sympy
 
@@ -29,8 +30,7 @@ def solve(equation, unknown, **known):
     for symbol in equation.free_symbols - {unknown}:
         if known.get(symbol.name) is None:
             raise InputError(f"{symbol.name} is missing")
-        _check_positive(symbol.name, known[symbol.name])
-        values[symbol] = known[symbol.name]
+        values[symbol] = _check_positive(symbol.name, known[symbol.name])
     extra = set(known) - {symbol.name for symbol in equation.free_symbols}
     if extra:
         raise InputError(f"not used by this equation: {', '.join(sorted(extra))}")
@@ -41,6 +41,7 @@ def solve(equation, unknown, **known):
 
 
 def pixel_rate_hz(rows_, columns_, frame_rate_hz):
+    rows_, columns_ = _check_count("rows", rows_), _check_count("columns", columns_)
     return solve(PIXEL_RATE, pixel_rate, rows=rows_, columns=columns_, frame_rate=frame_rate_hz)
 
 
@@ -65,8 +66,7 @@ def integrating_capacitor_f(current_a, time_s, swing_v):
 
 def paper_residual_a(span_a, bits):
     """Half an LSB in the paper's count: 2^bits steps over twice the span."""
-    if isinstance(bits, bool) or not isinstance(bits, int) or bits <= 0:
-        raise InputError(f"bits = {bits!r} must be a positive whole number")
+    bits = _check_count("bits", bits)
     _check_positive("span", span_a)
     full_step = solve(STEP, step, span=2 * span_a, levels=2**bits)
     return solve(RESIDUAL, residual, step=full_step)
@@ -74,8 +74,7 @@ def paper_residual_a(span_a, bits):
 
 def channel_lsb_a(full_scale_a, top_code):
     """The channel's LSB: the current at the top magnitude code over that code."""
-    if isinstance(top_code, bool) or not isinstance(top_code, int) or top_code <= 0:
-        raise InputError(f"top code = {top_code!r} must be a positive whole number")
+    top_code = _check_count("top code", top_code)
     return solve(STEP, step, span=full_scale_a, levels=top_code)
 
 
@@ -84,7 +83,18 @@ def channel_residual_a(full_scale_a, top_code):
 
 
 def _check_positive(name, value):
-    if value is None or isinstance(value, bool) or not isinstance(value, (int, float)):
+    """A positive finite real, Python's or numpy's, as a float; a truth value is no number."""
+    if value is None or isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise InputError(f"{name} = {value!r} is not a number")
+    value = float(value)
     if not (math.isfinite(value) and value > 0):
         raise InputError(f"{name} = {value!r} must be positive")
+    return value
+
+
+def _check_count(name, value):
+    """A positive whole count, such as rows, columns or bits, as an int."""
+    number = _check_positive(name, value)
+    if not number.is_integer():
+        raise InputError(f"{name} = {value!r} must be a whole number")
+    return int(number)

@@ -1,5 +1,6 @@
 """Tests of the front-end arithmetic with the paper's and the channel's numbers."""
 
+import numpy
 import pytest
 import sympy
 
@@ -102,3 +103,36 @@ def test_missing_input_fails():
 def test_unused_input_fails():
     with pytest.raises(arithmetic.InputError, match="not used"):
         arithmetic.solve(arithmetic.STEP, arithmetic.step, span=1e-6, levels=63, swing=1.0)
+
+
+# numpy numbers and whole counts
+
+
+def test_numpy_numbers_are_taken():
+    assert arithmetic.pixel_rate_hz(numpy.int64(128), numpy.int32(256), numpy.float64(30)) == pytest.approx(983040)
+    assert arithmetic.integrating_capacitor_f(numpy.float32(16e-6), 250e-9, numpy.float64(0.5)) == pytest.approx(8e-12, rel=1e-6)
+    assert arithmetic.paper_residual_a(41.6e-6, numpy.int64(7)) == pytest.approx(0.325e-6)
+    assert arithmetic.channel_lsb_a(16e-6, numpy.int16(63)) == pytest.approx(0.254e-6, rel=1e-3)
+
+
+def test_whole_float_counts_are_taken():
+    assert arithmetic.pixel_rate_hz(128.0, 256, 30) == pytest.approx(983040)
+
+
+@pytest.mark.parametrize(
+    "call, field",
+    [
+        (lambda: arithmetic.pixel_rate_hz(128.5, 256, 30), "rows"),
+        (lambda: arithmetic.pixel_rate_hz(128, 255.5, 30), "columns"),
+        (lambda: arithmetic.paper_residual_a(41.6e-6, 7.25), "bits"),
+        (lambda: arithmetic.channel_lsb_a(16e-6, 62.5), "top code"),
+    ],
+)
+def test_fractional_count_fails(call, field):
+    with pytest.raises(arithmetic.InputError, match=f"^{field} = .* must be a whole number"):
+        call()
+
+
+def test_numpy_truth_value_is_no_number():
+    with pytest.raises(arithmetic.InputError, match="rows = .* is not a number"):
+        arithmetic.pixel_rate_hz(numpy.bool_(True), 256, 30)
