@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
+The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
 
 Severity is the worst outcome if the fix were left out:
 
@@ -123,6 +123,26 @@ Severity is the worst outcome if the fix were left out:
      - medium
      - None in the extraction, which is the sign-off command's. ``ctia_transfer`` also runs on the schematic, without that capacitance, at all seven corners and at the 45 crossings of process, temperature, R and C (worst 0.075 % at ss with R and C low), and both stay under the row.
      - tests/test_integrator.py::test_schematic_meets_the_row at tt, and the schematic crossing run of doc/ctia.md.
+   * - **DR-22** The residual budget counts the decision error once, but it enters twice.
+     - At tt, take a sample with a full scale of 15.6 uA (mean step 0.975 LSB) whose carry from code 35 to 36 is 3.5σ large, 0.986 LSB. A −10 % pixel moved by resistor-pair mismatch needs 35.5 codes, so codes 35 and 36 leave ±0.493 LSB, both outside a window edge at 0.49 LSB, and the search runs to its step limit. The edge sits at 0.5 − d and half the largest step must lie inside it by d, so the budget is s/2 + 2d ≤ 0.5 and not s/2 + d ≤ 0.5. At 0.986 LSB that leaves d = 0.0036 LSB (0.9 nA). A sign path sized only from the INL row (1.6 %) lets the source steps reach 1.00 LSB, and a replica window of half the DAC's own unit is DR-12's 0.4875 LSB again.
+     - high
+     - One sum, written once, sizes the DAC: mean step + each side's gain spread + 3.5σ of the step error + 4d ≤ 1.00 nominal LSB. ``size dac7`` sets the source-to-sink gain match (about 0.3 %) and the decision allowance d from it. The window edge lies halfway between s/2 + d and 0.5 − d in nominal LSB, never at half the DAC's own unit.
+     - Comes with the DAC (pending row ``brief:sizing:dac``): ``size dac7`` prints every term of the sum with a test, ``dac_static`` prints the largest step of each side, and ``calibration_residual_mismatch`` comes with the calibration loop.
+   * - **DR-23** The output mirror's random ratio error grows at small codes.
+     - At tt, take a sample whose output unit is 1.0 mV off the mean of its ten input units. At codes 1 to 4 the mirror is in weak inversion and the ratio error is ΔVth / (n U_T), about 2.8 %, against about 0.4 % at code 63. The steps near zero grow to 0.975 × 1.024 ≈ 1.00 LSB. The 0 % pixel (σ of about 1.7 LSB from the amplifier offset and the pair mismatch) sits on them and finds no code inside the window, while DNL and INL still pass. A cascode holds the drain voltage but not the ΔVth × gm/I term.
+     - high
+     - Both mirrors stay out of weak inversion at every code, through long units and a standing current that is sized for this as well as for settling (DR-10). ``size dac7`` adds ΔVth × gm/I at each code to its largest-step figure.
+     - Comes with the DAC (pending row ``brief:sizing:dac``): the largest step near code 0 of ``dac_static`` over 40 samples, compared with the tool's figure in a test.
+   * - **DR-24** A calibration run cannot take 30 s once its decisions carry the real noise.
+     - With d near 1 nA, the resistors' 2.6 nA rms per 250 ns alone needs about 17 to 30 integrations of 250 ns per decision at 2σ. Nine pixels then take at least 120 us of simulated time, about 15 times ``ctia_transfer``. At the integrator's measured speed one run takes one to two minutes, and 47 runs plus the benches that the budget table left out pass 60 minutes on 2 cores. A coarser noise step is barred by DR-13, and fewer search steps do not shorten the integration of each decision.
+     - low
+     - A decision is one reset and one integration of N × 250 ns, with the window's replica integrated over the same time, and N is set by the tool from the noise budget. One decision and one calibration are timed on the schematic channel before ``dac7`` and ``comparator`` are laid out, and the budget table lists every bench. CI must end within 120 minutes on 2 cores and is planned at 60. Samples, offsets and noise are never cut to fit.
+     - Comes with the comparator and the noise sizing (pending rows ``brief:layout:comparator`` and ``brief:noise:trnoise_sizing``), which time one decision, and with the calibration state machine (pending row ``brief:calibration:cosimulation``), which times one run. The CI log's time per check is quoted in the closing note of every landing.
+   * - **DR-25** The residual is read in the same run that carries the decision noise.
+     - At tt over 40 samples, a found code that leaves 0.49 LSB is read from one 250 ns ramp with at least 2.6 nA (0.010 LSB rms) of injected noise on it, so it reads over 0.5 LSB about 16 % of the time. About 2 % of the 360 pixel draws end within 0.01 LSB of the edge, so ``calibration_residual_mismatch`` fails on the fixed seeds with no fault present about every other time.
+     - medium
+     - The residual and its test-current scale are measured with the noise sources gated off (each source multiplied by a gate signal of the testbench), or from an operating point with the final code. Noise is applied to the decisions only.
+     - Comes with the calibration loop (pending row ``frontend:spec:calibration_residual*``): a test that measures the residual twice with different noise seeds and gets the same figure.
 
 Checks of the second review
 ---------------------------
