@@ -91,7 +91,7 @@ Both generators source `layout/draw.tcl`, which holds the drawing helpers that a
 
 The cell is 174.1 × 92.6 um (16,118 um²). Every port is labelled in the top cell: `in`, `vref` and `out` on metal4, `rst`, `rst_b`, `ibias` and `vdd` on metal2, `vss` on metal1. `signoff run` finds it clean in DRC and in LVS, with all 21 devices and 8 ports matched and the amplifier's 18 devices compared inside it.
 
-In the extracted netlist of the signoff run below, the `in` node holds 13 fF of wiring capacitance to `vss`, about 20 fF to all fixed nets together, and 388 fF to `out` besides `Ci` (design review, DR-21).
+In the extracted netlist of the signoff run below, the `in` node holds 13 fF of wiring capacitance to `vss`, about 20 fF to all fixed nets together, and 388 fF to `out` besides `Ci`. Of the 388 fF, 313 fF is Magic's count between the plates of the 33 units, most of which capm shields in silicon (see Known limits).
 
 ## Testbench
 
@@ -122,7 +122,7 @@ The row holds at every corner on the extracted `ctia`, worst 0.052 % of 1.0 V at
 | sf | 0.039 | 0.022 | −30.36 | 0.883 | 0.971 | 0.57 |
 | fs | 0.038 | 0.023 | −30.45 | 0.882 | 0.974 | 0.11 |
 
-The tool's bound (see Sizing) covers the bend since the release at every corner. The final outputs also carry the reset level's bend, which the model leaves out, and they lie over the bound at tt, ss_hot, sf and fs by up to 0.009 % of 1.0 V. At ff_hot the bound is 2.4 times the bend. The span is about 6 % under the schematic's, because the extraction adds capacitance between the plates of each unit (design review, DR-21).
+The tool's bound (see Sizing) covers the bend since the release at every corner. The final outputs also carry the reset level's bend, which the model leaves out, and they lie over the bound at tt, ss_hot, sf and fs by up to 0.009 % of 1.0 V. At ff_hot the bound is 2.4 times the bend. The span is about 6 % under the schematic's, because the extraction adds capacitance between the plates of each unit, most of which the MIM's own model holds already (see Known limits).
 
 Wire resistance changes little. The same signoff run with `parasitics = "rc"` for `ctia` (12,338 wiring resistors, about 12 minutes for each corner's run) gave bends of 0.042 %, 0.039 %, 0.026 %, 0.048 %, 0.049 %, 0.039 % and 0.041 % in the order of the table, at most 0.006 % of 1.0 V from the figures above (ss_cold). CI therefore extracts `ctia` with capacitance only. `ota` keeps its wire resistance for its own benches.
 
@@ -160,6 +160,21 @@ No crossing misses the row and none stops the integrator. The worst crossing is 
 
 The tool's bend leaves out the reset gate, so it is not a bound on the row's figure, which includes the reset level (see Results). The test against the simulation allows a factor of 2.
 
-The extracted `Ci` holds Magic's extra capacitance between the plates of each unit, so the extracted span is about 6 % small and the extracted bend may read low (design review, DR-21). The schematic runs at every corner and crossing, which lack it, stay under the row.
+The extracted `Ci` is 5.71 % over the schematic's 6.7995 pF, and about 4 % of it is not in silicon. Magic's tech file has no capacitance rule for capm and orders capm's plane outside metal3 and metal4, so Magic never treats capm as a shield between a unit's metal4 pad and the metal3 bottom plate. It counts 9.487 fF between the plates of each unit besides the MIM:
+
+| term | Magic (fF) | by hand from the tech file (fF) | in silicon |
+|---|---|---|---|
+| metal4 pad over metal3, 9.61 × 9.61 um at 84.03 aF/um² | 7.760 | 7.760 | under capm, held by the MIM's area term |
+| fringe of the pad's edges onto metal3 at 70.52 aF/um | 1.258 | 1.258 | 0.711 fF of it lands past capm's edge, which the MIM's edge term may hold |
+| metal4 sidewall from the pad to the strap, 1.355 um at 94.0 aF/um | 0.469 | 0.469 | real |
+
+With capm erased or never drawn the unit gives the same 9.487 fF. Over 33 units that is 313.1 fF, of which 15.5 fF (the sidewall) to 39.0 fF (with the fringe past capm's edge) is real. With the 75.0 fF of wiring beyond the units, the real `Ci` is then 1.33 % to 1.68 % over the schematic's, so the extracted `Ci` reads 4.0 % to 4.3 % high, the extracted span reads about 4 % small and the extracted bend may read low (design review, DR-21). The terms come from
+
+```
+signoff extract signoff/frontend.toml ctia
+.venv/bin/python doc/review/mim_unit_terms.py --netlist build/extracted/ctia.spice
+```
+
+which extracts the unit in Magic as drawn, with capm erased, as bare metal, as its two metal4 bars alone and as its pad over metal3 of the pad's own footprint (`doc/review/mim_unit_extraction.tcl`, about 1 s), and reads the 388.1 fF between `in` and `out` from the extracted `ctia`. The extraction is the sign-off command's and the project cannot change it, so the schematic runs of `ctia_transfer` at every corner and crossing, which lack the doubled terms, stay the project's own check of the row. They stay under it.
 
 `k` in `ctia_transfer` counts only the testbench's own elements on the pixel node. The cell's own capacitance from `in` to fixed nets (about 20 fF) moves by the pixel node's 20 mV or so and is left out, an error of about 0.01 %.
