@@ -121,7 +121,7 @@ Severity is the worst outcome if the fix were left out:
    * - **DR-21** Magic's extraction counts the metal4 pad of each MIM unit over metal3, which capm shields in silicon.
      - ``.venv/bin/python doc/review/mim_unit_terms.py --netlist build/extracted/ctia.spice``, after ``signoff extract signoff/frontend.toml ctia`` (doc/ctia.md, Known limits), extracts one 10 × 10 um unit of the kit's generator in Magic as drawn, with capm erased, as bare metal, as its two metal4 bars alone and as its pad over metal3 of the pad's own footprint. Between its plates the unit holds 9.487 fF besides the MIM, the same to five digits with capm erased or never drawn, because the nominal extraction in ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`` has no capacitance rule for capm and its planeorder puts capm's plane (cap1, 12) outside metal3 (6) and metal4 (7). The 9.487 fF is three terms, each within 0.1 % of its rule by hand: the 9.61 × 9.61 um pad over metal3 at 84.03 aF/um² (defaultoverlap, line 5305) gives 7.760 fF, the fringe of the pad's edges onto metal3 at 70.52 aF/um (defaultsideoverlap, line 5306) gives 1.258 fF, and the sidewall from the pad to the bottom plate's strap 1.355 um away at 94.0 aF/um with an offset of 0.57 um (defaultsidewall, line 5273) gives 0.469 fF. In silicon capm lies under the whole pad on the top plate's net, so the area term is held by the MIM's area term already. Of the fringe, 0.711 fF lands past capm's edge by Magic's own model, and the kit's model carries an edge term of its own (ca × dw × (w + l), 6.0 fF for the unit). Only the sidewall is surely real, 15.5 fF over 33 units, or 39.0 fF with the fringe past capm's edge. With 388.1 fF between ``in`` and ``out`` in the extracted ``ctia``, 75.0 fF of it beyond the units, the extracted ``Ci`` is 5.71 % over the schematic's 6.7995 pF, against 1.33 % to 1.68 % in silicon, so it reads 4.0 % to 4.3 % high. ``span_v`` on the extracted ``ctia`` reads 0.973 V at tt against 1.032 V on the schematic. A smaller span bends less, so the extracted bend may read low.
      - medium
-     - None in the project. The find is in the sign-off command's extraction, which the project cannot touch: a capacitance rule for capm, or capm's plane between metal3 and metal4 in the planeorder, would remove it there. The schematic runs of ``ctia_transfer``, which lack the doubled terms, stay the project's own check of the row at all seven corners and at the 45 crossings of process, temperature, R and C (worst 0.075 % at ss with R and C low), and they and the extracted runs all stay under it.
+     - None in the project. The find is in the sign-off command's extraction, which the project cannot touch. A capacitance rule for capm, or capm's plane between metal3 and metal4 in the planeorder, would remove it there. The schematic runs of ``ctia_transfer``, which lack the doubled terms, stay the project's own check of the row at all seven corners and at the 45 crossings of process, temperature, R and C (worst 0.075 % at ss with R and C low), and they and the extracted runs all stay under it.
      - tests/test_integrator.py::test_schematic_meets_the_row at tt, and the schematic crossing run of doc/ctia.md. tests/test_mim_unit_terms.py::test_magic_counts_capm_as_no_shield extracts the five cases in Magic and fails when a term leaves its rule by more than 0.1 % or capm starts to shield.
 
 Checks of the second review
