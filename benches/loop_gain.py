@@ -174,11 +174,11 @@ def control(outer):
     return "\n".join([
         ".control",
         sweep,
-        f"wrdata voltage.txt v({PROBE}) v({outer})",
+        f"wrdata voltage.txt v({PROBE}) v({outer}) i(vprobe)",
         "alter @vprobe[acmag] = 0",
         "alter @iprobe[acmag] = 1",
         sweep,
-        "wrdata current.txt i(vprobe)",
+        f"wrdata current.txt v({PROBE}) v({outer}) i(vprobe)",
         ".endc",
     ])
 
@@ -225,8 +225,8 @@ def simulate(folder, deck):
         first = errors[0] if errors else f"exit status {result.returncode}"
         raise LoopError(f"ngspice failed ({first}), see {folder / 'loop.log'}")
 
-    voltage = read_columns(folder / "voltage.txt", 2)
-    current = read_columns(folder / "current.txt", 1)
+    voltage = read_columns(folder / "voltage.txt", 3)
+    current = read_columns(folder / "current.txt", 3)
     if [row[0] for row in voltage] != [row[0] for row in current]:
         raise LoopError(f"{folder}: the two sweeps have different frequencies")
     return voltage, current
@@ -242,7 +242,7 @@ def loop_gains(voltage, current):
     current source feeds the outer node. T = (Tv Ti - 1) / (Tv + Ti + 2).
     """
     frequencies, voltage_gains, gains = [], [], []
-    for (frequency, (gate, outer)), (_, (branch,)) in zip(voltage, current):
+    for (frequency, (gate, outer, _)), (_, (_, _, branch)) in zip(voltage, current):
         if gate == 0 or branch == 0:
             raise LoopError(f"the probe carries no signal at {frequency:g} Hz")
         returned = -outer / gate

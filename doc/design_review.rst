@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
+The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25, and DR-26 was found when the integrator's loop was measured inside the cell. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
 
 Severity is the worst outcome if the fix were left out:
 
@@ -143,6 +143,11 @@ Severity is the worst outcome if the fix were left out:
      - medium
      - The residual and its test-current scale are measured with the noise sources gated off (each source multiplied by a gate signal of the testbench), or from an operating point with the final code. Noise is applied to the decisions only.
      - Comes with the calibration loop (pending row ``frontend:spec:calibration_residual*``): a test that measures the residual twice with different noise seeds and gets the same figure.
+   * - **DR-26** The integrator's loop is measured only on the amplifier, broken by a voltage source at its gate.
+     - ``ota_loop`` runs ``ota`` alone with a lumped ``Ci`` and breaks the loop with a voltage source at the inverting input. The pair's gate holds about 0.9 pF against about 2.9 pF on the pixel node seen from the break, so the source counts the gate's own current as returned signal and the margin reads about 10° high (70.2° against 59.6° with both injections, schematic at tt). The bench also leaves out everything of ``ctia`` around the loop. On the extracted ``ctia`` the margin is 53.8° at ss_cold and under 60° at six corners, and two sizing mutations that kept every binding row (``bias_cascode_n`` doubled, ``source_p`` fingers doubled) give 51.1° and 49.6° there. The ``in`` bus over the pair row is not the cause: it adds about 0.2 fF to the pair's own 14.7 fF to ``fold_right`` and moves the margin by less than 0.01°.
+     - medium
+     - ``ctia_loop`` breaks the loop inside the extracted ``ctia`` at every gate on ``in`` and injects a voltage and a current there (``benches/loop_gain.py``), and the binding row ``ctia_loop_phase_margin`` holds the margin to 60° at every corner. The amplifier must be sized again for that margin.
+     - Comes with the amplifier's new sizing: ``ctia_loop_phase_margin`` at all seven corners in ``signoff run``, which fails now at every corner but ff_hot. tests/test_loop_gain.py checks the probe against a two-pole cell by hand (within 0.05°), a passive break (no loop gain) and ``ota_loop``'s figure as the probe's voltage half (within 0.05°), and checks that a missing gate, a garbled netlist and a failed simulation stop it. The mutations and the coupling study are in `ctia: capacitive transimpedance integrator <ctia.md>`_, section Loop gain.
 
 Checks of the second review
 ---------------------------

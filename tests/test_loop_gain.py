@@ -136,8 +136,8 @@ def test_passive_break_has_no_loop_gain():
     for frequency, (gate_side, outer_side) in zip((1e3, 1e6), sides):
         total = gate_side + outer_side
         gate, outer = outer_side / total, -gate_side / total
-        voltage.append((frequency, [gate, outer]))
-        current.append((frequency, [-gate_side / total]))
+        voltage.append((frequency, [gate, outer, -gate_side * gate]))
+        current.append((frequency, [1 / total, 1 / total, -gate_side / total]))
     _, voltage_gains, gains = module.loop_gains(voltage, current)
     assert all(abs(gain) < 1e-12 for gain in gains)
     # the voltage half alone reads the ratio of the two sides
@@ -160,7 +160,8 @@ def test_voltage_half_matches_ota_loop(tmp_path, kit_ota_loop):
     result = run_script(tmp_path, ROOT / "build/cells/ota.spice", deck, kit_header(tmp_path), ("xdut", "inn"))
     assert result.returncode == 0, result.stderr
     found = spice.figures(result.stdout)
-    print(f"ota_loop {kit_ota_loop['phase_margin_deg']:.3f} deg, probe {found['phase_margin_deg']:.3f} deg")
+    print(f"ota_loop {kit_ota_loop['phase_margin_deg']:.3f} deg, voltage half {found['voltage_phase_margin_deg']:.3f} deg, "
+          f"both halves {found['phase_margin_deg']:.3f} deg")
     assert found["voltage_phase_margin_deg"] == pytest.approx(kit_ota_loop["phase_margin_deg"], abs=0.05)
     assert found["voltage_crossover_hz"] == pytest.approx(kit_ota_loop["crossover_hz"], rel=5e-3)
     assert found["phase_margin_deg"] < found["voltage_phase_margin_deg"] - 5

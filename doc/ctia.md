@@ -156,6 +156,51 @@ aardvark-sizer crossings benches/ctia_transfer.sp --passives --netlist build/cel
 
 No crossing misses the row and none stops the integrator. The worst crossing is ss at 27 °C with low R and C, 0.064 % against 0.052 % at the worst corner. Low R and C together give the widest span, because the same current meets the smallest `Ci`, and the lowest k, because R/2 is smallest. At ss_cold_rc_low the schematic's output reaches 0.30 V to 1.50 V, a little past the swing of 0.33 V to 1.47 V, and still bends by only 0.026 %.
 
+## Loop gain
+
+The integrator's loop runs from `out` through `Ci` to the pixel node and back through the amplifier's inverting input, all inside `ctia`, so no port of the cell can break it. `benches/loop_gain.py` breaks it in a copy of the netlist instead. It moves the gate of every MOS device on `in` to a new node and places a probe between `in` and that node, a voltage source in series and a current source into `in`. One AC run with each source gives the voltage ratio Tv and the current ratio Ti, and the loop gain is T = (Tv Ti − 1) / (Tv + Ti + 2), Middlebrook's double injection in Tian's form. It is exact whatever the two sides of the break load each other with, so all the capacitance of the `in` net stays in the loop, including its coupling to the amplifier's nodes. The script descends into subcircuits, so it breaks the extracted cell, which is flat, and the schematic, where the gates lie inside `ota`. It stops with one line when it finds no gate on the net, a garbled netlist or a failed simulation.
+
+`benches/ctia_loop.sp` gives the surroundings of `ctia_transfer`: both res_xhigh_po resistors on the pixel node, 2 pF there, 1 pF on `out`, `vref` at 0.9 V and the reset open. An ideal 1 MH inductor from `out` to the pixel node holds the operating point that the reset leaves (`out` at the pixel level) and is open from the sweep's start at 1 kHz. The `ctia_loop` bench runs the script once for each corner (about 3 s on the extracted cell and 1 s on the schematic), and the row `ctia_loop_phase_margin` asks for 60° at every corner on the extracted cell.
+
+| figure | meaning |
+|---|---|
+| `phase_margin_deg` | 180° plus the phase of T at its last fall through 0 dB (the row's figure) |
+| `crossover_hz` | frequency of that fall |
+| `loop_gain_at_1meg_db` | \|T\| at 1 MHz |
+| `voltage_phase_margin_deg`, `voltage_crossover_hz` | the same for Tv alone, which a voltage source at the gate would give |
+
+The current half matters here. The gate of the pair's inverting half holds about 0.9 pF, while the pixel node seen from the break holds only about 2.9 pF, because `out` is free and `Ci` then reaches ground through the 1 pF load. A voltage source alone draws the gate's own current from the pixel node and counts it as returned signal, which lifts the margin by about 10°. `ota_loop` breaks the amplifier's loop in that way. On its own circuit at tt on the schematic, the probe's voltage half gives its 70.2° within 0.01°, and T gives 59.6°. The stretch row `integrator_loop_phase_margin`, which takes its figure from `ota_loop`, therefore reads about 10° high.
+
+`tests/test_loop_gain.py` runs the script on `tests/cases/loop_two_pole.spice`, a two-stage gm-C cell of ideal elements with a square-law nfet whose 1 pF of gate capacitance is a third of its node. The script gives 61.61° at 86.13 MHz against the return ratio by hand within 0.05° and 0.2 %, and its voltage half gives the hand figure for a voltage source alone (73.5°). The same cell with its first stage in a subcircuit gives the same figures. A break between two passive admittances gives T = 0, and a netlist with no gate on the net, a garbled netlist, a failed simulation and a loop that never crosses 0 dB each stop the script.
+
+The figures below come from `signoff run signoff/frontend.toml` on the extracted `ctia` (logs under `build/signoff/frontend/spec/ctia_loop/`), and from `signoff sim signoff/frontend.toml ctia_loop --schematic --corner CORNER` on the schematic.
+
+| corner | margin, extracted (°) | crossover (MHz) | gain at 1 MHz (dB) | Tv alone (°) | margin, schematic (°) | crossover (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 57.6 | 49.5 | 17.6 | 67.4 | 59.9 | 54.9 |
+| ss_hot | 58.3 | 44.5 | 17.8 | 67.9 | 61.0 | 49.5 |
+| ss_cold | 53.8 | 55.9 | 19.9 | 63.4 | 55.8 | 62.0 |
+| ff_hot | 62.8 | 44.1 | 15.1 | 73.0 | 65.0 | 48.8 |
+| ff_cold | 57.4 | 55.6 | 17.2 | 67.6 | 59.1 | 61.4 |
+| sf | 56.8 | 49.6 | 17.6 | 66.4 | 59.0 | 55.0 |
+| fs | 58.6 | 49.3 | 17.5 | 68.6 | 60.9 | 54.7 |
+
+The row fails at every corner but ff_hot, worst 53.8° at ss_cold, and the schematic misses 60° at four corners too. The amplifier must be sized again for the margin that T gives. The extraction costs 1.7° to 2.7°. With every wiring capacitor taken out of the extracted netlist the margin at tt is 58.0°, so most of the cost lies in the devices' drain and source junctions, which the extracted devices carry and the schematic's do not. The `in` net's 14.9 fF to `fold_right` and 14.6 fF to the tail belong to the pair itself: `ota` extracted alone holds 14.7 fF and 14.5 fF from `inn` to those nodes, so the metal4 bus over the amplifier adds about 0.2 fF to each. Setting the two capacitors to the amplifier's own values changes the margin by less than 0.01°, and taking them out lowers it by 0.2° at tt and ss_cold, so the bus was not moved. The extracted `ctia` carries capacitance only, so the coupling moves no DC offset either.
+
+The row also catches two mutations of `sizes/ota.json` that keep every binding row, doubled `bias_cascode_n` and doubled `source_p` fingers, which only the stretch row flagged before. Each was built in a scratch copy with `make netlists layout` and run with `signoff sim signoff/frontend.toml ctia_loop --corner CORNER` (extracted) and the same for `ota_loop`.
+
+| corner | `bias_cascode_n` × 2, `ctia_loop` (°) | `ota_loop` (°) | `source_p` fingers × 2, `ctia_loop` (°) | `ota_loop` (°) |
+|---|---|---|---|---|
+| tt | 54.8 | 62.2 | 53.6 | 61.1 |
+| ss_hot | 55.4 | 65.1 | 54.2 | 64.0 |
+| ss_cold | 51.1 | 59.7 | 49.6 | 58.3 |
+| ff_hot | 59.9 | 65.2 | 58.9 | 64.3 |
+| ff_cold | 54.7 | 59.6 | 53.5 | 58.5 |
+| sf | 54.0 | 61.2 | 52.6 | 59.9 |
+| fs | 55.7 | 63.3 | 54.8 | 62.5 |
+
+Both fail the row at all seven corners, 2.6° to 4.1° under the design at each.
+
 ## Known limits
 
 The tool's bend leaves out the reset gate, so it is not a bound on the row's figure, which includes the reset level (see Results). The test against the simulation allows a factor of 2.
