@@ -144,7 +144,7 @@ Severity is the worst outcome if the fix were left out:
      - The residual and its test-current scale are measured with the noise sources gated off (each source multiplied by a gate signal of the testbench), or from an operating point with the final code. Noise is applied to the decisions only.
      - Comes with the calibration loop (pending row ``frontend:spec:calibration_residual*``): a test that measures the residual twice with different noise seeds and gets the same figure.
    * - **DR-26** The integrator's loop is measured only on the amplifier, broken by a voltage source at its gate.
-     - ``ota_loop`` runs ``ota`` alone with a lumped ``Ci`` and breaks the loop with a voltage source at the inverting input. The pair's gate holds about 0.9 pF against about 2.9 pF on the pixel node seen from the break, so the source counts the gate's own current as returned signal and the margin reads about 10° high (70.2° against 59.6° with both injections, schematic at tt). The bench also leaves out everything of ``ctia`` around the loop. On the extracted ``ctia`` the margin is 53.8° at ss_cold and under 60° at six corners, and two sizing mutations that kept every binding row (``bias_cascode_n`` doubled, ``source_p`` fingers doubled) give 51.1° and 49.6° there. The ``in`` bus over the pair row is not the cause: it adds about 0.2 fF to the pair's own 14.7 fF to ``fold_right`` and moves the margin by less than 0.01°.
+     - ``ota_loop`` runs ``ota`` alone with a lumped ``Ci`` and breaks the loop with a voltage source at the inverting input. The pair's gate is not small against the node that drives it (0.90 pF against 3.16 pF on the pixel node seen from the break, extracted ``ctia`` at tt), so the source counts the gate's own current as returned signal and the margin reads about 10° high. On the schematic at tt ``ota_loop`` gives 70.2° and both injections at the same break give 59.7°. The bench also leaves out everything of ``ctia`` around the loop. On the extracted ``ctia`` the margin is 53.8° at ss_cold and under 60° at six corners, and two sizing mutations that kept every binding row (``bias_cascode_n`` doubled, ``source_p`` fingers doubled) give about 51° and 50° there. The ``in`` bus over the pair row is not the cause. It adds less than 0.2 fF to the pair's own 14.7 fF to ``fold_right`` and moves the margin by 0.01°.
      - medium
      - ``ctia_loop`` breaks the loop inside the extracted ``ctia`` at every gate on ``in`` and injects a voltage and a current there (``benches/loop_gain.py``), and the binding row ``ctia_loop_phase_margin`` holds the margin to 60° at every corner. The amplifier must be sized again for that margin.
      - Comes with the amplifier's new sizing: ``ctia_loop_phase_margin`` at all seven corners in ``signoff run``, which fails now at every corner but ff_hot. tests/test_loop_gain.py checks the probe against a two-pole cell by hand (within 0.05°), a passive break (no loop gain) and ``ota_loop``'s figure as the probe's voltage half (within 0.05°), and checks that a missing gate, a garbled netlist and a failed simulation stop it. The mutations and the coupling study are in `ctia: capacitive transimpedance integrator <ctia.md>`_, section Loop gain.

@@ -59,7 +59,7 @@ A missing or garbled sizes file stops `netlists` with a one-line error and write
 | `aardvark_sizer/` | the tool and its templates |
 | `sizes/` | sizes files of the cells |
 | `layout/` | Magic Tcl layout generators, with the drawing helpers that both share in `draw.tcl` |
-| `benches/` | sign-off testbenches |
+| `benches/` | sign-off testbenches, and `loop_gain.py`, which breaks the integrator's loop inside `ctia` for the `ctia_loop` bench |
 | `signoff/` | `frontend.toml`, the locked specification `frontend.limits.toml` and `pending` |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes and `faults/` for the planted faults that `signoff run` applies to a copy |
 | `doc/` | design notes, the design review table and its check decks in `doc/review/` |

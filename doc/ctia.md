@@ -169,7 +169,7 @@ The integrator's loop runs from `out` through `Ci` to the pixel node and back th
 | `loop_gain_at_1meg_db` | \|T\| at 1 MHz |
 | `voltage_phase_margin_deg`, `voltage_crossover_hz` | the same for Tv alone, which a voltage source at the gate would give |
 
-The current half matters here. The gate of the pair's inverting half holds about 0.9 pF, while the pixel node seen from the break holds only about 2.9 pF, because `out` is free and `Ci` then reaches ground through the 1 pF load. A voltage source alone draws the gate's own current from the pixel node and counts it as returned signal, which lifts the margin by about 10°. `ota_loop` breaks the amplifier's loop in that way. On its own circuit at tt on the schematic, the probe's voltage half gives its 70.2° within 0.01°, and T gives 59.6°. The stretch row `integrator_loop_phase_margin`, which takes its figure from `ota_loop`, therefore reads about 10° high.
+The current half matters here. At 1 MHz and tt the gate of the pair's inverting half holds 0.90 pF, while the pixel node seen from the break holds only 3.16 pF, because `out` is free and `Ci` then reaches ground through the 1 pF load (`.venv/bin/python doc/review/loop_coupling_study.py` on the extracted cell). A voltage source alone draws the gate's own current from the pixel node and counts it as returned signal, which lifts the margin by about 10°. `ota_loop` breaks the amplifier's loop in that way. On its own circuit at tt on the schematic, the probe's voltage half gives its 70.2° within 0.01° and both halves give 59.7° (`tests/test_loop_gain.py::test_voltage_half_matches_ota_loop`). The stretch row `integrator_loop_phase_margin`, which takes its figure from `ota_loop`, therefore reads about 10° high.
 
 `tests/test_loop_gain.py` runs the script on `tests/cases/loop_two_pole.spice`, a two-stage gm-C cell of ideal elements with a square-law nfet whose 1 pF of gate capacitance is a third of its node. The script gives 61.61° at 86.13 MHz against the return ratio by hand within 0.05° and 0.2 %, and its voltage half gives the hand figure for a voltage source alone (73.5°). The same cell with its first stage in a subcircuit gives the same figures. A break between two passive admittances gives T = 0, and a netlist with no gate on the net, a garbled netlist, a failed simulation and a loop that never crosses 0 dB each stop the script.
 
@@ -177,29 +177,41 @@ The figures below come from `signoff run signoff/frontend.toml` on the extracted
 
 | corner | margin, extracted (°) | crossover (MHz) | gain at 1 MHz (dB) | Tv alone (°) | margin, schematic (°) | crossover (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 57.6 | 49.5 | 17.6 | 67.4 | 59.9 | 54.9 |
+| tt | 57.6 | 49.5 | 17.6 | 67.5 | 59.9 | 54.9 |
 | ss_hot | 58.3 | 44.5 | 17.8 | 67.9 | 61.0 | 49.5 |
-| ss_cold | 53.8 | 55.9 | 19.9 | 63.4 | 55.8 | 62.0 |
-| ff_hot | 62.8 | 44.1 | 15.1 | 73.0 | 65.0 | 48.8 |
+| ss_cold | 53.8 | 56.0 | 19.9 | 63.4 | 55.8 | 62.0 |
+| ff_hot | 62.8 | 44.1 | 15.1 | 73.1 | 65.0 | 48.8 |
 | ff_cold | 57.4 | 55.6 | 17.2 | 67.6 | 59.1 | 61.4 |
-| sf | 56.8 | 49.6 | 17.6 | 66.4 | 59.0 | 55.0 |
-| fs | 58.6 | 49.3 | 17.5 | 68.6 | 60.9 | 54.7 |
+| sf | 56.8 | 49.6 | 17.6 | 66.5 | 59.0 | 55.0 |
+| fs | 58.6 | 49.4 | 17.5 | 68.6 | 60.9 | 54.7 |
 
-The row fails at every corner but ff_hot, worst 53.8° at ss_cold, and the schematic misses 60° at four corners too. The amplifier must be sized again for the margin that T gives. The extraction costs 1.7° to 2.7°. With every wiring capacitor taken out of the extracted netlist the margin at tt is 58.0°, so most of the cost lies in the devices' drain and source junctions, which the extracted devices carry and the schematic's do not. The `in` net's 14.9 fF to `fold_right` and 14.6 fF to the tail belong to the pair itself: `ota` extracted alone holds 14.7 fF and 14.5 fF from `inn` to those nodes, so the metal4 bus over the amplifier adds about 0.2 fF to each. Setting the two capacitors to the amplifier's own values changes the margin by less than 0.01°, and taking them out lowers it by 0.2° at tt and ss_cold, so the bus was not moved. The extracted `ctia` carries capacitance only, so the coupling moves no DC offset either.
+The row fails at every corner but ff_hot, worst 53.8° at ss_cold, and the schematic misses 60° at four corners too. The amplifier must be sized again for the margin that T gives. The stretch row `integrator_loop_phase_margin` read 62.6° to 68.5° in the same run.
 
-The row also catches two mutations of `sizes/ota.json` that keep every binding row, doubled `bias_cascode_n` and doubled `source_p` fingers, which only the stretch row flagged before. Each was built in a scratch copy with `make netlists layout` and run with `signoff sim signoff/frontend.toml ctia_loop --corner CORNER` (extracted) and the same for `ota_loop`.
+The extraction costs 1.7° to 2.7°, and little of it is the `in` net. `doc/review/loop_coupling_study.py` edits the extracted netlist of the signoff run above and runs the loop bench on each copy at tt and ss_cold.
+
+| extracted `ctia` | tt (°) | ss_cold (°) |
+|---|---|---|
+| as extracted | 57.64 | 53.79 |
+| `in` coupled to the amplifier's nodes as in `ota` alone | 57.63 | 53.78 |
+| `in` to `fold_right` and the tail removed | 57.42 | 53.57 |
+| every wiring capacitor removed | 58.03 | 54.02 |
+| and the devices' drain and source areas removed too | 59.90 | 55.85 |
+
+The last copy gives the schematic's figures to 0.01°, so 0.2° to 0.4° of the cost lies in the wiring and the rest in the drain and source junctions of the extracted devices, which the schematic leaves out. The `in` net's 14.88 fF to `fold_right` and 14.62 fF to the tail belong to the pair itself, because `ota` extracted alone holds 14.70 fF and 14.54 fF from `inn` to those nodes. The metal4 bus over the amplifier therefore adds less than 0.2 fF to each, and it moves the margin by 0.01°. Taking the two capacitors out lowers the margin by 0.2°, since their load on `in` lowers the crossover, so the bus was not moved. The extracted `ctia` carries capacitance only, so the coupling moves no DC offset either.
+
+The row also catches two mutations of `sizes/ota.json` that the design review found to keep every binding row, doubled `bias_cascode_n` and doubled `source_p` fingers, which only the stretch row flagged before. Each was built in a scratch copy with `make netlists layout` and run with `signoff sim signoff/frontend.toml ctia_loop --corner CORNER` (extracted) and the same for `ota_loop`.
 
 | corner | `bias_cascode_n` × 2, `ctia_loop` (°) | `ota_loop` (°) | `source_p` fingers × 2, `ctia_loop` (°) | `ota_loop` (°) |
 |---|---|---|---|---|
-| tt | 54.8 | 62.2 | 53.6 | 61.1 |
-| ss_hot | 55.4 | 65.1 | 54.2 | 64.0 |
-| ss_cold | 51.1 | 59.7 | 49.6 | 58.3 |
-| ff_hot | 59.9 | 65.2 | 58.9 | 64.3 |
-| ff_cold | 54.7 | 59.6 | 53.5 | 58.5 |
-| sf | 54.0 | 61.2 | 52.6 | 59.9 |
+| tt | 54.8 | 62.2 | 53.7 | 61.1 |
+| ss_hot | 55.4 | 65.1 | 54.3 | 64.0 |
+| ss_cold | 51.1 | 59.8 | 49.7 | 58.4 |
+| ff_hot | 59.9 | 65.2 | 59.0 | 64.3 |
+| ff_cold | 54.7 | 59.7 | 53.5 | 58.5 |
+| sf | 54.0 | 61.2 | 52.7 | 59.9 |
 | fs | 55.7 | 63.3 | 54.8 | 62.5 |
 
-Both fail the row at all seven corners, 2.6° to 4.1° under the design at each.
+Both fail the row at all seven corners, 2.6° to 4.2° under the design at each, while `ota_loop` stays over 60° at four or five corners.
 
 ## Known limits
 
