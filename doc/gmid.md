@@ -77,13 +77,13 @@ The three corners run at once, one ngspice each, and each reports its progress. 
 | `--output` | `build/gmid` | |
 | `--runs` | the output folder | |
 
-The whole run must finish within 900 s. The time of the default build was measured on three cores of an 8-core machine that had other jobs running, in a clone of the project after `make netlists`:
+The whole run must finish within 900 s. The time of the default build was measured on two cores of an 8-core machine that had other jobs running, in the project's checkout after `make netlists`:
 
 ```
-time taskset -c 0-2 .venv/bin/aardvark-sizer tables
+time taskset -c 0,1 .venv/bin/aardvark-sizer tables
 ```
 
-With the seven drain voltages of the default grid one run took 29.0 s of wall time (68 s of user time), and the tool's own count was 27.8 s. With the earlier five drain voltages two runs took 23.9 s and 27.3 s.
+With the thirteen drain voltages of the default grid it took 114 s of wall time (197 s of user time), and the tool's own count was 112.8 s. The earlier grid of seven drain voltages took 29.0 s on three cores (68 s of user time), so the finer grid costs about three times the simulation.
 
 The small table `tests/cases/gmid_small/gmid_tt.csv`, which the tests read, was made by the command on its first line (tt, L = 0.5 and 1 um, VDS = 0.6 and 0.9 V, 27 and 85 C, 18 gate steps).
 
