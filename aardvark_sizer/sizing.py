@@ -44,7 +44,8 @@ class Choices:
     # current into ibias, the unit of every mirror ratio
     unit_a: float = 10e-6
     # gm of the pair over the budget's least gm, at every corner
-    loop_margin: float = 1.3
+    # The loop's crossover rises with gm as well, and 1.3 left the integrator under 60 degrees.
+    loop_margin: float = 1.1
     # current of each cascode branch at rest: the output must carry k x 16 uA into Ci and the load's ramp
     cascode_a: float = 30e-6
     # ends of the output swing (design review, DR-1) and the saturation margin there

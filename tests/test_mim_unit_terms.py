@@ -1,6 +1,7 @@
 """Tests of the MIM unit's extraction terms."""
 
 import importlib.util
+import json
 import shutil
 from pathlib import Path
 
@@ -46,7 +47,8 @@ def test_report_prints_every_case():
     lines = terms.report(CASES, kit.pdk_root())
     for name in terms.CASES:
         assert any(line.startswith(name + " ") for line in lines)
-    assert any(line.startswith("schematic Ci 33 x 206.045 fF") for line in lines)
+    units = json.loads((ROOT / "sizes/ctia.json").read_text())["devices"]["capacitor"]["count"]
+    assert any(line.startswith(f"schematic Ci {units} x 206.045 fF") for line in lines)
 
 
 def test_pair_reads_in_either_order(planted):

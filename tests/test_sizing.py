@@ -86,9 +86,9 @@ def test_noise_target(noise, missed):
     assert bool(sizing.checked({"tt": figures(noise=noise)}, {"tt": MARGINS})) == missed
 
 
-@pytest.mark.parametrize("loop, missed", [(6.51, False), (6.49, True)])
+@pytest.mark.parametrize("loop, missed", [(5.51, False), (5.49, True)])
 def test_loop_margin_target(loop, missed):
-    # 1.3 times a need of 5
+    # 1.1 times a need of 5
     assert bool(sizing.checked({"tt": figures(loop=loop)}, {"tt": MARGINS})) == missed
 
 
