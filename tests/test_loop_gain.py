@@ -148,22 +148,24 @@ def test_passive_break_has_no_loop_gain():
 # Kit cells
 
 
-def test_voltage_half_matches_ota_loop(tmp_path, kit_ota_loop):
-    # benches/ota_loop.sp breaks the same loop with a voltage source alone, so its figure is the voltage half
-    # of the probe. The whole loop gain differs from it by the pair's own gate capacitance.
+def test_probe_matches_ota_loop(tmp_path, kit_ota_loop):
+    # benches/ota_loop.sp injects a voltage and a current at the same break in the testbench, with
+    # its own arithmetic, so both halves and the whole loop gain are a second simulation of the probe.
     text = (ROOT / "benches/ota_loop.sp").read_text()
-    surroundings = text.replace("vtest inn pixel dc 0 ac 1\n", "").replace("xdut inp inn out", "xdut inp pixel out")
+    surroundings = text.replace("vtest inn pixel dc 0 ac 1\n", "").replace("itest 0 pixel dc 0 ac 0\n", "").replace("xdut inp inn out", "xdut inp pixel out")
     surroundings = surroundings[: surroundings.index(".control")] + ".end\n"
-    assert "vtest" not in surroundings and "xdut inp pixel out" in surroundings
+    assert "vtest" not in surroundings and "itest" not in surroundings and "xdut inp pixel out" in surroundings
     deck = tmp_path / "ota_loop_closed.sp"
     deck.write_text(surroundings)
     result = run_script(tmp_path, ROOT / "build/cells/ota.spice", deck, kit_header(tmp_path), ("xdut", "inn"))
     assert result.returncode == 0, result.stderr
     found = spice.figures(result.stdout)
-    print(f"ota_loop {kit_ota_loop['phase_margin_deg']:.3f} deg, voltage half {found['voltage_phase_margin_deg']:.3f} deg, "
-          f"both halves {found['phase_margin_deg']:.3f} deg")
-    assert found["voltage_phase_margin_deg"] == pytest.approx(kit_ota_loop["phase_margin_deg"], abs=0.05)
-    assert found["voltage_crossover_hz"] == pytest.approx(kit_ota_loop["crossover_hz"], rel=5e-3)
+    print(f"ota_loop {kit_ota_loop['phase_margin_deg']:.3f} deg (voltage half {kit_ota_loop['voltage_phase_margin_deg']:.3f} deg), "
+          f"probe {found['phase_margin_deg']:.3f} deg (voltage half {found['voltage_phase_margin_deg']:.3f} deg)")
+    assert found["phase_margin_deg"] == pytest.approx(kit_ota_loop["phase_margin_deg"], abs=0.05)
+    assert found["crossover_hz"] == pytest.approx(kit_ota_loop["crossover_hz"], rel=5e-3)
+    assert found["voltage_phase_margin_deg"] == pytest.approx(kit_ota_loop["voltage_phase_margin_deg"], abs=0.05)
+    assert found["voltage_crossover_hz"] == pytest.approx(kit_ota_loop["voltage_crossover_hz"], rel=5e-3)
     assert found["phase_margin_deg"] < found["voltage_phase_margin_deg"] - 5
 
 
