@@ -28,6 +28,7 @@ def main(argv=None):
     crossing.add_argument("--netlist", action="append", help="cell netlist the bench includes, once for each (default: build/cells/ota.spice)")
     crossing.add_argument("--passives", action="store_true", help="also cross R and C, both low and both high")
     crossing.add_argument("--figures", help="comma-separated figures to print (default: all)")
+    crossing.add_argument("--script", help="command of a command bench, run at each crossing with the header and cells signoff would give it")
     tables.add_arguments(commands.add_parser("tables", help="simulate the gm/ID tables of nfet_01v8 and pfet_01v8, one ngspice run per corner"))
     arguments = parser.parse_args(argv)
 
@@ -59,7 +60,7 @@ def main(argv=None):
             return 1
         netlists_ = arguments.netlist or ["build/cells/ota.spice"]
         figures = arguments.figures.split(",") if arguments.figures else None
-        return crossings.command(root, arguments.bench, netlists_, corners, arguments.passives, figures)
+        return crossings.command(root, arguments.bench, netlists_, corners, arguments.passives, figures, arguments.script)
     elif arguments.command == "check":
         return checking.command(root, root / arguments.tables)
     return 0

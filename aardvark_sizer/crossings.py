@@ -1,5 +1,8 @@
 """A bench at the crossings of process, temperature and passives."""
 
+import os
+import shlex
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -35,13 +38,43 @@ def cases(processes=PROCESSES, temperatures=TEMPERATURES, passives=(None,)):
 def deck(bench, netlists, process, temperature, passive, vdd=1.8):
     """A bench made runnable at one crossing: models with their R and C level, temperature, supply and cells."""
     lines = Path(bench).read_text().splitlines()
-    header = [spice.corner_header(process, passive, passive).rstrip("\n"), f".temp {temperature}", f".param vdd={vdd}"]
-    header += [f".include {Path(netlist).resolve()}" for netlist in netlists]
-    return "\n".join(lines[:1] + header + lines[1:]) + "\n"
+    included = [f".include {Path(netlist).resolve()}" for netlist in netlists]
+    return "\n".join(lines[:1] + [header(process, temperature, passive, vdd).rstrip("\n")] + included + lines[1:]) + "\n"
 
 
-def run(bench, netlists, folder, report=print, workers=WORKERS, passives=(None,)):
-    """Run a bench at every crossing, each in its own folder with one thread, and return the figures in order."""
+def header(process, temperature, passive, vdd=1.8):
+    """Models with their R and C level, temperature and supply, as signoff hands them to a script."""
+    return spice.corner_header(process, passive, passive) + f".temp {temperature}\n.param vdd={vdd}\n"
+
+
+def scripted(script, netlists, folder, case, root):
+    """One crossing of a command bench: its header and cells in the folder, figures from its output."""
+    name, process, temperature, passive = case
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(process, temperature, passive))
+    (folder / "cells.spice").write_text("".join(Path(netlist).read_text() for netlist in netlists))
+    environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                       SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=name, SIGNOFF_PROCESS=process, SIGNOFF_TEMP=f"{temperature:g}",
+                       SIGNOFF_VDD="1.8")
+    try:
+        done = subprocess.run(shlex.split(script), cwd=root, env=environment, capture_output=True, text=True, timeout=1800)
+    except (OSError, ValueError) as error:
+        raise CrossingError(f"{name}: cannot run {script!r} ({error})") from None
+    except subprocess.TimeoutExpired:
+        raise CrossingError(f"{name}: {script!r} did not finish") from None
+    (folder / "script.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        lines = done.stderr.strip().splitlines() or [f"exit status {done.returncode}"]
+        raise CrossingError(f"{name}: {lines[-1]}")
+    return spice.figures(done.stdout)
+
+
+def run(bench, netlists, folder, report=print, workers=WORKERS, passives=(None,), script=None, root="."):
+    """Run a bench at every crossing, each in its own folder with one thread, and return the figures in order.
+
+    With a script, the bench is a command bench: the script runs at each crossing with the header and
+    cells that signoff would give it, and prints the figures.
+    """
     bench, folder = Path(bench), Path(folder)
     netlists = [Path(netlist) for netlist in ([netlists] if isinstance(netlists, (str, Path)) else netlists)]
     if not bench.is_file():
@@ -55,12 +88,15 @@ def run(bench, netlists, folder, report=print, workers=WORKERS, passives=(None,)
     def one(case):
         name, process, temperature, passive = case
         try:
-            text = spice.run(deck(bench, netlists, process, temperature, passive), folder / name, bench.stem)
-            found = spice.figures(text)
+            if script:
+                found = scripted(script, netlists, folder / name, case, root)
+            else:
+                text = spice.run(deck(bench, netlists, process, temperature, passive), folder / name, bench.stem)
+                found = spice.figures(text)
         except spice.SpiceError as error:
             raise CrossingError(f"{name}: {error}") from None
         if not found:
-            raise CrossingError(f"{name}: ngspice printed no figures, see {folder / name}")
+            raise CrossingError(f"{name}: {'the script' if script else 'ngspice'} printed no figures, see {folder / name}")
         report(f"{name} done")
         return name, found
 
@@ -100,18 +136,19 @@ def table(results, marks, figures=None):
     return "\n".join(lines)
 
 
-def command(root, bench, netlists, corners, passives=False, figures=None):
+def command(root, bench, netlists, corners, passives=False, figures=None, script=None):
     root = Path(root)
     levels = PASSIVES if passives else (None,)
     try:
         results = run(root / bench, [root / netlist for netlist in netlists], root / "build/crossings" / Path(bench).stem,
-                      report=lambda line: print(line, file=sys.stderr), passives=levels)
+                      report=lambda line: print(line, file=sys.stderr), passives=levels, script=script, root=root)
         chosen(results, figures, bench)
     except CrossingError as error:
         print(f"aardvark-sizer: {error}", file=sys.stderr)
         return 1
     marks = {case[0]: corner_name(case, corners) for case in cases(passives=levels)}
     span = "every process at -40, 27 and 85 C" + (", with R and C nominal, low and high" if passives else "")
-    print(f"{bench} on {', '.join(netlists)} at 1.8 V, {span} (corner: the specification's corner it equals)")
+    through = f" through {script}" if script else ""
+    print(f"{bench}{through} on {', '.join(netlists)} at 1.8 V, {span} (corner: the specification's corner it equals)")
     print(table(results, marks, figures))
     return 0

@@ -1,5 +1,6 @@
 """Tests of the crossing runs."""
 
+import sys
 from pathlib import Path
 
 import pytest
@@ -69,3 +70,41 @@ def test_figure_not_printed_fails():
     crossings.chosen(results, None, "ctia_transfer")
     with pytest.raises(crossings.CrossingError, match="printed no span_v"):
         crossings.chosen(results, ["nonlinearity_pct", "span_v"], "ctia_transfer")
+
+
+# command benches
+
+
+def cells(tmp_path):
+    first, second = tmp_path / "ctia.spice", tmp_path / "ota.spice"
+    first.write_text(".subckt ctia in out\n.ends\n")
+    second.write_text(".subckt ota inp inn out\n.ends\n")
+    return [first, second]
+
+
+def test_script_gets_each_crossings_header_and_cells(tmp_path):
+    script = f"{sys.executable} tests/cases/crossing_script.py"
+    results = crossings.run(ROOT / "benches/ctia_loop.sp", cells(tmp_path), tmp_path / "runs", report=lambda line: None,
+                            passives=crossings.PASSIVES, script=script, root=ROOT)
+    found = dict(results)
+    assert len(found) == 45
+    assert found["ss_cold_rc_high"] == {"temperature_c": -40, "high_resistance": 1, "cell_count": 2, "temperature_line": 1}
+    assert found["ff_hot_rc_low"]["temperature_c"] == 85 and found["ff_hot_rc_low"]["high_resistance"] == 0
+
+
+def test_failed_script_names_its_crossing(tmp_path):
+    with pytest.raises(crossings.CrossingError, match=r"^\w+: crossing_script: simulation failed$"):
+        crossings.run(ROOT / "benches/ctia_loop.sp", cells(tmp_path), tmp_path / "runs", report=lambda line: None,
+                      script=f"{sys.executable} tests/cases/crossing_script.py fail", root=ROOT)
+
+
+def test_silent_script_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="the script printed no figures"):
+        crossings.run(ROOT / "benches/ctia_loop.sp", cells(tmp_path), tmp_path / "runs", report=lambda line: None,
+                      script=f"{sys.executable} tests/cases/crossing_script.py silent", root=ROOT)
+
+
+def test_missing_script_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="cannot run"):
+        crossings.run(ROOT / "benches/ctia_loop.sp", cells(tmp_path), tmp_path / "runs", report=lambda line: None,
+                      script="nokit_no_such_command", root=ROOT)
