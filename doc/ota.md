@@ -40,11 +40,11 @@ aardvark-sizer size ota
 The command takes the integrator from `aardvark-sizer budget` (see [channel budget](budget.md)): the resistance of the bolometer and the reference resistor at every corner, the least gm that keeps the pair's bend within its half of the nonlinearity row, and the 2 pF pixel node and 1 pF comparator load. It then sizes in these steps:
 
 1. The unit devices of the NMOS mirrors and the PMOS sources are set at their inversion levels, at 10 uA each.
-2. The tail grows in steps of two units until the amplifier's transconductance, taken from its own operating point in the tables, is 1.3 times the budget's least gm at every corner. The transconductance is gm of the pair less the share of its current lost in the folding node's conductance.
+2. The tail grows in steps of two units until the amplifier's transconductance, taken from its own operating point in the tables, is 1.1 times the budget's least gm at every corner (see Loop margin). The transconductance is gm of the pair less the share of its current lost in the folding node's conductance.
 3. `Ci` is sized for a 1.0 V swing at tt with the share k of the pixel current that reaches it, in whole units of cap_mim_m3_1 10 um square. Steps 2 and 3 repeat until the unit count settles.
 4. Each folding source carries the pair's current and a 30 uA cascode branch, in whole units.
 5. The cascodes and the mirror are set at their inversion levels, and each cascode bias diode is sized so that the headroom at its end of the swing (0.33 V at the bottom, 0.33 V below `vdd` at the top) is split evenly above the saturation voltages of the two devices it stacks, with the cascode's body effect counted.
-6. The figures are predicted at every corner and checked against the targets: 70 dB of DC gain, 40 uV rms of noise, 1.3 times the least loop gain and every device saturated at both ends of the swing. A missed target stops the command without writing the file.
+6. The figures are predicted at every corner and checked against the targets: 70 dB of DC gain, 40 uV rms of noise, 1.1 times the least loop gain and every device saturated at both ends of the swing. A missed target stops the command without writing the file.
 
 The operating point is solved from the tables alone. Each copy of a diode runs at the diode's VGS and its own VDS, so the mirror ratios carry the drain's effect. The tables hold no body effect, so each source above its body raises VGS by gmb/gm times VSB, which is exact to first order. With these two terms the node voltages agree with ngspice to within 15 mV at tt.
 
@@ -57,7 +57,7 @@ The operating point is solved from the tables alone. Each copy of a diode runs a
 | NMOS cascode | nfet_01v8 | 1 | 18 | shares 0.33 V at the bottom of the swing with the sink |
 | mirror sink | nfet_01v8 | 1 | 14 | short, so the mirror's pole stays above the loop's crossover |
 
-The mirror sink was first 2 um long, which put the mirror node's pole near the loop crossover of about 60 MHz and left 57° of phase margin at ss_cold in `ota_loop`. At 1 um the margin is 67° on the schematic.
+The mirror sink was first 2 um long, which put the mirror node's pole near the loop crossover of about 60 MHz and left 57° of phase margin at ss_cold in the first `ota_loop`, which broke the loop with a voltage source alone and read about 10° high. At 1 um that bench gave 67° on the schematic.
 
 The tool's sizes are:
 
@@ -107,6 +107,25 @@ The bend bound is the budget's tanh pair at the amplifier's transconductance plu
 The other ss and ff figures agree as closely as those at tt. The DC gain comes out about 1.2 dB low. It came out 2 dB low while the tables had drain steps of 0.3 V and 0.6 V only and read gds up to 32 % high between them. What remains is the width scaling of the 5 um tables, a 10 mV error in the sink node and the gain formula itself ([gm/ID tables](gmid.md), The amplifier's DC gain).
 
 The check's first version found the largest error of the sizer. The loop gain was predicted 2.5 dB high, because a quarter of the pair's signal current was lost in the folding source's output conductance, which the sizer then left out. The sizer now counts that share in the transconductance, and the tables gained drain voltages of 0.15 V and 0.2 V so that the conductance there is read well.
+
+## Loop margin
+
+The integrator's loop is measured inside `ctia` by `ctia_loop`, with a voltage and a current injected at the gate of the pair's inverting half ([ctia](ctia.md), Loop gain). Its row asks for 60° at every corner on the extracted cell. The first tool sizing, with the pair's gm at 1.3 times the budget's need and a tail of 18 units, gave only 53.8° at ss_cold on the extracted cell and 55.9° on the schematic. The loop crosses over near 55 to 62 MHz there, and the poles of the folding nodes and the mirror lie not far above it. `ota_loop` had read 62.6° for the same amplifier, because its voltage source alone counted the pair's own gate current as returned signal (design review, DR-26).
+
+The sizer has no model of those poles, so the choice was made by simulation. `doc/review/loop_margin_study.py` sizes `ota` and `ctia` for each variant of the choices and runs `ctia_loop` on the schematic at tt and ss_cold. Its output was:
+
+| variant | tail units | supply by design (uA) | `Ci` units | worst noise (uV rms) | worst bend bound (%) | tt (°) | ss_cold (°) |
+|---|---|---|---|---|---|---|---|
+| loop margin 1.3, the first tool sizing | 18 | 270 | 33 | 15.7 | 0.097 | 59.9 | 55.9 |
+| loop margin 1.3, cascode branch 45 uA | 16 | 290 | 33 | 18.9 | 0.097 | 64.6 | 60.7 |
+| loop margin 1.3, cascode branch 60 uA | 16 | 310 | 33 | 19.8 | 0.103 | 64.9 | 61.0 |
+| loop margin 1.3, mirror sinks 0.5 um long | 18 | 270 | 33 | 19.6 | 0.098 | 63.8 | 60.1 |
+| loop margin 1.3, 45 uA and 0.5 um sinks | 16 | 290 | 33 | 25.5 | 0.099 | 68.4 | 64.7 |
+| loop margin 1.3, 1 pF more on `out` | 20 | 290 | 33 | 14.6 | 0.091 | 65.9 | 61.8 |
+| loop margin 1.15 | 16 | 250 | 33 | 17.0 | 0.085 | 63.9 | 59.8 |
+| loop margin 1.1, the chosen sizing | 14 | 230 | 32 | 18.6 | 0.099 | 68.6 | 64.3 |
+
+A larger cascode branch and shorter mirror sinks raise the poles, and more load on `out` lowers the crossover, but each alone gives only 60° to 62° at ss_cold on the schematic, and the extraction costs another 2° to 3°. The shorter sinks also raise the noise and the mirror's share of the offset. The crossover follows the pair's gm, so the cheapest fix is to buy no more gm than the loop gain needs. With the pair's gm at 1.1 times the budget's need the tail is 14 units, the supply falls by 40 uA, and the margin at ss_cold is 64.3° on the schematic. The sizer still holds every target of the step list above. The bend bound at ff_hot rises to 0.099 % of 1.0 V, but the bound is 1.6 to 2.3 times the simulated bend (see Integrator runs), and `ctia_transfer` on the extracted `ctia` decides the row. Moving from 1.3 to 1.15 changes the tail by only two units, because the tail grows in steps of two.
 
 ## Hand calculation
 
