@@ -2,7 +2,7 @@
 
 aardvark-sizer sizes, draws and signs off one readout channel for an uncooled microbolometer array on SKY130. The channel holds the pixel node at 0.9 V, cancels the bolometer bias with a blind reference resistor, cancels the pixel offset with a 7-bit current DAC and integrates the rest on a capacitor for 250 ns. A window comparator and a calibration state machine find the DAC code of each pixel. The project holds both the Python tool, which renders cell netlists from templates and sizes files, and the cells themselves, with their Magic layout generators and ngspice testbenches.
 
-The first cell is `ota`, a folded-cascode amplifier with an NMOS input pair, which the integrator uses. The tool sizes it from the gm/ID tables for the integrator's loop gain and checks its predictions against ngspice. Its design, sizing, hand calculation, study of a two-stage alternative and results are in [doc/ota.md](doc/ota.md). The second cell is `ctia`, the integrator: `ota`, a feedback capacitor of 33 MIM units in a ring of dummies and a reset gate, which holds the nonlinearity row at every corner on its extracted layout. Its design, sizing, testbench, results and crossings are in [doc/ctia.md](doc/ctia.md). The channel budget, which chooses the bias current and states what the integrator's amplifier must reach, is in [doc/budget.md](doc/budget.md). The findings of the design review, with the test or run that covers each, are in [doc/design_review.rst](doc/design_review.rst).
+The first cell is `ota`, a folded-cascode amplifier with an NMOS input pair, which the integrator uses. The tool sizes it from the gm/ID tables for the integrator's loop gain and checks its predictions against ngspice. Its design, sizing, hand calculation, study of a two-stage alternative and results are in [doc/ota.md](doc/ota.md). The second cell is `ctia`, the integrator: `ota`, a feedback capacitor of 32 MIM units in a ring of dummies and a reset gate, which holds the nonlinearity row and a phase margin of 60° in its own loop at every corner on its extracted layout. Its design, sizing, testbench, results and crossings are in [doc/ctia.md](doc/ctia.md). The channel budget, which chooses the bias current and states what the integrator's amplifier must reach, is in [doc/budget.md](doc/budget.md). The findings of the design review, with the test or run that covers each, are in [doc/design_review.rst](doc/design_review.rst).
 
 The gm/ID tables of nfet_01v8 and pfet_01v8, how they are built and checked and how you look up a device in them, are described in [doc/gmid.md](doc/gmid.md).
 
@@ -34,7 +34,7 @@ Both commands create the Python environment in `.venv` on first use. `.ci/run` a
 | `aardvark-sizer size ota` | sizes the amplifier from the gm/ID tables for the integrator and writes `sizes/ota.json`, or writes nothing when a target is missed |
 | `aardvark-sizer size ctia` | sizes the integrator around the sized amplifier (Ci units, reset gate) and writes `sizes/ctia.json` with its predictions of k, span and bend at every corner |
 | `aardvark-sizer check ota` | simulates the sized amplifier at tt, ss and ff and prints every prediction more than 25 % off |
-| `aardvark-sizer crossings BENCH --netlist N` | runs a bench at every process at -40, 27 and 85 C; `--passives` also crosses R and C, both low and both high; give `--netlist` once for each netlist the bench needs |
+| `aardvark-sizer crossings BENCH --netlist N` | runs a bench at every process at -40, 27 and 85 C; `--passives` also crosses R and C, both low and both high; give `--netlist` once for each netlist the bench needs; `--script COMMAND` runs a command bench such as `ctia_loop` with the header and cells that signoff gives it |
 | `aardvark-sizer tables` | simulates the gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff and -40, 27 and 85 C into `build/gmid/gmid_CORNER.csv`, which `aardvark_sizer.tables.load` reads for look-ups |
 
 A missing or garbled sizes file stops `netlists` with a one-line error and writes nothing.
