@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
+The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25, and DR-26 was found when the integrator's loop was measured inside the cell. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
 
 Severity is the worst outcome if the fix were left out:
 
@@ -118,11 +118,36 @@ Severity is the worst outcome if the fix were left out:
      - high
      - The gate is 16 / 32 um (``ResetChoices`` in ``aardvark_sizer/integrator.py``), which gives 0.021 % at ss_cold on the schematic and 0.020 % on the extracted ``ctia``.
      - ``ctia_transfer`` at all seven corners in ``signoff run``, and its crossing run with R and C low and high (doc/ctia.md).
-   * - **DR-21** Magic's extraction adds capacitance between the plates of each MIM unit.
-     - Extracted alone (``doc/review/mim_unit_extraction.tcl``), one 10 × 10 um unit from the kit's generator holds 9.49 fF between its plates besides the MIM itself, 313 fF over 33 units. With about 75 fF of wiring the extracted ``Ci`` is 5.7 % over the schematic's, and ``span_v`` on the extracted ``ctia`` reads 0.973 V at tt against 1.032 V on the schematic. A smaller span bends less, so the extracted bend may read low. How much of the 9.49 fF the MIM's top plate shields in silicon was not worked out.
+   * - **DR-21** Magic's extraction counts the metal4 pad of each MIM unit over metal3, which capm shields in silicon.
+     - ``.venv/bin/python doc/review/mim_unit_terms.py --netlist build/extracted/ctia.spice``, after ``signoff extract signoff/frontend.toml ctia`` (doc/ctia.md, Known limits), extracts one 10 × 10 um unit of the kit's generator in Magic as drawn, with capm erased, as bare metal, as its two metal4 bars alone and as its pad over metal3 of the pad's own footprint. Between its plates the unit holds 9.487 fF besides the MIM, the same to five digits with capm erased or never drawn, because the nominal extraction in ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`` has no capacitance rule for capm and its planeorder puts capm's plane (cap1, 12) outside metal3 (6) and metal4 (7). The 9.487 fF is three terms, each within 0.1 % of its rule by hand: the 9.61 × 9.61 um pad over metal3 at 84.03 aF/um² (defaultoverlap, line 5305) gives 7.760 fF, the fringe of the pad's edges onto metal3 at 70.52 aF/um (defaultsideoverlap, line 5306) gives 1.258 fF, and the sidewall from the pad to the bottom plate's strap 1.355 um away at 94.0 aF/um with an offset of 0.57 um (defaultsidewall, line 5273) gives 0.469 fF. In silicon capm lies under the whole pad on the top plate's net, so the area term is held by the MIM's area term already. Of the fringe, 0.711 fF lands past capm's edge by Magic's own model, and the kit's model carries an edge term of its own (ca × dw × (w + l), 6.0 fF for the unit). Only the sidewall is surely real, 15.5 fF over 33 units, or 39.0 fF with the fringe past capm's edge. With 388.1 fF between ``in`` and ``out`` in the extracted ``ctia``, 75.0 fF of it beyond the units, the extracted ``Ci`` is 5.71 % over the schematic's 6.7995 pF, against 1.33 % to 1.68 % in silicon, so it reads 4.0 % to 4.3 % high. ``span_v`` on the extracted ``ctia`` reads 0.973 V at tt against 1.032 V on the schematic. A smaller span bends less, so the extracted bend may read low.
      - medium
-     - None in the extraction, which is the sign-off command's. ``ctia_transfer`` also runs on the schematic, without that capacitance, at all seven corners and at the 45 crossings of process, temperature, R and C (worst 0.075 % at ss with R and C low), and both stay under the row.
-     - tests/test_integrator.py::test_schematic_meets_the_row at tt, and the schematic crossing run of doc/ctia.md.
+     - None in the project. The find is in the sign-off command's extraction, which the project cannot touch. A capacitance rule for capm, or capm's plane between metal3 and metal4 in the planeorder, would remove it there. The schematic runs of ``ctia_transfer``, which lack the doubled terms, stay the project's own check of the row at all seven corners and at the 45 crossings of process, temperature, R and C (worst 0.075 % at ss with R and C low), and they and the extracted runs all stay under it.
+     - tests/test_integrator.py::test_schematic_meets_the_row at tt, and the schematic crossing run of doc/ctia.md. tests/test_mim_unit_terms.py::test_magic_counts_capm_as_no_shield extracts the five cases in Magic and fails when a term leaves its rule by more than 0.1 % or capm starts to shield.
+   * - **DR-22** The residual budget counts the decision error once, but it enters twice.
+     - At tt, take a sample with a full scale of 15.6 uA (mean step 0.975 LSB) whose carry from code 35 to 36 is 3.5σ large, 0.986 LSB. A −10 % pixel moved by resistor-pair mismatch needs 35.5 codes, so codes 35 and 36 leave ±0.493 LSB, both outside a window edge at 0.49 LSB, and the search runs to its step limit. The edge sits at 0.5 − d and half the largest step must lie inside it by d, so the budget is s/2 + 2d ≤ 0.5 and not s/2 + d ≤ 0.5. At 0.986 LSB that leaves d = 0.0036 LSB (0.9 nA). A sign path sized only from the INL row (1.6 %) lets the source steps reach 1.00 LSB, and a replica window of half the DAC's own unit is DR-12's 0.4875 LSB again.
+     - high
+     - One sum, written once, sizes the DAC: mean step + each side's gain spread + 3.5σ of the step error + 4d ≤ 1.00 nominal LSB. ``size dac7`` sets the source-to-sink gain match (about 0.3 %) and the decision allowance d from it. The window edge lies halfway between s/2 + d and 0.5 − d in nominal LSB, never at half the DAC's own unit.
+     - Comes with the DAC (pending row ``brief:sizing:dac``): ``size dac7`` prints every term of the sum with a test, ``dac_static`` prints the largest step of each side, and ``calibration_residual_mismatch`` comes with the calibration loop.
+   * - **DR-23** The output mirror's random ratio error grows at small codes.
+     - At tt, take a sample whose output unit is 1.0 mV off the mean of its ten input units. At codes 1 to 4 the mirror is in weak inversion and the ratio error is ΔVth / (n U_T), about 2.8 %, against about 0.4 % at code 63. The steps near zero grow to 0.975 × 1.024 ≈ 1.00 LSB. The 0 % pixel (σ of about 1.7 LSB from the amplifier offset and the pair mismatch) sits on them and finds no code inside the window, while DNL and INL still pass. A cascode holds the drain voltage but not the ΔVth × gm/I term.
+     - high
+     - Both mirrors stay out of weak inversion at every code, through long units and a standing current that is sized for this as well as for settling (DR-10). ``size dac7`` adds ΔVth × gm/I at each code to its largest-step figure.
+     - Comes with the DAC (pending row ``brief:sizing:dac``): the largest step near code 0 of ``dac_static`` over 40 samples, compared with the tool's figure in a test.
+   * - **DR-24** A calibration run cannot take 30 s once its decisions carry the real noise.
+     - With d near 1 nA, the resistors' 2.6 nA rms per 250 ns alone needs about 17 to 30 integrations of 250 ns per decision at 2σ. Nine pixels then take at least 120 us of simulated time, about 15 times ``ctia_transfer``. At the integrator's measured speed one run takes one to two minutes, and 47 runs plus the benches that the budget table left out pass 60 minutes on 2 cores. A coarser noise step is barred by DR-13, and fewer search steps do not shorten the integration of each decision.
+     - low
+     - A decision is one reset and one integration of N × 250 ns, with the window's replica integrated over the same time, and N is set by the tool from the noise budget. One decision and one calibration are timed on the schematic channel before ``dac7`` and ``comparator`` are laid out, and the budget table lists every bench. CI must end within 120 minutes on 2 cores and is planned at 60. Samples, offsets and noise are never cut to fit.
+     - Comes with the comparator and the noise sizing (pending rows ``brief:layout:comparator`` and ``brief:noise:trnoise_sizing``), which time one decision, and with the calibration state machine (pending row ``brief:calibration:cosimulation``), which times one run. The CI log's time per check is quoted in the closing note of every landing.
+   * - **DR-25** The residual is read in the same run that carries the decision noise.
+     - At tt over 40 samples, a found code that leaves 0.49 LSB is read from one 250 ns ramp with at least 2.6 nA (0.010 LSB rms) of injected noise on it, so it reads over 0.5 LSB about 16 % of the time. About 2 % of the 360 pixel draws end within 0.01 LSB of the edge, so ``calibration_residual_mismatch`` fails on the fixed seeds with no fault present about every other time.
+     - medium
+     - The residual and its test-current scale are measured with the noise sources gated off (each source multiplied by a gate signal of the testbench), or from an operating point with the final code. Noise is applied to the decisions only.
+     - Comes with the calibration loop (pending row ``frontend:spec:calibration_residual*``): a test that measures the residual twice with different noise seeds and gets the same figure.
+   * - **DR-26** The integrator's loop is measured only on the amplifier, broken by a voltage source at its gate.
+     - ``ota_loop`` runs ``ota`` alone with a lumped ``Ci`` and breaks the loop with a voltage source at the inverting input. The pair's gate is not small against the node that drives it (0.90 pF against 3.16 pF on the pixel node seen from the break, extracted ``ctia`` at tt), so the source counts the gate's own current as returned signal and the margin reads about 10° high. On the schematic at tt ``ota_loop`` gives 70.2° and both injections at the same break give 59.7°. The bench also leaves out everything of ``ctia`` around the loop. On the extracted ``ctia`` the margin is 53.8° at ss_cold and under 60° at six corners, and two sizing mutations that kept every binding row (``bias_cascode_n`` doubled, ``source_p`` fingers doubled) give about 51° and 50° there. The ``in`` bus over the pair row is not the cause. It adds less than 0.2 fF to the pair's own 14.7 fF to ``fold_right`` and moves the margin by 0.01°.
+     - medium
+     - ``ctia_loop`` breaks the loop inside the extracted ``ctia`` at every gate on ``in`` and injects a voltage and a current there (``benches/loop_gain.py``), and the binding row ``ctia_loop_phase_margin`` holds the margin to 60° at every corner. The amplifier must be sized again for that margin.
+     - Comes with the amplifier's new sizing: ``ctia_loop_phase_margin`` at all seven corners in ``signoff run``, which fails now at every corner but ff_hot. tests/test_loop_gain.py checks the probe against a two-pole cell by hand (within 0.05°), a passive break (no loop gain) and ``ota_loop``'s figure as the probe's voltage half (within 0.05°), and checks that a missing gate, a garbled netlist and a failed simulation stop it. The mutations and the coupling study are in `ctia: capacitive transimpedance integrator <ctia.md>`_, section Loop gain.
 
 Checks of the second review
 ---------------------------

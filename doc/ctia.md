@@ -43,15 +43,15 @@ The file also holds the tool's predictions at every corner, with each corner's `
 
 | corner | `Ci` (pF) | R (kΩ) | k | span (V) | bend (% of 1.0 V) |
 |---|---|---|---|---|---|
-| tt | 6.800 | 10.976 | 0.881 | 1.036 | 0.038 |
-| ss_hot | 7.724 | 10.817 | 0.867 | 0.898 | 0.028 |
+| tt | 6.800 | 10.976 | 0.882 | 1.037 | 0.035 |
+| ss_hot | 7.724 | 10.817 | 0.868 | 0.899 | 0.026 |
 | ss_cold | 7.724 | 14.975 | 0.921 | 0.954 | 0.023 |
-| ff_hot | 5.939 | 8.165 | 0.830 | 1.117 | 0.105 |
-| ff_cold | 5.939 | 10.889 | 0.893 | 1.202 | 0.062 |
-| sf | 6.800 | 10.976 | 0.881 | 1.036 | 0.037 |
-| fs | 6.800 | 10.976 | 0.881 | 1.037 | 0.038 |
+| ff_hot | 5.939 | 8.165 | 0.830 | 1.118 | 0.097 |
+| ff_cold | 5.939 | 10.889 | 0.893 | 1.202 | 0.060 |
+| sf | 6.800 | 10.976 | 0.881 | 1.037 | 0.035 |
+| fs | 6.800 | 10.976 | 0.882 | 1.038 | 0.035 |
 
-The bound at ff_hot is over the row, while the simulations of that corner give 0.044 % to 0.056 % (see Results). `tests/test_integrator.py` compares the model with `ctia_transfer` on the schematic at tt: k is predicted as 0.881 against 0.885 simulated, and the bend as 0.038 % against 0.043 % (0.023 % since the release). The test fails when either bend is off by a factor of 2, or k by 3 %.
+The bound at ff_hot comes within 0.003 % of the row, while the simulations of that corner give 0.044 % to 0.056 % (see Results). `tests/test_integrator.py` compares the model with `ctia_transfer` on the schematic at tt: k is predicted as 0.882 against 0.885 simulated, and the bend as 0.035 % against 0.043 % (0.023 % since the release). The test fails when either bend is off by a factor of 2, or k by 3 %.
 
 ## Reset gate and charge injection
 
@@ -91,7 +91,7 @@ Both generators source `layout/draw.tcl`, which holds the drawing helpers that a
 
 The cell is 175.7 × 92.6 um (16,272 um²). Every port is labelled in the top cell: `in`, `vref` and `out` on metal4, `rst`, `rst_b`, `ibias` and `vdd` on metal2, `vss` on metal1. `signoff run` finds it clean in DRC and in LVS, with all 21 devices and 8 ports matched and the amplifier's 18 devices compared inside it.
 
-In the extracted netlist of the signoff run below, the `in` node holds 13 fF of wiring capacitance to `vss`, about 20 fF to all fixed nets together, and 388 fF to `out` besides `Ci` (design review, DR-21).
+In the extracted netlist of the signoff run below, the `in` node holds 13 fF of wiring capacitance to `vss`, about 20 fF to all fixed nets together, and 388 fF to `out` besides `Ci`. Of the 388 fF, 313 fF is Magic's count between the plates of the 33 units, most of which capm shields in silicon (see Known limits).
 
 ## Testbench
 
@@ -122,7 +122,7 @@ The row holds at every corner on the extracted `ctia`, worst 0.053 % of 1.0 V at
 | sf | 0.040 | 0.023 | −30.34 | 0.883 | 0.971 | 0.57 |
 | fs | 0.038 | 0.024 | −30.43 | 0.882 | 0.974 | 0.11 |
 
-The tool's bound (see Sizing) covers the bend since the release at every corner. The final outputs also carry the reset level's bend, which the model leaves out, and they lie over the bound at tt, ss_hot, sf and fs by up to 0.010 % of 1.0 V. At ff_hot the bound is 2.4 times the bend. The span is about 6 % under the schematic's, because the extraction adds capacitance between the plates of each unit (design review, DR-21).
+The tool's bound (see Sizing) covers the bend since the release at every corner. The final outputs also carry the reset level's bend, which the model leaves out, and they lie over the bound at tt, ss_hot, sf and fs by up to 0.009 % of 1.0 V. At ff_hot the bound is 2.4 times the bend. The span is about 6 % under the schematic's, because the extraction adds capacitance between the plates of each unit, most of which the MIM's own model holds already (see Known limits).
 
 Wire resistance changes little. The same signoff run with `parasitics = "rc"` for `ctia` (12,338 wiring resistors, about 12 minutes for each corner's run) gave bends of 0.042 %, 0.039 %, 0.026 %, 0.048 %, 0.049 %, 0.039 % and 0.041 % in the order of the table, at most 0.006 % of 1.0 V from the figures above (ss_cold). CI therefore extracts `ctia` with capacitance only. `ota` keeps its wire resistance for its own benches.
 
@@ -156,10 +156,82 @@ aardvark-sizer crossings benches/ctia_transfer.sp --passives --netlist build/cel
 
 No crossing misses the row and none stops the integrator. The worst crossing is ss at 27 °C with low R and C, 0.064 % against 0.052 % at the worst corner of that run. Low R and C together give the widest span, because the same current meets the smallest `Ci`, and the lowest k, because R/2 is smallest. At ss_cold_rc_low the schematic's output reaches 0.30 V to 1.50 V, a little past the swing of 0.33 V to 1.47 V, and still bends by only 0.026 %.
 
+## Loop gain
+
+The integrator's loop runs from `out` through `Ci` to the pixel node and back through the amplifier's inverting input, all inside `ctia`, so no port of the cell can break it. `benches/loop_gain.py` breaks it in a copy of the netlist instead. It moves the gate of every MOS device on `in` to a new node and places a probe between `in` and that node, a voltage source in series and a current source into `in`. One AC run with each source gives the voltage ratio Tv and the current ratio Ti, and the loop gain is T = (Tv Ti − 1) / (Tv + Ti + 2), Middlebrook's double injection in Tian's form. It is exact whatever the two sides of the break load each other with, so all the capacitance of the `in` net stays in the loop, including its coupling to the amplifier's nodes. The script descends into subcircuits, so it breaks the extracted cell, which is flat, and the schematic, where the gates lie inside `ota`. It stops with one line when it finds no gate on the net, a garbled netlist or a failed simulation.
+
+`benches/ctia_loop.sp` gives the surroundings of `ctia_transfer`: both res_xhigh_po resistors on the pixel node, 2 pF there, 1 pF on `out`, `vref` at 0.9 V and the reset open. An ideal 1 MH inductor from `out` to the pixel node holds the operating point that the reset leaves (`out` at the pixel level) and is open from the sweep's start at 1 kHz. The `ctia_loop` bench runs the script once for each corner (about 3 s on the extracted cell and 1 s on the schematic), and the row `ctia_loop_phase_margin` asks for 60° at every corner on the extracted cell.
+
+| figure | meaning |
+|---|---|
+| `phase_margin_deg` | 180° plus the phase of T at its last fall through 0 dB (the row's figure) |
+| `crossover_hz` | frequency of that fall |
+| `loop_gain_at_1meg_db` | \|T\| at 1 MHz |
+| `voltage_phase_margin_deg`, `voltage_crossover_hz` | the same for Tv alone, which a voltage source at the gate would give |
+
+The current half matters here. At 1 MHz and tt the gate of the pair's inverting half holds 0.90 pF, while the pixel node seen from the break holds only 3.16 pF, because `out` is free and `Ci` then reaches ground through the 1 pF load (`.venv/bin/python doc/review/loop_coupling_study.py` on the extracted cell). A voltage source alone draws the gate's own current from the pixel node and counts it as returned signal, which lifts the margin by about 10°. `ota_loop` breaks the amplifier's loop in that way. On its own circuit at tt on the schematic, the probe's voltage half gives its 70.2° within 0.01° and both halves give 59.7° (`tests/test_loop_gain.py::test_voltage_half_matches_ota_loop`). The stretch row `integrator_loop_phase_margin`, which takes its figure from `ota_loop`, therefore reads about 10° high.
+
+`tests/test_loop_gain.py` runs the script on `tests/cases/loop_two_pole.spice`, a two-stage gm-C cell of ideal elements with a square-law nfet whose 1 pF of gate capacitance is a third of its node. The script gives 61.61° at 86.13 MHz against the return ratio by hand within 0.05° and 0.2 %, and its voltage half gives the hand figure for a voltage source alone (73.5°). The same cell with its first stage in a subcircuit gives the same figures. A break between two passive admittances gives T = 0, and a netlist with no gate on the net, a garbled netlist, a failed simulation and a loop that never crosses 0 dB each stop the script.
+
+The figures below come from `signoff run signoff/frontend.toml` on the extracted `ctia` (logs under `build/signoff/frontend/spec/ctia_loop/`), and from `signoff sim signoff/frontend.toml ctia_loop --schematic --corner CORNER` on the schematic.
+
+| corner | margin, extracted (°) | crossover (MHz) | gain at 1 MHz (dB) | Tv alone (°) | margin, schematic (°) | crossover (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 57.6 | 49.5 | 17.6 | 67.5 | 59.9 | 54.9 |
+| ss_hot | 58.3 | 44.5 | 17.8 | 67.9 | 61.0 | 49.5 |
+| ss_cold | 53.8 | 56.0 | 19.9 | 63.4 | 55.8 | 62.0 |
+| ff_hot | 62.8 | 44.1 | 15.1 | 73.1 | 65.0 | 48.8 |
+| ff_cold | 57.4 | 55.6 | 17.2 | 67.6 | 59.1 | 61.4 |
+| sf | 56.8 | 49.6 | 17.6 | 66.5 | 59.0 | 55.0 |
+| fs | 58.6 | 49.4 | 17.5 | 68.6 | 60.9 | 54.7 |
+
+The row fails at every corner but ff_hot, worst 53.8° at ss_cold, and the schematic misses 60° at four corners too. The amplifier must be sized again for the margin that T gives. The stretch row `integrator_loop_phase_margin` read 62.6° to 68.5° in the same run.
+
+The extraction costs 1.7° to 2.7°, and little of it is the `in` net. `doc/review/loop_coupling_study.py` edits the extracted netlist of the signoff run above and runs the loop bench on each copy at tt and ss_cold.
+
+| extracted `ctia` | tt (°) | ss_cold (°) |
+|---|---|---|
+| as extracted | 57.64 | 53.79 |
+| `in` coupled to the amplifier's nodes as in `ota` alone | 57.63 | 53.78 |
+| `in` to `fold_right` and the tail removed | 57.42 | 53.57 |
+| every wiring capacitor removed | 58.03 | 54.02 |
+| and the devices' drain and source areas removed too | 59.90 | 55.85 |
+
+The last copy gives the schematic's figures to 0.01°, so 0.2° to 0.4° of the cost lies in the wiring and the rest in the drain and source junctions of the extracted devices, which the schematic leaves out. The `in` net's 14.88 fF to `fold_right` and 14.62 fF to the tail belong to the pair itself, because `ota` extracted alone holds 14.70 fF and 14.54 fF from `inn` to those nodes. The metal4 bus over the amplifier therefore adds less than 0.2 fF to each, and it moves the margin by 0.01°. Taking the two capacitors out lowers the margin by 0.2°, since their load on `in` lowers the crossover, so the bus was not moved. The extracted `ctia` carries capacitance only, so the coupling moves no DC offset either.
+
+The row also catches two mutations of `sizes/ota.json` that the design review found to keep every binding row, doubled `bias_cascode_n` and doubled `source_p` fingers, which only the stretch row flagged before. Each was built in a scratch copy with `make netlists layout` and run with `signoff sim signoff/frontend.toml ctia_loop --corner CORNER` (extracted) and the same for `ota_loop`.
+
+| corner | `bias_cascode_n` × 2, `ctia_loop` (°) | `ota_loop` (°) | `source_p` fingers × 2, `ctia_loop` (°) | `ota_loop` (°) |
+|---|---|---|---|---|
+| tt | 54.8 | 62.2 | 53.7 | 61.1 |
+| ss_hot | 55.4 | 65.1 | 54.3 | 64.0 |
+| ss_cold | 51.1 | 59.8 | 49.7 | 58.4 |
+| ff_hot | 59.9 | 65.2 | 59.0 | 64.3 |
+| ff_cold | 54.7 | 59.7 | 53.5 | 58.5 |
+| sf | 54.0 | 61.2 | 52.7 | 59.9 |
+| fs | 55.7 | 63.3 | 54.8 | 62.5 |
+
+Both fail the row at all seven corners, 2.6° to 4.2° under the design at each, while `ota_loop` stays over 60° at four or five corners.
+
 ## Known limits
 
 The tool's bend leaves out the reset gate, so it is not a bound on the row's figure, which includes the reset level (see Results). The test against the simulation allows a factor of 2.
 
-The extracted `Ci` holds Magic's extra capacitance between the plates of each unit, so the extracted span is about 6 % small and the extracted bend may read low (design review, DR-21). The schematic runs at every corner and crossing, which lack it, stay under the row.
+The extracted `Ci` is 5.71 % over the schematic's 6.7995 pF, and about 4 % of it is not in silicon. Magic's tech file has no capacitance rule for capm and orders capm's plane outside metal3 and metal4, so Magic never treats capm as a shield between a unit's metal4 pad and the metal3 bottom plate. It counts 9.487 fF between the plates of each unit besides the MIM:
+
+| term | Magic (fF) | by hand from the tech file (fF) | in silicon |
+|---|---|---|---|
+| metal4 pad over metal3, 9.61 × 9.61 um at 84.03 aF/um² | 7.760 | 7.760 | under capm, held by the MIM's area term |
+| fringe of the pad's edges onto metal3 at 70.52 aF/um | 1.258 | 1.258 | 0.711 fF of it lands past capm's edge, which the MIM's edge term may hold |
+| metal4 sidewall from the pad to the strap, 1.355 um at 94.0 aF/um | 0.469 | 0.469 | real |
+
+With capm erased or never drawn the unit gives the same 9.487 fF. Over 33 units that is 313.1 fF, of which 15.5 fF (the sidewall) to 39.0 fF (with the fringe past capm's edge) is real. With the 75.0 fF of wiring beyond the units, the real `Ci` is then 1.33 % to 1.68 % over the schematic's, so the extracted `Ci` reads 4.0 % to 4.3 % high, the extracted span reads about 4 % small and the extracted bend may read low (design review, DR-21). The terms come from
+
+```
+signoff extract signoff/frontend.toml ctia
+.venv/bin/python doc/review/mim_unit_terms.py --netlist build/extracted/ctia.spice
+```
+
+which extracts the unit in Magic as drawn, with capm erased, as bare metal, as its two metal4 bars alone and as its pad over metal3 of the pad's own footprint (`doc/review/mim_unit_extraction.tcl`, about 1 s), and reads the 388.1 fF between `in` and `out` from the extracted `ctia`. The extraction is the sign-off command's and the project cannot change it, so the schematic runs of `ctia_transfer` at every corner and crossing, which lack the doubled terms, stay the project's own check of the row. They stay under it.
 
 `k` in `ctia_transfer` counts only the testbench's own elements on the pixel node. The cell's own capacitance from `in` to fixed nets (about 20 fF) moves by the pixel node's 20 mV or so and is left out, an error of about 0.01 %.
