@@ -86,9 +86,9 @@ def test_noise_target(noise, missed):
     assert bool(sizing.checked({"tt": figures(noise=noise)}, {"tt": MARGINS})) == missed
 
 
-@pytest.mark.parametrize("loop, missed", [(6.51, False), (6.49, True)])
+@pytest.mark.parametrize("loop, missed", [(5.51, False), (5.49, True)])
 def test_loop_margin_target(loop, missed):
-    # 1.3 times a need of 5
+    # 1.1 times a need of 5
     assert bool(sizing.checked({"tt": figures(loop=loop)}, {"tt": MARGINS})) == missed
 
 
@@ -266,6 +266,19 @@ def test_flicker_exponent_off_every_bin_fails():
 def test_flicker_exponent_without_kit_fails(tmp_path):
     with pytest.raises(kit.KitError, match="cannot read"):
         kit.flicker_exponent("nfet_01v8", 12.5, 1, tmp_path)
+
+
+def test_flicker_exponent_reads_the_model_file_once(monkeypatch):
+    # every prediction asks for three exponents, so a parse per call made size ota take 25 s
+    reads = []
+    original = kit.subcircuit
+    monkeypatch.setattr(kit, "subcircuit", lambda path, name: reads.append(name) or original(path, name))
+    kit._bins.cache_clear()
+    for width, length in ((12.5, 1), (6.27, 2), (9.34, 1), (12.5, 1)):
+        kit.flicker_exponent("nfet_01v8", width, length)
+        kit.flicker_exponent("pfet_01v8", width, length)
+    kit._bins.cache_clear()
+    assert sorted(reads) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"]
 
 
 # Table look-ups by current and by gate
