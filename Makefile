@@ -65,7 +65,7 @@ build/gds/ctia.gds: build/gds/ota.gds
 signoff: netlists layout
 	signoff run signoff/frontend.toml
 
-# ctia_transfer with c and rc extraction of ctia, about 12 minutes for each rc corner, never in CI
+# ctia_transfer with c and rc extraction of ctia, 12 to 15 minutes for each rc corner, never in CI
 ctia-rc: netlists layout
 	$(PYTHON) -m aardvark_sizer.ctia_rc run --jobs $(JOBS) --command "make ctia-rc JOBS=$(JOBS)$(if $(CORNERS), CORNERS=$(CORNERS))"$(if $(CORNERS), --corners $(CORNERS))
 	$(PYTHON) -m aardvark_sizer.ctia_rc table

@@ -62,6 +62,18 @@ def _write(path, text):
 # Runs
 
 
+def naming(root, command, jobs, corners):
+    """The command, commit, changed files and date that name a run."""
+    return {
+        "command": command,
+        "commit": _text_of(["git", "rev-parse", "HEAD"], root),
+        "changes": _text_of(["git", "diff", "--name-only", "HEAD"], root).splitlines(),
+        "started": _text_of(["date"], root),
+        "jobs": jobs,
+        "corners": list(corners),
+    }
+
+
 def run(root, folder, corners, jobs, command, report=functools.partial(print, flush=True)):
     """Run the bench at every corner with both extractions, JOBS signoff processes at a time."""
     root, folder = Path(root), Path(folder)
@@ -71,16 +83,7 @@ def run(root, folder, corners, jobs, command, report=functools.partial(print, fl
     if unknown := [corner for corner in corners if corner not in known]:
         raise RcError(f"corners: {', '.join(unknown)} not in the specification ({', '.join(known)})")
 
-    # name the run before it starts
-    changes = _text_of(["git", "status", "--porcelain", "--untracked-files=no"], root)
-    named = {
-        "command": command,
-        "commit": _text_of(["git", "rev-parse", "HEAD"], root),
-        "changes": [line[3:] for line in changes.splitlines()],
-        "started": _text_of(["date"], root),
-        "jobs": jobs,
-        "corners": list(corners),
-    }
+    named = naming(root, command, jobs, corners)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
 

@@ -2,6 +2,7 @@
 
 import json
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -195,3 +196,27 @@ def test_unknown_corner_is_refused(tmp_path):
     with pytest.raises(ctia_rc.RcError, match="^corners: nokit not in the specification"):
         ctia_rc.run(ROOT, tmp_path / "runs", ["tt", "nokit"], 2, "make ctia-rc")
     assert not (tmp_path / "runs").exists()
+
+
+def test_run_is_named_by_commit_and_changes(tmp_path):
+    def git(*words):
+        return subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@example.com", *words],
+                              cwd=tmp_path, check=True, capture_output=True, text=True).stdout.strip()
+
+    git("init", "-q")
+    (tmp_path / "kept.txt").write_text("one\n")
+    (tmp_path / "edited.txt").write_text("one\n")
+    git("add", ".")
+    git("commit", "-qm", "planted")
+    named = ctia_rc.naming(tmp_path, "make ctia-rc JOBS=2", 2, ["tt"])
+    assert named["commit"] == git("rev-parse", "HEAD") and named["changes"] == []
+    (tmp_path / "edited.txt").write_text("two\n")
+    (tmp_path / "new.txt").write_text("untracked\n")
+    named = ctia_rc.naming(tmp_path, "make ctia-rc JOBS=2", 2, ["tt"])
+    assert named["changes"] == ["edited.txt"]
+    assert named["started"] and named["command"] == "make ctia-rc JOBS=2"
+
+
+def test_run_outside_a_checkout_fails(tmp_path):
+    with pytest.raises(ctia_rc.RcError, match="^git rev-parse HEAD failed"):
+        ctia_rc.naming(tmp_path, "make ctia-rc", 2, ["tt"])

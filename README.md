@@ -50,7 +50,7 @@ A missing or garbled sizes file stops `netlists` with a one-line error and write
 | `make netlists` | renders the cell netlists |
 | `make layout` | runs the Magic generators in `layout/` and writes `build/gds/*.gds` |
 | `make signoff` | runs `signoff run signoff/frontend.toml` |
-| `make ctia-rc` | runs `ctia_transfer` at every corner on `ctia` extracted with capacitance only and with wire resistance, `JOBS` runs at a time (default 2), and writes `doc/ctia_rc.md`. A run with wire resistance takes about 12 minutes, so CI never runs the target. `CORNERS=tt,ss_cold` runs only those corners |
+| `make ctia-rc` | runs `ctia_transfer` at every corner on `ctia` extracted with capacitance only and with wire resistance, `JOBS` runs at a time (default 2), and writes `doc/ctia_rc.md`. A run with wire resistance takes 12 to 15 minutes, so CI never runs the target. `CORNERS=tt,ss_cold` runs only those corners |
 | `make test` | runs the pytest tests |
 
 ## Repository

@@ -124,7 +124,7 @@ The row holds at every corner on the extracted `ctia`, worst 0.053 % of 1.0 V at
 
 The tool's bound (see Sizing) covers the bend since the release at every corner. The final outputs also carry the reset level's bend, which the model leaves out, and they lie over the bound at tt, ss_hot, sf and fs by up to 0.009 % of 1.0 V. At ff_hot the bound is 2.4 times the bend. The span is about 6 % under the schematic's, because the extraction adds capacitance between the plates of each unit, most of which the MIM's own model holds already (see Known limits).
 
-Wire resistance changes little. `make ctia-rc` runs `ctia_transfer` at every corner on `ctia` extracted twice, with capacitance only and with wire resistance (12,338 wiring resistors), the second through `-D ctia_parasitics=rc` on the signed-off configuration. It writes its figures, with the command, commit and date of its run, to [ctia: wire resistance cross-check](ctia_rc.md). Its last run, `make ctia-rc JOBS=2` on commit 7b4758b from Tue Dec 22 02:00:03 UTC 2026, gave bends with wire resistance of 0.042 %, 0.039 %, 0.026 %, 0.048 %, 0.049 %, 0.039 % and 0.041 % in the order of the table above. That is at most 0.006 % of 1.0 V from its own bends with capacitance only (ss_cold), which equal the table above. Each corner's run with wire resistance took 10.6 to 12.8 minutes, two at a time, against 20 seconds with capacitance only. The sign-off therefore extracts `ctia` with capacitance only, and CI never runs `make ctia-rc`, so you must run it again after a change to the layout of `ctia` or `ota`. `ota` keeps its wire resistance for its own benches.
+Wire resistance changes little. `make ctia-rc` runs `ctia_transfer` at every corner on `ctia` extracted twice, with capacitance only and with wire resistance, the second through `-D ctia_parasitics=rc` on the signed-off configuration. It writes its figures, with the command, commit and date of its run, to [ctia: wire resistance cross-check](ctia_rc.md). Its last run, `make ctia-rc JOBS=2` on commit 43b7768 from Tue Dec 22 02:56:59 UTC 2026, extracted 12,849 wiring resistors and gave bends with wire resistance of 0.057 %, 0.053 %, 0.051 %, 0.061 %, 0.066 %, 0.052 % and 0.058 % in the order of the table above, at most 0.007 % of 1.0 V from its own bends with capacitance only (ss_cold). Its bends with capacitance only, 0.050 % to 0.069 %, lie over the table above, because that commit holds the amplifier and `Ci` as sized again for the loop margin (32 units), while the table was measured on the earlier sizing. Each corner's run with wire resistance took 13.6 to 15.3 minutes, two at a time, against 20 seconds with capacitance only. The sign-off therefore extracts `ctia` with capacitance only, and CI never runs `make ctia-rc`, so you must run it again after a change to the layout of `ctia` or `ota`. `ota` keeps its wire resistance for its own benches.
 
 The two res_xhigh_po devices in the testbench are the bolometer and the blind reference resistor, which belongs to `channel`. `signoff run` notes that they lie in no layout yet.
 
