@@ -47,8 +47,8 @@ check: netlists $(GMID_TT)
 	$(PYTHON) -m aardvark_sizer.cli check ota
 
 # layouts
-# A generator that stops prints one line tagged "CELL: error:" and exits with 1, which the rule
-# prints from the log; any other failure prints the log's end.
+# A generator that stops prints one line tagged "CELL: error:" and exits with 1, and the rule
+# prints that line from the log. Any other failure prints the log's end.
 layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/draw.tcl sizes/%.json

@@ -87,11 +87,13 @@ The unit count comes from `sizes/ctia.json`, so halving `Ci` removes whole units
 
 `make layout` builds `build/gds/ota.gds` and then `build/gds/ctia.gds`. The generator reads the amplifier's GDS unchanged and places it mirrored, with its `out` column facing the array. It finds every point where it joins the amplifier from the amplifier's labels and paint, so a new amplifier sizing needs no change here. The reset gate stands in a column between the array and the amplifier, nfet below the `in` bus and pfet above it in its own n-well, with its own taps. `rst` and `rst_b` run straight to the bottom and top edges on metal2.
 
+The generator checks the fields of `sizes/ctia.json` that it reads before it draws, as the amplifier's does ([ota](ota.md), Sizes the generator draws): the capacitor is cap_mim_m3_1 of 2 um to 30 um a side with `fingers` 1, each reset device is one finger of its model, and the dummy ring is a whole number of 1 or more. A field that fails stops it with one line, such as `ctia: error: sizes/ctia.json groups.capacitor.fingers = 2: ...`, and `make layout` fails without a GDS.
+
 Both generators source `layout/draw.tcl`, which holds the drawing helpers that are not about one cell: units and grid, painting, vias, tracks, tap strips, the kit's device generator and the placement and measuring of its devices, rows and the generic routing within devices.
 
-The cell is 175.7 × 92.6 um (16,272 um²). Every port is labelled in the top cell: `in`, `vref` and `out` on metal4, `rst`, `rst_b`, `ibias` and `vdd` on metal2, `vss` on metal1. `signoff run` finds it clean in DRC and in LVS, with all 21 devices and 8 ports matched and the amplifier's 18 devices compared inside it.
+The cell is 169.1 × 92.6 um (15,662 um²). Every port is labelled in the top cell: `in`, `vref` and `out` on metal4, `rst`, `rst_b`, `ibias` and `vdd` on metal2, `vss` on metal1. `signoff run` finds it clean in DRC and in LVS, with all 21 devices and 8 ports matched and the amplifier's 18 devices compared inside it.
 
-In the extracted netlist of the signoff run below, the `in` node holds 13 fF of wiring capacitance to `vss`, about 20 fF to all fixed nets together, and 388 fF to `out` besides `Ci`. Of the 388 fF, 313 fF is Magic's count between the plates of the 33 units, most of which capm shields in silicon (see Known limits).
+In the extracted netlist of the signoff run below, the `in` node holds 11 fF of wiring capacitance to `vss`, about 18 fF to all fixed nets together, and 377 fF to `out` besides `Ci`. Of the 388 fF, 313 fF is Magic's count between the plates of the 33 units, most of which capm shields in silicon (see Known limits).
 
 ## Testbench
 
@@ -110,19 +112,19 @@ In the extracted netlist of the signoff run below, the `in` node holds 13 fF of 
 
 ## Results
 
-The row holds at every corner on the extracted `ctia`, worst 0.053 % of 1.0 V at ff_cold. The figures below come from `signoff run signoff/frontend.toml` (each run's log under `build/signoff/frontend/spec/ctia_transfer/`), with `ctia` extracted with capacitance only, as `signoff/frontend.toml` sets it. Each corner takes its own process, temperature, and R and C levels.
+The row holds at every corner on the extracted `ctia`, worst 0.069 % of 1.0 V at ff_cold. The figures below come from `signoff run signoff/frontend.toml` (each run's log under `build/signoff/frontend/spec/ctia_transfer/`), with `ctia` extracted with capacitance only, as `signoff/frontend.toml` sets it. Each corner takes its own process, temperature, and R and C levels.
 
 | corner | bend (% of 1.0 V) | since release (%) | gain (mV/uA) | k | span (V) | reset step (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.042 | 0.023 | −30.41 | 0.883 | 0.973 | 0.36 |
-| ss_hot | 0.037 | 0.020 | −26.96 | 0.886 | 0.863 | 0.21 |
-| ss_cold | 0.020 | 0.016 | −28.52 | 0.908 | 0.912 | 0.49 |
-| ff_hot | 0.044 | 0.039 | −32.99 | 0.849 | 1.055 | −0.10 |
-| ff_cold | 0.053 | 0.030 | −34.38 | 0.878 | 1.100 | 0.51 |
-| sf | 0.040 | 0.023 | −30.34 | 0.883 | 0.971 | 0.57 |
-| fs | 0.038 | 0.024 | −30.43 | 0.882 | 0.974 | 0.11 |
+| tt | 0.057 | 0.031 | −30.22 | 0.855 | 0.967 | 0.30 |
+| ss_hot | 0.050 | 0.028 | −26.79 | 0.859 | 0.857 | 0.15 |
+| ss_cold | 0.058 | 0.022 | −28.52 | 0.886 | 0.912 | 0.46 |
+| ff_hot | 0.055 | 0.048 | −32.50 | 0.815 | 1.039 | −0.10 |
+| ff_cold | 0.069 | 0.039 | −34.16 | 0.849 | 1.093 | 0.48 |
+| sf | 0.052 | 0.031 | −30.17 | 0.856 | 0.965 | 0.49 |
+| fs | 0.052 | 0.032 | −30.24 | 0.854 | 0.967 | 0.09 |
 
-The tool's bound (see Sizing) covers the bend since the release at every corner. The final outputs also carry the reset level's bend, which the model leaves out, and they lie over the bound at tt, ss_hot, sf and fs by up to 0.009 % of 1.0 V. At ff_hot the bound is 2.4 times the bend. The span is about 6 % under the schematic's, because the extraction adds capacitance between the plates of each unit, most of which the MIM's own model holds already (see Known limits).
+The tool's bound (see Sizing) covers the bend since the release at every corner. The final outputs also carry the reset level's bend, which the model leaves out, and they lie over the bound at tt, ss_hot, ss_cold, sf and fs by up to 0.020 % of 1.0 V (ss_cold). At ff_hot the bound is 1.8 times the bend. The span is about 6 % under the schematic's, because the extraction adds capacitance between the plates of each unit, most of which the MIM's own model holds already (see Known limits).
 
 Wire resistance changes little. The same signoff run with `parasitics = "rc"` for `ctia` (12,338 wiring resistors, about 12 minutes for each corner's run) gave bends of 0.042 %, 0.039 %, 0.026 %, 0.048 %, 0.049 %, 0.039 % and 0.041 % in the order of the table, at most 0.006 % of 1.0 V from the figures above (ss_cold). CI therefore extracts `ctia` with capacitance only. `ota` keeps its wire resistance for its own benches.
 
@@ -130,7 +132,7 @@ The two res_xhigh_po devices in the testbench are the bolometer and the blind re
 
 ## Planted fault
 
-`tests/faults/ci_halved.patch` builds `Ci` from 16 of its 33 units in `sizes/ctia.json`, and its `[[fault]]` entry remakes the netlists and layouts in the fault's copy with `make netlists layout`. The same currents then ask for twice the output swing, the output runs into the rails, and `integrator_nonlinearity` fails at all seven corners, from 3.6 % (ss_hot) to 12.6 % (ff_cold) in the run above. The design is unchanged by it.
+`tests/faults/ci_halved.patch` builds `Ci` from 16 of its 32 units in `sizes/ctia.json`, and its `[[fault]]` entry remakes the netlists and layouts in the fault's copy with `make netlists layout`. The same currents then ask for twice the output swing, the output runs into the rails, and `integrator_nonlinearity` fails at all seven corners, from 2.7 % (ss_hot) to 10.6 % (ff_cold) in the run above. The design is unchanged by it.
 
 ## Crossings
 

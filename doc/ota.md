@@ -188,25 +188,25 @@ The bend is at most 0.046 % of 1.0 V, at ff_hot with the low capacitance corner,
 
 The hand sizing of the first release is kept as a test case in `tests/cases/ota_hand_sizes.json`. Both columns are from `signoff run` on the extracted netlist at tt unless named otherwise.
 
-| | hand sizing | tool sizing |
+| | hand sizing | first tool sizing (tail of 18 units) |
 |---|---|---|
 | input pair | 100 / 1 at 20 uA | 234.8 / 1 at 90 uA |
 | folding sources | 200 / 1 at 40 uA | 336.2 / 1 at 120 uA |
 | cascode branch current | 20 uA | 30 uA |
 | supply current | 106 uA | 257 uA |
 | gate area | 1200 um² | 1830 um² |
-| cell | 60.3 × 59.3 um (3574 um²) | 65.2 × 69.4 um (4521 um²) |
+| cell | 60.3 × 59.3 um (3574 um²) | 63.5 × 69.4 um (4405 um²) |
 | DC gain | 75.9 dB | 80.9 dB |
 | input noise | 27.3 uV rms | 14.6 uV rms |
-| loop gain at 1 MHz in `ota_loop` (8 pF, 10 kΩ) | 5.0 dB | 16.7 dB |
-| k at 1 MHz in `ota_loop` | 0.64 | 0.87 |
+| loop gain at 1 MHz in `ota_loop` (8 pF, 10 kΩ) | 5.0 dB | 17.1 dB |
+| k at 1 MHz in `ota_loop` | 0.64 | 0.88 |
 | integrator bend, 8 pF and 10 kΩ, schematic | 0.143 % | 0.0165 % |
-| phase margin in `ota_loop` | 112° | 71° |
-| offset σ over 40 samples | 1.09 mV | 0.60 mV |
+| phase margin in `ota_loop` | 112° | 65° |
+| offset σ over 40 samples | 1.09 mV | 0.68 mV |
 
 ## Layout
 
-`layout/ota.tcl` draws the cell from `sizes/ota.json` with the kit's device generators, so a new sizing changes the layout and the schematic together. Run it with `make layout`, which writes `build/gds/ota.gds`. The cell is 65.2 um wide and 69.4 um high (4521 um²), with 780 fF of extracted wiring capacitance (`signoff run signoff/frontend.toml`).
+`layout/ota.tcl` draws the cell from `sizes/ota.json` with the kit's device generators, so a new sizing changes the layout and the schematic together. Run it with `make layout`, which writes `build/gds/ota.gds`. The cell is 58.6 um wide and 69.0 um high (4041 um²), with 694 fF of extracted wiring capacitance (`signoff run signoff/frontend.toml`). With the loads' halves mirrored about the centre line, as they were drawn before, the same sizing gave 53.2 × 69.0 um (3669 um²) and 641 fF.
 
 The rows are, from the bottom: the tail, split in two halves either side of the bias diode and its copies; the input pair; the NMOS mirror row (cascode bias diode, NMOS cascodes, mirror sinks); and one n-well that holds the PMOS cascode row, with its bias diode at the right end, and the source row. The input pair is drawn as four segments in the order plus, minus, minus, plus, with a dummy at each end whose gate, drain, source and body are tied to `vss`, inside a closed p-tap guard ring.
 
@@ -223,7 +223,7 @@ An odd count cannot be split symmetrically in one row, so the single middle fing
 
 | load | fingers a side | apart, interdigitated (um) | apart, halves mirrored (um) |
 |---|---|---|---|
-| folding sources | 36, as 16 and 20 in two sub-rows | 0 | 29.1 |
+| folding sources | 30, as 13 and 17 in two sub-rows | 0 | 25.2 |
 | PMOS cascodes | 9 | 0.27 | 16.2 |
 | NMOS cascodes | 6 | 0 | 13.8 |
 | mirror sinks | 3 | 0.73 | 27.2 |
@@ -232,7 +232,7 @@ The last column is the layout before the loads were interdigitated, whose left a
 
 The gate, drain and source of every dummy are tied to the rail beside it (`vss` in the mirror row, `vdd` in the n-well), so LVS drops them. A gate bar that runs past a dummy, to the next device or out to its bias lane, leaves metal1 0.2 um short of the dummy and crosses it on metal2.
 
-Each pair's two or four nets run on metal2 tracks across the whole pair: two in every source sub-row, and four in the PMOS cascode row and in the mirror row, where the sinks' tracks run on into the NMOS cascodes. In the four-track rows the tracks of the folding nodes or of the sinks lie between `mirror` and `out`, which would couple side by side. The output side takes the outer segments of each cascode pair, so that its tracks are the long ones, and where a segment of even finger count has one strip more of one kind than of the other, that strip goes to a rail, to a folding or sink node or to `out`, never to `mirror`. `mirror` therefore carries the same wiring and drain area as in the mirrored layout, and the folding nodes a little less drain area and 4 fF to 6 fF more wiring. The metal3 columns of `fold_left` and `fold_right`, and those of `mirror` and `out`, stand 3 um apart where they can, since at the least pitch they couple several fF.
+Each pair's two or four nets run on metal2 tracks across the whole pair: two in every source sub-row, and four in the PMOS cascode row and in the mirror row, where the sinks' tracks run on into the NMOS cascodes. In the four-track rows the tracks of the folding nodes or of the sinks lie between `mirror` and `out`, which would couple side by side. The output side takes the outer segments of each cascode pair, so that its tracks are the long ones, and where a segment of even finger count has one strip more of one kind than of the other, that strip goes to a rail, to a folding or sink node or to `out`, never to `mirror`. `mirror` therefore carries the same wiring and drain area as in the mirrored layout. The folding nodes carry 8 fF to 9 fF more wiring and `out` 10 fF more, and `ctia_loop_phase_margin` moves by less than 0.1° at every corner (see Results). The metal3 columns of `fold_left` and `fold_right`, and those of `mirror` and `out`, stand 3 um apart where they can, since at the least pitch they couple several fF.
 
 ### Level above
 
@@ -240,7 +240,7 @@ The metal2 join of the two `inp` segments runs over the `inn` gate bar and jogs 
 
 ### Sub-rows and taps
 
-A wide tail or source row is split into sub-rows, and the generator picks the number of sub-rows that gives the least cell area. Each tail sub-row holds a left and a right half of the tail, and each source sub-row an interdigitated pair of folding sources. For the tool's sizing the source row is two sub-rows: the lower one holds 16 fingers a side and both bias sources, the upper one 20 fingers a side. Extra source sub-rows go above the first, each with its own n-tap strip, and extra tail sub-rows go below it with a p-tap strip between them. The vss rails reach at least as far as the guard ring, and the ring's sides stop at the rails, so the ring stays closed at any row width.
+A wide tail or source row is split into sub-rows, and the generator picks the number of sub-rows that gives the least cell area. Each tail sub-row holds a left and a right half of the tail, and each source sub-row an interdigitated pair of folding sources. For the tool's sizing the source row is two sub-rows: the lower one holds 13 fingers a side and both bias sources, the upper one 17 fingers a side. Extra source sub-rows go above the first, each with its own n-tap strip, and extra tail sub-rows go below it with a p-tap strip between them. The vss rails reach at least as far as the guard ring, and the ring's sides stop at the rails, so the ring stays closed at any row width.
 
 The n-well has four tap strips, because Magic's full rules require every p-diffusion within 15 um of an n-tap (LU.3), which the KLayout deck does not check. Its metal2 straps stand 0.7 um outside the rows, which leaves room for a gate bar's via between a strap and a row's outer dummy.
 
@@ -269,7 +269,7 @@ ota: error: sizes/ota.json devices.tail.count = 1: the tail is drawn in two halv
 
 Magic exits with status 0 when its script stops with an error, so the generator runs the rest of its script inside a catch and exits with status 1 itself. `make layout` then prints the line and fails, and no GDS is left. Any other error in the generator stops it the same way, with Tcl's message on the line. `tests/test_layout.py` checks these stops and draws one sizing at every width limit.
 
-The generator also draws the hand sizing (67.5 × 59.3 um, 561 fF) and five variants of the tool's sizing, each clean in DRC, LVS and extraction: the pair at 16 and 28 fingers, 8 to 12 source units of 2 to 5 fingers with totals of 16 to 50 a side (33 among them), a tail of 3 to 19 units of 1 or 2 fingers in one or two sub-rows, PMOS cascodes of 1 and 10 fingers, NMOS cascodes of 3 and sinks of 1, and every finger at the least width of the table above. Each was run as `sizes/ota.json` in a copy of the project, with `make netlists layout` and `signoff run signoff/frontend.toml --only drc,lvs,pex`. A load of one finger a side leaves its centroids one finger pitch and one segment gap apart (2.2 um to 2.4 um), and 33 source fingers a side leave 0.07 um.
+The generator also draws the hand sizing (67.5 × 59.3 um, 561 fF) and five variants of the first tool sizing (tail of 18 units), each clean in DRC, LVS and extraction: the pair at 16 and 28 fingers, 8 to 12 source units of 2 to 5 fingers with totals of 16 to 50 a side (33 among them), a tail of 3 to 19 units of 1 or 2 fingers in one or two sub-rows, PMOS cascodes of 1 and 10 fingers, NMOS cascodes of 3 and sinks of 1, and every finger at the least width of the table above. Each was run as `sizes/ota.json` in a copy of the project, with `make netlists layout` and `signoff run signoff/frontend.toml --only drc,lvs,pex`. A load of one finger a side leaves its centroids one finger pitch and one segment gap apart (2.2 um to 2.4 um), and 33 source fingers a side leave 0.07 um.
 
 ## Results
 
@@ -279,19 +279,19 @@ Both rows of the specification hold at every corner with margin on the extracted
 
 | corner | DC gain (dB) | input noise (uV rms) | gain at 0.33 / 0.4 / 1.4 / 1.47 V out (dB) | unity gain, 1 pF (MHz) | loop crossover (MHz) | phase margin (deg) | loop gain at 1 MHz (dB) | k at 1 MHz | supply (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 80.9 | 14.6 | 71 / 78 / 73 / 64 | 145 | 54.7 | 71 | 16.7 | 0.87 | 257 |
-| ss_hot | 80.0 | 16.0 | 62 / 74 / 69 / 57 | 130 | 48.8 | 73 | 15.7 | 0.86 | 259 |
-| ss_cold | 81.4 | 13.4 | 77 / 80 / 75 / 70 | 160 | 60.7 | 69 | 17.7 | 0.89 | 251 |
-| ff_hot | 79.9 | 15.9 | 63 / 75 / 69 / 57 | 133 | 49.9 | 74 | 15.8 | 0.86 | 260 |
-| ff_cold | 81.3 | 13.3 | 77 / 80 / 75 / 71 | 164 | 62.1 | 69 | 17.8 | 0.89 | 252 |
-| sf | 81.1 | 14.5 | 72 / 78 / 73 / 65 | 143 | 54.6 | 70 | 16.7 | 0.87 | 256 |
-| fs | 80.7 | 14.8 | 71 / 78 / 72 / 64 | 146 | 54.7 | 72 | 16.7 | 0.87 | 257 |
+| tt | 79.8 | 17.3 | 69 / 76 / 72 / 64 | 129 | 43.5 | 67 | 14.8 | 0.85 | 219 |
+| ss_hot | 79.0 | 18.9 | 60 / 73 / 68 / 56 | 116 | 38.5 | 70 | 13.8 | 0.83 | 221 |
+| ss_cold | 80.2 | 15.8 | 75 / 78 / 74 / 70 | 144 | 48.9 | 64 | 15.9 | 0.86 | 214 |
+| ff_hot | 78.8 | 18.9 | 61 / 73 / 68 / 56 | 119 | 39.3 | 70 | 13.9 | 0.83 | 222 |
+| ff_cold | 80.0 | 15.8 | 75 / 78 / 75 / 70 | 147 | 49.8 | 64 | 16.0 | 0.86 | 215 |
+| sf | 79.9 | 17.1 | 70 / 77 / 72 / 64 | 128 | 43.6 | 66 | 14.9 | 0.85 | 218 |
+| fs | 79.6 | 17.5 | 69 / 76 / 72 / 63 | 130 | 43.4 | 67 | 14.8 | 0.85 | 219 |
 
-The specification rows are 60 dB and 60 uV rms, and the sizer's targets were 70 dB and 40 uV rms. The least phase margin is 68.7° at ss_cold.
+The specification rows are 60 dB and 60 uV rms, and the sizer's targets were 70 dB and 40 uV rms. The least phase margin in `ota_loop` is 63.9° at ss_cold. The binding row on the integrator's loop is `ctia_loop_phase_margin` ([ctia](ctia.md), Loop gain), which came to 62.58° at ss_cold in the same run, against 62.64° with the loads' halves mirrored.
 
-Note that `ota_loop` holds the output's DC level only through `rhold`, 1 GΩ against the 5 kΩ of the pixel node, so the output rests wherever the amplifier's systematic offset times its gain puts it, and the crossover and the margin follow that level. On the layout with mirrored loads the same run gave 62.6° to 68.4°. `ota_ac`, which holds the output at `vref`, moved by at most 0.1 dB of DC gain and 4 MHz of unity gain between the two layouts, so the higher margin comes from where the output rests in `ota_loop`, not from the amplifier.
+Note that `ota_loop` holds the output's DC level only through `rhold`, 1 GΩ against the 5 kΩ of the pixel node, so the output rests wherever the amplifier's systematic offset times its gain puts it, and the crossover and the margin follow that level. With the loads' halves mirrored the same run gave 61.4° to 67.2°, and here it gives 63.9° to 70.0°. `ota_ac`, which holds the output at `vref`, moved by at most 0.05 dB of DC gain and 2.1 MHz of unity gain between the two layouts, and `ctia_loop`, whose inductor holds `out` at the pixel level, by less than 0.1°, so the higher reading comes from where the output rests in `ota_loop`, not from the amplifier.
 
-`ota_offset` connects the amplifier as a unity-gain follower and prints its input offset. The project's stretch row `amplifier_offset_mismatch` runs it on 40 fixed-seed mismatch samples at tt and bounds three sigma at 6 mV. The samples give a mean of −0.19 mV and a sigma of 0.60 mV, from −1.39 mV to +0.94 mV. The integrator's headroom sum takes the row's bound times 2/R as a current.
+`ota_offset` connects the amplifier as a unity-gain follower and prints its input offset. The project's stretch row `amplifier_offset_mismatch` runs it on 40 fixed-seed mismatch samples at tt and bounds three sigma at 6 mV. The samples give a mean of −0.04 mV and a sigma of 0.73 mV, from −1.96 mV to +1.21 mV. The integrator's headroom sum takes the row's bound times 2/R as a current.
 
 ## Crossings
 
@@ -299,17 +299,17 @@ Note that `ota_loop` holds the output's DC level only through `rhold`, 1 GΩ aga
 
 | figure | worst over the 15 crossings | where | worst over the corners |
 |---|---|---|---|
-| DC gain | 79.7 dB | fs_hot | 79.9 dB (ff_hot) |
-| gain at 0.33 V out | 62.2 dB | ss_hot | 62.2 dB (ss_hot) |
-| gain at 1.47 V out | 56.6 dB | fs_hot | 56.8 dB (ss_hot) |
-| phase margin in `ota_loop` | 67.7° | sf_cold | 68.7° (ss_cold) |
+| DC gain | 78.7 dB | fs_hot | 78.8 dB (ff_hot) |
+| gain at 0.33 V out | 60.2 dB | ss_hot | 60.2 dB (ss_hot) |
+| gain at 1.47 V out | 56.1 dB | fs_hot | 56.2 dB (ss_hot) |
+| phase margin in `ota_loop` | 63.5° | sf_cold | 63.9° (ss_cold) |
 
-No crossing misses a row, and none is worse than the corners by more than 0.9° or 0.2 dB. The phase margins carry the caveat of Results on where the output rests.
+No crossing misses a row, and none is worse than the corners by more than 0.5° or 0.2 dB. The phase margins carry the caveat of Results on where the output rests.
 
 ## Known limits
 
-The gain falls at the ends of the swing, to 57 dB at 1.47 V and 62 dB at 0.33 V at the hot corners, because the folding source and the PMOS cascode share 0.33 V there. The integrator runs above include this drop.
+The gain falls at the ends of the swing, to 56 dB at 1.47 V and 60 dB at 0.33 V at the hot corners, because the folding source and the PMOS cascode share 0.33 V there. The integrator runs above include this drop.
 
-The amplifier draws 2.4 times the current of the hand sizing, which widens the miss of the supply stretch row (design review, DR-16).
+The amplifier draws 2.1 times the current of the hand sizing, which widens the miss of the supply stretch row (design review, DR-16).
 
-The margin that `ota_loop` reads moves with the output's resting level (see Results). On the layout with mirrored loads it read 62.6° at ff_cold and 61.3° at the sf_cold crossing, close to the stretch row of 60°. The loop crosses over near 60 MHz, where the folding nodes and the mirror add their phase.
+The margin that `ota_loop` reads moves with the output's resting level (see Results), so its stretch row is read at no fixed operating point. The loop crosses over near 40 MHz to 50 MHz, where the folding nodes and the mirror add their phase.
