@@ -111,8 +111,8 @@ Severity is the worst outcome if the fix were left out:
    * - **DR-19** The mirror's pole limits the phase margin of the integrating loop.
      - With the tool's gm the loop in ``ota_loop`` crosses over near 60 MHz. A mirror sink 2 um long put the mirror node's pole near 70 MHz, and the phase margin fell to 57° at ss_cold, under the stretch row of 60°.
      - low
-     - The mirror sinks are 1 um long. The margin is 62.6° at ff_cold on the extracted netlist and 61.3° at the sf_cold crossing.
-     - ``ota_loop`` at all seven corners in ``signoff run`` (stretch row ``integrator_loop_phase_margin``) and the crossing run of doc/ota.md.
+     - The mirror sinks are 1 um long. Those margins were read with a voltage source alone at the break, about 10° high (DR-26). With both injections and the tail of 14 units the loop is held to 60° by DR-26's row.
+     - ``ctia_loop`` on the extracted ``ctia`` at all seven corners in ``signoff run`` (row ``ctia_loop_phase_margin``), and ``ota_loop`` with both injections (stretch row ``integrator_loop_phase_margin``).
    * - **DR-20** The reset gate's own resistance bends the reset level at ss_cold.
      - The gate carries the pixel current during the reset and sits near 0.9 V, where both devices have only about 0.9 V of gate drive less their threshold with body effect. Its resistance changes with the current, so the reset level, and with it every final output, bends. On the schematic at ss_cold a 4 / 8 um gate gives 4.26 % of 1.0 V, 8 / 16 um 1.02 % and 12 / 24 um 0.118 %, while the bend since the release stays under 0.05 % (``doc/review/reset_gate_study.py``).
      - high
@@ -146,8 +146,8 @@ Severity is the worst outcome if the fix were left out:
    * - **DR-26** The integrator's loop is measured only on the amplifier, broken by a voltage source at its gate.
      - ``ota_loop`` runs ``ota`` alone with a lumped ``Ci`` and breaks the loop with a voltage source at the inverting input. The pair's gate is not small against the node that drives it (0.90 pF against 3.16 pF on the pixel node seen from the break, extracted ``ctia`` at tt), so the source counts the gate's own current as returned signal and the margin reads about 10° high. On the schematic at tt ``ota_loop`` gives 70.2° and both injections at the same break give 59.7°. The bench also leaves out everything of ``ctia`` around the loop. On the extracted ``ctia`` the margin is 53.8° at ss_cold and under 60° at six corners, and two sizing mutations that kept every binding row (``bias_cascode_n`` doubled, ``source_p`` fingers doubled) give about 51° and 50° there. The ``in`` bus over the pair row is not the cause. It adds less than 0.2 fF to the pair's own 14.7 fF to ``fold_right`` and moves the margin by 0.01°.
      - medium
-     - ``ctia_loop`` breaks the loop inside the extracted ``ctia`` at every gate on ``in`` and injects a voltage and a current there (``benches/loop_gain.py``), and the binding row ``ctia_loop_phase_margin`` holds the margin to 60° at every corner. The amplifier must be sized again for that margin.
-     - Comes with the amplifier's new sizing: ``ctia_loop_phase_margin`` at all seven corners in ``signoff run``, which fails now at every corner but ff_hot. tests/test_loop_gain.py checks the probe against a two-pole cell by hand (within 0.05°), a passive break (no loop gain) and ``ota_loop``'s figure as the probe's voltage half (within 0.05°), and checks that a missing gate, a garbled netlist and a failed simulation stop it. The mutations and the coupling study are in `ctia: capacitive transimpedance integrator <ctia.md>`_, section Loop gain.
+     - ``ctia_loop`` breaks the loop inside the extracted ``ctia`` at every gate on ``in`` and injects a voltage and a current there (``benches/loop_gain.py``), and the binding row ``ctia_loop_phase_margin`` holds the margin to 60° at every corner. ``ota_loop`` injects both as well. The amplifier is sized with its pair's gm at 1.1 times the budget's need in place of 1.3, a tail of 14 units, which lowers the crossover (doc/ota.md, Loop margin).
+     - ``ctia_loop_phase_margin`` at all seven corners in ``signoff run``, worst 62.6° at ss_cold, and the crossing run with R and C of doc/ctia.md, worst 61.7° at sf_cold with R and C high. tests/test_loop_gain.py checks the probe against a two-pole cell by hand (within 0.05°), a passive break (no loop gain) and ``ota_loop``'s own double injection (within 0.05°), and checks that a missing gate, a garbled netlist and a failed simulation stop it. The mutations, the coupling study and the margin study are in `ctia: capacitive transimpedance integrator <ctia.md>`_, section Loop gain, and `ota <ota.md>`_, section Loop margin.
 
 Checks of the second review
 ---------------------------
