@@ -10,7 +10,8 @@ xdut inp inn out ibias vdd vss ota
 vtest inn pixel dc 0 ac 1
 itest 0 pixel dc 0 ac 0
 ci out pixel 8p
-rhold out pixel 1e9
+* hold out at the pixel level for the operating point, open at the loop's frequencies
+lhold out pixel 1e9
 cpixel pixel 0 2p
 rreference vdd pixel 10k
 rbolometer pixel 0 10k
