@@ -3,7 +3,7 @@
 
 `ctia_transfer` runs on `ctia` extracted twice, with capacitance only (c, as the sign-off extracts it) and with wire resistance too (rc). Bend is the row's figure `nonlinearity_pct` and since release is `release_nonlinearity_pct`, both in % of 1.0 V.
 
-Made by `make ctia-rc JOBS=2` on commit 7b4758b7ba808d72091ac43f96109dc9ee823c1b, from Tue Dec 22 02:00:03 UTC 2026 to Tue Dec 22 02:47:01 UTC 2026, 2 runs at a time. Each corner with each extraction is one run of the command below, and its time is the command's, extraction included.
+Made by `make ctia-rc JOBS=4` on commit 503adc1a9c676eb636631be609e785dd52d93840, from Tue Dec 22 02:50:10 UTC 2026 to Tue Dec 22 03:19:40 UTC 2026, 4 runs at a time. Each corner with each extraction is one run of the command below, and its time is the command's, extraction included.
 
 ```
 signoff sim signoff/frontend.toml ctia_transfer --corner CORNER -j 1 -D ctia_parasitics=EXTRACTION --out build/ctia_rc/EXTRACTION_CORNER/signoff
@@ -11,22 +11,22 @@ signoff sim signoff/frontend.toml ctia_transfer --corner CORNER -j 1 -D ctia_par
 
 | corner | bend c (%) | bend rc (%) | rc − c (%) | since release c (%) | since release rc (%) | run c (min) | run rc (min) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0421 | 0.0417 | −0.0004 | 0.0227 | 0.0225 | 0.3 | 10.7 |
-| ss_hot | 0.0367 | 0.0388 | +0.0021 | 0.0195 | 0.0198 | 0.3 | 10.6 |
-| ss_cold | 0.0201 | 0.0257 | +0.0056 | 0.0153 | 0.0152 | 0.3 | 11.5 |
-| ff_hot | 0.0440 | 0.0482 | +0.0042 | 0.0383 | 0.0394 | 0.4 | 12.1 |
-| ff_cold | 0.0521 | 0.0488 | −0.0033 | 0.0292 | 0.0271 | 0.3 | 12.2 |
-| sf | 0.0391 | 0.0385 | −0.0006 | 0.0224 | 0.0226 | 0.4 | 12.8 |
-| fs | 0.0377 | 0.0413 | +0.0036 | 0.0233 | 0.0229 | 0.4 | 12.6 |
+| tt | 0.0567 | 0.0572 | +0.0005 | 0.0309 | 0.0313 | 0.3 | 15.5 |
+| ss_hot | 0.0503 | 0.0535 | +0.0032 | 0.0275 | 0.0279 | 0.3 | 14.4 |
+| ss_cold | 0.0581 | 0.0512 | −0.0069 | 0.0221 | 0.0223 | 0.3 | 15.6 |
+| ff_hot | 0.0550 | 0.0610 | +0.0060 | 0.0476 | 0.0496 | 0.3 | 14.6 |
+| ff_cold | 0.0687 | 0.0662 | −0.0025 | 0.0388 | 0.0375 | 0.4 | 14.4 |
+| sf | 0.0524 | 0.0524 | −0.0000 | 0.0307 | 0.0314 | 0.3 | 14.1 |
+| fs | 0.0518 | 0.0580 | +0.0062 | 0.0323 | 0.0323 | 0.3 | 14.0 |
 
 | corner | gain c (mV/uA) | gain rc (mV/uA) | k c | k rc | span c (V) | span rc (V) | reset step c (mV) | reset step rc (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | −30.42 | −30.47 | 0.883 | 0.883 | 0.973 | 0.975 | 0.36 | 0.37 |
-| ss_hot | −26.97 | −27.03 | 0.886 | 0.886 | 0.863 | 0.865 | 0.21 | 0.21 |
-| ss_cold | −28.52 | −28.58 | 0.909 | 0.909 | 0.913 | 0.914 | 0.48 | 0.51 |
-| ff_hot | −33.01 | −33.08 | 0.849 | 0.849 | 1.056 | 1.058 | −0.10 | −0.12 |
-| ff_cold | −34.39 | −34.45 | 0.878 | 0.878 | 1.100 | 1.102 | 0.50 | 0.52 |
-| sf | −30.36 | −30.41 | 0.883 | 0.884 | 0.971 | 0.973 | 0.57 | 0.60 |
-| fs | −30.45 | −30.53 | 0.882 | 0.882 | 0.974 | 0.977 | 0.11 | 0.10 |
+| tt | −30.22 | −30.27 | 0.855 | 0.855 | 0.967 | 0.968 | 0.30 | 0.31 |
+| ss_hot | −26.79 | −26.84 | 0.859 | 0.859 | 0.857 | 0.859 | 0.15 | 0.16 |
+| ss_cold | −28.52 | −28.57 | 0.886 | 0.886 | 0.912 | 0.914 | 0.46 | 0.48 |
+| ff_hot | −32.50 | −32.57 | 0.815 | 0.815 | 1.040 | 1.042 | −0.10 | −0.10 |
+| ff_cold | −34.16 | −34.21 | 0.849 | 0.849 | 1.093 | 1.094 | 0.48 | 0.50 |
+| sf | −30.16 | −30.21 | 0.856 | 0.856 | 0.965 | 0.966 | 0.49 | 0.51 |
+| fs | −30.24 | −30.31 | 0.854 | 0.854 | 0.967 | 0.969 | 0.09 | 0.08 |
 
-The rc extraction of `ctia` holds 12,338 wiring resistors. The largest bend with rc is 0.0488 % at ff_cold, within the row's 0.1 %. The largest change from c to rc is +0.0056 % of 1.0 V at ss_cold.
+The rc extraction of `ctia` holds 12,849 wiring resistors. The largest bend with rc is 0.0662 % at ff_cold, within the row's 0.1 %. The largest change from c to rc is −0.0069 % of 1.0 V at ss_cold.
