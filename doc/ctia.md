@@ -20,7 +20,7 @@ The integrator inverts. A current into the pixel node drives `out` down, by abou
 | instance | device | between |
 |---|---|---|
 | `xamplifier` | `ota` | `inp` on `vref`, `inn` on `in`, `out` on `out` |
-| `xcapacitor` | 33 units of cap_mim_m3_1, 10 × 10 um | top plates on `in`, bottom plates on `out` |
+| `xcapacitor` | 32 units of cap_mim_m3_1, 10 × 10 um | top plates on `in`, bottom plates on `out` |
 | `xreset_n` | nfet_01v8 16 / 0.15 um, gate `rst` | `in` and `out` |
 | `xreset_p` | pfet_01v8 32 / 0.15 um, gate `rst_b` | `in` and `out` |
 
@@ -37,21 +37,21 @@ aardvark-sizer size ota
 aardvark-sizer size ctia
 ```
 
-`Ci` is the whole number of 10 × 10 um units that gives a 1.0 V span for ±16 uA at tt with the amplifier's k there, counted as `size ota` counts them when it sizes the amplifier around `Ci`. The command stops with an error when the amplifier was sized around another count, so the two files cannot disagree. The unit capacitance is read from the kit (2 fF/um² over the drawn size plus 0.15 um), 0.206 pF nominal, so 33 units give 6.80 pF (7.72 pF at the high capacitance corner and 5.94 pF at the low one).
+`Ci` is the whole number of 10 × 10 um units that gives a 1.0 V span for ±16 uA at tt with the amplifier's k there, counted as `size ota` counts them when it sizes the amplifier around `Ci`. The command stops with an error when the amplifier was sized around another count, so the two files cannot disagree. The unit capacitance is read from the kit (2 fF/um² over the drawn size plus 0.15 um), 0.206 pF nominal, so 32 units give 6.59 pF (7.49 pF at the high capacitance corner and 5.76 pF at the low one).
 
 The file also holds the tool's predictions at every corner, with each corner's `Ci` and resistance. The bend is the tanh input pair's bound plus the amplifier's gain drop at the end of the swing (design review, DR-17), so it is an upper bound for the integration itself and leaves out the reset gate.
 
 | corner | `Ci` (pF) | R (kΩ) | k | span (V) | bend (% of 1.0 V) |
 |---|---|---|---|---|---|
-| tt | 6.800 | 10.976 | 0.882 | 1.037 | 0.035 |
-| ss_hot | 7.724 | 10.817 | 0.868 | 0.899 | 0.026 |
-| ss_cold | 7.724 | 14.975 | 0.921 | 0.954 | 0.023 |
-| ff_hot | 5.939 | 8.165 | 0.830 | 1.118 | 0.097 |
-| ff_cold | 5.939 | 10.889 | 0.893 | 1.202 | 0.060 |
-| sf | 6.800 | 10.976 | 0.881 | 1.037 | 0.035 |
-| fs | 6.800 | 10.976 | 0.882 | 1.038 | 0.035 |
+| tt | 6.593 | 10.976 | 0.854 | 1.037 | 0.050 |
+| ss_hot | 7.490 | 10.817 | 0.839 | 0.896 | 0.038 |
+| ss_cold | 7.490 | 14.975 | 0.902 | 0.963 | 0.038 |
+| ff_hot | 5.759 | 8.165 | 0.793 | 1.102 | 0.099 |
+| ff_cold | 5.759 | 10.889 | 0.867 | 1.205 | 0.082 |
+| sf | 6.593 | 10.976 | 0.854 | 1.036 | 0.050 |
+| fs | 6.593 | 10.976 | 0.855 | 1.037 | 0.050 |
 
-The bound at ff_hot comes within 0.003 % of the row, while the simulations of that corner give 0.044 % to 0.056 % (see Results). `tests/test_integrator.py` compares the model with `ctia_transfer` on the schematic at tt: k is predicted as 0.882 against 0.885 simulated, and the bend as 0.035 % against 0.043 % (0.023 % since the release). The test fails when either bend is off by a factor of 2, or k by 3 %.
+The bound at ff_hot comes within 0.001 % of the row, while the extracted cell gives 0.055 % at that corner (see Results). `tests/test_integrator.py` compares the model with `ctia_transfer` on the schematic at tt: k is predicted as 0.854 against 0.858 simulated, and the bend as 0.050 % against 0.057 % (0.032 % since the release). The test fails when either bend is off by a factor of 2, or k by 3 %.
 
 ## Reset gate and charge injection
 
@@ -73,7 +73,7 @@ When `rst` falls, the channel charge of both devices and their overlap capacitan
 
 ## Capacitor array
 
-`layout/ctia.tcl` draws `Ci` as a near-square block of active units with one ring of dummy units around it. For 33 units the block is 6 × 6 places, whose last row holds three active units in the middle and three dummies, inside a ring of 28 dummies, 8 × 8 units in all. Units come from the kit's generator at its array pitch of 13.06 × 11.6 um.
+`layout/ctia.tcl` draws `Ci` as a near-square block of active units with one ring of dummy units around it. For 32 units the block is 6 × 6 places, whose last row holds two active units in the middle and four dummies, inside a ring of 28 dummies, 8 × 8 units in all. Units come from the kit's generator at its array pitch of 13.06 × 11.6 um.
 
 | net | route |
 |---|---|
