@@ -50,7 +50,7 @@ class Channel:
     bias_grid_a: float = 1e-6
     mirror_ratio: int = 10
     # ota_ac supply_ua at tt on the extracted ota (signoff run of the tool-sized amplifier)
-    amplifier_supply_a: float = 257e-6
+    amplifier_supply_a: float = 219e-6
     # allowances until dac7 and comparator are sized
     standing_supply_a: float = 10e-6
     comparator_supply_a: float = 10e-6

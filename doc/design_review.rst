@@ -94,14 +94,14 @@ Severity is the worst outcome if the fix were left out:
      - ``aardvark-sizer budget`` splits the row in two halves, one for the pair's bend (the loop gain) and one for the gain drop (the least gain at the ends of the swing, about 60 dB at every corner), and the amplifier is sized for both.
      - Covered by tests/test_budget.py, which checks the gain-drop model against an ngspice integrator with the same output conductance. The tool-sized ``ota`` holds 62 dB at 0.33 V and 57 dB at 1.47 V at the hot corners, and its integrator runs bend by at most 0.046 % of 1.0 V (doc/ota.md). ``ctia_transfer`` on the extracted ``ctia`` holds the row at all seven corners in ``signoff run``, worst 0.052 % at ff_cold (doc/ctia.md).
    * - **DR-16** The supply stretch row cannot hold with a 10:1 DAC core and the chosen bias.
-     - The channel draws the amplifier's 257 uA, the 82 uA bias through the reference resistor and ten times the DAC's output current in the DAC core, 91 uA for the −10 % pixel at tt. The total is about 450 uA at tt and 510 uA at ff_hot against the stretch row of 150 uA, and even the 0 % pixel needs over 350 uA. The amplifier's current is what the integrator's loop gain costs, and a two-stage amplifier would save about a third of it (doc/ota.md, One stage or two).
+     - The channel draws the amplifier's 219 uA, the 82 uA bias through the reference resistor and ten times the DAC's output current in the DAC core, 91 uA for the −10 % pixel at tt. The total is about 410 uA at tt and 470 uA at ff_hot against the stretch row of 150 uA, and even the 0 % pixel needs over 320 uA. The amplifier's current is what the integrator's loop gain costs, and a two-stage amplifier would save about a third of it (doc/ota.md, One stage or two).
      - low
      - None in this release. The 10:1 count of equal mirror units is the DAC's matching scheme, and the bias sets the signal current, so the row stays a printed stretch figure.
      - The supply sum of ``aardvark-sizer budget``, which CI prints. ``channel_supply`` comes with the channel (pending row ``brief:stretch:supply_current``).
    * - **DR-17** The pair's bound alone does not cover the bend of the sized amplifier.
-     - The budget bounds the pair's bend with a tanh pair in weak inversion and gives the gain drop at the swing ends its own half of the row. At the loop gain of the tool-sized ``ota`` the simulated bend in the 8 pF, 10 kΩ deck is 0.0165 % against 0.0102 % from the pair's bound, so a sizing that met only the pair's share could miss the row.
+     - The budget bounds the pair's bend with a tanh pair in weak inversion and gives the gain drop at the swing ends its own half of the row. At the loop gain of the tool-sized ``ota`` the simulated bend in the 8 pF, 10 kΩ deck is 0.0218 % against 0.0192 % from the pair's bound (0.0165 % against 0.0102 % for the first tool sizing), so a sizing that met only the pair's share could miss the row.
      - medium
-     - The sizer predicts the bend as the pair's bound plus the gain drop at the end of the swing, with the gain from its own operating point there. That sum is 1.2 times the simulated bend in the 8 pF deck and 1.6 to 2.3 times the integrator runs at five corners (doc/ota.md, Integrator runs). ``ctia_transfer`` on the extracted ``ctia`` decides the row.
+     - The sizer predicts the bend as the pair's bound plus the gain drop at the end of the swing, with the gain from its own operating point there. That sum is 1.3 times the simulated bend in the 8 pF deck and 1.3 to 2.0 times the integrator runs at five corners (doc/ota.md, Integrator runs). ``ctia_transfer`` on the extracted ``ctia`` decides the row.
      - tests/test_budget.py::test_sized_amplifier_inside_the_whole_bound. tests/test_budget.py::test_sized_amplifier_inside_the_pair_bound stays in as a listed miss (strict xfail). ``ctia_transfer`` on the extracted ``ctia`` in ``signoff run`` decides the row.
    * - **DR-18** The folding node takes a share of the pair's signal current.
      - The first tool sizing left the folding sources only 0.12 V, where their output conductance (100 uS) was a third of the cascode's (gm + gmbs, 331 uS). A quarter of the pair's current then stayed in the folding node, and the loop gain in the integrator was 2.5 dB under the prediction gm × R/2 × ``Ci`` / (``Ci`` + C_load), with k 0.84 in place of 0.88.
@@ -119,7 +119,7 @@ Severity is the worst outcome if the fix were left out:
      - The gate is 16 / 32 um (``ResetChoices`` in ``aardvark_sizer/integrator.py``), which gives 0.021 % at ss_cold on the schematic and 0.020 % on the extracted ``ctia``.
      - ``ctia_transfer`` at all seven corners in ``signoff run``, and its crossing run with R and C low and high (doc/ctia.md).
    * - **DR-21** Magic's extraction counts the metal4 pad of each MIM unit over metal3, which capm shields in silicon.
-     - ``.venv/bin/python doc/review/mim_unit_terms.py --netlist build/extracted/ctia.spice``, after ``signoff extract signoff/frontend.toml ctia`` (doc/ctia.md, Known limits), extracts one 10 × 10 um unit of the kit's generator in Magic as drawn, with capm erased, as bare metal, as its two metal4 bars alone and as its pad over metal3 of the pad's own footprint. Between its plates the unit holds 9.487 fF besides the MIM, the same to five digits with capm erased or never drawn, because the nominal extraction in ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`` has no capacitance rule for capm and its planeorder puts capm's plane (cap1, 12) outside metal3 (6) and metal4 (7). The 9.487 fF is three terms, each within 0.1 % of its rule by hand: the 9.61 × 9.61 um pad over metal3 at 84.03 aF/um² (defaultoverlap, line 5305) gives 7.760 fF, the fringe of the pad's edges onto metal3 at 70.52 aF/um (defaultsideoverlap, line 5306) gives 1.258 fF, and the sidewall from the pad to the bottom plate's strap 1.355 um away at 94.0 aF/um with an offset of 0.57 um (defaultsidewall, line 5273) gives 0.469 fF. In silicon capm lies under the whole pad on the top plate's net, so the area term is held by the MIM's area term already. Of the fringe, 0.711 fF lands past capm's edge by Magic's own model, and the kit's model carries an edge term of its own (ca × dw × (w + l), 6.0 fF for the unit). Only the sidewall is surely real, 15.5 fF over 33 units, or 39.0 fF with the fringe past capm's edge. With 388.1 fF between ``in`` and ``out`` in the extracted ``ctia``, 75.0 fF of it beyond the units, the extracted ``Ci`` is 5.71 % over the schematic's 6.7995 pF, against 1.33 % to 1.68 % in silicon, so it reads 4.0 % to 4.3 % high. ``span_v`` on the extracted ``ctia`` reads 0.973 V at tt against 1.032 V on the schematic. A smaller span bends less, so the extracted bend may read low.
+     - ``.venv/bin/python doc/review/mim_unit_terms.py --netlist build/extracted/ctia.spice``, after ``signoff extract signoff/frontend.toml ctia`` (doc/ctia.md, Known limits), extracts one 10 × 10 um unit of the kit's generator in Magic as drawn, with capm erased, as bare metal, as its two metal4 bars alone and as its pad over metal3 of the pad's own footprint. Between its plates the unit holds 9.487 fF besides the MIM, the same to five digits with capm erased or never drawn, because the nominal extraction in ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`` has no capacitance rule for capm and its planeorder puts capm's plane (cap1, 12) outside metal3 (6) and metal4 (7). The 9.487 fF is three terms, each within 0.1 % of its rule by hand: the 9.61 × 9.61 um pad over metal3 at 84.03 aF/um² (defaultoverlap, line 5305) gives 7.760 fF, the fringe of the pad's edges onto metal3 at 70.52 aF/um (defaultsideoverlap, line 5306) gives 1.258 fF, and the sidewall from the pad to the bottom plate's strap 1.355 um away at 94.0 aF/um with an offset of 0.57 um (defaultsidewall, line 5273) gives 0.469 fF. In silicon capm lies under the whole pad on the top plate's net, so the area term is held by the MIM's area term already. Of the fringe, 0.711 fF lands past capm's edge by Magic's own model, and the kit's model carries an edge term of its own (ca × dw × (w + l), 6.0 fF for the unit). Only the sidewall is surely real, 15.0 fF over 32 units, or 37.8 fF with the fringe past capm's edge. With 377.4 fF between ``in`` and ``out`` in the extracted ``ctia``, 73.8 fF of it beyond the units, the extracted ``Ci`` is 5.72 % over the schematic's 6.5934 pF, against 1.35 % to 1.69 % in silicon, so it reads 4.0 % to 4.3 % high. ``span_v`` on the extracted ``ctia`` reads 0.967 V at tt against 1.026 V on the schematic. A smaller span bends less, so the extracted bend may read low.
      - medium
      - None in the project. The find is in the sign-off command's extraction, which the project cannot touch. A capacitance rule for capm, or capm's plane between metal3 and metal4 in the planeorder, would remove it there. The schematic runs of ``ctia_transfer``, which lack the doubled terms, stay the project's own check of the row at all seven corners and at the 45 crossings of process, temperature, R and C (worst 0.075 % at ss with R and C low), and they and the extracted runs all stay under it.
      - tests/test_integrator.py::test_schematic_meets_the_row at tt, and the schematic crossing run of doc/ctia.md. tests/test_mim_unit_terms.py::test_magic_counts_capm_as_no_shield extracts the five cases in Magic and fails when a term leaves its rule by more than 0.1 % or capm starts to shield.
@@ -147,7 +147,7 @@ Severity is the worst outcome if the fix were left out:
      - ``ota_loop`` runs ``ota`` alone with a lumped ``Ci`` and breaks the loop with a voltage source at the inverting input. The pair's gate is not small against the node that drives it (0.90 pF against 3.16 pF on the pixel node seen from the break, extracted ``ctia`` at tt), so the source counts the gate's own current as returned signal and the margin reads about 10° high. On the schematic at tt ``ota_loop`` gives 70.2° and both injections at the same break give 59.7°. The bench also leaves out everything of ``ctia`` around the loop. On the extracted ``ctia`` the margin is 53.8° at ss_cold and under 60° at six corners, and two sizing mutations that kept every binding row (``bias_cascode_n`` doubled, ``source_p`` fingers doubled) give about 51° and 50° there. The ``in`` bus over the pair row is not the cause. It adds less than 0.2 fF to the pair's own 14.7 fF to ``fold_right`` and moves the margin by 0.01°.
      - medium
      - ``ctia_loop`` breaks the loop inside the extracted ``ctia`` at every gate on ``in`` and injects a voltage and a current there (``benches/loop_gain.py``), and the binding row ``ctia_loop_phase_margin`` holds the margin to 60° at every corner. ``ota_loop`` injects both as well. The amplifier is sized with its pair's gm at 1.1 times the budget's need in place of 1.3, a tail of 14 units, which lowers the crossover (doc/ota.md, Loop margin).
-     - ``ctia_loop_phase_margin`` at all seven corners in ``signoff run``, worst 62.6° at ss_cold, and the crossing run with R and C of doc/ctia.md, worst 61.7° at sf_cold with R and C high. tests/test_loop_gain.py checks the probe against a two-pole cell by hand (within 0.05°), a passive break (no loop gain) and ``ota_loop``'s own double injection (within 0.05°), and checks that a missing gate, a garbled netlist and a failed simulation stop it. The mutations, the coupling study and the margin study are in `ctia: capacitive transimpedance integrator <ctia.md>`_, section Loop gain, and `ota <ota.md>`_, section Loop margin.
+     - ``ctia_loop_phase_margin`` at all seven corners in ``signoff run``, worst 62.6° at ss_cold, and the crossing run with R and C of doc/ctia.md, worst 61.7° at sf_cold with R and C high. tests/test_loop_gain.py checks the probe against a two-pole cell by hand (within 0.05°), a passive break (no loop gain) and ``ota_loop``'s own double injection (within 0.05°), and checks that a missing gate, a garbled netlist and a failed simulation stop it. On the present sizing the row catches the doubled ``source_p`` fingers (58.9° at ss_cold) but not the doubled ``bias_cascode_n`` (60.2°), which stays a listed miss of the row. The mutations, the coupling study and the margin study are in `ctia: capacitive transimpedance integrator <ctia.md>`_, section Loop gain, and `ota <ota.md>`_, section Loop margin.
 
 Checks of the second review
 ---------------------------

@@ -94,9 +94,9 @@ Four runs check the model, each in `tests/test_budget.py`:
 | `test_tanh_integrator_against_ngspice` | the tanh integrator of the model in ngspice, gm 500 uS, R/2 5 kΩ, 8 pF | outputs within 1 %, bend 0.203 % by the model against 0.194 % simulated |
 | `test_gain_drop_against_ngspice` | the same with gm 3 mS and an output conductance for 60 dB at the swing ends | bend 0.065 % by the model against 0.059 % simulated |
 | `test_landed_amplifier_inside_the_pair_bound` | the hand sizing of the first release (`tests/cases/ota_hand_sizes.json`) as an integrator at tt with ideal `Ci` (8 pF), resistors and reset (`tests/cases/integrator_bend.sp`) | bend 0.143 % simulated against a bound of 0.229 %, k 0.634 simulated against 0.654 from T |
-| `test_sized_amplifier_inside_the_whole_bound` | the tool-sized `ota` in the same deck, against the pair's bound plus the gain drop with the gain that `ota_ac` holds at 0.4 V and 1.4 V | bend 0.0165 % simulated against a bound of 0.0194 % |
+| `test_sized_amplifier_inside_the_whole_bound` | the tool-sized `ota` in the same deck, against the pair's bound plus the gain drop with the gain that `ota_ac` holds at 0.4 V and 1.4 V | bend 0.0218 % simulated against a bound of 0.0289 % |
 
-One run of the same deck outside the tests, with 30 uA into `ibias`, gave gm 1083 uS, k 0.820 and a bend of 0.036 %, while the pair bound alone gives 0.035 %. At that loop gain the pair bound no longer covers the simulated bend by itself, and the rest comes from the gain drop at the ends of the swing, which is why the row is split between the two. The tool-sized `ota` shows the same: the pair bound alone gives 0.0102 % against 0.0165 % simulated, and `tests/test_budget.py::test_sized_amplifier_inside_the_pair_bound` stays in as a listed miss (design review, DR-17). The slope factor n = 1.4 is at or below the 1.41 that the nfet_01v8 tables give in weak inversion, and `tests/test_tables.py` checks that the budget's n stays at or below the tables' value.
+One run of the same deck outside the tests, with 30 uA into `ibias`, gave gm 1083 uS, k 0.820 and a bend of 0.036 %, while the pair bound alone gives 0.035 %. At that loop gain the pair bound no longer covers the simulated bend by itself, and the rest comes from the gain drop at the ends of the swing, which is why the row is split between the two. The tool-sized `ota` shows the same: the pair bound alone gives 0.0192 % against 0.0218 % simulated, and `tests/test_budget.py::test_sized_amplifier_inside_the_pair_bound` stays in as a listed miss (design review, DR-17). The slope factor n = 1.4 is at or below the 1.41 that the nfet_01v8 tables give in weak inversion, and `tests/test_tables.py` checks that the budget's n stays at or below the tables' value.
 
 ## Supply current
 
@@ -104,14 +104,14 @@ The stretch row `supply_current` (at most 150 uA) is the average current that `c
 
 | branch | tt (uA) | ff_hot (uA) |
 |---|---|---|
-| amplifier (`ota_ac` at tt) | 257.0 | 257.0 |
+| amplifier (`ota_ac` at tt) | 219.0 | 219.0 |
 | reference resistor | 82.0 | 110.2 |
 | DAC core, −10 % pixel | 91.1 | 122.5 |
 | DAC standing current (allowance) | 10.0 | 10.0 |
 | comparator (allowance) | 10.0 | 10.0 |
-| total | 450.1 | 509.7 |
+| total | 412.1 | 471.7 |
 
-The standing current and the comparator are allowances until `dac7` and `comparator` are sized. The total is over the stretch row at every planted offset, three times it for the −10 % pixel, and the amplifier and the bias alone take 339 uA. The amplifier's 257 uA is what the integrator's loop gain costs (see [ota](ota.md), One stage or two). Design review finding DR-16 records it. The row stays a printed stretch figure, and `brief:stretch:supply_current` stays in `signoff/pending`.
+The standing current and the comparator are allowances until `dac7` and `comparator` are sized. The total is over the stretch row at every planted offset, three times it for the −10 % pixel, and the amplifier and the bias alone take 301 uA. The amplifier's 219 uA is what the integrator's loop gain costs (see [ota](ota.md), One stage or two). Design review finding DR-16 records it. The row stays a printed stretch figure, and `brief:stretch:supply_current` stays in `signoff/pending`.
 
 ## Tests
 

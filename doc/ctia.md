@@ -93,7 +93,7 @@ Both generators source `layout/draw.tcl`, which holds the drawing helpers that a
 
 The cell is 169.1 × 92.6 um (15,662 um²). Every port is labelled in the top cell: `in`, `vref` and `out` on metal4, `rst`, `rst_b`, `ibias` and `vdd` on metal2, `vss` on metal1. `signoff run` finds it clean in DRC and in LVS, with all 21 devices and 8 ports matched and the amplifier's 18 devices compared inside it.
 
-In the extracted netlist of the signoff run below, the `in` node holds 11 fF of wiring capacitance to `vss`, about 18 fF to all fixed nets together, and 377 fF to `out` besides `Ci`. Of the 388 fF, 313 fF is Magic's count between the plates of the 33 units, most of which capm shields in silicon (see Known limits).
+In the extracted netlist of the signoff run below, the `in` node holds 11 fF of wiring capacitance to `vss`, about 18 fF to all fixed nets together, and 377 fF to `out` besides `Ci`. Of the 377 fF, 304 fF is Magic's count between the plates of the 32 units, most of which capm shields in silicon (see Known limits).
 
 ## Testbench
 
@@ -126,7 +126,7 @@ The row holds at every corner on the extracted `ctia`, worst 0.069 % of 1.0 V at
 
 The tool's bound (see Sizing) covers the bend since the release at every corner. The final outputs also carry the reset level's bend, which the model leaves out, and they lie over the bound at tt, ss_hot, ss_cold, sf and fs by up to 0.020 % of 1.0 V (ss_cold). At ff_hot the bound is 1.8 times the bend. The span is about 6 % under the schematic's, because the extraction adds capacitance between the plates of each unit, most of which the MIM's own model holds already (see Known limits).
 
-Wire resistance changes little. `make ctia-rc` runs `ctia_transfer` at every corner on `ctia` extracted twice, with capacitance only and with wire resistance (12,338 wiring resistors), the second through `-D ctia_parasitics=rc` on the signed-off configuration. It writes its figures, with the command, commit and date of its run, to [ctia: wire resistance cross-check](ctia_rc.md). Its last run, `make ctia-rc JOBS=2` on commit 7b4758b from Tue Dec 22 02:00:03 UTC 2026, gave bends with wire resistance of 0.042 %, 0.039 %, 0.026 %, 0.048 %, 0.049 %, 0.039 % and 0.041 % in the order of the table above. That is at most 0.006 % of 1.0 V from its own bends with capacitance only (ss_cold), which equal the table above. Each corner's run with wire resistance took 10.6 to 12.8 minutes, two at a time, against 20 seconds with capacitance only. The sign-off therefore extracts `ctia` with capacitance only, and CI never runs `make ctia-rc`, so you must run it again after a change to the layout of `ctia` or `ota`. `ota` keeps its wire resistance for its own benches.
+Wire resistance changes little. `make ctia-rc` runs `ctia_transfer` at every corner on `ctia` extracted twice, with capacitance only and with wire resistance (12,849 wiring resistors), the second through `-D ctia_parasitics=rc` on the signed-off configuration. It writes its figures, with the command, commit and date of its run, to [ctia: wire resistance cross-check](ctia_rc.md). Its last run, `make ctia-rc JOBS=4` on commit 503adc1 from Tue Dec 22 02:50:10 UTC 2026, on this layout and sizing, gave bends with wire resistance of 0.057 %, 0.054 %, 0.051 %, 0.061 %, 0.066 %, 0.052 % and 0.058 % in the order of the table above. That is at most 0.007 % of 1.0 V from its own bends with capacitance only (ss_cold), which equal the table above. Each corner's run with wire resistance took 14.0 to 15.6 minutes, four at a time, against 20 seconds with capacitance only. The sign-off therefore extracts `ctia` with capacitance only, and CI never runs `make ctia-rc`, so you must run it again after a change to the layout of `ctia` or `ota`. `ota` keeps its wire resistance for its own benches.
 
 The two res_xhigh_po devices in the testbench are the bolometer and the blind reference resistor, which belongs to `channel`. `signoff run` notes that they lie in no layout yet.
 
@@ -136,7 +136,7 @@ The two res_xhigh_po devices in the testbench are the bolometer and the blind re
 
 ## Crossings
 
-`aardvark-sizer crossings benches/ctia_transfer.sp --passives` runs the bench at every process at −40, 27 and 85 °C, each with R and C nominal, both low and both high, 45 runs that take in the seven corners. Slow transistors cold with low R and C (ss_cold_rc_low) and fast transistors hot with high R and C (ff_hot_rc_high) are the crossings of passives against transistors that the corners leave out. It was run once on the extracted netlist of a signoff run before the amplifier's loads were interdigitated, whose worst corner was 0.052 % at ff_cold, and once on the schematic:
+`aardvark-sizer crossings benches/ctia_transfer.sp --passives` runs the bench at every process at −40, 27 and 85 °C, each with R and C nominal, both low and both high, 45 runs that take in the seven corners. Slow transistors cold with low R and C (ss_cold_rc_low) and fast transistors hot with high R and C (ff_hot_rc_high) are the crossings of passives against transistors that the corners leave out. It was run once on the extracted netlist of the signoff run above (interdigitated loads, tail of 14 units), whose worst corner is 0.069 % at ff_cold, and once on the schematic:
 
 ```
 aardvark-sizer crossings benches/ctia_transfer.sp --passives --netlist build/signoff/frontend/netlists/ctia.spice
@@ -145,18 +145,18 @@ aardvark-sizer crossings benches/ctia_transfer.sp --passives --netlist build/cel
 
 | figure | extracted, worst of 45 | where | schematic, worst of 45 | where |
 |---|---|---|---|---|
-| bend (% of 1.0 V) | 0.064 | ss_rc_low | 0.075 | ss_rc_low |
-| bend since release (%) | 0.042 | ss_hot_rc_low | 0.053 | ss_hot_rc_low |
-| k, least | 0.847 | ss_hot_rc_low | 0.849 | ss_hot_rc_low |
-| span (V), largest | 1.123 | ss_cold_rc_low | 1.198 | ss_cold_rc_low |
-| reset step (mV) | −0.22 to 0.65 | fs_hot_rc_low, sf_cold_rc_low | −0.12 to 0.54 | fs_hot_rc_low, sf_cold_rc_low |
+| bend (% of 1.0 V) | 0.090 | tt_cold_rc_low | 0.097 | tt_cold_rc_low |
+| bend since release (%) | 0.052 | ss_hot_rc_low | 0.062 | ss_hot_rc_low |
+| k, least | 0.812 | ss_hot_rc_low | 0.816 | ss_hot_rc_low |
+| span (V), largest | 1.114 | ss_cold_rc_low | 1.191 | ss_cold_rc_low |
+| reset step (mV) | −0.20 to 0.61 | fs_hot_rc_low, sf_cold_rc_low | −0.13 to 0.58 | fs_hot_rc_low, sf_cold_rc_low |
 
 | crossing | extracted bend (%) | span (V) | schematic bend (%) | span (V) |
 |---|---|---|---|---|
-| ss_cold_rc_low | 0.022 | 1.123 | 0.026 | 1.198 |
-| ff_hot_rc_high | 0.024 | 0.858 | 0.025 | 0.904 |
+| ss_cold_rc_low | 0.075 | 1.114 | 0.083 | 1.191 |
+| ff_hot_rc_high | 0.033 | 0.853 | 0.034 | 0.900 |
 
-No crossing misses the row and none stops the integrator. The worst crossing is ss at 27 °C with low R and C, 0.064 % against 0.052 % at the worst corner of that run. Low R and C together give the widest span, because the same current meets the smallest `Ci`, and the lowest k, because R/2 is smallest. At ss_cold_rc_low the schematic's output reaches 0.30 V to 1.50 V, a little past the swing of 0.33 V to 1.47 V, and still bends by only 0.026 %.
+No crossing misses the row and none stops the integrator, but the margin at the crossings is thin. The worst is tt at −40 °C with low R and C, 0.090 % extracted and 0.097 % on the schematic, against 0.069 % at the worst corner, and ss at 27 °C with low R and C follows at 0.087 % and 0.097 %. The first tool sizing, with a tail of 18 units, gave 0.064 % and 0.075 % at its worst crossing. The lower loop gain that buys the phase margin ([ota](ota.md), Loop margin) costs this. Low R and C together give the widest span, because the same current meets the smallest `Ci`, and the lowest k, because R/2 is smallest. At ss_cold_rc_low the schematic's output reaches about 0.31 V to 1.50 V, a little past the swing of 0.33 V to 1.47 V.
 
 ## Loop gain
 
@@ -171,55 +171,55 @@ The integrator's loop runs from `out` through `Ci` to the pixel node and back th
 | `loop_gain_at_1meg_db` | \|T\| at 1 MHz |
 | `voltage_phase_margin_deg`, `voltage_crossover_hz` | the same for Tv alone, which a voltage source at the gate would give |
 
-The current half matters here. At 1 MHz and tt the gate of the pair's inverting half holds 0.90 pF, while the pixel node seen from the break holds only 3.16 pF, because `out` is free and `Ci` then reaches ground through the 1 pF load (`.venv/bin/python doc/review/loop_coupling_study.py` on the extracted cell). A voltage source alone draws the gate's own current from the pixel node and counts it as returned signal, which lifts the margin by about 10°. `ota_loop` breaks the amplifier's loop in that way. On its own circuit at tt on the schematic, the probe's voltage half gives its 70.2° within 0.01° and both halves give 59.7° (`tests/test_loop_gain.py::test_voltage_half_matches_ota_loop`). The stretch row `integrator_loop_phase_margin`, which takes its figure from `ota_loop`, therefore reads about 10° high.
+The current half matters here. At 1 MHz and tt the gate of the pair's inverting half holds 0.68 pF, while the pixel node seen from the break holds only 3.16 pF, because `out` is free and `Ci` then reaches ground through the 1 pF load (`.venv/bin/python doc/review/loop_coupling_study.py` on the extracted cell). A voltage source alone draws the gate's own current from the pixel node and counts it as returned signal, which lifts the margin by 8° to 10°. The first `ota_loop` broke the amplifier's loop in that way and read its stretch row about 10° high (design review, DR-26). It now injects a current at the same break as well, and an inductor holds its output at the pixel level. On its own circuit at tt on the schematic the probe gives the bench's 68.5° and its voltage half the bench's 77.4°, each within 0.01° (`tests/test_loop_gain.py::test_probe_matches_ota_loop`).
 
 `tests/test_loop_gain.py` runs the script on `tests/cases/loop_two_pole.spice`, a two-stage gm-C cell of ideal elements with a square-law nfet whose 1 pF of gate capacitance is a third of its node. The script gives 61.61° at 86.13 MHz against the return ratio by hand within 0.05° and 0.2 %, and its voltage half gives the hand figure for a voltage source alone (73.5°). The same cell with its first stage in a subcircuit gives the same figures. A break between two passive admittances gives T = 0, and a netlist with no gate on the net, a garbled netlist, a failed simulation and a loop that never crosses 0 dB each stop the script.
 
-The figures below come from `signoff run signoff/frontend.toml` on the extracted `ctia` (logs under `build/signoff/frontend/spec/ctia_loop/`), and from `signoff sim signoff/frontend.toml ctia_loop --schematic --corner CORNER` on the schematic.
+The figures below come from `signoff run signoff/frontend.toml` on the extracted `ctia` (logs under `build/signoff/frontend/spec/ctia_loop/`), and from `signoff sim signoff/frontend.toml ctia_loop --schematic --corner CORNER` on the schematic. The row holds at every corner, worst 62.6° at ss_cold.
 
-| corner | margin, extracted (°) | crossover (MHz) | gain at 1 MHz (dB) | Tv alone (°) | margin, schematic (°) | crossover (MHz) |
-|---|---|---|---|---|---|---|
-| tt | 57.6 | 49.5 | 17.6 | 67.5 | 59.9 | 54.9 |
-| ss_hot | 58.3 | 44.5 | 17.8 | 67.9 | 61.0 | 49.5 |
-| ss_cold | 53.8 | 56.0 | 19.9 | 63.4 | 55.8 | 62.0 |
-| ff_hot | 62.8 | 44.1 | 15.1 | 73.1 | 65.0 | 48.8 |
-| ff_cold | 57.4 | 55.6 | 17.2 | 67.6 | 59.1 | 61.4 |
-| sf | 56.8 | 49.6 | 17.6 | 66.5 | 59.0 | 55.0 |
-| fs | 58.6 | 49.4 | 17.5 | 68.6 | 60.9 | 54.7 |
+| corner | margin, extracted (°) | crossover (MHz) | gain at 1 MHz (dB) | Tv alone (°) | margin, schematic (°) |
+|---|---|---|---|---|---|
+| tt | 66.7 | 41.9 | 15.5 | 75.0 | 68.6 |
+| ss_hot | 67.2 | 37.7 | 15.7 | 75.3 | 69.4 |
+| ss_cold | 62.6 | 47.7 | 17.9 | 70.8 | 64.3 |
+| ff_hot | 72.4 | 37.1 | 12.9 | 80.9 | 74.2 |
+| ff_cold | 66.7 | 47.2 | 15.1 | 75.4 | 68.2 |
+| sf | 66.0 | 42.1 | 15.5 | 74.2 | 67.9 |
+| fs | 67.6 | 41.7 | 15.4 | 76.0 | 69.5 |
 
-The row fails at every corner but ff_hot, worst 53.8° at ss_cold, and the schematic misses 60° at four corners too. The amplifier must be sized again for the margin that T gives. The stretch row `integrator_loop_phase_margin` read 62.6° to 68.5° in the same run.
+The first tool sizing, with a tail of 18 units, gave 53.8° at ss_cold on the extracted cell and failed the row at every corner but ff_hot. The amplifier was sized again for this row, with less gm and so a lower crossover ([ota](ota.md), Loop margin). The stretch row `integrator_loop_phase_margin`, from `ota_loop` with its lumped 8 pF, read 61.3° to 67.0° in the same run.
 
-The extraction costs 1.7° to 2.7°, and little of it is the `in` net. `doc/review/loop_coupling_study.py` edits the extracted netlist of the signoff run above and runs the loop bench on each copy at tt and ss_cold.
+The extraction costs 1.4° to 2.2°, and little of it is the `in` net. `doc/review/loop_coupling_study.py` edits the extracted netlist of the signoff run above and runs the loop bench on each copy at tt and ss_cold.
 
 | extracted `ctia` | tt (°) | ss_cold (°) |
 |---|---|---|
-| as extracted | 57.64 | 53.79 |
-| `in` coupled to the amplifier's nodes as in `ota` alone | 57.63 | 53.78 |
-| `in` to `fold_right` and the tail removed | 57.42 | 53.57 |
-| every wiring capacitor removed | 58.03 | 54.02 |
-| and the devices' drain and source areas removed too | 59.90 | 55.85 |
+| as extracted | 66.73 | 62.58 |
+| `in` coupled to the amplifier's nodes as in `ota` alone | 66.73 | 62.58 |
+| `in` to `fold_right` and the tail removed | 66.61 | 62.47 |
+| every wiring capacitor removed | 67.22 | 62.95 |
+| and the devices' drain and source areas removed too | 68.61 | 64.32 |
 
-The last copy gives the schematic's figures to 0.01°, so 0.2° to 0.4° of the cost lies in the wiring and the rest in the drain and source junctions of the extracted devices, which the schematic leaves out. The `in` net's 14.88 fF to `fold_right` and 14.62 fF to the tail belong to the pair itself, because `ota` extracted alone holds 14.70 fF and 14.54 fF from `inn` to those nodes. The metal4 bus over the amplifier therefore adds less than 0.2 fF to each, and it moves the margin by 0.01°. Taking the two capacitors out lowers the margin by 0.2°, since their load on `in` lowers the crossover, so the bus was not moved. The extracted `ctia` carries capacitance only, so the coupling moves no DC offset either.
+The last copy gives the schematic's figures, so about 0.4° of the cost lies in the wiring and the rest in the drain and source junctions of the extracted devices, which the schematic leaves out. The `in` net's 11.69 fF to `fold_right` and 11.43 fF to the tail belong to the pair itself, because `ota` extracted alone holds 11.53 fF and 11.37 fF from `inn` to those nodes. The metal4 bus over the amplifier therefore adds less than 0.2 fF to each, and it does not move the margin. Taking the two capacitors out lowers the margin by about 0.1°, since their load on `in` lowers the crossover, so the bus was not moved. The extracted `ctia` carries capacitance only, so the coupling moves no DC offset either.
 
-The row also catches two mutations of `sizes/ota.json` that the design review found to keep every binding row, doubled `bias_cascode_n` and doubled `source_p` fingers, which only the stretch row flagged before. Each was built in a scratch copy with `make netlists layout` and run with `signoff sim signoff/frontend.toml ctia_loop --corner CORNER` (extracted) and the same for `ota_loop`.
+The row also catches two mutations of `sizes/ota.json` that the design review found to keep every binding row, doubled `bias_cascode_n` and doubled `source_p` fingers, which only the stretch row flagged before. Each was built in a scratch copy of the present sizing with `make netlists layout` and run with `signoff sim signoff/frontend.toml ctia_loop --corner CORNER` (extracted) and the same for `ota_loop`.
 
-| corner | `bias_cascode_n` × 2, `ctia_loop` (°) | `ota_loop` (°) | `source_p` fingers × 2, `ctia_loop` (°) | `ota_loop` (°) |
-|---|---|---|---|---|
-| tt | 54.8 | 62.2 | 53.7 | 61.1 |
-| ss_hot | 55.4 | 65.1 | 54.3 | 64.0 |
-| ss_cold | 51.1 | 59.8 | 49.7 | 58.4 |
-| ff_hot | 59.9 | 65.2 | 59.0 | 64.3 |
-| ff_cold | 54.7 | 59.7 | 53.5 | 58.5 |
-| sf | 54.0 | 61.2 | 52.7 | 59.9 |
-| fs | 55.7 | 63.3 | 54.8 | 62.5 |
+| corner | `bias_cascode_n` × 2, `ctia_loop` (°) | `source_p` fingers × 2, `ctia_loop` (°) |
+|---|---|---|
+| tt | 64.2 | 63.2 |
+| ss_hot | 64.7 | 63.6 |
+| ss_cold | 60.2 | 58.9 |
+| ff_hot | 69.9 | 69.0 |
+| ff_cold | 64.4 | 63.3 |
+| sf | 63.5 | 62.3 |
+| fs | 65.0 | 64.2 |
 
-Both fail the row at all seven corners, 2.6° to 4.2° under the design at each, while `ota_loop` stays over 60° at four or five corners.
+On the present sizing the doubled `source_p` fingers fail the row at ss_cold, but the doubled `bias_cascode_n` keeps 60.2° there and passes. At ss_cold they cost 2.4° and 3.7° against the design's 62.6°, and only the second costs more than the row's margin of 2.6°. On the first tool sizing, whose margin was under the row, both fell 2.6° to 4.2° further and failed at every corner. A designer would still reject the first mutation, so it is a miss of the row that the design review lists (DR-26).
 
 ## Known limits
 
 The tool's bend leaves out the reset gate, so it is not a bound on the row's figure, which includes the reset level (see Results). The test against the simulation allows a factor of 2.
 
-The extracted `Ci` is 5.71 % over the schematic's 6.7995 pF, and about 4 % of it is not in silicon. Magic's tech file has no capacitance rule for capm and orders capm's plane outside metal3 and metal4, so Magic never treats capm as a shield between a unit's metal4 pad and the metal3 bottom plate. It counts 9.487 fF between the plates of each unit besides the MIM:
+The extracted `Ci` is 5.72 % over the schematic's 6.5934 pF, and about 4 % of it is not in silicon. Magic's tech file has no capacitance rule for capm and orders capm's plane outside metal3 and metal4, so Magic never treats capm as a shield between a unit's metal4 pad and the metal3 bottom plate. It counts 9.487 fF between the plates of each unit besides the MIM:
 
 | term | Magic (fF) | by hand from the tech file (fF) | in silicon |
 |---|---|---|---|
@@ -227,13 +227,13 @@ The extracted `Ci` is 5.71 % over the schematic's 6.7995 pF, and about 4 % of it
 | fringe of the pad's edges onto metal3 at 70.52 aF/um | 1.258 | 1.258 | 0.711 fF of it lands past capm's edge, which the MIM's edge term may hold |
 | metal4 sidewall from the pad to the strap, 1.355 um at 94.0 aF/um | 0.469 | 0.469 | real |
 
-With capm erased or never drawn the unit gives the same 9.487 fF. Over 33 units that is 313.1 fF, of which 15.5 fF (the sidewall) to 39.0 fF (with the fringe past capm's edge) is real. With the 75.0 fF of wiring beyond the units, the real `Ci` is then 1.33 % to 1.68 % over the schematic's, so the extracted `Ci` reads 4.0 % to 4.3 % high, the extracted span reads about 4 % small and the extracted bend may read low (design review, DR-21). The terms come from
+With capm erased or never drawn the unit gives the same 9.487 fF. Over 32 units that is 303.6 fF, of which 15.0 fF (the sidewall) to 37.8 fF (with the fringe past capm's edge) is real. With the 73.8 fF of wiring beyond the units, the real `Ci` is then 1.35 % to 1.69 % over the schematic's, so the extracted `Ci` reads 4.0 % to 4.3 % high, the extracted span reads about 4 % small and the extracted bend may read low (design review, DR-21). The terms come from
 
 ```
 signoff extract signoff/frontend.toml ctia
 .venv/bin/python doc/review/mim_unit_terms.py --netlist build/extracted/ctia.spice
 ```
 
-which extracts the unit in Magic as drawn, with capm erased, as bare metal, as its two metal4 bars alone and as its pad over metal3 of the pad's own footprint (`doc/review/mim_unit_extraction.tcl`, about 1 s), and reads the 388.1 fF between `in` and `out` from the extracted `ctia`. The extraction is the sign-off command's and the project cannot change it, so the schematic runs of `ctia_transfer` at every corner and crossing, which lack the doubled terms, stay the project's own check of the row. They stay under it.
+which extracts the unit in Magic as drawn, with capm erased, as bare metal, as its two metal4 bars alone and as its pad over metal3 of the pad's own footprint (`doc/review/mim_unit_extraction.tcl`, about 1 s), and reads the 377.4 fF between `in` and `out` from the extracted `ctia`. The extraction is the sign-off command's and the project cannot change it, so the schematic runs of `ctia_transfer` at every corner and crossing, which lack the doubled terms, stay the project's own check of the row. They stay under it.
 
 `k` in `ctia_transfer` counts only the testbench's own elements on the pixel node. The cell's own capacitance from `in` to fixed nets (about 20 fF) moves by the pixel node's 20 mV or so and is left out, an error of about 0.01 %.

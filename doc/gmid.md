@@ -118,9 +118,9 @@ The figures are the worst error of gds over the 32 devices. The cubic through th
 
 ### The amplifier's DC gain
 
-`aardvark-sizer check ota` reads the DC gain of the sized `ota` from the tables and compares it with `ota_ac` on the schematic. Predicted over simulated gain, in V/V, the ratio was 0.799 at tt, 0.783 at ss and 0.817 at ff with the earlier drain steps, and is 0.870, 0.852 and 0.888 with the default grid (`make check`, after `make tables` with the thirteen steps). The sizing moved by at most 0.04 um of finger width, and no device count changed.
+`aardvark-sizer check ota` reads the DC gain of the sized `ota` from the tables and compares it with `ota_ac` on the schematic. Predicted over simulated gain, in V/V, the ratio was 0.799 at tt, 0.783 at ss and 0.817 at ff with the earlier drain steps, and was 0.870, 0.852 and 0.888 with the default grid on the same sizing (`make check`, after `make tables` with the thirteen steps), which moved by at most 0.04 um of finger width with no device count changed. On the present sizing, with a tail of 14 units for the integrator's phase margin ([ota](ota.md), Loop margin), `make check` gives 0.869, 0.851 and 0.887.
 
-The remaining 1.2 dB is not a look-up error. An `op` of `ota` at tt with the output held at 0.9 V puts the sink node 10 mV higher than the sizer does, and the folding sources (9.34 um fingers) and cascodes read the 5 um table with the width scaling error above. Their gds differ from the table's by −20 % to +16 %, which nearly cancels in the output resistance (6.13 MΩ predicted against 6.29 MΩ). The sizer's formula with the simulated gm, gmb and gds of every device gives 80.2 dB against the simulated 80.8 dB, so about 0.6 dB comes from the formula itself, which leaves out the signal that the mirror side returns through the cascodes.
+The remaining 1.2 dB is not a look-up error. An `op` of the earlier sizing (tail of 18 units) at tt with the output held at 0.9 V puts the sink node 10 mV higher than the sizer does, and the folding sources (9.34 um fingers) and cascodes read the 5 um table with the width scaling error above. Their gds differ from the table's by −20 % to +16 %, which nearly cancels in the output resistance (6.13 MΩ predicted against 6.29 MΩ). The sizer's formula with the simulated gm, gmb and gds of every device gives 80.2 dB against the simulated 80.8 dB, so about 0.6 dB comes from the formula itself, which leaves out the signal that the mirror side returns through the cascodes.
 
 `table.point(device, temperature, length, vds, vgs)` returns the stored values of one grid point at the 5 um width, and `table.curves(device, temperature, length, vds)` returns every quantity along the gate sweep.
 

@@ -26,7 +26,7 @@ The bias current enters the NMOS diode `bias_diode`. Copies of that unit set the
 | `sink_left`, `sink_right` | drains of the mirror devices |
 | `bias_p`, `cascode_p_gate`, `cascode_n_gate` | bias voltages |
 
-The tail is 18 units (180 uA), so each input device carries 90 uA. Each folding source is 12 units (120 uA), of which 90 uA flows into the input device and 30 uA into the cascode branch. The output can therefore source or sink up to 60 uA, well over the 16 uA into `Ci` and the load's ramp. The amplifier draws 257 uA from `vdd` at tt (251 uA to 260 uA over the corners, `supply_ua` in `ota_ac`), against 270 uA by design: 240 uA in the folding sources and 30 uA in the three bias branches. The copies run a little below their ratio because their drain voltages differ from the diode's.
+The tail is 14 units (140 uA), so each input device carries 70 uA. Each folding source is 10 units (100 uA), of which 70 uA flows into the input device and 30 uA into the cascode branch. The output can therefore source or sink up to 60 uA, well over the 16 uA into `Ci` and the load's ramp. The amplifier draws 219 uA from `vdd` at tt (214 uA to 222 uA over the corners, `supply_ua` in `ota_ac`), against 230 uA by design: 200 uA in the folding sources and 30 uA in the three bias branches. The copies run a little below their ratio because their drain voltages differ from the diode's.
 
 ## Sizing
 
@@ -63,18 +63,18 @@ The tool's sizes are:
 
 | device | type | W/L per finger (um) | fingers | total W/L (um) | current |
 |---|---|---|---|---|---|
-| `input_plus`, `input_minus` | nfet_01v8 | 11.74 / 1 | 20 | 234.8 / 1 | 90 uA |
-| `tail` | nfet_01v8 | 6.27 / 2 | 18 | 112.9 / 2 | 180 uA |
+| `input_plus`, `input_minus` | nfet_01v8 | 11.42 / 1 | 16 | 182.7 / 1 | 70 uA |
+| `tail` | nfet_01v8 | 6.27 / 2 | 14 | 87.8 / 2 | 140 uA |
 | `bias_diode`, `bias_sink_p`, `bias_sink_c` | nfet_01v8 | 6.27 / 2 | 1 | 6.27 / 2 | 10 uA |
-| `source_left`, `source_right` | pfet_01v8 | 9.34 / 1 | 36 | 336.2 / 1 | 120 uA |
+| `source_left`, `source_right` | pfet_01v8 | 9.34 / 1 | 30 | 280.2 / 1 | 100 uA |
 | `bias_source_p`, `bias_source_n` | pfet_01v8 | 9.34 / 1 | 3 | 28.0 / 1 | 10 uA |
-| `cascode_p_left`, `cascode_p_right` | pfet_01v8 | 12.42 / 1 | 9 | 111.8 / 1 | 30 uA |
-| `cascode_n_left`, `cascode_n_right` | nfet_01v8 | 6.77 / 1 | 6 | 40.6 / 1 | 30 uA |
+| `cascode_p_left`, `cascode_p_right` | pfet_01v8 | 12.38 / 1 | 9 | 111.4 / 1 | 30 uA |
+| `cascode_n_left`, `cascode_n_right` | nfet_01v8 | 6.75 / 1 | 6 | 40.5 / 1 | 30 uA |
 | `sink_left`, `sink_right` | nfet_01v8 | 5.67 / 1 | 3 | 17.0 / 1 | 30 uA |
-| `bias_cascode_p` | pfet_01v8 | 8.67 / 2 | 1 | 8.67 / 2 | 10 uA |
+| `bias_cascode_p` | pfet_01v8 | 8.65 / 2 | 1 | 8.65 / 2 | 10 uA |
 | `bias_cascode_n` | nfet_01v8 | 3.12 / 4 | 1 | 3.12 / 4 | 10 uA |
 
-`Ci` is 33 units, 6.80 pF at the nominal capacitance. A group in the sizes file gives the width of one finger, the length and the number of fingers of one unit, and a device is a count of units. The schematic writes each device with `m` equal to its number of fingers, so the layout can draw any finger arrangement and LVS still compares like with like.
+`Ci` is 32 units, 6.59 pF at the nominal capacitance. A group in the sizes file gives the width of one finger, the length and the number of fingers of one unit, and a device is a count of units. The schematic writes each device with `m` equal to its number of fingers, so the layout can draw any finger arrangement and LVS still compares like with like.
 
 ## Predictions and check
 
@@ -82,27 +82,27 @@ The tool's sizes are:
 
 | corner | gm of the pair (uS) | DC gain (dB) | noise (uV rms) | loop gain T | least T | k | bend bound (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 1719 | 79.6 | 14.3 | 7.45 | 4.77 | 0.882 | 0.035 |
-| ss_hot | 1519 | 78.7 | 15.7 | 6.59 | 4.01 | 0.868 | 0.026 |
-| ss_cold | 1949 | 79.7 | 13.1 | 11.63 | 7.80 | 0.921 | 0.023 |
-| ff_hot | 1538 | 78.9 | 15.6 | 4.88 | 3.00 | 0.830 | 0.097 |
-| ff_cold | 1972 | 79.9 | 13.1 | 8.31 | 5.87 | 0.892 | 0.060 |
-| sf | 1708 | 79.5 | 14.4 | 7.42 | 4.77 | 0.881 | 0.035 |
-| fs | 1729 | 79.7 | 14.3 | 7.47 | 4.77 | 0.882 | 0.035 |
+| tt | 1337 | 78.5 | 17.0 | 5.87 | 4.82 | 0.854 | 0.050 |
+| ss_hot | 1182 | 77.7 | 18.6 | 5.19 | 4.06 | 0.839 | 0.038 |
+| ss_cold | 1516 | 78.5 | 15.6 | 9.17 | 7.88 | 0.902 | 0.038 |
+| ff_hot | 1196 | 77.9 | 18.6 | 3.84 | 3.05 | 0.793 | 0.099 |
+| ff_cold | 1534 | 78.7 | 15.6 | 6.54 | 5.94 | 0.867 | 0.082 |
+| sf | 1328 | 78.4 | 17.1 | 5.84 | 4.82 | 0.854 | 0.050 |
+| fs | 1345 | 78.5 | 17.0 | 5.89 | 4.82 | 0.855 | 0.050 |
 
-The bend bound is the budget's tanh pair at the amplifier's transconductance plus the bend of a gain that falls to its predicted value at the end of the swing. It is an upper bound, and it comes closest to the row at ff_hot, where the low capacitance corner swings the output 0.56 V either side of `vref`. The integrator runs below give 1.6 to 2.3 times less.
+The bend bound is the budget's tanh pair at the amplifier's transconductance plus the bend of a gain that falls to its predicted value at the end of the swing. It is an upper bound, and it comes closest to the row at ff_hot, where the low capacitance corner swings the output 0.56 V either side of `vref`. The integrator runs below give 1.3 to 2.0 times less.
 
 `aardvark-sizer check ota` compares the predictions with ngspice on the schematic at tt, ss and ff at 27 °C. It reads gm of the pair from an operating point, the DC gain from `ota_ac`, the noise from `ota_noise`, and the loop gain and k at 1 MHz from a loop deck made from `ota_loop` with the sized `Ci` and the budget's resistors. It prints every figure that lies more than 25 % off (dB figures compared in V/V) as a miss. Misses do not fail the command, but a missing table or netlist, an ngspice error or an unreadable value does. CI prints its output. Its last run gave no miss:
 
 | corner | figure | predicted | simulated | ratio |
 |---|---|---|---|---|
-| tt | gm of the pair (uS) | 1719 | 1776 | 0.968 |
-| tt | DC gain (dB) | 79.59 | 80.80 | 0.870 |
-| tt | noise (uV rms) | 14.32 | 14.70 | 0.975 |
-| tt | loop gain (dB) | 17.44 | 17.73 | 0.967 |
-| tt | k | 0.882 | 0.886 | 0.995 |
-| ss | DC gain (dB) | 79.46 | 80.84 | 0.852 |
-| ff | DC gain (dB) | 79.68 | 80.72 | 0.888 |
+| tt | gm of the pair (uS) | 1337 | 1381 | 0.968 |
+| tt | DC gain (dB) | 78.48 | 79.70 | 0.869 |
+| tt | noise (uV rms) | 17.01 | 17.41 | 0.977 |
+| tt | loop gain (dB) | 15.37 | 15.62 | 0.971 |
+| tt | k | 0.854 | 0.859 | 0.995 |
+| ss | DC gain (dB) | 78.36 | 79.76 | 0.851 |
+| ff | DC gain (dB) | 78.55 | 79.60 | 0.887 |
 
 The other ss and ff figures agree as closely as those at tt. The DC gain comes out about 1.2 dB low. It came out 2 dB low while the tables had drain steps of 0.3 V and 0.6 V only and read gds up to 32 % high between them. What remains is the width scaling of the 5 um tables, a 10 mV error in the sink node and the gain formula itself ([gm/ID tables](gmid.md), The amplifier's DC gain).
 
@@ -125,11 +125,11 @@ The sizer has no model of those poles, so the choice was made by simulation. `do
 | loop margin 1.15 | 16 | 250 | 33 | 17.0 | 0.085 | 63.9 | 59.8 |
 | loop margin 1.1, the chosen sizing | 14 | 230 | 32 | 18.6 | 0.099 | 68.6 | 64.3 |
 
-A larger cascode branch and shorter mirror sinks raise the poles, and more load on `out` lowers the crossover, but each alone gives only 60° to 62° at ss_cold on the schematic, and the extraction costs another 2° to 3°. The shorter sinks also raise the noise and the mirror's share of the offset. The crossover follows the pair's gm, so the cheapest fix is to buy no more gm than the loop gain needs. With the pair's gm at 1.1 times the budget's need the tail is 14 units, the supply falls by 40 uA, and the margin at ss_cold is 64.3° on the schematic. The sizer still holds every target of the step list above. The bend bound at ff_hot rises to 0.099 % of 1.0 V, but the bound is 1.6 to 2.3 times the simulated bend (see Integrator runs), and `ctia_transfer` on the extracted `ctia` decides the row. Moving from 1.3 to 1.15 changes the tail by only two units, because the tail grows in steps of two.
+A larger cascode branch and shorter mirror sinks raise the poles, and more load on `out` lowers the crossover, but each alone gives only 60° to 62° at ss_cold on the schematic, and the extraction costs another 2° to 3°. The shorter sinks also raise the noise and the mirror's share of the offset. The crossover follows the pair's gm, so the cheapest fix is to buy no more gm than the loop gain needs. With the pair's gm at 1.1 times the budget's need the tail is 14 units, the supply falls by 40 uA, and the margin at ss_cold is 64.3° on the schematic. The sizer still holds every target of the step list above. The bend bound at ff_hot rises to 0.099 % of 1.0 V, but the bound is 1.3 to 2.0 times the simulated bend (see Integrator runs), and `ctia_transfer` on the extracted `ctia` decides the row. Moving from 1.3 to 1.15 changes the tail by only two units, because the tail grows in steps of two.
 
 ## Hand calculation
 
-`aardvark-sizer hand ota` runs one ngspice operating point of the schematic at tt in the `ota_ac` circuit, reads the small-signal parameters of the right-hand branch and the flicker density of each noise-carrying device, computes the gain and the noise by the formulas below and compares them with the AC and noise results of the same run. It fails when a figure lies more than 30 % off (2.3 dB for the gain), which catches a factor of 2. For the tool's sizing it gives 80.96 dB against 80.80 dB simulated, and 14.6 uV rms against 14.7 uV rms. `tests/test_hand.py` checks the recorded run of the hand sizing in `tests/cases/ota_hand_tt.txt`, and `tests/test_benches.py` compares the three benches on the schematic at tt with this second simulation.
+`aardvark-sizer hand ota` runs one ngspice operating point of the schematic at tt in the `ota_ac` circuit, reads the small-signal parameters of the right-hand branch and the flicker density of each noise-carrying device, computes the gain and the noise by the formulas below and compares them with the AC and noise results of the same run. It fails when a figure lies more than 30 % off (2.3 dB for the gain), which catches a factor of 2. For the tool's sizing it gives 79.84 dB against 79.70 dB simulated, and 17.3 uV rms against 17.4 uV rms. `tests/test_hand.py` checks the recorded run of the hand sizing in `tests/cases/ota_hand_tt.txt`, and `tests/test_benches.py` compares the three benches on the schematic at tt with this second simulation.
 
 The gain is gm of the input pair times the output resistance, which is the PMOS cascode stack in parallel with the NMOS cascode stack:
 
@@ -172,17 +172,17 @@ The current estimate holds, and with Cc of 1.4 pF the two stages match the loop 
 
 ## Integrator runs
 
-`doc/review/integrator_study.py` runs `tests/cases/integrator_bend.sp` on the schematic with ideal `Ci`, resistors and reset: each of 17 currents from −16 uA to +16 uA is integrated for 250 ns after a 250 ns reset. `Ci` is the sized 33 units at the corner's capacitance and both resistors are at the budget's value for the corner. Its last run gave:
+`doc/review/integrator_study.py` runs `tests/cases/integrator_bend.sp` on the schematic with ideal `Ci`, resistors and reset: each of 17 currents from −16 uA to +16 uA is integrated for 250 ns after a 250 ns reset. `Ci` is the sized 32 units at the corner's capacitance and both resistors are at the budget's value for the corner. Its last run gave:
 
 | corner | R (kΩ) | `Ci` (pF) | bend (% of 1.0 V) | k | span for ±16 uA (V) |
 |---|---|---|---|---|---|
-| tt | 10.976 | 6.80 | 0.023 | 0.884 | 1.031 |
-| ss_hot | 10.817 | 7.72 | 0.021 | 0.871 | 0.894 |
-| ss_cold | 14.975 | 7.72 | 0.014 | 0.922 | 0.947 |
-| ff_hot | 8.165 | 5.94 | 0.046 | 0.833 | 1.112 |
-| ff_cold | 10.889 | 5.94 | 0.032 | 0.894 | 1.195 |
+| tt | 10.976 | 6.59 | 0.031 | 0.856 | 1.030 |
+| ss_hot | 10.817 | 7.49 | 0.028 | 0.841 | 0.890 |
+| ss_cold | 14.975 | 7.49 | 0.020 | 0.903 | 0.956 |
+| ff_hot | 8.165 | 5.76 | 0.053 | 0.796 | 1.096 |
+| ff_cold | 10.889 | 5.76 | 0.041 | 0.869 | 1.197 |
 
-The bend is at most 0.046 % of 1.0 V, at ff_hot with the low capacitance corner, against the row of 0.1 %. At ff_cold the output spans 1.2 V, 0.30 V to 1.50 V, a little past the swing of 0.33 V to 1.47 V, and the gain there is still above 70 dB. The same deck with 8 pF and 10 kΩ, as in the runs of the hand sizing, gives 0.0165 % (`tests/test_budget.py`).
+The bend is at most 0.053 % of 1.0 V, at ff_hot with the low capacitance corner, against the row of 0.1 % and the sizer's bound of 0.099 % there. At ff_cold the output spans 1.2 V, 0.30 V to 1.50 V, a little past the swing of 0.33 V to 1.47 V, and the gain there is still above 70 dB. The same deck with 8 pF and 10 kΩ, as in the runs of the hand sizing, gives 0.0218 % (`tests/test_budget.py`), against 0.0165 % for the first tool sizing.
 
 ## Tool sizing against the hand sizing
 
@@ -275,21 +275,21 @@ The generator also draws the hand sizing (67.5 × 59.3 um, 561 fF) and five vari
 
 Both rows of the specification hold at every corner with margin on the extracted netlist, with wire resistance and capacitance (`parasitics = "rc"`). The figures below come from `signoff run signoff/frontend.toml` on the tool's sizes (`build/signoff/frontend/spec/values.csv` and each run's log).
 
-`ota_loop` breaks the integrator's loop at the inverting input, with `Ci` of 8 pF, 2 pF on the pixel node, both 10 kΩ resistors and 1 pF of load. It prints the crossover, the phase margin and the fraction k of the pixel current that reaches `Ci` at 1 MHz. The project's stretch row `integrator_loop_phase_margin` (at least 60°) makes `signoff run` run it at every corner.
+`ota_loop` breaks the integrator's loop at the inverting input, with `Ci` of 8 pF, 2 pF on the pixel node, both 10 kΩ resistors and 1 pF of load, and injects a voltage and then a current at the break. An inductor from `out` to the pixel node holds the output at the pixel level for the operating point. It prints the crossover, the phase margin and the fraction k of the pixel current that reaches `Ci` at 1 MHz, and the margin that the voltage half alone would give. The project's stretch row `integrator_loop_phase_margin` (at least 60°) makes `signoff run` run it at every corner.
 
 | corner | DC gain (dB) | input noise (uV rms) | gain at 0.33 / 0.4 / 1.4 / 1.47 V out (dB) | unity gain, 1 pF (MHz) | loop crossover (MHz) | phase margin (deg) | loop gain at 1 MHz (dB) | k at 1 MHz | supply (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 79.8 | 17.3 | 69 / 76 / 72 / 64 | 129 | 43.5 | 67 | 14.8 | 0.85 | 219 |
-| ss_hot | 79.0 | 18.9 | 60 / 73 / 68 / 56 | 116 | 38.5 | 70 | 13.8 | 0.83 | 221 |
-| ss_cold | 80.2 | 15.8 | 75 / 78 / 74 / 70 | 144 | 48.9 | 64 | 15.9 | 0.86 | 214 |
-| ff_hot | 78.8 | 18.9 | 61 / 73 / 68 / 56 | 119 | 39.3 | 70 | 13.9 | 0.83 | 222 |
-| ff_cold | 80.0 | 15.8 | 75 / 78 / 75 / 70 | 147 | 49.8 | 64 | 16.0 | 0.86 | 215 |
-| sf | 79.9 | 17.1 | 70 / 77 / 72 / 64 | 128 | 43.6 | 66 | 14.9 | 0.85 | 218 |
-| fs | 79.6 | 17.5 | 69 / 76 / 72 / 63 | 130 | 43.4 | 67 | 14.8 | 0.85 | 219 |
+| tt | 79.8 | 17.3 | 69 / 76 / 72 / 64 | 129 | 45.1 | 64 | 15.0 | 0.85 | 219 |
+| ss_hot | 79.0 | 18.9 | 60 / 73 / 68 / 56 | 116 | 39.9 | 67 | 13.9 | 0.83 | 221 |
+| ss_cold | 80.2 | 15.8 | 75 / 78 / 74 / 70 | 144 | 50.6 | 61 | 16.0 | 0.86 | 214 |
+| ff_hot | 78.8 | 18.9 | 61 / 73 / 68 / 56 | 119 | 40.7 | 67 | 14.0 | 0.84 | 222 |
+| ff_cold | 80.0 | 15.8 | 75 / 78 / 75 / 70 | 147 | 51.6 | 61 | 16.2 | 0.87 | 215 |
+| sf | 79.9 | 17.1 | 70 / 77 / 72 / 64 | 128 | 45.2 | 63 | 15.0 | 0.85 | 218 |
+| fs | 79.6 | 17.5 | 69 / 76 / 72 / 63 | 130 | 44.9 | 65 | 14.9 | 0.85 | 219 |
 
-The specification rows are 60 dB and 60 uV rms, and the sizer's targets were 70 dB and 40 uV rms. The least phase margin in `ota_loop` is 63.9° at ss_cold. The binding row on the integrator's loop is `ctia_loop_phase_margin` ([ctia](ctia.md), Loop gain), which came to 62.58° at ss_cold in the same run, against 62.64° with the loads' halves mirrored.
+The specification rows are 60 dB and 60 uV rms, and the sizer's targets were 70 dB and 40 uV rms. The least phase margin in `ota_loop` is 61.3° at ss_cold. The binding row on the integrator's loop is `ctia_loop_phase_margin` ([ctia](ctia.md), Loop gain), which came to 62.58° at ss_cold in the same run, against 62.64° with the loads' halves mirrored.
 
-Note that `ota_loop` holds the output's DC level only through `rhold`, 1 GΩ against the 5 kΩ of the pixel node, so the output rests wherever the amplifier's systematic offset times its gain puts it, and the crossover and the margin follow that level. With the loads' halves mirrored the same run gave 61.4° to 67.2°, and here it gives 63.9° to 70.0°. `ota_ac`, which holds the output at `vref`, moved by at most 0.05 dB of DC gain and 2.1 MHz of unity gain between the two layouts, and `ctia_loop`, whose inductor holds `out` at the pixel level, by less than 0.1°, so the higher reading comes from where the output rests in `ota_loop`, not from the amplifier.
+The first `ota_loop` held the output's DC level only through a 1 GΩ resistor against the 5 kΩ of the pixel node, so the output rested wherever the amplifier's systematic offset times its gain put it, and the crossover and the margin followed that level. In one signoff run it read 61.4° to 67.2° with the loads' halves mirrored and 63.9° to 70.0° with them interdigitated, while `ota_ac`, which holds the output at `vref`, moved by at most 0.05 dB of DC gain and 2.1 MHz of unity gain, and `ctia_loop`, whose inductor holds `out` at the pixel level, by less than 0.1°. The inductor now holds the output at the pixel level in `ota_loop` too, and the table above is read there.
 
 `ota_offset` connects the amplifier as a unity-gain follower and prints its input offset. The project's stretch row `amplifier_offset_mismatch` runs it on 40 fixed-seed mismatch samples at tt and bounds three sigma at 6 mV. The samples give a mean of −0.04 mV and a sigma of 0.73 mV, from −1.96 mV to +1.21 mV. The integrator's headroom sum takes the row's bound times 2/R as a current.
 
@@ -302,9 +302,9 @@ Note that `ota_loop` holds the output's DC level only through `rhold`, 1 GΩ aga
 | DC gain | 78.7 dB | fs_hot | 78.8 dB (ff_hot) |
 | gain at 0.33 V out | 60.2 dB | ss_hot | 60.2 dB (ss_hot) |
 | gain at 1.47 V out | 56.1 dB | fs_hot | 56.2 dB (ss_hot) |
-| phase margin in `ota_loop` | 63.5° | sf_cold | 63.9° (ss_cold) |
+| phase margin in `ota_loop` | 60.4° | sf_cold | 61.3° (ss_cold) |
 
-No crossing misses a row, and none is worse than the corners by more than 0.5° or 0.2 dB. The phase margins carry the caveat of Results on where the output rests.
+No crossing misses a row, and none is worse than the corners by more than 0.9° or 0.2 dB.
 
 ## Known limits
 
@@ -312,4 +312,4 @@ The gain falls at the ends of the swing, to 56 dB at 1.47 V and 60 dB at 0.33 V 
 
 The amplifier draws 2.1 times the current of the hand sizing, which widens the miss of the supply stretch row (design review, DR-16).
 
-The margin that `ota_loop` reads moves with the output's resting level (see Results), so its stretch row is read at no fixed operating point. The loop crosses over near 40 MHz to 50 MHz, where the folding nodes and the mirror add their phase.
+The sizer has no model of the poles of the folding nodes and the mirror, which lie not far above the loop's crossover of 40 MHz to 50 MHz. The phase margin is therefore chosen by the study of Loop margin and held by the row on the extracted `ctia`, not predicted.
