@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25, and DR-26 was found when the integrator's loop was measured inside the cell. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
+The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25, and DR-26 was found when the integrator's loop was measured inside the cell. A fresh reading of the amplifier's new sizing for that loop against the plan and the specification found DR-27 to DR-30. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
 
 Severity is the worst outcome if the fix were left out:
 
@@ -148,6 +148,26 @@ Severity is the worst outcome if the fix were left out:
      - medium
      - ``ctia_loop`` breaks the loop inside the extracted ``ctia`` at every gate on ``in`` and injects a voltage and a current there (``benches/loop_gain.py``), and the binding row ``ctia_loop_phase_margin`` holds the margin to 60° at every corner. ``ota_loop`` injects both as well. The amplifier is sized with its pair's gm at 1.1 times the budget's need in place of 1.3, a tail of 14 units, which lowers the crossover (doc/ota.md, Loop margin).
      - ``ctia_loop_phase_margin`` at all seven corners in ``signoff run``, worst 62.6° at ss_cold, and the crossing run with R and C of doc/ctia.md, worst 61.7° at sf_cold with R and C high. tests/test_loop_gain.py checks the probe against a two-pole cell by hand (within 0.05°), a passive break (no loop gain) and ``ota_loop``'s own double injection (within 0.05°), and checks that a missing gate, a garbled netlist and a failed simulation stop it. On the present sizing the row catches the doubled ``source_p`` fingers (58.9° at ss_cold) but not the doubled ``bias_cascode_n`` (60.2°), which stays a listed miss of the row. The mutations, the coupling study and the margin study are in `ctia: capacitive transimpedance integrator <ctia.md>`_, section Loop gain, and `ota <ota.md>`_, section Loop margin.
+   * - **DR-27** The amplifier's noise reaches the decisions through 2/R, and its flicker part does not average away.
+     - The pixel node moves by the amplifier's input noise, and the two resistors turn it into a current of about 0.18 nA per uV at tt, which ``Ci`` integrates like a pixel current and which neither the double sampling nor the auto-zero removes. The sizing for the loop's phase margin raised the input noise to 15.8 to 18.9 uV rms from 1 kHz to 1 MHz, most of it flicker. Over the band of one search (about 35 kHz to 235 kHz for 17 integrations of 250 ns) that is roughly 1.4 nA rms, against a decision allowance d of about 1.3 nA at 2σ, and a longer decision does not shrink flicker. At tt, a pixel whose codes leave +0.502 LSB and −0.473 LSB could be read inside at the first about 10 % of the time, and ``calibration_residual_mismatch`` would read 0.502 LSB. This was estimated from the figures, not simulated.
+     - high
+     - The decision budget counts e_n × 2/R with its 1/f part, the testbench injects it with a 1/f part in series with ``vref``, and N is chosen from that budget. Where the budget cannot be met, the pair and the folding sources get more gate area, or the amplifier is auto-zeroed or chopped.
+     - Comes with the noise sizing and the comparator (pending rows ``brief:noise:trnoise_sizing`` and ``brief:layout:comparator``): a check against ``.noise`` of the change of ``out`` over one decision at N and 4N, whose 1/f part must not halve, and ``calibration_residual_mismatch`` at tt with the 1/f source.
+   * - **DR-28** The integrator's loop is judged with the bench's loads, not the channel's.
+     - ``ctia_loop`` holds 2 pF on the pixel node and 1 pF on ``out``. With 62.6° at ss_cold, about 10 % more crossover (about 10 % less load on ``out``, as when the comparator's sampling capacitor leaves ``out`` after ``sample``) brings the margin to about 60°. At ff_hot the in-band loop gain is 3.84 against the 3.05 that the budget needs, so about 1.8 pF more on the pixel node from the DAC's output, its standing-current cancel and the window's replica would use up the rest. Estimated from the figures, not simulated.
+     - medium
+     - Run the loop bench and the loop gain with the extracted ``dac7`` output at codes 0 and ±63 and with the comparator's input in each of its phases, or move both to the extracted ``channel``.
+     - Comes with the DAC's layout and the channel (pending rows ``brief:layout:dac7`` and ``brief:layout:channel``): a margin of at least 60° at ss_cold and at sf −40 °C with R and C high in every comparator phase, and a loop gain of at least the budget's need at ff_hot with the extracted DAC.
+   * - **DR-29** A doubled NMOS cascode bias diode now passes every row.
+     - Doubling ``bias_cascode_n`` lowers the NMOS cascode gate, so the mirror sinks lose drain voltage near the bottom of the swing at ss_cold. On the present sizing it keeps 60.2° in ``ctia_loop`` at ss_cold (doc/ctia.md, Loop gain), and ``ota_ac`` has no row at the ends of the swing, so only the nonlinearity row guards it. A designer would reject it.
+     - medium
+     - None in this change. The sizer holds every device in saturation at both ends of the swing at ss_cold and ff_hot, and ``ota_ac`` prints the gain at 0.33 V and 1.47 V out. A row on the least gain or saturation margin at the swing ends, with this mutation as a planted case, needs a locked row or fault entry, which the locked pending list does not hold (DR-8).
+     - Listed as a miss of ``ctia_loop_phase_margin`` in doc/ctia.md, Loop gain. The first tool sizing with the two-injection bench gave 53.8° at ss_cold (the run of DR-26), so the present 62.6° is not a stale reading.
+   * - **DR-30** The headroom sum at ff_hot takes the amplifier's offset from a bound, not from the new sizing.
+     - The bias headroom at ff_hot is 0.053 uA, which 2/R there turns into 0.22 mV of amplifier offset. The sizing for the loop's phase margin changed the pair and the folding sources, and the mismatch samples run at tt only (3σ of 2.15 mV on the extracted ``ota``).
+     - medium
+     - None needed now. The headroom sum takes 6 mV, the bound of the stretch row ``amplifier_offset_mismatch``, not the measured 2.15 mV (doc/budget.md), so the new sizing leaves 3.85 mV of the bound unused at tt. An offset at ff_hot that exceeded 6 mV would show only in mismatch samples there, which the specification does not ask for.
+     - tests/test_budget.py, the headroom sum at ff_hot with a case just past 15.52 uA, and ``amplifier_offset_mismatch`` over 40 samples in ``signoff run``.
 
 Checks of the second review
 ---------------------------
