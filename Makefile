@@ -47,8 +47,8 @@ check: netlists $(GMID_TT)
 	$(PYTHON) -m aardvark_sizer.cli check ota
 
 # layouts
-# A generator that stops prints one line tagged "CELL: error:" and exits with 1, which the rule
-# prints from the log; any other failure prints the log's end.
+# A generator that stops prints one line tagged "CELL: error:" and exits with 1, and the rule
+# prints that line from the log. Any other failure prints the log's end.
 layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/draw.tcl sizes/%.json
@@ -65,7 +65,7 @@ build/gds/ctia.gds: build/gds/ota.gds
 signoff: netlists layout
 	signoff run signoff/frontend.toml
 
-# ctia_transfer with c and rc extraction of ctia, 12 to 15 minutes for each rc corner, never in CI
+# ctia_transfer with c and rc extraction of ctia, about 15 minutes for each rc corner, never in CI
 ctia-rc: netlists layout
 	$(PYTHON) -m aardvark_sizer.ctia_rc run --jobs $(JOBS) --command "make ctia-rc JOBS=$(JOBS)$(if $(CORNERS), CORNERS=$(CORNERS))"$(if $(CORNERS), --corners $(CORNERS))
 	$(PYTHON) -m aardvark_sizer.ctia_rc table

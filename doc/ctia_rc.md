@@ -3,7 +3,7 @@
 
 `ctia_transfer` runs on `ctia` extracted twice, with capacitance only (c, as the sign-off extracts it) and with wire resistance too (rc). Bend is the row's figure `nonlinearity_pct` and since release is `release_nonlinearity_pct`, both in % of 1.0 V.
 
-Made by `make ctia-rc JOBS=2` on commit 43b77687f28fb6d6cb425874f977f7faca0bbad3, from Tue Dec 22 02:56:59 UTC 2026 to Tue Dec 22 03:52:45 UTC 2026, 2 runs at a time. Each corner with each extraction is one run of the command below, and its time is the command's, extraction included.
+Made by `make ctia-rc JOBS=4` on commit 503adc1a9c676eb636631be609e785dd52d93840, from Tue Dec 22 02:50:10 UTC 2026 to Tue Dec 22 03:19:40 UTC 2026, 4 runs at a time. Each corner with each extraction is one run of the command below, and its time is the command's, extraction included.
 
 ```
 signoff sim signoff/frontend.toml ctia_transfer --corner CORNER -j 1 -D ctia_parasitics=EXTRACTION --out build/ctia_rc/EXTRACTION_CORNER/signoff
@@ -11,13 +11,13 @@ signoff sim signoff/frontend.toml ctia_transfer --corner CORNER -j 1 -D ctia_par
 
 | corner | bend c (%) | bend rc (%) | rc − c (%) | since release c (%) | since release rc (%) | run c (min) | run rc (min) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0567 | 0.0572 | +0.0005 | 0.0309 | 0.0313 | 0.3 | 14.4 |
-| ss_hot | 0.0503 | 0.0535 | +0.0032 | 0.0275 | 0.0279 | 0.3 | 13.8 |
-| ss_cold | 0.0581 | 0.0512 | −0.0069 | 0.0221 | 0.0223 | 0.3 | 13.9 |
-| ff_hot | 0.0550 | 0.0610 | +0.0060 | 0.0476 | 0.0496 | 0.3 | 15.3 |
-| ff_cold | 0.0687 | 0.0662 | −0.0025 | 0.0388 | 0.0375 | 0.3 | 13.9 |
-| sf | 0.0524 | 0.0524 | −0.0000 | 0.0307 | 0.0314 | 0.4 | 13.6 |
-| fs | 0.0518 | 0.0580 | +0.0062 | 0.0323 | 0.0323 | 0.3 | 14.2 |
+| tt | 0.0567 | 0.0572 | +0.0005 | 0.0309 | 0.0313 | 0.3 | 15.5 |
+| ss_hot | 0.0503 | 0.0535 | +0.0032 | 0.0275 | 0.0279 | 0.3 | 14.4 |
+| ss_cold | 0.0581 | 0.0512 | −0.0069 | 0.0221 | 0.0223 | 0.3 | 15.6 |
+| ff_hot | 0.0550 | 0.0610 | +0.0060 | 0.0476 | 0.0496 | 0.3 | 14.6 |
+| ff_cold | 0.0687 | 0.0662 | −0.0025 | 0.0388 | 0.0375 | 0.4 | 14.4 |
+| sf | 0.0524 | 0.0524 | −0.0000 | 0.0307 | 0.0314 | 0.3 | 14.1 |
+| fs | 0.0518 | 0.0580 | +0.0062 | 0.0323 | 0.0323 | 0.3 | 14.0 |
 
 | corner | gain c (mV/uA) | gain rc (mV/uA) | k c | k rc | span c (V) | span rc (V) | reset step c (mV) | reset step rc (mV) |
 |---|---|---|---|---|---|---|---|---|
