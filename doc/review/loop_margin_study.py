@@ -7,9 +7,7 @@
 # rendered schematic at tt and ss_cold.
 
 import dataclasses
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from aardvark_sizer import budget, integrator, netlists, sizing, spice  # noqa: E402
+from aardvark_sizer import budget, crossings, integrator, netlists, sizing  # noqa: E402
 from aardvark_sizer.specification import Specification  # noqa: E402
 
 FOLDER = ROOT / "build/study/loop_margin"
@@ -34,7 +32,6 @@ VARIANTS = (
     ("loop margin 1.15", {"loop_margin": 1.15}, {}, 0),
     ("loop margin 1.1, the chosen sizing", {"loop_margin": 1.1}, {}, 0),
 )
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def size(number, changes, role_changes, extra_pf):
@@ -76,18 +73,14 @@ def size(number, changes, role_changes, extra_pf):
 
 
 def loop(folder, corner):
-    """The loop bench at one corner with its process, temperature, R and C."""
-    run = folder / corner.name
-    run.mkdir(exist_ok=True)
-    header = run / "header.spice"
-    header.write_text(spice.corner_header(corner.process, corner.res, corner.cap) + f".temp {corner.temp:g}\n.param vdd=1.8\n")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(run))
-    done = subprocess.run([sys.executable, str(ROOT / "benches/loop_gain.py"), str(folder / "ctia_loop.sp"), "xdut", "in"],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SystemExit(f"{run}: loop_gain.py failed ({done.stderr.strip()})")
-    found = dict(match.groups() for match in map(FIGURE.match, done.stdout.splitlines()) if match)
-    return float(found["phase_margin_deg"]), float(found["crossover_hz"])
+    """The loop bench at one corner with its process, temperature, R and C, as signoff runs it."""
+    script = f"{sys.executable} {ROOT / 'benches/loop_gain.py'} {folder / 'ctia_loop.sp'} xdut in"
+    case = (corner.name, corner.process, corner.temp, corner.res)
+    try:
+        found = crossings.scripted(script, [folder / "cells.spice"], folder / corner.name, case, ROOT)
+    except crossings.CrossingError as error:
+        raise SystemExit(f"{folder}: {error}") from None
+    return found["phase_margin_deg"], found["crossover_hz"]
 
 
 def main():
