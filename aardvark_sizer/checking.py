@@ -7,7 +7,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import kit, sizing, spice
+from . import amplifier, kit, spice
 
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURE = 27
@@ -209,10 +209,10 @@ def command(root, tables_folder):
     root = Path(root)
     print(f"ota predictions from the gm/ID tables against ngspice, schematic at {', '.join(CORNERS)} and {TEMPERATURE} C")
     try:
-        predictions, circuit = sizing.check_predictions(root, tables_folder)
+        predictions, circuit = amplifier.check_predictions(root, tables_folder)
         simulated = simulate(root, circuit)
         rows = compare(predictions, simulated)
-    except (sizing.SizingError, kit.KitError, CheckError) as error:
+    except (amplifier.SizingError, kit.KitError, CheckError) as error:
         print(f"aardvark-sizer: {error}", file=sys.stderr)
         return 1
     print(table(rows))

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import budget, checking, crossings, hand, integrator, kit, netlists, sizing, tables
+from . import amplifier, budget, checking, crossings, hand, integrator, kit, netlists, tables
 from .specification import Specification, SpecificationError
 
 
@@ -97,18 +97,18 @@ def size_command(root, arguments):
     if arguments.cell == "ctia":
         return size_integrator(root, arguments)
     try:
-        amplifier, needs, predictions, margins, study, inputs, output = sizing.run(root, table_folder=root / arguments.tables)
-    except sizing.SizingError as error:
+        sized, needs, predictions, margins, study, inputs, output = amplifier.run(root, table_folder=root / arguments.tables)
+    except amplifier.SizingError as error:
         print(f"aardvark-sizer: {error}", file=sys.stderr)
         return 1
-    print(sizing.report(amplifier, needs, predictions, margins, study))
-    misses = sizing.checked(predictions, margins)
+    print(amplifier.report(sized, needs, predictions, margins, study))
+    misses = amplifier.checked(predictions, margins)
     for miss in misses:
         print(f"aardvark-sizer: {miss}", file=sys.stderr)
     if misses:
         print("aardvark-sizer: the sizing misses its targets, sizes not written", file=sys.stderr)
         return 1
-    sizing.write_sizes(output, amplifier, inputs, predictions, study)
+    amplifier.write_sizes(output, sized, inputs, predictions, study)
     print(f"wrote {output}")
     return 0
 

@@ -4,7 +4,7 @@ import json
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import budget, kit, sizing
+from . import amplifier as amplifiers, budget, kit
 from .specification import Specification, SpecificationError
 
 INTEGRATION_S = 250e-9
@@ -30,9 +30,9 @@ class ResetChoices:
 def capacitor_units(amplifier, tables_, corner, choices, channel, values):
     """Whole Ci units for the full swing at tt, as the amplifier's sizing counts them, and k there."""
     unit_f = kit.load_capacitor().capacitance(choices.capacitor_unit_um, choices.capacitor_unit_um)
-    gm = sizing._transconductance(amplifier, tables_, corner, choices)
-    units = sizing.capacitor_units_for(gm, amplifier.capacitor_f, amplifier.resistance, unit_f, channel, values)
-    found = sizing.predict(amplifier, tables_, corner, choices, channel)
+    gm = amplifiers._transconductance(amplifier, tables_, corner, choices)
+    units = amplifiers.capacitor_units_for(gm, amplifier.capacitor_f, amplifier.resistance, unit_f, channel, values)
+    found = amplifiers.predict(amplifier, tables_, corner, choices, channel)
     return units, found["charge_fraction"]
 
 
@@ -48,7 +48,7 @@ def predictions(amplifier, tables_, corners, resistances, choices, channel, valu
     found = {}
     for corner in corners:
         capacitor_f = amplifier.capacitor_units * capacitor_kit.capacitance(unit_um, unit_um, corner.cap)
-        figures = sizing.predict(amplifier, tables_, corner, choices, channel, capacitor_f, resistances[corner.name], values)
+        figures = amplifiers.predict(amplifier, tables_, corner, choices, channel, capacitor_f, resistances[corner.name], values)
         found[corner.name] = {
             "capacitor_pf": round(capacitor_f * 1e12, 4),
             "resistance_kohm": round(resistances[corner.name] / 1e3, 4),
@@ -59,17 +59,17 @@ def predictions(amplifier, tables_, corners, resistances, choices, channel, valu
     return found
 
 
-def run(root, table_folder=None, choices=sizing.Choices(), reset=ResetChoices(), channel=budget.Channel()):
+def run(root, table_folder=None, choices=amplifiers.Choices(), reset=ResetChoices(), channel=budget.Channel()):
     """Size ctia around sizes/ota.json; returns the sizes to write and the report's lines."""
     root = Path(root)
     try:
         specification = Specification(root)
         result = budget.run(root, channel)
-        amplifier = sizing.load_amplifier(root / "sizes/ota.json", choices)
-    except (budget.BudgetError, kit.KitError, SpecificationError, sizing.SizingError) as error:
+        amplifier = amplifiers.load_amplifier(root / "sizes/ota.json", choices)
+    except (budget.BudgetError, kit.KitError, SpecificationError, amplifiers.SizingError) as error:
         raise IntegratorError(str(error)) from None
     folder = Path(table_folder) if table_folder else root / "build/gmid"
-    tables_ = sizing.Tables(folder)
+    tables_ = amplifiers.Tables(folder)
     corners = specification.corners
     resistances = {row.corner.name: row.resistance for row in result.rows}
 
@@ -90,7 +90,7 @@ def run(root, table_folder=None, choices=sizing.Choices(), reset=ResetChoices(),
         "written_by": "aardvark-sizer size ctia (aardvark_sizer/integrator.py); do not edit, run the command",
         "inputs": {
             "amplifier": "sizes/ota.json",
-            "tables": str(sizing._relative(folder, root)),
+            "tables": str(amplifiers._relative(folder, root)),
             "transfer_ua": [round(current * 1e6, 3) for current in channel.transfer_currents_a],
             "integration_ns": INTEGRATION_S * 1e9,
             "swing_v": channel.swing_v,

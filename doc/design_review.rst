@@ -22,7 +22,7 @@ Severity is the worst outcome if the fix were left out:
      - A 100/1 pfet_01v8 with its gate at 0.9 V and 5 uA needs its source at 1.87 V at tt and 2.01 V at ss_cold, above the 1.8 V rail. A pair short enough to fit would miss the matching and flicker noise that the rows need, so gain, noise and every calibration row fail at every corner.
      - high
      - ``ota`` has an NMOS input pair that folds into PMOS cascodes. The gm/ID tables are swept at −40, 27 and 85 °C inside each corner's model load, so the sizer can check saturation at ss_cold and ff_hot.
-     - Covered now by ``ota_ac`` and ``ota_noise`` at all seven corners on the extracted netlist in ``signoff run``. The gm/ID tables hold all three temperatures (tests/test_tables.py). ``aardvark-sizer size ota`` predicts VDS − vdsat of every current-carrying device at 0.33 V and 1.47 V out at all seven corners and writes no sizes when one is negative (tests/test_sizing.py). ``aardvark-sizer crossings`` ran ``ota_ac`` on the extracted netlist at all fifteen crossings of process and temperature (doc/ota.md, Crossings).
+     - Covered now by ``ota_ac`` and ``ota_noise`` at all seven corners on the extracted netlist in ``signoff run``. The gm/ID tables hold all three temperatures (tests/test_tables.py). ``aardvark-sizer size ota`` predicts VDS − vdsat of every current-carrying device at 0.33 V and 1.47 V out at all seven corners and writes no sizes when one is negative (tests/test_amplifier.py). ``aardvark-sizer crossings`` ran ``ota_ac`` on the extracted netlist at all fifteen crossings of process and temperature (doc/ota.md, Crossings).
    * - **DR-2** A window fixed in volts around ``vref`` moves with offsets and with ``Ci``.
      - After reset ``out`` sits at ``vref`` plus the amplifier offset (σ of 1 to 2 mV) and the reset step (about 1 mV). A ±3.97 mV window then lies at −0.81 to +0.19 LSB in a 2.5 mV sample, and a run of 40 samples will almost surely fail. ``Ci`` moves by +13 % at the ss corners and −12 % at the ff corners, which widens the window to ±0.56 LSB or narrows it to ±0.44 LSB, where some offsets have no code inside.
      - high

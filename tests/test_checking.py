@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from aardvark_sizer import checking, sizing, tables
+from aardvark_sizer import amplifier, checking, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/gmid"
@@ -22,7 +22,7 @@ def agrees(value, reference, tolerance=0.05):
 @pytest.fixture(scope="module")
 def predictions():
     assert (TABLES / "gmid_tt.csv").is_file(), "run aardvark-sizer tables first"
-    found, _ = sizing.check_predictions(ROOT, TABLES)
+    found, _ = amplifier.check_predictions(ROOT, TABLES)
     return found
 
 

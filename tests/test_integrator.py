@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from aardvark_sizer import crossings, integrator, netlists, sizing, spice
+from aardvark_sizer import amplifier as amplifiers, crossings, integrator, netlists, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/gmid"
@@ -64,10 +64,10 @@ def test_span_by_hand(sized):
 
 def test_stale_amplifier_fails(monkeypatch):
     # an amplifier sized around another Ci must be sized again first
-    amplifier = sizing.load_amplifier(ROOT / "sizes/ota.json")
+    amplifier = amplifiers.load_amplifier(ROOT / "sizes/ota.json")
     stale = dataclasses.replace(amplifier, capacitor_units=amplifier.capacitor_units + 4,
                                 capacitor_f=amplifier.capacitor_f * (amplifier.capacitor_units + 4) / amplifier.capacitor_units)
-    monkeypatch.setattr(sizing, "load_amplifier", lambda path, choices=None: stale)
+    monkeypatch.setattr(amplifiers, "load_amplifier", lambda path, choices=None: stale)
     with pytest.raises(integrator.IntegratorError, match="size ota"):
         integrator.run(ROOT, table_folder=TABLES)
 

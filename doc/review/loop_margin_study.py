@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from aardvark_sizer import budget, crossings, integrator, netlists, sizing  # noqa: E402
+from aardvark_sizer import amplifier as amplifiers, budget, crossings, integrator, netlists  # noqa: E402
 from aardvark_sizer.specification import Specification  # noqa: E402
 
 FOLDER = ROOT / "build/study/loop_margin"
@@ -40,15 +40,15 @@ def size(number, changes, role_changes, extra_pf):
     (folder / "sizes").mkdir(parents=True, exist_ok=True)
     if not (folder / "signoff").exists():
         (folder / "signoff").symlink_to(ROOT / "signoff")
-    roles = dict(sizing.Choices().roles)
+    roles = dict(amplifiers.Choices().roles)
     for name, role in role_changes.items():
         roles[name] = dataclasses.replace(roles[name], **role)
-    choices = dataclasses.replace(sizing.Choices(), roles=roles, **changes)
+    choices = dataclasses.replace(amplifiers.Choices(), roles=roles, **changes)
     channel = budget.Channel()
     channel = dataclasses.replace(channel, comparator_load_f=channel.comparator_load_f + extra_pf * 1e-12)
 
-    amplifier, _, predictions, margins, study, inputs, output = sizing.run(folder, folder / "sizes/ota.json", TABLES, choices, channel)
-    sizing.write_sizes(output, amplifier, inputs, predictions, study)
+    amplifier, _, predictions, margins, study, inputs, output = amplifiers.run(folder, folder / "sizes/ota.json", TABLES, choices, channel)
+    amplifiers.write_sizes(output, amplifier, inputs, predictions, study)
     sizes, _ = integrator.run(folder, TABLES, choices, channel=channel)
     integrator.write(folder / "sizes/ctia.json", sizes)
     cells = "".join(netlists.render(cell, folder / f"sizes/{cell}.json", folder) for cell in ("ota", "ctia"))
@@ -60,10 +60,10 @@ def size(number, changes, role_changes, extra_pf):
     if count != 1:
         raise SystemExit("benches/ctia_loop.sp: no line 'cload out 0 1p'")
     (folder / "ctia_loop.sp").write_text(deck)
-    misses = sizing.checked(predictions, margins, choices)
+    misses = amplifiers.checked(predictions, margins, choices)
     summary = {
         "tail": amplifier.tail_units,
-        "supply_ua": sizing.supply_a(amplifier, choices) * 1e6,
+        "supply_ua": amplifiers.supply_a(amplifier, choices) * 1e6,
         "units": amplifier.capacitor_units,
         "noise_uv": max(figures["input_noise_uvrms"] for figures in predictions.values()),
         "bend_pct": max(figures["nonlinearity_pct"] for figures in predictions.values()),

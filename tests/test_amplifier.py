@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from aardvark_sizer import budget, kit, sizing, tables
+from aardvark_sizer import amplifier as amplifiers, budget, kit, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/gmid"
@@ -17,18 +17,18 @@ SIZES = ROOT / "sizes/ota.json"
 @pytest.fixture(scope="module")
 def tables_():
     assert (TABLES / "gmid_tt.csv").is_file(), "run aardvark-sizer tables first"
-    return sizing.Tables(TABLES)
+    return amplifiers.Tables(TABLES)
 
 
 @pytest.fixture(scope="module")
 def sized():
     print("sizing ota from the tables")
-    return sizing.run(ROOT, table_folder=TABLES)
+    return amplifiers.run(ROOT, table_folder=TABLES)
 
 
 @pytest.fixture(scope="module")
 def amplifier():
-    return sizing.load_amplifier(SIZES)
+    return amplifiers.load_amplifier(SIZES)
 
 
 # Written sizes
@@ -47,12 +47,12 @@ def test_written_sizes_are_the_tools_output(sized):
 
 def test_sizing_meets_its_targets(sized):
     _, _, predictions, margins, _, _, _ = sized
-    assert sizing.checked(predictions, margins) == []
+    assert amplifiers.checked(predictions, margins) == []
 
 
 def test_loop_gain_over_need_at_every_corner(sized):
     _, needs, predictions, _, _, _, _ = sized
-    choices = sizing.Choices()
+    choices = amplifiers.Choices()
     for corner, figures in predictions.items():
         assert 10 ** (figures["loop_gain_db"] / 20) >= choices.loop_margin * figures["loop_need"] * 0.999, corner
 
@@ -78,29 +78,29 @@ MARGINS = {"pair": 0.5, "tail": 0.1, "source": 0.05, "cascode_p": 0.05, "cascode
 
 @pytest.mark.parametrize("gain, missed", [(70.01, False), (69.99, True)])
 def test_gain_target(gain, missed):
-    assert bool(sizing.checked({"tt": figures(gain=gain)}, {"tt": MARGINS})) == missed
+    assert bool(amplifiers.checked({"tt": figures(gain=gain)}, {"tt": MARGINS})) == missed
 
 
 @pytest.mark.parametrize("noise, missed", [(39.99, False), (40.01, True)])
 def test_noise_target(noise, missed):
-    assert bool(sizing.checked({"tt": figures(noise=noise)}, {"tt": MARGINS})) == missed
+    assert bool(amplifiers.checked({"tt": figures(noise=noise)}, {"tt": MARGINS})) == missed
 
 
 @pytest.mark.parametrize("loop, missed", [(5.51, False), (5.49, True)])
 def test_loop_margin_target(loop, missed):
     # 1.1 times a need of 5
-    assert bool(sizing.checked({"tt": figures(loop=loop)}, {"tt": MARGINS})) == missed
+    assert bool(amplifiers.checked({"tt": figures(loop=loop)}, {"tt": MARGINS})) == missed
 
 
 @pytest.mark.parametrize("margin, missed", [(0.001, False), (-0.001, True)])
 def test_saturation_target(margin, missed):
-    assert bool(sizing.checked({"tt": figures()}, {"tt": dict(MARGINS, sink=margin)})) == missed
+    assert bool(amplifiers.checked({"tt": figures()}, {"tt": dict(MARGINS, sink=margin)})) == missed
 
 
 def test_target_misses_name_their_corner():
-    found = sizing.checked({"tt": figures(), "ff_hot": figures(gain=50)}, {"tt": MARGINS, "ff_hot": MARGINS})
+    found = amplifiers.checked({"tt": figures(), "ff_hot": figures(gain=50)}, {"tt": MARGINS, "ff_hot": MARGINS})
     assert len(found) == 1 and found[0].startswith("ff_hot")
-    found = sizing.checked({"ff_hot": figures(gain=50), "tt": figures()}, {"tt": MARGINS, "ff_hot": MARGINS})
+    found = amplifiers.checked({"ff_hot": figures(gain=50), "tt": figures()}, {"tt": MARGINS, "ff_hot": MARGINS})
     assert len(found) == 1 and found[0].startswith("ff_hot")
 
 
@@ -108,24 +108,24 @@ def test_target_misses_name_their_corner():
 
 
 def test_fingers_split_a_width():
-    role = sizing.Role("nfet_01v8", 1.0, 20.0, 12.5)
-    assert sizing.fingers_for(100, role) == (8, 12.5)
-    assert sizing.fingers_for(100.1, role) == (9, 11.12)
-    assert sizing.fingers_for(100, role, step=4, minimum=4) == (8, 12.5)
-    assert sizing.fingers_for(30, role, step=4, minimum=4) == (4, 7.5)
+    role = amplifiers.Role("nfet_01v8", 1.0, 20.0, 12.5)
+    assert amplifiers.fingers_for(100, role) == (8, 12.5)
+    assert amplifiers.fingers_for(100.1, role) == (9, 11.12)
+    assert amplifiers.fingers_for(100, role, step=4, minimum=4) == (8, 12.5)
+    assert amplifiers.fingers_for(30, role, step=4, minimum=4) == (4, 7.5)
 
 
 def test_too_narrow_a_device_fails():
-    role = sizing.Role("nfet_01v8", 1.0, 20.0, 12.5)
-    with pytest.raises(sizing.SizingError, match="narrower"):
-        sizing.group_for(role, 2.0, sizing.Choices())
+    role = amplifiers.Role("nfet_01v8", 1.0, 20.0, 12.5)
+    with pytest.raises(amplifiers.SizingError, match="narrower"):
+        amplifiers.group_for(role, 2.0, amplifiers.Choices())
 
 
 # Operating point and predictions
 
 
 def test_operating_point_carries_the_design_currents(amplifier, tables_):
-    nodes, devices = sizing.operating_point(amplifier, tables_, "tt", 27, sizing.Choices())
+    nodes, devices = amplifiers.operating_point(amplifier, tables_, "tt", 27, amplifiers.Choices())
     pair = amplifier.tail_units * 10e-6 / 2
     assert devices["pair"]["id"] == pytest.approx(pair, rel=0.1)
     assert devices["source"]["id"] == pytest.approx(amplifier.source_units * 10e-6, rel=0.1)
@@ -140,7 +140,7 @@ def test_transconductance_by_hand():
         "source": {"gds": 4e-5},
         "cascode_p": {"gm": 4e-4, "gmb": 1e-4},
     }
-    assert sizing.transconductance(devices) == pytest.approx(1e-3 * 5e-4 / 5.5e-4)
+    assert amplifiers.transconductance(devices) == pytest.approx(1e-3 * 5e-4 / 5.5e-4)
 
 
 def test_gain_by_hand():
@@ -155,7 +155,7 @@ def test_gain_by_hand():
     # upper: 100 x 1 GOhm = 1e11; lower: 100 x 1 MOhm = 1e8
     upper, lower = 1e11, 1e8
     expected = 1e-3 * 1e-4 / (1e-4 + 1e-9) * upper * lower / (upper + lower)
-    assert sizing.dc_gain_db(devices) == pytest.approx(20 * math.log10(expected))
+    assert amplifiers.dc_gain_db(devices) == pytest.approx(20 * math.log10(expected))
 
 
 def test_noise_by_hand():
@@ -164,24 +164,24 @@ def test_noise_by_hand():
     exponents = {"pair": 1.0, "source": 1.0, "sink": 1.0}
     white = 3 * 2 * 1e-24 / 1e-6 * 999e3
     flicker = 3 * 2 * 1e-22 / 1e-6 * 1e3 * math.log(1000)
-    assert sizing.noise_uvrms(devices, exponents) == pytest.approx(math.sqrt(white + flicker) * 1e6)
+    assert amplifiers.noise_uvrms(devices, exponents) == pytest.approx(math.sqrt(white + flicker) * 1e6)
 
 
 def test_noise_with_a_flicker_slope_under_one():
     devices = {name: {"gm": 1e-3, "sid_thermal": 0.0, "sid_flicker": 1e-22} for name in ("pair", "source", "sink")}
     slope = 0.84
     one = 2 * 1e-22 / 1e-6 * 1e3**slope / (1 - slope) * (1e6 ** (1 - slope) - 1e3 ** (1 - slope))
-    found = sizing.noise_uvrms(devices, {"pair": slope, "source": slope, "sink": slope})
+    found = amplifiers.noise_uvrms(devices, {"pair": slope, "source": slope, "sink": slope})
     assert found == pytest.approx(math.sqrt(3 * one) * 1e6)
 
 
 def test_loop_gain_by_hand():
-    assert sizing.loop_gain(1e-3, 5e3, 8e-12, 1e-12) == pytest.approx(1e-3 * 5e3 * 8 / 9)
+    assert amplifiers.loop_gain(1e-3, 5e3, 8e-12, 1e-12) == pytest.approx(1e-3 * 5e3 * 8 / 9)
 
 
 def test_two_stage_crossover_by_hand(amplifier, tables_):
     # T = 8 with R/2 = 5 kOhm, Ci and 2 pF crosses over at 8 / (2 pi R/2 (Ci + 2 pF))
-    rows = sizing.two_stage_study(amplifier, tables_, sizing.Choices(), budget.Channel(), 8.0, 5e3, 2e-12, 1e-3)
+    rows = amplifiers.two_stage_study(amplifier, tables_, amplifiers.Choices(), budget.Channel(), 8.0, 5e3, 2e-12, 1e-3)
     expected = 8 / (2 * math.pi * 5e3 * (amplifier.capacitor_f + 2e-12))
     for row in rows:
         assert row["crossover_mhz"] == pytest.approx(expected / 1e6)
@@ -193,33 +193,33 @@ def test_two_stage_crossover_by_hand(amplifier, tables_):
 
 
 def test_missing_tables_fail(tmp_path):
-    with pytest.raises(sizing.SizingError, match="no table"):
-        sizing.Tables(tmp_path)
+    with pytest.raises(amplifiers.SizingError, match="no table"):
+        amplifiers.Tables(tmp_path)
 
 
 def test_missing_sizes_fail(tmp_path):
-    with pytest.raises(sizing.SizingError, match="cannot read"):
-        sizing.load_amplifier(tmp_path / "ota.json")
+    with pytest.raises(amplifiers.SizingError, match="cannot read"):
+        amplifiers.load_amplifier(tmp_path / "ota.json")
 
 
 def test_garbled_sizes_fail(tmp_path):
     path = tmp_path / "ota.json"
     path.write_text("{ not json")
-    with pytest.raises(sizing.SizingError, match="not JSON"):
-        sizing.load_amplifier(path)
+    with pytest.raises(amplifiers.SizingError, match="not JSON"):
+        amplifiers.load_amplifier(path)
     path.write_text(json.dumps({"groups": {}, "devices": {}}))
-    with pytest.raises(sizing.SizingError, match="not a sizing"):
-        sizing.load_amplifier(path)
+    with pytest.raises(amplifiers.SizingError, match="not a sizing"):
+        amplifiers.load_amplifier(path)
 
 
 def test_current_outside_the_table_fails(tables_):
-    role = sizing.Choices().roles["pair"]
-    with pytest.raises(sizing.SizingError, match="outside"):
+    role = amplifiers.Choices().roles["pair"]
+    with pytest.raises(amplifiers.SizingError, match="outside"):
         tables_.at_current("tt", 27, role, 0.9, 1.0, 1.0)
 
 
 def test_unknown_process_fails(tables_):
-    with pytest.raises(sizing.SizingError, match="no tables"):
+    with pytest.raises(amplifiers.SizingError, match="no tables"):
         tables_.table("nokit", "nfet_01v8")
 
 
@@ -320,7 +320,7 @@ def test_operating_point_against_ngspice(amplifier, tables_):
     (folder / "ota_ac_op.sp").write_text(bench)
     simulated = spice.figures(spice.run(spice.bench_deck(folder / "ota_ac_op.sp", netlist), folder, "ota_ac_op"))
 
-    nodes, devices = sizing.operating_point(amplifier, tables_, "tt", 27, sizing.Choices())
+    nodes, devices = amplifiers.operating_point(amplifier, tables_, "tt", 27, amplifiers.Choices())
     print(f"fold {nodes['fold']:.4f} V against {simulated['fold_right_v']:.4f} V, sink {nodes['sink']:.4f} V against {simulated['sink_right_v']:.4f} V")
     assert nodes["fold"] == pytest.approx(simulated["fold_right_v"], abs=0.025)
     assert nodes["sink"] == pytest.approx(simulated["sink_right_v"], abs=0.025)

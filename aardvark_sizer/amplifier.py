@@ -526,7 +526,7 @@ def write_sizes(path, amplifier, inputs, predictions, study):
     groups = {name: {"model": group.model, "w": group.w, "l": group.l, "fingers": group.fingers} for name, group in amplifier.groups.items()}
     data = {
         "cell": "ota",
-        "written_by": "aardvark-sizer size ota (aardvark_sizer/sizing.py); do not edit, run the command",
+        "written_by": "aardvark-sizer size ota (aardvark_sizer/amplifier.py); do not edit, run the command",
         "inputs": inputs,
         "bias_current_ua": inputs["unit_ua"],
         "groups": groups,
