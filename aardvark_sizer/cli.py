@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import amplifier, budget, checking, crossings, hand, integrator, kit, netlists, tables
+from . import amplifier, budget, checking, crossings, dac, hand, integrator, kit, netlists, tables
 from .specification import Specification, SpecificationError
 
 
@@ -18,7 +18,7 @@ def main(argv=None):
     compare.add_argument("cell", choices=["ota"])
     commands.add_parser("budget", help="print the front-end arithmetic, the bias headroom, the loop gain and the supply current")
     sizer = commands.add_parser("size", help="size a cell from the gm/ID tables and write sizes/CELL.json")
-    sizer.add_argument("cell", choices=["ota", "ctia"])
+    sizer.add_argument("cell", choices=["ota", "ctia", "dac7"])
     sizer.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
     checker = commands.add_parser("check", help="compare a sized cell's predictions with ngspice at tt, ss and ff")
     checker.add_argument("cell", choices=["ota"])
@@ -96,6 +96,8 @@ def hand_command(root):
 def size_command(root, arguments):
     if arguments.cell == "ctia":
         return size_integrator(root, arguments)
+    if arguments.cell == "dac7":
+        return size_dac(root)
     try:
         sized, needs, predictions, margins, study, inputs, output = amplifier.run(root, table_folder=root / arguments.tables)
     except amplifier.SizingError as error:
@@ -122,6 +124,19 @@ def size_integrator(root, arguments):
     print(lines)
     output = root / "sizes/ctia.json"
     integrator.write(output, sizes)
+    print(f"wrote {output}")
+    return 0
+
+
+def size_dac(root):
+    try:
+        sizes, lines = dac.run(root, runs=root / "build/dac7_sizing")
+    except dac.DacError as error:
+        print(f"aardvark-sizer: {error}", file=sys.stderr)
+        return 1
+    print(lines)
+    output = root / "sizes/dac7.json"
+    dac.write(output, sizes)
     print(f"wrote {output}")
     return 0
 

@@ -101,8 +101,32 @@ def render(cell, sizes_path, root):
         used.append(name)
         return device_line(sizes, name)
 
+    # a device drawn as separate instances, so that each draws its own mismatch
+    def each(name):
+        line = device(name)
+        group = sizes["groups"][sizes["devices"][name]["group"]]
+        return line.rsplit(" m=", 1)[0] + f" m={group['fingers']}"
+
+    # units that always switch together, as one instance: mult scales the kit's mismatch with m,
+    # so the instance draws the mismatch of their sum, where m alone would draw one unit's
+    def wide(name, units):
+        device(name)
+        group = sizes["groups"][sizes["devices"][name]["group"]]
+        if not _count(units):
+            raise SizesError(f"{sizes_path}: template {template_path.name} asks for {units!r} units of {name}")
+        multiplier = group["fingers"] * units
+        return f"sky130_fd_pr__{group['model']} w={_number(group['w'])} l={_number(group['l'])} m={multiplier} mult={multiplier}"
+
+    def count(name):
+        device(name)
+        return sizes["devices"][name]["count"]
+
     text = environment.get_template(template_path.name).render(
         device=device,
+        each=each,
+        wide=wide,
+        count=count,
+        array=sizes.get("array", {}),
         template=f"{PACKAGE.name}/{TEMPLATES.name}/{template_path.name}",
         sizes=_relative(sizes_path, root),
     )

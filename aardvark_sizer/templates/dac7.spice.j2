@@ -1,0 +1,140 @@
+* dac7: {{ template }} with {{ sizes }}
+{#- a unit is a stack of unit_series pfets; the units of a cell always switch together, so they are drawn
+    as one stack of their total width, which has the mismatch of their sum -#}
+{%- macro stack(prefix, bottom, name, units) -%}
+{%- for part in range(array.unit_series) %}
+x{{ prefix }}_{{ part }} {{ bottom if loop.last else prefix ~ "_" ~ (part + 1) }} unit_gate {{ "vdd" if loop.first else prefix ~ "_" ~ part }} vdd {{ wide(name, units) }}
+{%- endfor %}
+{%- endmacro -%}
+{#- each iref mirror unit is a stack of bias_series nfets, its source part on vss -#}
+{%- macro bias(prefix, drain, name) -%}
+{%- for part in range(array.bias_series) %}
+x{{ prefix }}_{{ part }} {{ drain if loop.last else prefix ~ "_" ~ (part + 1) }} iref {{ "vss" if loop.first else prefix ~ "_" ~ part }} vss {{ wide(name, count(name)) }}
+{%- endfor %}
+{%- endmacro -%}
+{%- macro inverter(name, output, input, low, high) %}
+x{{ name }}_p {{ output }} {{ input }} {{ high }} vdd {{ device("logic_p") }}
+x{{ name }}_n {{ output }} {{ input }} {{ low }} vss {{ device("logic_n") }}
+{%- endmacro -%}
+{%- macro nor(name, output, first, second) %}
+x{{ name }}_p1 {{ name }}_series {{ first }} vdd vdd {{ device("logic_p") }}
+x{{ name }}_p2 {{ output }} {{ second }} {{ name }}_series vdd {{ device("logic_p") }}
+x{{ name }}_n1 {{ output }} {{ first }} vss vss {{ device("logic_n") }}
+x{{ name }}_n2 {{ output }} {{ second }} vss vss {{ device("logic_n") }}
+{%- endmacro -%}
+{%- macro nand(name, output, first, second) %}
+x{{ name }}_p1 {{ output }} {{ first }} vdd vdd {{ device("logic_p") }}
+x{{ name }}_p2 {{ output }} {{ second }} vdd vdd {{ device("logic_p") }}
+x{{ name }}_n1 {{ output }} {{ first }} {{ name }}_series vss {{ device("logic_n") }}
+x{{ name }}_n2 {{ name }}_series {{ second }} vss vss {{ device("logic_n") }}
+{%- endmacro -%}
+{#- output = not (row_current and column or row_full) -#}
+{%- macro select(name, output, current, column, full) %}
+x{{ name }}_p1 {{ name }}_pull {{ current }} vdd vdd {{ device("logic_p") }}
+x{{ name }}_p2 {{ name }}_pull {{ column }} vdd vdd {{ device("logic_p") }}
+x{{ name }}_p3 {{ output }} {{ full }} {{ name }}_pull vdd {{ device("logic_p") }}
+x{{ name }}_n1 {{ output }} {{ current }} {{ name }}_series vss {{ device("logic_n") }}
+x{{ name }}_n2 {{ name }}_series {{ column }} vss vss {{ device("logic_n") }}
+x{{ name }}_n3 {{ output }} {{ full }} vss vss {{ device("logic_n") }}
+{%- endmacro -%}
+{#- a cell of units steered by two switches in saturation, low level switch_low -#}
+{%- macro cell(name, units, off, switch) %}
+{{- stack(name ~ "_units", name, "unit", units) }}
+{{- inverter(name ~ "_dump_driver", name ~ "_dump_gate", off, "switch_low", "vdd") }}
+{{- inverter(name ~ "_sum_driver", name ~ "_sum_gate", name ~ "_dump_gate", "switch_low", "vdd") }}
+x{{ name }}_sum sum {{ name }}_sum_gate {{ name }} vdd {{ device(switch) }}
+x{{ name }}_dump vss {{ name }}_dump_gate {{ name }} vdd {{ device(switch) }}
+{%- endmacro %}
+
+.subckt dac7 code6 code5 code4 code3 code2 code1 code0 out iref vdd vss
+
+* iref diode, cascoded as its copies are
+{{- bias("reference", "reference_drain", "reference") }}
+xreference_cascode iref cascode_reference reference_drain vss {{ device("reference_cascode") }}
+
+* bias of the switches and cascodes: low level of the core switches, gates of the nfet and pfet cascodes,
+* and a lower gate for the cascodes of the iref mirror, whose unit reference sits near 0.4 V at ss_cold
+{{- bias("switch_low_pull", "switch_low", "switch_low_pull") }}
+xswitch_low_diode switch_low switch_low vdd vdd {{ device("switch_low_diode") }}
+xcascode_n_feed cascode_n switch_low vdd vdd {{ device("cascode_n_feed") }}
+xcascode_n_diode cascode_n cascode_n vss vss {{ device("cascode_n_diode") }}
+xcascode_reference_feed cascode_reference switch_low vdd vdd {{ device("cascode_reference_feed") }}
+xcascode_reference_diode cascode_reference cascode_reference vss vss {{ device("cascode_reference_diode") }}
+{{- bias("cascode_p_pull", "cascode_p", "cascode_p_pull") }}
+xcascode_p_diode cascode_p cascode_p vdd vdd {{ device("cascode_p_diode") }}
+
+* unit reference: the iref copy pulls its units through an always-on switch
+{{- bias("unit_pull", "unit_pull_drain", "unit_pull") }}
+xunit_pull_cascode unit_gate cascode_reference unit_pull_drain vss {{ device("unit_pull_cascode") }}
+{{- stack("reference_units", "reference_cell", "reference_unit", count("reference_unit")) }}
+xreference_switch unit_gate switch_low reference_cell vdd {{ device("reference_switch") }}
+
+* row and column decoder of the upper four bits
+{{- inverter("code5_inverter", "code5_b", "code5", "vss", "vdd") }}
+{{- inverter("code4_inverter", "code4_b", "code4", "vss", "vdd") }}
+{{- nor("row_none", "current_0", "code5", "code4") }}
+{{- inverter("row_any", "full_0", "current_0", "vss", "vdd") }}
+{{- nand("row_both", "full_2_b", "code5", "code4") }}
+{{- inverter("row_all", "full_2", "full_2_b", "vss", "vdd") }}
+{{- nor("row_one", "current_1", "code5", "code4_b") }}
+{{- nor("row_two", "current_2", "code5_b", "code4") }}
+{{- nor("column_none", "column_0_b", "code3", "code2") }}
+{{- inverter("column_any", "column_0", "column_0_b", "vss", "vdd") }}
+{{- nand("column_both", "column_2_b", "code3", "code2") }}
+{{- inverter("column_all", "column_2", "column_2_b", "vss", "vdd") }}
+{%- set full = ["full_0", "code5", "full_2", "vss"] %}
+{%- set current = ["current_0", "current_1", "current_2", "full_2"] %}
+{%- set column = ["column_0", "code3", "column_2", "vss"] %}
+
+* matrix of 15 cells of four units, cell 4 x row + column on below the upper code
+{%- for index in range(15) %}
+{%- set row = index // 4 %}{% set place = index % 4 %}
+{{- select("matrix_" ~ index ~ "_select", "matrix_" ~ index ~ "_off", current[row], column[place], full[row]) }}
+{{- cell("matrix_" ~ index, 4, "matrix_" ~ index ~ "_off", "matrix_switch") }}
+{%- endfor %}
+
+* binary cells of the lower two bits
+{{- inverter("binary_two_select", "binary_two_off", "code1", "vss", "vdd") }}
+{{- cell("binary_two", 2, "binary_two_off", "binary_two_switch") }}
+{{- inverter("binary_one_select", "binary_one_off", "code0", "vss", "vdd") }}
+{{- cell("binary_one", 1, "binary_one_off", "binary_one_switch") }}
+
+* standing units, always steered to the mirror
+{{- stack("standing_units", "standing", "standing_unit", count("standing_unit")) }}
+xstanding_sum sum switch_low standing vdd {{ device("standing_switch") }}
+xstanding_dump vss vdd standing vdd {{ device("standing_switch") }}
+
+* output mirror: ten input units, one output unit, cascoded, gates on the sum node
+xmirror_input mirror_drain sum vss vss {{ wide("mirror_input", count("mirror_input")) }}
+xmirror_cascode sum cascode_n mirror_drain vss {{ device("mirror_cascode") }}
+xmirror_output mirror_output_drain sum vss vss {{ device("mirror_output") }}
+
+* sign: the output unit sinks from out or feeds the source mirror, the zero cancel the other way;
+* the cancel's switches are its cascodes, driven to the iref mirror's cascode level so its units sit as the reference does
+{{- inverter("sign_inverter", "sign_b", "code6", "vss", "cascode_n") }}
+{{- inverter("sign_buffer", "sign", "sign_b", "vss", "cascode_n") }}
+xsink_switch out sign_b mirror_output_drain vss {{ device("sink_switch") }}
+xsource_switch source_input sign mirror_output_drain vss {{ device("source_switch") }}
+{{- bias("zero_cancel", "zero_drain", "zero_cancel") }}
+{{- inverter("zero_sign_inverter", "zero_sign_b", "code6", "vss", "cascode_reference") }}
+{{- inverter("zero_sign_buffer", "zero_sign", "zero_sign_b", "vss", "cascode_reference") }}
+xzero_out out zero_sign zero_drain vss {{ device("zero_switch") }}
+xzero_in source_input zero_sign_b zero_drain vss {{ device("zero_switch") }}
+
+* standing current of the source mirror and its cancel at out
+xstanding_feed standing_gate switch_low vdd vdd {{ device("standing_feed") }}
+xstanding_diode standing_gate standing_gate vss vss {{ device("standing_diode") }}
+xstanding_sink standing_sink_drain standing_gate vss vss {{ device("standing_sink") }}
+xstanding_sink_cascode source_input cascode_n standing_sink_drain vss {{ device("standing_cascode") }}
+xstanding_cancel standing_cancel_drain standing_gate vss vss {{ device("standing_cancel") }}
+xstanding_cancel_cascode out cascode_n standing_cancel_drain vss {{ device("standing_cascode") }}
+
+* source mirror of equal units, cascoded; a follower drives its gates, so its input sits near out
+xsource_input source_input_drain source_gate vdd vdd {{ wide("source_input", count("source_input")) }}
+xsource_input_cascode source_input cascode_p source_input_drain vdd {{ device("source_cascode") }}
+xsource_follower vdd source_input source_gate vss {{ device("source_follower") }}
+xsource_follower_sink source_gate standing_gate vss vss {{ device("source_follower_sink") }}
+xsource_output source_output_drain source_gate vdd vdd {{ wide("source_output", count("source_output")) }}
+xsource_output_cascode out cascode_p source_output_drain vdd {{ device("source_cascode") }}
+
+.ends dac7
