@@ -58,9 +58,11 @@ class Choices:
     source_lengths: tuple = (8.0, 12.0, 16.0, 20.0)
     source_ratio: float = 1.4
     source_units: int = 4
-    # standing current of the source mirror, cancelled at out, and the follower's current
-    standing_sinks: tuple = (5e-6, 10e-6, 20e-6)
+    # the follower that drives the source mirror's gates, its bias branch, and the damping of its loop:
+    # the input node's capacitance is the gates' times the mirror's gm over the follower's, times this
     follower_a: float = 40e-6
+    follower_diode_a: float = 10e-6
+    damping: float = 2.0
     area_max_um2: float = 400000.0
     cascode_feed_a: float = 4e-6
     switch_low_units: int = 5
@@ -85,9 +87,9 @@ class Choices:
         "cascode_p_diode": Geometry("pfet_01v8", 2.0, 20.0),
         "mirror_cascode": Geometry("nfet_01v8", 40.0, 1.0),
         "source_cascode": Geometry("pfet_01v8", 24.0, 1.0),
-        "standing": Geometry("nfet_01v8", 40.0, 20.0),
+        "follower_diode": Geometry("nfet_01v8", 10.0, 4.0),
         "standing_cascode": Geometry("nfet_01v8", 20.0, 1.0),
-        "follower": Geometry("nfet_01v8", 200.0, 0.5),
+        "follower": Geometry("nfet_01v8", 800.0, 0.5),
         "cascode_reference_diode": Geometry("nfet_01v8", 2.0, 10.0),
         "logic_n": Geometry("nfet_01v8", 1.0, 0.15),
         "logic_p": Geometry("pfet_01v8", 2.0, 0.15),
@@ -173,13 +175,11 @@ def mismatch_sets(choices, counts):
     lengths = choices.mirror_lengths
     for length in (lengths[0], lengths[len(lengths) // 2], lengths[-1]):
         sets.append(("mirror", mirror_geometry(choices, length), 1, full_scale))
-    standing = choices.standing_sinks[len(choices.standing_sinks) // 2]
-    source_a = (standing + TOP_CODE * unit_a / RATIO) / choices.source_units
+    source_a = (counts.standing + TOP_CODE) * unit_a / RATIO / choices.source_units
     lengths = choices.source_lengths
     for length in (lengths[0], lengths[len(lengths) // 2], lengths[-1]):
         sets.append(("source", Geometry("pfet_01v8", round(choices.source_ratio * length, 2), length), 1, source_a))
     sets.append(("bias", choices.fixed["bias_unit"], choices.bias_series, choices.iref_a / counts.reference))
-    sets.append(("standing", choices.fixed["standing"], 1, standing))
     return sets
 
 
@@ -241,7 +241,9 @@ def fit_mismatch(sets, values, samples):
             raise DacError(f"mismatch run: a device of set {index} ({kind}) carries no current")
         sigma = float(np.std(currents, ddof=1) / np.mean(currents))
         area = geometry.w * geometry.l * series
-        found.setdefault(kind, []).append({"area_um2": area, "sigma": sigma, "gm_id": values[gm_name] / current})
+        # a stack's gm is its drain-side part's, so only single devices give the threshold constant
+        gm_id = values[gm_name] / current if series == 1 else None
+        found.setdefault(kind, []).append({"area_um2": area, "sigma": sigma, "gm_id": gm_id})
 
     # least squares of sigma against 1/sqrt(WL) through the origin
     fits = {}
@@ -249,8 +251,9 @@ def fit_mismatch(sets, values, samples):
         x = np.array([1 / math.sqrt(point["area_um2"]) for point in points])
         y = np.array([point["sigma"] for point in points])
         constant = float(np.dot(x, y) / np.dot(x, x))
-        threshold = float(np.mean([point["sigma"] * math.sqrt(point["area_um2"]) / point["gm_id"] for point in points]))
-        fits[kind] = {"points": points, "current_um": constant, "threshold_mv_um": threshold * 1e3}
+        singles = [point["sigma"] * math.sqrt(point["area_um2"]) / point["gm_id"] for point in points if point["gm_id"]]
+        threshold = float(np.mean(singles)) * 1e3 if singles else None
+        fits[kind] = {"points": points, "current_um": constant, "threshold_mv_um": threshold}
     return fits
 
 
@@ -259,9 +262,7 @@ def sweep_deck(choices):
     unit_a = RATIO * NOMINAL_LSB_A * choices.mean_step[0]
     low = choices.standing_units[0] * unit_a / RATIO * 0.8
     high = (TOP_CODE + choices.standing_units[1]) * unit_a / RATIO * 1.25
-    source_low = min(choices.standing_sinks) * 0.8 / choices.source_units
-    source_high = (max(choices.standing_sinks) * 1.25 + high) / choices.source_units
-    standing = choices.fixed["standing"]
+    source_low, source_high = low / choices.source_units, high / choices.source_units
     points = 16
     lines = ["* dac7 mirror units against current", "vdd vdd 0 1.8"]
     devices = []
@@ -277,9 +278,8 @@ def sweep_deck(choices):
         lines.append(f"x{name} {name} {name} vdd vdd sky130_fd_pr__pfet_01v8 w={width:g} l={length:g}")
         lines.append(f"i{name} {name} 0 dc 1u")
         devices.append((name, "pfet_01v8", source_low, source_high))
-    lines.append(f"xstanding standing standing 0 0 sky130_fd_pr__nfet_01v8 w={standing.w:g} l={standing.l:g}")
-    lines.append("istanding vdd standing dc 1u")
-    devices.append(("standing", "nfet_01v8", min(choices.standing_sinks) * 0.8, max(choices.standing_sinks) * 1.25))
+    lines.append("xcapacitor vdd capacitor_gate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10")
+    lines.append("vcapacitor_gate capacitor_gate 0 1.1")
     follower = choices.fixed["follower"]
     lines.append(f"xfollower vdd follower_gate follower 0 sky130_fd_pr__nfet_01v8 w={follower.w:g} l={follower.l:g}")
     lines.append("vfollower_gate follower_gate 0 1.1")
@@ -296,7 +296,7 @@ def sweep_deck(choices):
             lines.append(f"print @m.x{name}.msky130_fd_pr__{model}[gm] @m.x{name}.msky130_fd_pr__{model}[cgg]")
         if step == 0:
             lines.append("echo follower")
-            lines.append("print @m.xfollower.msky130_fd_pr__nfet_01v8[gm]")
+            lines.append("print @m.xfollower.msky130_fd_pr__nfet_01v8[gm] @m.xcapacitor.msky130_fd_pr__nfet_01v8[cgg]")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -306,8 +306,8 @@ def _curve_name(kind, size):
 
 
 def read_sweep(text):
-    """Curves of gm/ID and cgg against current, and the follower's gm."""
-    curves, follower_gm, current = {}, None, None
+    """Curves of gm/ID and cgg against current, the follower's gm, and a MOS capacitor's F per um2."""
+    curves, follower_gm, capacitance, current = {}, None, None, None
     for line in text.splitlines():
         parts = line.split()
         if len(parts) == 4 and parts[0] == "point":
@@ -322,7 +322,10 @@ def read_sweep(text):
         name, value = match.group(1).lower(), float(match.group(2))
         device, amps = current
         if device == "follower":
-            follower_gm = value
+            if "xcapacitor" in name:
+                capacitance = abs(value) / 100
+            else:
+                follower_gm = value
             continue
         entry = curves.setdefault(device, {"current": [], "gm": [], "cgg": []})
         if name.endswith("[gm]"):
@@ -333,9 +336,16 @@ def read_sweep(text):
     for device, entry in curves.items():
         if not (len(entry["current"]) == len(entry["gm"]) == len(entry["cgg"])) or len(entry["current"]) < 2:
             raise DacError(f"mirror sweep: incomplete curve of {device}")
-    if follower_gm is None:
-        raise DacError("mirror sweep: no gm of the follower")
-    return {device: Curve(entry) for device, entry in curves.items()}, follower_gm
+    if follower_gm is None or capacitance is None:
+        raise DacError("mirror sweep: no gm of the follower or capacitance of the MOS capacitor")
+    return Sweep({device: Curve(entry) for device, entry in curves.items()}, follower_gm, capacitance)
+
+
+@dataclass(frozen=True)
+class Sweep:
+    curves: dict
+    follower_gm: float
+    capacitance_per_um2: float
 
 
 class Curve:
@@ -368,19 +378,17 @@ class Candidate:
     series: int
     mirror_length: float
     source_length: float
-    standing_sink_a: float
     terms: dict = field(default_factory=dict)
 
 
 def source_current(candidate, choices, code, sourcing):
-    """Current of one source mirror unit: the standing sink plus the zero cancel or the output unit."""
+    """Current of one source mirror unit: the zero cancel when sinking, the output unit when sourcing."""
     unit_a = candidate.counts.unit_a(choices.iref_a)
     standing = candidate.counts.standing * unit_a / RATIO
-    signal = standing + code * unit_a / RATIO if sourcing else standing
-    return (candidate.standing_sink_a + signal) / choices.source_units
+    return (standing + code * unit_a / RATIO if sourcing else standing) / choices.source_units
 
 
-def evaluate(candidate, choices, fits, curves, follower_gm):
+def evaluate(candidate, choices, fits, sweep):
     """Every term of the residual budget's sum for one candidate, in nominal LSB."""
     counts = candidate.counts
     unit_a = counts.unit_a(choices.iref_a)
@@ -395,8 +403,8 @@ def evaluate(candidate, choices, fits, curves, follower_gm):
     mirror_threshold = fits["mirror"]["threshold_mv_um"] * 1e-3 * math.sqrt(1 + 1 / RATIO) / math.sqrt(mirror_area)
     source_area = choices.source_ratio * candidate.source_length ** 2
     source_threshold = fits["source"]["threshold_mv_um"] * 1e-3 * math.sqrt(2 / choices.source_units) / math.sqrt(source_area)
-    mirror_curve = curves[_curve_name("mirror", candidate.mirror_length)]
-    source_curve = curves[_curve_name("source", candidate.source_length)]
+    mirror_curve = sweep.curves[_curve_name("mirror", candidate.mirror_length)]
+    source_curve = sweep.curves[_curve_name("source", candidate.source_length)]
 
     # step error at each code, the mirror's threshold times gm/ID added (design review, DR-23)
     worst = {"sink": (0.0, 0), "source": (0.0, 0)}
@@ -417,17 +425,11 @@ def evaluate(candidate, choices, fits, curves, follower_gm):
     sink_gain = math.hypot(reference_sigma, mirror_threshold * mirror_curve.gm_id_at(full_scale_mirror))
     source_gain = math.hypot(sink_gain, source_threshold * source_curve.gm_id_at(source_current(candidate, choices, TOP_CODE, True)))
 
-    # offset of every level: the standing sink against its cancel, its image through the source mirror,
-    # the zero cancel against the standing units
-    standing = choices.fixed["standing"]
-    standing_curve = curves["standing"]
-    standing_sigma = (fits["standing"]["threshold_mv_um"] * 1e-3 * standing_curve.gm_id_at(candidate.standing_sink_a)
-                      / math.sqrt(standing.w * standing.l))
+    # offset of every level: the standing current's image through the source mirror, and the zero cancel
+    # against the standing units
     zero_a = counts.standing * unit_a / RATIO
     image = source_threshold * source_curve.gm_id_at(source_current(candidate, choices, 0, False))
-    offset_a = math.sqrt((math.sqrt(2) * standing_sigma * candidate.standing_sink_a) ** 2
-                         + ((candidate.standing_sink_a + zero_a) * image) ** 2
-                         + (zero_a * bias_sigma / math.sqrt(counts.cancel)) ** 2
+    offset_a = math.sqrt((zero_a * image) ** 2 + (zero_a * bias_sigma / math.sqrt(counts.cancel)) ** 2
                          + (zero_a * mirror_threshold * mirror_curve.gm_id_at(zero_a)) ** 2)
 
     # the sum: mean step + gain spread + 3.5 sigma of the step error + 4 d = 1 nominal LSB
@@ -441,9 +443,14 @@ def evaluate(candidate, choices, fits, curves, follower_gm):
     spread = math.hypot(full_scale * max(sink_gain, source_gain), offset_a)
     lowest = full_scale * (1 - choices.corner_gain) - choices.gain_sigmas * spread
 
-    # settling of the output mirror's gates at code 0, and of the source mirror's gates through the follower
+    # settling of the output mirror's gates at code 0; the source mirror's loop through the follower settles at
+    # its input node's pole, damping x gates / follower gm, once that node carries damping x gates x gm / follower gm
     mirror_tau = (RATIO + 1) * mirror_curve.cgg_at(zero_a) / (RATIO * mirror_curve.gm_id_at(zero_a) * zero_a)
-    source_tau = 2 * choices.source_units * source_curve.cgg_at(source_current(candidate, choices, 0, False)) / follower_gm
+    source_unit_a = source_current(candidate, choices, 0, False)
+    gates_f = 2 * choices.source_units * source_curve.cgg_at(source_unit_a)
+    source_gm = choices.source_units * source_unit_a * source_curve.gm_id_at(source_unit_a)
+    source_tau = choices.damping * gates_f / sweep.follower_gm
+    compensation_f = choices.damping * gates_f * source_gm / sweep.follower_gm
 
     # area of the precision devices
     bias = choices.fixed["bias_unit"]
@@ -453,11 +460,12 @@ def evaluate(candidate, choices, fits, curves, follower_gm):
     worst_side = "source" if worst["source"][0] >= worst["sink"][0] else "sink"
     candidate.terms = {
         "mean_step_lsb": mean, "gain_spread_lsb": gain_spread, "step_error_lsb": step_error, "allowance_lsb": allowance,
-        "unit_sigma": unit_sigma, "bias_sigma": bias_sigma, "reference_sigma": reference_sigma, "standing_sigma": standing_sigma,
+        "unit_sigma": unit_sigma, "bias_sigma": bias_sigma, "reference_sigma": reference_sigma,
         "mirror_threshold_v": mirror_threshold, "source_threshold_v": source_threshold,
         "sink_gain_sigma": sink_gain, "source_gain_sigma": source_gain,
         "worst_step_sigma": worst[worst_side][0], "worst_step_code": worst[worst_side][1], "worst_step_side": worst_side,
         "offset_sigma_a": offset_a, "lowest_full_scale_a": lowest, "mirror_tau_s": mirror_tau, "source_tau_s": source_tau,
+        "compensation_f": compensation_f, "compensation_um2": round(compensation_f / sweep.capacitance_per_um2, 3),
         "area_um2": area,
     }
     return candidate
@@ -486,7 +494,7 @@ def ranked(candidates, choices, full_scale_min):
 # Largest step by draws
 
 
-def largest_steps(candidate, choices, curves, fits, draws=DRAWS, seed=SEED):
+def largest_steps(candidate, choices, curves, draws=DRAWS, seed=SEED):
     """Mean and sigma of each side's largest step and of the level-0 INL over draws of every unit and both mirrors."""
     counts = candidate.counts
     terms = candidate.terms
@@ -510,7 +518,7 @@ def largest_steps(candidate, choices, curves, fits, draws=DRAWS, seed=SEED):
     mirror_in = (standing_core + core) * gain / RATIO
     gm_id = np.vectorize(mirror_curve.gm_id_at)(mirror_in)
     sink = mirror_in * (1 + mirror_shift * gm_id)
-    source_in = candidate.standing_sink_a + sink
+    source_in = sink
     source_gm_id = np.vectorize(source_curve.gm_id_at)(source_in / choices.source_units)
     source = source_in * (1 + source_shift * source_gm_id)
 
@@ -536,6 +544,14 @@ def _group(geometry):
     return {"model": geometry.model, "w": round(geometry.w, 2), "l": round(geometry.l, 2), "fingers": 1}
 
 
+def compensation_geometry(area_um2):
+    """A square nfet capacitor up to 20 um long, then wider."""
+    side = max(math.ceil(math.sqrt(area_um2) * 10) / 10, 1.0)
+    if side <= 20:
+        return Geometry("nfet_01v8", side, side)
+    return Geometry("nfet_01v8", math.ceil(area_um2 / 20 * 10) / 10, 20.0)
+
+
 def sizes_for(candidate, choices):
     """The sizes file's groups, devices and array for one candidate."""
     counts = candidate.counts
@@ -548,9 +564,10 @@ def sizes_for(candidate, choices):
     # bias branches in units of iref / reference
     bias_a = choices.iref_a / counts.reference
     switch_low_a = choices.switch_low_units * bias_a
-    standing_feed = max(1, round(candidate.standing_sink_a / switch_low_a))
+    follower_feed = max(1, round(choices.follower_diode_a / switch_low_a))
     cascode_feed = max(1, round(choices.cascode_feed_a / switch_low_a))
-    follower_sinks = max(1, round(choices.follower_a / candidate.standing_sink_a))
+    follower_sinks = max(1, round(choices.follower_a / choices.follower_diode_a))
+    groups["source_compensation"] = _group(compensation_geometry(candidate.terms["compensation_um2"]))
 
     def device(group, count=1):
         return {"group": group, "count": count}
@@ -569,9 +586,9 @@ def sizes_for(candidate, choices):
         "mirror_input": device("mirror_unit", RATIO), "mirror_cascode": device("mirror_cascode", RATIO),
         "mirror_output": device("mirror_unit"), "sink_switch": device("mirror_cascode"), "source_switch": device("mirror_cascode"),
         "zero_cancel": device("bias_unit", counts.cancel), "zero_switch": device("bias_cascode", counts.cancel),
-        "standing_feed": device("switch_low_diode", standing_feed), "standing_diode": device("standing"),
-        "standing_sink": device("standing"), "standing_cancel": device("standing"), "standing_cascode": device("standing_cascode"),
-        "source_follower": device("follower"), "source_follower_sink": device("standing", follower_sinks),
+        "follower_feed": device("switch_low_diode", follower_feed), "follower_diode": device("follower_diode"),
+        "source_follower": device("follower"), "source_follower_sink": device("follower_diode", follower_sinks),
+        "source_compensation": device("source_compensation"),
         "source_input": device("source_unit", choices.source_units), "source_output": device("source_unit", choices.source_units),
         "source_cascode": device("source_cascode", choices.source_units),
         "logic_n": device("logic_n"), "logic_p": device("logic_p"),
@@ -592,8 +609,7 @@ CHECKED = (
     ("xmatrix_14_sum", "switch"), ("xstanding_sum", "switch"),
     ("xmirror_input", "mirror"), ("xmirror_cascode", "cascode"), ("xmirror_output", "mirror"),
     ("xsink_switch", "switch"), ("xsource_switch", "switch"),
-    ("xstanding_sink", "standing"), ("xstanding_sink_cascode", "cascode"), ("xstanding_cancel", "standing"),
-    ("xstanding_cancel_cascode", "cascode"), ("xsource_follower", "follower"), ("xsource_follower_sink", "standing"),
+    ("xsource_follower", "follower"), ("xsource_follower_sink", "follower"),
     ("xsource_input", "mirror"), ("xsource_input_cascode", "cascode"), ("xsource_output", "mirror"),
     ("xsource_output_cascode", "cascode"),
 )
@@ -689,22 +705,21 @@ def characterise(choices, counts, folder):
         mismatch_job = pool.submit(_run, _with_models(mismatch_deck(choices, sets), "tt_mm"), folder / "mismatch", "mismatch")
         sweep_job = pool.submit(_run, _with_models(sweep_deck(choices), "tt"), folder / "sweep", "sweep")
         fits = fit_mismatch(sets, read_values(mismatch_job.result(), "mismatch run"), choices.mismatch_samples)
-        curves, follower_gm = read_sweep(sweep_job.result())
-    return fits, curves, follower_gm
+        sweep = read_sweep(sweep_job.result())
+    return fits, sweep
 
 
-def candidates_for(options, choices, fits, curves, follower_gm):
+def candidates_for(options, choices, fits, sweep):
     found = []
     for counts in options:
         for series in choices.unit_series:
             for mirror in choices.mirror_lengths:
                 for length in choices.source_lengths:
-                    for standing in choices.standing_sinks:
-                        candidate = Candidate(counts, series, mirror, length, standing)
-                        try:
-                            found.append(evaluate(candidate, choices, fits, curves, follower_gm))
-                        except DacError:
-                            continue
+                    candidate = Candidate(counts, series, mirror, length)
+                    try:
+                        found.append(evaluate(candidate, choices, fits, sweep))
+                    except DacError:
+                        continue
     if not found:
         raise DacError("no candidate lies within the swept currents of the mirror units")
     return found
@@ -750,8 +765,8 @@ def run(root, choices=Choices(), runs=None):
     folder = (Path(runs) if runs else Path(tempfile.mkdtemp(prefix="dac7_"))).resolve()
 
     # mismatch of single devices and the mirror units' gm/ID, then every candidate through the sum
-    fits, curves, follower_gm = characterise(choices, options[0], folder)
-    candidates = candidates_for(options, choices, fits, curves, follower_gm)
+    fits, sweep = characterise(choices, options[0], folder)
+    candidates = candidates_for(options, choices, fits, sweep)
 
     # operating points of the rendered cell, down the ranking until one keeps every device in saturation
     rejected = []
@@ -771,7 +786,7 @@ def run(root, choices=Choices(), runs=None):
     if drift > choices.corner_gain:
         raise DacError(f"full scale moves {drift * 100:.3f} % over the corners, more than the budget's {choices.corner_gain * 100:g} %")
 
-    steps = largest_steps(chosen, choices, curves, fits)
+    steps = largest_steps(chosen, choices, sweep.curves)
     counts = chosen.counts
     unit_a = counts.unit_a(choices.iref_a)
     terms = chosen.terms
@@ -780,9 +795,12 @@ def run(root, choices=Choices(), runs=None):
         "iref_ua": choices.iref_a * 1e6, "counts": asdict(counts), "mismatch_samples": choices.mismatch_samples, "seed": SEED,
         "step_sigmas": choices.step_sigmas, "gain_sigmas": choices.gain_sigmas, "corner_gain": choices.corner_gain,
         "settling_tau_ns": choices.settling_tau_s * 1e9, "allowance_min_lsb": choices.allowance_min_lsb,
+        "chosen": {"unit_series": chosen.series, "mirror_length_um": chosen.mirror_length, "source_length_um": chosen.source_length,
+                   "compensation_um2": terms["compensation_um2"], "rank": len(rejected)},
     }
-    sizes["mismatch"] = {kind: {"current_pct_um": round(fit["current_um"] * 100, 4), "threshold_mv_um": round(fit["threshold_mv_um"], 4),
-                                "points": [{key: round(value, 6) for key, value in point.items()} for point in fit["points"]]}
+    sizes["mismatch"] = {kind: {"current_pct_um": round(fit["current_um"] * 100, 4),
+                                "threshold_mv_um": None if fit["threshold_mv_um"] is None else round(fit["threshold_mv_um"], 4),
+                                "points": [{key: None if value is None else round(value, 6) for key, value in point.items()} for point in fit["points"]]}
                          for kind, fit in fits.items()}
     sizes["budget"] = {
         "mean_step_lsb": round(terms["mean_step_lsb"], 5), "gain_spread_lsb": round(terms["gain_spread_lsb"], 5),
@@ -798,7 +816,9 @@ def run(root, choices=Choices(), runs=None):
         **{name: {key: round(value, 5) for key, value in figure.items()} for name, figure in steps.items()},
         "full_scale_ua": {process: round(TOP_CODE * unit_a / RATIO * 1e6, 4) for process in ("tt", "ss", "ff")},
         "offset_sigma_na": round(terms["offset_sigma_a"] * 1e9, 3),
-        "standing_ua": {"output_mirror": round(counts.standing * unit_a * 1e6, 3), "source_mirror": round(chosen.standing_sink_a * 1e6, 3)},
+        "standing_ua": {"output_mirror": round(counts.standing * unit_a * 1e6, 3), "output": round(counts.standing * unit_a / RATIO * 1e6, 4)},
+        "compensation_pf": round(terms["compensation_f"] * 1e12, 4),
+        "capacitance_ff_um2": round(sweep.capacitance_per_um2 * 1e15, 4),
         "supply_ua": round(supply_a(chosen, choices) * 1e6, 2),
         "mirror_tau_ns": round(terms["mirror_tau_s"] * 1e9, 2), "source_tau_ns": round(terms["source_tau_s"] * 1e9, 2),
         "area_um2": round(terms["area_um2"]),
@@ -827,13 +847,14 @@ def supply_a(candidate, choices):
     unit_a = counts.unit_a(choices.iref_a)
     bias_a = choices.iref_a / counts.reference
     switch_low_a = choices.switch_low_units * bias_a
-    standing_feed = max(1, round(candidate.standing_sink_a / switch_low_a))
+    follower_feed = max(1, round(choices.follower_diode_a / switch_low_a))
     cascode_feed = max(1, round(choices.cascode_feed_a / switch_low_a))
-    follower = max(1, round(choices.follower_a / candidate.standing_sink_a)) * candidate.standing_sink_a
+    follower = max(1, round(choices.follower_a / choices.follower_diode_a)) * choices.follower_diode_a
     core = (TOP_CODE + counts.standing + counts.unit_reference) * unit_a
-    diodes = (1 + standing_feed + 2 * cascode_feed) * switch_low_a + choices.switch_low_units * bias_a
-    source = candidate.standing_sink_a + counts.standing * unit_a / RATIO
-    return choices.iref_a + core + diodes + follower + 2 * source
+    diodes = (1 + follower_feed + 2 * cascode_feed) * switch_low_a + choices.switch_low_units * bias_a
+    # the source mirror carries the standing current at code 0, on both sides
+    source = 2 * counts.standing * unit_a / RATIO
+    return choices.iref_a + core + diodes + follower + source
 
 
 def report(sizes, chosen, evaluated, rejected=()):
@@ -854,7 +875,8 @@ def report(sizes, chosen, evaluated, rejected=()):
     lines.append("mismatch fits, sigma of the current = constant / sqrt(WL):")
     for kind, fit in sizes["mismatch"].items():
         points = ", ".join(f"{point['area_um2']:g} um2 {point['sigma'] * 100:.3f} %" for point in fit["points"])
-        lines.append(f"  {kind:<7} {fit['current_pct_um']:.3f} % um, threshold {fit['threshold_mv_um']:.3f} mV um ({points})")
+        threshold = "-" if fit["threshold_mv_um"] is None else f"{fit['threshold_mv_um']:.3f} mV um"
+        lines.append(f"  {kind:<8} {fit['current_pct_um']:.3f} % um, threshold {threshold} ({points})")
     lines.append("")
     lines.append("residual budget, nominal LSB:")
     lines.append(f"  mean step                  {budget['mean_step_lsb']:.5f}")

@@ -150,6 +150,7 @@ def figures(points):
         "full_scale_sink_ua": -currents[HALF - 1] * 1e6,
         "largest_step_source_lsb": source_step / NOMINAL_LSB,
         "largest_step_sink_lsb": sink_step / NOMINAL_LSB,
+        "largest_step_lsb": max(source_step, sink_step) / NOMINAL_LSB,
         "level_zero_na": zero * 1e9,
         "zero_split_lsb": (currents[HALF] - currents[0]) / NOMINAL_LSB,
     }

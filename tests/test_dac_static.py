@@ -103,6 +103,7 @@ def by_numpy(currents, edges):
         "full_scale_sink_ua": -current[63] * 1e6,
         "largest_step_source_lsb": numpy.max(numpy.diff(current[64:])) / UNIT,
         "largest_step_sink_lsb": numpy.max(-numpy.diff(current[:64])) / UNIT,
+        "largest_step_lsb": max(numpy.max(numpy.diff(current[64:])), numpy.max(-numpy.diff(current[:64]))) / UNIT,
         "level_zero_na": zero * 1e9,
         "zero_split_lsb": (current[64] - current[0]) / UNIT,
     }
@@ -198,6 +199,7 @@ def test_worst_values_by_hand(bumps, dnl, inl, source_step, sink_step):
     assert found["inl_lsb"] == pytest.approx(inl)
     assert found["largest_step_source_lsb"] == pytest.approx(source_step)
     assert found["largest_step_sink_lsb"] == pytest.approx(sink_step)
+    assert found["largest_step_lsb"] == pytest.approx(max(source_step, sink_step))
     assert_figures_match(found, by_numpy(currents, edges), 1e-9)
 
 

@@ -121,19 +121,15 @@ xsource_switch source_input sign mirror_output_drain vss {{ device("source_switc
 xzero_out out zero_sign zero_drain vss {{ device("zero_switch") }}
 xzero_in source_input zero_sign_b zero_drain vss {{ device("zero_switch") }}
 
-* standing current of the source mirror and its cancel at out
-xstanding_feed standing_gate switch_low vdd vdd {{ device("standing_feed") }}
-xstanding_diode standing_gate standing_gate vss vss {{ device("standing_diode") }}
-xstanding_sink standing_sink_drain standing_gate vss vss {{ device("standing_sink") }}
-xstanding_sink_cascode source_input cascode_n standing_sink_drain vss {{ device("standing_cascode") }}
-xstanding_cancel standing_cancel_drain standing_gate vss vss {{ device("standing_cancel") }}
-xstanding_cancel_cascode out cascode_n standing_cancel_drain vss {{ device("standing_cascode") }}
-
-* source mirror of equal units, cascoded; a follower drives its gates, so its input sits near out
+* source mirror of equal units, cascoded; a follower drives its gates, so its input sits near out,
+* and a MOS capacitor on the input keeps the loop through the follower from ringing
+xfollower_feed follower_bias switch_low vdd vdd {{ device("follower_feed") }}
+xfollower_diode follower_bias follower_bias vss vss {{ device("follower_diode") }}
 xsource_input source_input_drain source_gate vdd vdd {{ wide("source_input", count("source_input")) }}
 xsource_input_cascode source_input cascode_p source_input_drain vdd {{ device("source_cascode") }}
 xsource_follower vdd source_input source_gate vss {{ device("source_follower") }}
-xsource_follower_sink source_gate standing_gate vss vss {{ device("source_follower_sink") }}
+xsource_follower_sink source_gate follower_bias vss vss {{ device("source_follower_sink") }}
+xsource_compensation vss source_input vss vss {{ device("source_compensation") }}
 xsource_output source_output_drain source_gate vdd vdd {{ wide("source_output", count("source_output")) }}
 xsource_output_cascode out cascode_p source_output_drain vdd {{ device("source_cascode") }}
 

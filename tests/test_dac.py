@@ -1,0 +1,354 @@
+"""Tests of the DAC sizing: counts, mismatch fits, the residual budget, the sizes file and the cell."""
+
+import dataclasses
+import json
+import math
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy
+import pytest
+
+from aardvark_sizer import cli, dac, netlists, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "sizes/dac7.json"
+NETLIST = ROOT / "build/cells/dac7.spice"
+PATCH = ROOT / "tests/faults/mirror_unit_deleted.patch"
+RUNS = ROOT / "build/tests/dac7"
+CHOICES = dac.Choices()
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return json.loads(SIZES.read_text())
+
+
+def counts_of(sizes):
+    return dac.Counts(**sizes["inputs"]["counts"])
+
+
+# Counts
+
+
+def test_counts_are_exact_and_in_range():
+    options = dac.count_choices()
+    assert options
+    for counts in options:
+        # zero cancel x iref / reference equals the standing units' current after the mirror
+        assert counts.cancel * dac.RATIO * counts.unit_reference == counts.standing * counts.pull
+        assert CHOICES.mean_step[0] <= counts.mean_step(CHOICES.iref_a) <= CHOICES.mean_step[1]
+
+
+def test_sized_counts_by_hand(sizes):
+    counts = counts_of(sizes)
+    unit = 10e-6 * counts.pull / (counts.reference * counts.unit_reference)
+    assert counts.unit_a(10e-6) == pytest.approx(unit)
+    assert counts.mean_step(10e-6) == pytest.approx(unit / 10 / (16e-6 / 63))
+    # 2 to 3 % below the nominal LSB
+    assert 0.97 <= counts.mean_step(10e-6) <= 0.98
+
+
+def test_no_counts_for_an_impossible_step():
+    # one iref unit against one copy: a mean step of 1 / c x 0.25 uA, which is never 2 to 3 % low
+    choices = dataclasses.replace(CHOICES, bias_units_max=1)
+    assert dac.count_choices(choices) == []
+    with pytest.raises(dac.DacError, match="no count ratios"):
+        dac.run(ROOT, choices, runs=RUNS / "impossible")
+
+
+# Mismatch fits
+
+
+def planted_values(sets, sigmas, samples, seed=3):
+    random = numpy.random.default_rng(seed)
+    values = {}
+    for index, (kind, geometry, series, current) in enumerate(sets):
+        draws = current * (1 + sigmas[index] * random.standard_normal(samples))
+        for sample, value in enumerate(draws):
+            values[f"@m.xset_{index}_{sample}_{series - 1}.msky130_fd_pr__{geometry.model}[id]"] = float(value)
+        values[f"@m.xdiode_{index}_{series - 1}.msky130_fd_pr__{geometry.model}[gm]"] = 5.0 * current
+    return values
+
+
+def test_fit_against_numpy():
+    counts = dac.count_choices()[0]
+    sets = dac.mismatch_sets(CHOICES, counts)
+    constant = 0.04
+    sigmas = [constant / math.sqrt(geometry.w * geometry.l * series) for _, geometry, series, _ in sets]
+    values = planted_values(sets, sigmas, 400)
+    fits = dac.fit_mismatch(sets, values, 400)
+
+    # through the origin, against 1/sqrt(WL), by numpy
+    units = [(index, geometry, series) for index, (kind, geometry, series, _) in enumerate(sets) if kind == "unit"]
+    measured = []
+    for index, geometry, series in units:
+        draws = numpy.array([values[f"@m.xset_{index}_{sample}_{series - 1}.msky130_fd_pr__pfet_01v8[id]"] for sample in range(400)])
+        measured.append(numpy.std(draws, ddof=1) / numpy.mean(draws))
+    x = numpy.array([1 / math.sqrt(geometry.w * geometry.l * series) for _, geometry, series in units])
+    assert fits["unit"]["current_um"] == pytest.approx(numpy.dot(x, measured) / numpy.dot(x, x), rel=1e-9)
+    assert fits["unit"]["current_um"] == pytest.approx(constant, rel=0.1)
+
+    # threshold constant from single devices only: sigma x sqrt(WL) / (gm/ID)
+    assert fits["mirror"]["threshold_mv_um"] == pytest.approx(constant / 5.0 * 1e3, rel=0.1)
+    assert fits["bias"]["threshold_mv_um"] is None
+
+
+def test_fit_fails_on_a_missing_sample():
+    counts = dac.count_choices()[0]
+    sets = dac.mismatch_sets(CHOICES, counts)
+    values = planted_values(sets, [0.001] * len(sets), 10)
+    del values["@m.xset_0_3_0.msky130_fd_pr__pfet_01v8[id]"]
+    with pytest.raises(dac.DacError, match="no value for @m.xset_0_3_0"):
+        dac.fit_mismatch(sets, values, 10)
+
+
+@pytest.mark.parametrize("line", ["@m.xset_0_0_0.msky130_fd_pr__pfet_01v8[id] = garbled", "@m.xset_0_0_0.msky130_fd_pr__pfet_01v8[id] = nan"])
+def test_read_values_fails_on_a_garbled_line(line):
+    with pytest.raises(dac.DacError, match="mismatch run"):
+        dac.read_values(line, "mismatch run")
+
+
+# Budget, on planted fits and flat curves
+
+
+class Flat:
+    def __init__(self, gm_id, cgg=1e-12):
+        self.value, self.cgg = gm_id, cgg
+
+    def gm_id_at(self, current):
+        return self.value
+
+    def cgg_at(self, current):
+        return self.cgg
+
+
+def planted_fits(unit=0.04, threshold=3.0, bias_sigma=0.002):
+    point = {"area_um2": 400.0, "sigma": 0.001, "gm_id": 5.0}
+    return {
+        "unit": {"current_um": unit, "threshold_mv_um": threshold, "points": [point]},
+        "mirror": {"current_um": 0.02, "threshold_mv_um": threshold, "points": [point]},
+        "source": {"current_um": 0.03, "threshold_mv_um": threshold, "points": [point]},
+        "bias": {"current_um": 0.03, "threshold_mv_um": None, "points": [dict(point, sigma=bias_sigma)]},
+    }
+
+
+def planted_candidate(series=3, mirror=14.0, source=16.0, gm_id=8.0):
+    counts = dac.Counts(51, 38, 3, 38, 30)
+    curves = {dac._curve_name("mirror", mirror): Flat(gm_id), dac._curve_name("source", source): Flat(gm_id)}
+    candidate = dac.Candidate(counts, series, mirror, source)
+    return dac.evaluate(candidate, CHOICES, planted_fits(), dac.Sweep(curves, 1e-3, 8e-15))
+
+
+def test_sum_by_hand():
+    candidate = planted_candidate()
+    terms = candidate.terms
+    mean = candidate.counts.mean_step(10e-6)
+    part = dac.unit_part(CHOICES, 3)
+    unit = 0.04 / math.sqrt(part.w * part.l * 3)
+    assert terms["unit_sigma"] == pytest.approx(unit)
+
+    # worst step: the carry (seven units) with both mirrors' threshold times gm/ID
+    mirror = dac.mirror_geometry(CHOICES, 14.0)
+    mirror_term = 3e-3 * math.sqrt(1.1) / math.sqrt(mirror.w * mirror.l) * 8.0
+    source_term = 3e-3 * math.sqrt(2 / 4) / math.sqrt(CHOICES.source_ratio * 16.0 ** 2) * 8.0
+    worst = math.sqrt(7 * unit ** 2 + mirror_term ** 2 + source_term ** 2)
+    assert terms["worst_step_sigma"] == pytest.approx(worst)
+    assert terms["worst_step_code"] % 4 == 3
+    assert terms["worst_step_side"] == "source"
+
+    # mean + gain spread + 3.5 sigma of the step error + 4 d = 1
+    assert terms["step_error_lsb"] == pytest.approx(mean * 3.5 * worst)
+    total = terms["mean_step_lsb"] + terms["gain_spread_lsb"] + terms["step_error_lsb"] + 4 * terms["allowance_lsb"]
+    assert total == pytest.approx(1.0, abs=1e-12)
+
+
+def test_source_loop_damping_by_hand():
+    terms = planted_candidate().terms
+    gates = 2 * 4 * 1e-12
+    gm = 30 * dac.Counts(51, 38, 3, 38, 30).unit_a(10e-6) / 10 * 8.0
+    assert terms["source_tau_s"] == pytest.approx(2.0 * gates / 1e-3)
+    assert terms["compensation_f"] == pytest.approx(2.0 * gates * gm / 1e-3)
+    assert terms["compensation_um2"] == pytest.approx(terms["compensation_f"] / 8e-15, abs=1e-3)
+
+
+def test_larger_unit_gives_the_larger_allowance():
+    assert planted_candidate(series=3).terms["allowance_lsb"] > planted_candidate(series=2).terms["allowance_lsb"]
+
+
+def ranked_names(candidates, full_scale_min=15.52e-6):
+    return [candidate.series for candidate in dac.ranked(candidates, CHOICES, full_scale_min)]
+
+
+@pytest.mark.parametrize("order", [(2, 3), (3, 2)], ids=["smaller_first", "larger_first"])
+def test_ranking_puts_the_larger_allowance_first_in_either_order(order):
+    candidates = [planted_candidate(series=series) for series in order]
+    assert ranked_names(candidates)[0] == 3
+
+
+@pytest.mark.parametrize("key, past, inside", [
+    ("lowest_full_scale_a", 15.5199e-6, 15.5201e-6),
+    ("mirror_tau_s", 45.01e-9, 44.99e-9),
+    ("source_tau_s", 45.01e-9, 44.99e-9),
+    ("area_um2", 400001.0, 399999.0),
+    ("allowance_lsb", 0.00049, 0.00051),
+])
+def test_a_limit_just_past_drops_the_candidate(key, past, inside):
+    candidate = planted_candidate()
+    candidate.terms.update({"lowest_full_scale_a": 15.6e-6, "mirror_tau_s": 40e-9, "source_tau_s": 40e-9, "area_um2": 3e5, "allowance_lsb": 0.002})
+    candidate.terms[key] = inside
+    assert dac.feasible(candidate, CHOICES, 15.52e-6)
+    candidate.terms[key] = past
+    assert not dac.feasible(candidate, CHOICES, 15.52e-6)
+    with pytest.raises(dac.DacError, match="no sizing meets the budget"):
+        dac.ranked([candidate], CHOICES, 15.52e-6)
+
+
+# Saturation
+
+
+def planted_cases(vds, vdsat, current=1e-6, skip=None):
+    values = {"i(vout)": 1e-6, "i(vdd)": -3e-4}
+    for template, _ in dac.CHECKED:
+        instance = template.format(last=2, bias=2)
+        if instance == skip:
+            continue
+        name = f"@m.xdut.{instance}.msky130_fd_pr__nfet_01v8"
+        values.update({f"{name}[id]": current, f"{name}[vds]": vds, f"{name}[vdsat]": vdsat})
+    return {(0.9, 0): values}
+
+
+def test_saturation_margin_just_past_and_inside():
+    assert dac.saturation_misses(planted_cases(0.2301, 0.2), 3, 3, 0.03, "ss-40") == []
+    misses = dac.saturation_misses(planted_cases(0.2299, 0.2), 3, 3, 0.03, "ss-40")
+    assert len(misses) == len(dac.CHECKED)
+
+
+def test_saturation_takes_magnitudes_and_skips_devices_off():
+    # a pfet prints negative vds and vdsat
+    assert dac.saturation_misses(planted_cases(-0.3, -0.2), 3, 3, 0.03, "ff+85") == []
+    assert dac.saturation_misses(planted_cases(0.01, 0.2, current=1e-12), 3, 3, 0.03, "ff+85") == []
+
+
+def test_saturation_fails_on_a_missing_device():
+    with pytest.raises(dac.DacError, match="no id, vds and vdsat of xmirror_output"):
+        dac.saturation_misses(planted_cases(0.3, 0.2, skip="xmirror_output"), 3, 3, 0.03, "tt+27")
+
+
+# Sizes file
+
+
+def test_sizes_file_is_written_by_the_tool(sizes):
+    assert sizes["written_by"].startswith("aardvark-sizer size dac7")
+    chosen = sizes["inputs"]["chosen"]
+    candidate = dac.Candidate(counts_of(sizes), chosen["unit_series"], chosen["mirror_length_um"], chosen["source_length_um"])
+    candidate.terms["compensation_um2"] = chosen["compensation_um2"]
+    groups, devices, array = dac.sizes_for(candidate, CHOICES)
+    assert (sizes["groups"], sizes["devices"], sizes["array"]) == (groups, devices, array)
+
+
+def test_budget_sum_of_the_sizes_file(sizes):
+    budget = sizes["budget"]
+    total = budget["mean_step_lsb"] + budget["gain_spread_lsb"] + budget["step_error_lsb"] + budget["four_allowances_lsb"]
+    assert total == pytest.approx(1.0, abs=5e-5)
+    assert budget["largest_step_bound_lsb"] == pytest.approx(1 - budget["four_allowances_lsb"], abs=5e-5)
+
+
+def test_largest_step_rows_hold_the_sizings_bound(sizes):
+    configuration = tomllib.loads((ROOT / "signoff/frontend.toml").read_text())
+    rows = {row["name"]: row for row in configuration["spec"]}
+    bound = math.floor(sizes["budget"]["largest_step_bound_lsb"] * 1000) / 1000
+    for name in ("dac_largest_step", "dac_largest_step_mismatch"):
+        assert rows[name]["max"] == pytest.approx(bound)
+        assert rows[name]["figure"] == "dac_static.largest_step_lsb"
+
+
+def test_full_scale_against_the_unit_current_by_hand(sizes):
+    counts = counts_of(sizes)
+    unit = 10e-6 * counts.pull / (counts.reference * counts.unit_reference)
+    assert sizes["predictions"]["full_scale_ua"]["tt"] == pytest.approx(63 * unit / 10 * 1e6, abs=1e-4)
+    # the tool's own operating points at tt, ss_cold and ff_hot, within 0.3 %
+    for values in sizes["operating_points"].values():
+        for side in ("full_scale_source_ua", "full_scale_sink_ua"):
+            assert values[side] == pytest.approx(63 * unit / 10 * 1e6, rel=3e-3)
+
+
+def test_bad_spec_stops_the_sizer(tmp_path, capsys):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/frontend.toml").write_text("not = [toml")
+    assert cli.main(["--root", str(tmp_path), "size", "dac7"]) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "not TOML" in error[0]
+    assert not (tmp_path / "sizes/dac7.json").exists()
+
+
+# The cell
+
+
+def op_deck(netlist, codes, prints, process="tt", temperature=27):
+    lines = ["* dac7 operating points", f".lib {spice.models()} {process}", f".temp {temperature}", f".include {netlist}",
+             "vdd vdd 0 1.8", "vss vss 0 0", "iiref vdd iref dc 10u", "vout out 0 dc 0.9"]
+    lines += [f"vcode{bit} code{bit} 0 dc 0" for bit in range(7)]
+    lines += ["xdut code6 code5 code4 code3 code2 code1 code0 out iref vdd vss dac7", ".control"]
+    for code in codes:
+        lines += [f"alter vcode{bit} dc = {1.8 if code >> bit & 1 else 0}" for bit in range(7)]
+        lines += ["op", f"echo case {code}", "print " + " ".join(prints)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def cases_of(text):
+    found, case = {}, None
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) == 2 and parts[0] == "case":
+            case = int(parts[1])
+            found[case] = {}
+        elif case is not None and " = " in line:
+            name, value = line.split(" = ")
+            found[case][name.strip()] = float(value)
+    return found
+
+
+def test_decoder_truth_table_over_the_upper_codes():
+    assert NETLIST.is_file(), "run aardvark-sizer netlists first"
+    prints = [f"v(xdut.matrix_{index}_sum_gate)" for index in range(15)]
+    print("operating points of all 16 upper codes")
+    cases = cases_of(spice.run(op_deck(NETLIST, [upper * 4 for upper in range(16)], prints), RUNS / "decoder", "decoder"))
+    assert sorted(cases) == [upper * 4 for upper in range(16)]
+    for code, values in cases.items():
+        # a cell steers to the sum node while its switch gate sits low
+        on = [values[f"v(xdut.matrix_{index}_sum_gate)"] < 0.9 for index in range(15)]
+        assert on == [index < code // 4 for index in range(15)], f"upper code {code // 4}"
+
+
+def test_fault_patch_moves_the_sink_full_scale_out_of_its_row(tmp_path):
+    text = PATCH.read_text()
+    assert text.lower().startswith("deliberate test bug")
+    copy = tmp_path / "copy"
+    (copy / "sizes").mkdir(parents=True)
+    shutil.copy(SIZES, copy / "sizes/dac7.json")
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(PATCH)], cwd=copy, check=True)
+    patched = json.loads((copy / "sizes/dac7.json").read_text())
+    assert patched["devices"]["mirror_input"]["count"] == 9
+    netlist = copy / "dac7.spice"
+    netlist.write_text(netlists.render("dac7", copy / "sizes/dac7.json", copy))
+    assert "m=9 mult=9" in netlist.read_text()
+
+    # dac_static on the patched schematic at tt
+    print("dac_static on the patched copy at tt")
+    folder = RUNS / "mirror_unit_deleted"
+    spice.run(spice.bench_deck(ROOT / "benches/dac_static.sp", netlist), folder, "dac_static")
+    result = subprocess.run([sys.executable, str(ROOT / "benches/dac_levels.py"), str(folder / "dac_levels.txt")],
+                            capture_output=True, text=True, check=True)
+    found = spice.figures(result.stdout)
+    limits = tomllib.loads((ROOT / "signoff/frontend.limits.toml").read_text())
+    row = next(row for row in limits["spec"] if row["name"] == "dac_full_scale_sink")
+    assert not row["min"] <= found["full_scale_sink_ua"] <= row["max"]
+    # nine inputs: the output unit carries code and standing units over 9, the zero cancel still gives back a tenth
+    counts = counts_of(patched)
+    expected = counts.unit_a(10e-6) * ((63 + counts.standing) / 9 - counts.standing / 10)
+    assert found["full_scale_sink_ua"] == pytest.approx(expected * 1e6, rel=0.01)
