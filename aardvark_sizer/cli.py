@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import amplifier, budget, checking, crossings, dac, hand, integrator, kit, netlists, tables
+from . import amplifier, budget, checking, crossings, dac, dac_check, hand, integrator, kit, netlists, tables
 from .specification import Specification, SpecificationError
 
 
@@ -20,15 +20,17 @@ def main(argv=None):
     sizer = commands.add_parser("size", help="size a cell from the gm/ID tables and write sizes/CELL.json")
     sizer.add_argument("cell", choices=["ota", "ctia", "dac7"])
     sizer.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
-    checker = commands.add_parser("check", help="compare a sized cell's predictions with ngspice at tt, ss and ff")
-    checker.add_argument("cell", choices=["ota"])
+    checker = commands.add_parser("check", help="compare a sized cell's predictions with ngspice (ota) or with the last sign-off run (dac7)")
+    checker.add_argument("cell", choices=["ota", "dac7"])
     checker.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
+    checker.add_argument("--runs", default="build/signoff/frontend/spec/dac_static", help="dac7: the sign-off run's dac_static folders")
     crossing = commands.add_parser("crossings", help="run a bench at every process at -40, 27 and 85 C")
     crossing.add_argument("bench", help="bench deck, such as benches/ota_ac.sp")
     crossing.add_argument("--netlist", action="append", help="cell netlist the bench includes, once for each (default: build/cells/ota.spice)")
     crossing.add_argument("--passives", action="store_true", help="also cross R and C, both low and both high")
     crossing.add_argument("--figures", help="comma-separated figures to print (default: all)")
     crossing.add_argument("--script", help="command of a command bench, run at each crossing with the header and cells signoff would give it")
+    crossing.add_argument("--post", help="the bench's post script, run in each crossing's folder after the deck, as signoff runs it")
     tables.add_arguments(commands.add_parser("tables", help="simulate the gm/ID tables of nfet_01v8 and pfet_01v8, one ngspice run per corner"))
     arguments = parser.parse_args(argv)
 
@@ -60,8 +62,10 @@ def main(argv=None):
             return 1
         netlists_ = arguments.netlist or ["build/cells/ota.spice"]
         figures = arguments.figures.split(",") if arguments.figures else None
-        return crossings.command(root, arguments.bench, netlists_, corners, arguments.passives, figures, arguments.script)
+        return crossings.command(root, arguments.bench, netlists_, corners, arguments.passives, figures, arguments.script, arguments.post)
     elif arguments.command == "check":
+        if arguments.cell == "dac7":
+            return dac_check.command(root, root / arguments.runs)
         return checking.command(root, root / arguments.tables)
     return 0
 

@@ -69,7 +69,23 @@ def scripted(script, netlists, folder, case, root):
     return spice.figures(done.stdout)
 
 
-def run(bench, netlists, folder, report=print, workers=WORKERS, passives=(None,), script=None, root="."):
+def posted(post, folder, name, root):
+    """Run a bench's post script in its run folder, as signoff does, and return what it prints."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(Path(folder).resolve()))
+    try:
+        done = subprocess.run(shlex.split(post), cwd=root, env=environment, capture_output=True, text=True, timeout=600)
+    except (OSError, ValueError) as error:
+        raise CrossingError(f"{name}: cannot run {post!r} ({error})") from None
+    except subprocess.TimeoutExpired:
+        raise CrossingError(f"{name}: {post!r} did not finish") from None
+    (Path(folder) / "post.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        lines = done.stderr.strip().splitlines() or [f"exit status {done.returncode}"]
+        raise CrossingError(f"{name}: {lines[-1]}")
+    return done.stdout
+
+
+def run(bench, netlists, folder, report=print, workers=WORKERS, passives=(None,), script=None, root=".", post=None):
     """Run a bench at every crossing, each in its own folder with one thread, and return the figures in order.
 
     With a script, the bench is a command bench: the script runs at each crossing with the header and
@@ -92,6 +108,8 @@ def run(bench, netlists, folder, report=print, workers=WORKERS, passives=(None,)
                 found = scripted(script, netlists, folder / name, case, root)
             else:
                 text = spice.run(deck(bench, netlists, process, temperature, passive), folder / name, bench.stem)
+                if post:
+                    text += posted(post, folder / name, name, root)
                 found = spice.figures(text)
         except spice.SpiceError as error:
             raise CrossingError(f"{name}: {error}") from None
@@ -136,19 +154,19 @@ def table(results, marks, figures=None):
     return "\n".join(lines)
 
 
-def command(root, bench, netlists, corners, passives=False, figures=None, script=None):
+def command(root, bench, netlists, corners, passives=False, figures=None, script=None, post=None):
     root = Path(root)
     levels = PASSIVES if passives else (None,)
     try:
         results = run(root / bench, [root / netlist for netlist in netlists], root / "build/crossings" / Path(bench).stem,
-                      report=lambda line: print(line, file=sys.stderr), passives=levels, script=script, root=root)
+                      report=lambda line: print(line, file=sys.stderr), passives=levels, script=script, root=root, post=post)
         chosen(results, figures, bench)
     except CrossingError as error:
         print(f"aardvark-sizer: {error}", file=sys.stderr)
         return 1
     marks = {case[0]: corner_name(case, corners) for case in cases(passives=levels)}
     span = "every process at -40, 27 and 85 C" + (", with R and C nominal, low and high" if passives else "")
-    through = f" through {script}" if script else ""
+    through = f" through {script}" if script else f", then {post}" if post else ""
     print(f"{bench}{through} on {', '.join(netlists)} at 1.8 V, {span} (corner: the specification's corner it equals)")
     print(table(results, marks, figures))
     return 0

@@ -108,3 +108,19 @@ def test_missing_script_fails(tmp_path):
     with pytest.raises(crossings.CrossingError, match="cannot run"):
         crossings.run(ROOT / "benches/ctia_loop.sp", cells(tmp_path), tmp_path / "runs", report=lambda line: None,
                       script="nokit_no_such_command", root=ROOT)
+
+
+def test_post_script_reads_each_crossings_levels(tmp_path):
+    # the dac_static deck on the behavioural stub, then its post script in each run folder
+    results = crossings.run(ROOT / "benches/dac_static.sp", [ROOT / "tests/cases/dac7_stub.spice"], tmp_path / "runs",
+                            report=lambda line: None, post=f"{sys.executable} benches/dac_levels.py", root=ROOT)
+    found = dict(results)
+    assert len(found) == 15
+    assert all("dnl_lsb" in figures and "largest_step_lsb" in figures for figures in found.values())
+    assert (tmp_path / "runs/tt/post.log").is_file()
+
+
+def test_failed_post_script_names_its_crossing(tmp_path):
+    with pytest.raises(crossings.CrossingError, match=r"^\w+: dac_levels: .*dac_levels.txt"):
+        crossings.run(ROOT / "benches/ota_noise.sp", [ROOT / "build/cells/ota.spice"], tmp_path / "runs",
+                      report=lambda line: None, post=f"{sys.executable} benches/dac_levels.py", root=ROOT)
