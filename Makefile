@@ -10,9 +10,9 @@ GMID_TT = build/gmid/gmid_tt.csv
 JOBS ?= 2
 CORNERS ?=
 
-.PHONY: all venv budget tables size netlists check layout signoff ctia-rc test clean
+.PHONY: all venv budget tables size netlists check check-dac layout signoff ctia-rc test clean
 
-all: budget tables check signoff
+all: budget tables check signoff check-dac
 
 # python environment
 venv: $(VENV)/.installed
@@ -38,13 +38,18 @@ $(GMID_TT): aardvark_sizer/tables.py | venv
 netlists: venv
 	$(PYTHON) -m aardvark_sizer.cli netlists
 
-# amplifier and integrator sizing, and the amplifier's predictions against ngspice
+# amplifier, integrator and DAC sizing, and the amplifier's predictions against ngspice
 size: $(GMID_TT)
 	$(PYTHON) -m aardvark_sizer.cli size ota
 	$(PYTHON) -m aardvark_sizer.cli size ctia
+	$(PYTHON) -m aardvark_sizer.cli size dac7
 
 check: netlists $(GMID_TT)
 	$(PYTHON) -m aardvark_sizer.cli check ota
+
+# the DAC sizing's predictions against the last sign-off run
+check-dac: venv
+	$(PYTHON) -m aardvark_sizer.cli check dac7
 
 # layouts
 # A generator that stops prints one line tagged "CELL: error:" and exits with 1, and the rule

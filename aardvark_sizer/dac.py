@@ -88,7 +88,6 @@ class Choices:
         "mirror_cascode": Geometry("nfet_01v8", 40.0, 1.0),
         "source_cascode": Geometry("pfet_01v8", 24.0, 1.0),
         "follower_diode": Geometry("nfet_01v8", 10.0, 4.0),
-        "standing_cascode": Geometry("nfet_01v8", 20.0, 1.0),
         "follower": Geometry("nfet_01v8", 800.0, 0.5),
         "cascode_reference_diode": Geometry("nfet_01v8", 2.0, 10.0),
         "logic_n": Geometry("nfet_01v8", 1.0, 0.15),

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25, and DR-26 was found when the integrator's loop was measured inside the cell. A fresh reading of the amplifier's new sizing for that loop against the plan and the specification found DR-27 to DR-30. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
+The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25, and DR-26 was found when the integrator's loop was measured inside the cell. A fresh reading of the amplifier's new sizing for that loop against the plan and the specification found DR-27 to DR-30. A fresh reading of the DAC as built, against the plan and the specification, found DR-31 to DR-35, and DR-36 was found while the DAC's mismatch was modelled. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
 
 Severity is the worst outcome if the fix were left out:
 
@@ -42,12 +42,12 @@ Severity is the worst outcome if the fix were left out:
      - End-point INL at level 0 is 31.5 times the source-to-sink gain difference, so the INL row holds the mirror to 1.6 % while each full-scale row allows 3 %. A matched PMOS mirror has about 5 pF of gate. Left off during sink or zero codes, it takes about 6 us to reach code +1 against a reset of 250 ns, so the search overshoots around the 0 % pixel. ``dac_static`` runs operating points and cannot see it.
      - high
      - ``size dac7`` sizes the sign path from the INL row. The sign is steered at the output, and the unused branch goes to a dump node near ``vref``. The code changes at the start of reset and must settle from 0 to ±1 within it at ss_cold.
-     - Comes with the DAC: a ``dac7`` settling testbench from code 0 to ±1 at ss_cold, ``dac_inl_mismatch``, and ``calibration`` with the 0 % pixel.
+     - Partly covered. ``dac_inl_mismatch`` holds the schematic of ``dac7`` in ``signoff run``, and ``size dac7`` sizes the sign path from the residual budget, which is tighter than the INL row (doc/dac7.md, Sizing). ``dac_settling`` steps 0 to ±1, +1 to −1 and ±3 to ±4 at every corner, and its row ``dac_settling_error`` is not met on the schematic (DR-34). ``calibration`` with the 0 % pixel comes with the calibration loop.
    * - **DR-6** Half an LSB leaves no room for a DAC step larger than one LSB.
      - With the mean LSB at exactly 16 uA / 63, about half the corners and samples have a mean step above one nominal LSB. An offset within (s − 1)/2 of the midpoint of a step s leaves s/2 > 0.5 LSB even with perfect decisions, and some of the 360 offset draws in 40 samples land there.
      - high
      - The written residual budget holds half the largest step plus the decision error to 0.5 LSB. The mean LSB is set 2 to 3 % below 16 uA / 63, a full scale of 15.6 to 15.7 uA that stays inside its row. The units are sized from the residual and INL rows, which are tighter than the DNL row.
-     - Comes with the DAC sizer: ``aardvark-sizer size dac7`` prints the largest step over 40 samples, with a test, and ``calibration_residual_mismatch`` checks the result.
+     - Covered for the DAC: the mean step is 0.978 nominal LSB by count ratios (doc/dac7.md, Sizing), ``size dac7`` predicts each side's largest step over draws of every unit and both mirrors, and ``aardvark-sizer check dac7`` compares that with the 40 samples of ``dac_static`` after ``signoff run`` (tests/test_dac_check.py). ``calibration_residual_mismatch`` comes with the calibration loop.
    * - **DR-7** CI does not fit in 60 minutes at the first planned run times.
      - Five corners, 40 samples and the fault re-runs gave about 135 ngspice runs, about 100 core-minutes at 60 s per ``calibration`` and 30 s per ``dac_static``. That is 50 minutes on 2 cores before 10 minutes of installs, tables, layouts and Verilator, and a realistic ``calibration`` of 1 to 3 minutes takes CI past 85 minutes.
      - low
@@ -67,7 +67,7 @@ Severity is the worst outcome if the fix were left out:
      - At magnitude 0 all 63 core units are off, so neither mirror carries current, whichever branch the sign selects, and every calibration starts there. A pixel that needs +1 gets 0.25 uA to charge about 5 pF of mirror gate, which takes about 6 us against a reset of 250 ns. The comparator judges a current that has not arrived and the search steps to a wrong code. ``dac_static`` cannot see it.
      - high
      - A fixed standing current runs through both mirrors at every code and is cancelled at ``out`` by a matched opposite current. Its mismatch is counted in the level-0 INL budget.
-     - Comes with the DAC (pending row ``brief:sizing:dac``): a settling testbench from code 0 to +1 and to −1 at ss_cold, and ``calibration`` with the 0 % pixel.
+     - Partly covered. 30 standing units carry 74.5 uA through the output mirror at every code and a zero cancel of 7.45 uA, equal by counts, keeps the source mirror on (doc/dac7.md, Circuit; tests/test_dac.py checks the counts). ``dac_settling`` steps 0 to +1 and to −1 at every corner, and its row is not met on the schematic (DR-34). ``calibration`` with the 0 % pixel comes with the calibration loop.
    * - **DR-11** The calibration testbench leaves out resistor noise, which alone fills the decision budget.
      - The two 10 kΩ resistors give about 2.6 nA rms over 250 ns at 27 °C, against a decision budget of about 3 nA. A transient analysis carries no device noise, so a pixel that leaves 0.51 LSB with the window edge at 0.49 LSB passes in the testbench but is read inside by 2σ of noise on silicon.
      - high
@@ -127,12 +127,12 @@ Severity is the worst outcome if the fix were left out:
      - At tt, take a sample with a full scale of 15.6 uA (mean step 0.975 LSB) whose carry from code 35 to 36 is 3.5σ large, 0.986 LSB. A −10 % pixel moved by resistor-pair mismatch needs 35.5 codes, so codes 35 and 36 leave ±0.493 LSB, both outside a window edge at 0.49 LSB, and the search runs to its step limit. The edge sits at 0.5 − d and half the largest step must lie inside it by d, so the budget is s/2 + 2d ≤ 0.5 and not s/2 + d ≤ 0.5. At 0.986 LSB that leaves d = 0.0036 LSB (0.9 nA). A sign path sized only from the INL row (1.6 %) lets the source steps reach 1.00 LSB, and a replica window of half the DAC's own unit is DR-12's 0.4875 LSB again.
      - high
      - One sum, written once, sizes the DAC: mean step + each side's gain spread + 3.5σ of the step error + 4d ≤ 1.00 nominal LSB. ``size dac7`` sets the source-to-sink gain match (about 0.3 %) and the decision allowance d from it. The window edge lies halfway between s/2 + d and 0.5 − d in nominal LSB, never at half the DAC's own unit.
-     - Comes with the DAC (pending row ``brief:sizing:dac``): ``size dac7`` prints every term of the sum with a test, ``dac_static`` prints the largest step of each side, and ``calibration_residual_mismatch`` comes with the calibration loop.
+     - Covered for the DAC: ``size dac7`` prints every term of the sum and writes them to ``sizes/dac7.json`` (tests/test_dac.py, the sum by hand and in the sizes file), ``dac_static`` prints the largest step of each side, and the rows ``dac_largest_step`` and ``dac_largest_step_mismatch`` hold it to 1 − 4 d on the schematic in ``signoff run``. The window edge and ``calibration_residual_mismatch`` come with the comparator and the calibration loop.
    * - **DR-23** The output mirror's random ratio error grows at small codes.
      - At tt, take a sample whose output unit is 1.0 mV off the mean of its ten input units. At codes 1 to 4 the mirror is in weak inversion and the ratio error is ΔVth / (n U_T), about 2.8 %, against about 0.4 % at code 63. The steps near zero grow to 0.975 × 1.024 ≈ 1.00 LSB. The 0 % pixel (σ of about 1.7 LSB from the amplifier offset and the pair mismatch) sits on them and finds no code inside the window, while DNL and INL still pass. A cascode holds the drain voltage but not the ΔVth × gm/I term.
      - high
      - Both mirrors stay out of weak inversion at every code, through long units and a standing current that is sized for this as well as for settling (DR-10). ``size dac7`` adds ΔVth × gm/I at each code to its largest-step figure.
-     - Comes with the DAC (pending row ``brief:sizing:dac``): the largest step near code 0 of ``dac_static`` over 40 samples, compared with the tool's figure in a test.
+     - Covered: ``size dac7`` adds each mirror's threshold sigma times gm/ID at every code's current to the step error, and the worst step is the carry at code 3 on the source side (doc/dac7.md, Sizing; tests/test_dac.py, the sum by hand). ``aardvark-sizer check dac7`` compares the predicted sigma of each side's largest step with the 40 samples of ``signoff run`` and prints it when it is more than 30 % off (tests/test_dac_check.py).
    * - **DR-24** A calibration run cannot take 30 s once its decisions carry the real noise.
      - With d near 1 nA, the resistors' 2.6 nA rms per 250 ns alone needs about 17 to 30 integrations of 250 ns per decision at 2σ. Nine pixels then take at least 120 us of simulated time, about 15 times ``ctia_transfer``. At the integrator's measured speed one run takes one to two minutes, and 47 runs plus the benches that the budget table left out pass 60 minutes on 2 cores. A coarser noise step is barred by DR-13, and fewer search steps do not shorten the integration of each decision.
      - low
@@ -168,6 +168,36 @@ Severity is the worst outcome if the fix were left out:
      - medium
      - None needed now. The headroom sum takes 6 mV, the bound of the stretch row ``amplifier_offset_mismatch``, not the measured 2.15 mV (doc/budget.md), so the new sizing leaves 3.85 mV of the bound unused at tt. An offset at ff_hot that exceeded 6 mV would show only in mismatch samples there, which the specification does not ask for.
      - tests/test_budget.py, the headroom sum at ff_hot with a case just past 15.52 uA, and ``amplifier_offset_mismatch`` over 40 samples in ``signoff run``.
+   * - **DR-31** The step across zero carries twice the standing current's mismatch.
+     - The standing current (7.45 uA, 29 LSB) reaches ``out`` through the output unit when sinking and through the source mirror when sourcing, and the zero cancel takes the other route, so +0 − (−0) is twice the mismatch of the standing current against its cancel. With a sigma near 0.2 % between those chains the split has a sigma near 0.12 LSB (the 40 samples give the figure in doc/dac7.md, Results). A search that walks the 127 signed levels through a single zero sees one step of L plus the split, over the largest-step bound in about half the samples.
+     - high
+     - Each side's largest step is measured from its own zero, and ``dac_static`` prints the split apart (``zero_split_lsb``). The state machine walks −1, −0, +0 and +1 as adjacent codes, so no step holds the split and a negative split is only a short step back.
+     - Partly covered: ``dac_static`` prints ``zero_split_lsb`` at every corner and sample. The state machine's walk through both zeros comes with it (pending row ``brief:calibration:state_machine``), with a test that crosses zero both ways.
+   * - **DR-32** A decision allowance near 0.5 nA needs over a hundred integrations a decision.
+     - ``size dac7`` leaves d = 0.0018 LSB (0.46 nA), not the plan's 1.3 nA. The resistors alone give 2.6 nA rms per 250 ns, so 2σ needs N ≈ (2 × 2.6 / 0.46)² ≈ 130 integrations, 32 us a decision, and a calibration of nine pixels takes over half a millisecond of simulated time, several times the budget table's plan. The window edge is pinned at 0.5 − d as well, so its own error also comes out of d.
+     - high
+     - The comparator's scheme decides in two stages: one 250 ns read against edges widened by a guard band, and the long integration only for a residual inside the band. d is split into a noise share and a window share, both printed by ``size dac7`` and ``aardvark-sizer noise``.
+     - Comes with the comparator and the noise sizing (pending rows ``brief:layout:comparator`` and ``brief:noise:trnoise_sizing``), with one timed ``calibration`` at tt.
+   * - **DR-33** The DAC's standing currents add to the decision noise.
+     - At codes ±0 ``out`` carries the output unit, the zero cancel and both sides of the source mirror. Each gives about 1e-24 A²/Hz, comparable with the two resistors' 3.0e-24 A²/Hz, so N rises further (DR-32). The plan's first DAC also had a 5 uA standing pair in the source mirror, which added more.
+     - medium
+     - The pair is removed: the source mirror carries the zero cancel or the output unit's standing current at every code. The standing devices run at low gm/ID where the headroom at ``out`` = 0.85 V allows, and the noise sizing counts ``dac7``.
+     - Partly covered: the sizing without the pair (doc/dac7.md, Circuit). The noise-sizing test against ``.noise`` of the channel at codes −0, +0 and ±1 comes with the noise sizing (pending row ``brief:noise:trnoise_sizing``).
+   * - **DR-34** The DAC does not settle within 0.005 LSB after a code step.
+     - ``dac_settling`` on the schematic gives errors far over 0.005 LSB × 250 ns, worst at the sign changes (0 to +1 and +1 to −1), where the output unit and the zero cancel change routes on one edge (doc/dac7.md, Settling). The first schematic's source loop through the follower oscillated with no code change at all, which the bench found.
+     - high
+     - The source loop is damped by a MOS capacitor on its input node, sized by ``size dac7``. The remaining error is the subject of further work on the sign drive and the bias rails (doc/dac7.md, Settling).
+     - Open: ``dac_settling_error`` stands in ``signoff/pending`` with its figure.
+   * - **DR-35** The DAC's supply current and area are far over any channel budget.
+     - The DAC draws about 320 uA at every code (231 uA in the core, 40 uA in the follower), and its precision devices take about 0.39 mm², most of it the 96 unit stacks of 3600 um². The channel then draws about 600 uA against the stretch row of 150 uA, and ``aardvark-sizer budget`` still counts the DAC core as ten times the cancelled current with a 10 uA standing allowance, from the plan before the DAC was sized.
+     - low
+     - None in this change: the matching that the residual budget asks for sets the area, and steering keeps the core current constant. The budget takes the DAC's supply from ``sizes/dac7.json`` when the channel supply is built; a 5:1 output mirror with units of five LSB is the alternative to study.
+     - Comes with the channel supply bench (pending row ``brief:stretch:supply_current``).
+   * - **DR-36** An ``m`` multiplier on a kit device scales its current but not its mismatch.
+     - The kit scales each device's threshold mismatch by 1/√(l·w·mult), where ``mult`` is a parameter of its own, and ngspice's ``m`` does not set it. A device of ``m`` = 10 then draws the mismatch of one finger for ten times the current, √10 too much. The netlists of ``ota`` and ``ctia`` write ``m`` alone, so ``amplifier_offset_mismatch`` (3σ of 2.15 mV) reads high.
+     - medium
+     - ``dac7`` writes ``m`` and ``mult`` together for every device that stands for several units. The amplifier's netlist takes ``mult`` too once LVS is checked with it; until then its offset figure is an upper bound.
+     - ``dac7``: tests/test_dac.py renders the cell, and the mismatch of the 40 samples follows the tool's fits (doc/dac7.md, Results). ``ota``: not changed in this issue; listed here as a find.
 
 Checks of the second review
 ---------------------------

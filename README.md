@@ -2,7 +2,7 @@
 
 aardvark-sizer sizes, draws and signs off one readout channel for an uncooled microbolometer array on SKY130. The channel holds the pixel node at 0.9 V, cancels the bolometer bias with a blind reference resistor, cancels the pixel offset with a 7-bit current DAC and integrates the rest on a capacitor for 250 ns. A window comparator and a calibration state machine find the DAC code of each pixel. The project holds both the Python tool, which renders cell netlists from templates and sizes files, and the cells themselves, with their Magic layout generators and ngspice testbenches.
 
-The first cell is `ota`, a folded-cascode amplifier with an NMOS input pair, which the integrator uses. The tool sizes it from the gm/ID tables for the integrator's loop gain and checks its predictions against ngspice. Its design, sizing, hand calculation, study of a two-stage alternative and results are in [doc/ota.md](doc/ota.md). The second cell is `ctia`, the integrator: `ota`, a feedback capacitor of 32 MIM units in a ring of dummies and a reset gate, which holds the nonlinearity row and a phase margin of 60° in its own loop at every corner on its extracted layout. Its design, sizing, testbench, results and crossings are in [doc/ctia.md](doc/ctia.md). The channel budget, which chooses the bias current and states what the integrator's amplifier must reach, is in [doc/budget.md](doc/budget.md). The findings of the design review, with the test or run that covers each, are in [doc/design_review.rst](doc/design_review.rst).
+The first cell is `ota`, a folded-cascode amplifier with an NMOS input pair, which the integrator uses. The tool sizes it from the gm/ID tables for the integrator's loop gain and checks its predictions against ngspice. Its design, sizing, hand calculation, study of a two-stage alternative and results are in [doc/ota.md](doc/ota.md). The second cell is `ctia`, the integrator: `ota`, a feedback capacitor of 32 MIM units in a ring of dummies and a reset gate, which holds the nonlinearity row and a phase margin of 60° in its own loop at every corner on its extracted layout. Its design, sizing, testbench, results and crossings are in [doc/ctia.md](doc/ctia.md). The third cell is `dac7`, the 7-bit current DAC that cancels each pixel's offset: 63 equal pfet units in a matrix with a row and column decoder, a 10:1 output mirror of equal units and a pfet mirror for the sourcing sign, with a standing current through both mirrors at every code. The tool sizes it from the calibration's residual budget and its own ngspice mismatch runs. Its design, sizing, results and open rows are in [doc/dac7.md](doc/dac7.md); it has no layout yet. The channel budget, which chooses the bias current and states what the integrator's amplifier must reach, is in [doc/budget.md](doc/budget.md). The findings of the design review, with the test or run that covers each, are in [doc/design_review.rst](doc/design_review.rst).
 
 The gm/ID tables of nfet_01v8 and pfet_01v8, how they are built and checked and how you look up a device in them, are described in [doc/gmid.md](doc/gmid.md).
 
@@ -33,8 +33,10 @@ Both commands create the Python environment in `.venv` on first use. `.ci/run` a
 | `aardvark-sizer hand ota` | compares the amplifier's hand calculation with ngspice at tt and lists every miss over 30 % |
 | `aardvark-sizer size ota` | sizes the amplifier from the gm/ID tables for the integrator and writes `sizes/ota.json`, or writes nothing when a target is missed |
 | `aardvark-sizer size ctia` | sizes the integrator around the sized amplifier (Ci units, reset gate) and writes `sizes/ctia.json` with its predictions of k, span and bend at every corner |
+| `aardvark-sizer size dac7` | sizes the DAC from the residual budget, with mismatch from its own ngspice runs, checks every unit, switch, cascode and mirror device in saturation at ss_cold and ff_hot, and writes `sizes/dac7.json` with its predictions, or writes nothing |
 | `aardvark-sizer check ota` | simulates the sized amplifier at tt, ss and ff and prints every prediction more than 25 % off |
-| `aardvark-sizer crossings BENCH --netlist N` | runs a bench at every process at -40, 27 and 85 C; `--passives` also crosses R and C, both low and both high; give `--netlist` once for each netlist the bench needs; `--script COMMAND` runs a command bench such as `ctia_loop` with the header and cells that signoff gives it |
+| `aardvark-sizer check dac7` | compares the DAC sizing's predictions with the `dac_static` runs of the last sign-off and prints every one more than 25 % off |
+| `aardvark-sizer crossings BENCH --netlist N` | runs a bench at every process at -40, 27 and 85 C; `--passives` also crosses R and C, both low and both high; give `--netlist` once for each netlist the bench needs; `--script COMMAND` runs a command bench such as `ctia_loop` with the header and cells that signoff gives it; `--post COMMAND` runs a bench's post script, such as `dac_static`'s, in each crossing's folder |
 | `aardvark-sizer tables` | simulates the gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff and -40, 27 and 85 C into `build/gmid/gmid_CORNER.csv`, which `aardvark_sizer.tables.load` reads for look-ups |
 
 A missing or garbled sizes file stops `netlists` with a one-line error and writes nothing. The layout generators check every field that they read in the same way, and `make layout` prints the generator's one line, writes no GDS and fails.
@@ -45,8 +47,9 @@ A missing or garbled sizes file stops `netlists` with a one-line error and write
 |---|---|
 | `make budget` | prints the channel budget |
 | `make tables` | builds the gm/ID tables in `build/gmid/` |
-| `make size` | sizes the amplifier and the integrator again |
+| `make size` | sizes the amplifier, the integrator and the DAC again |
 | `make check` | compares the sizing's predictions with ngspice |
+| `make check-dac` | compares the DAC sizing's predictions with the last sign-off run |
 | `make netlists` | renders the cell netlists |
 | `make layout` | runs the Magic generators in `layout/` and writes `build/gds/*.gds` |
 | `make signoff` | runs `signoff run signoff/frontend.toml` |
