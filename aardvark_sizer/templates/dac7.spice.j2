@@ -7,11 +7,13 @@ x{{ prefix }}_{{ part }} {{ bottom if loop.last else prefix ~ "_" ~ (part + 1) }
 {%- endfor %}
 {%- endmacro -%}
 {#- each iref mirror unit is a stack of bias_series nfets, its source part on vss -#}
-{%- macro bias(prefix, drain, name) -%}
+{%- macro bias(prefix, drain, name, copies=1) -%}
 {%- for part in range(array.bias_series) %}
-x{{ prefix }}_{{ part }} {{ drain if loop.last else prefix ~ "_" ~ (part + 1) }} iref {{ "vss" if loop.first else prefix ~ "_" ~ part }} vss {{ wide(name, count(name)) }}
+x{{ prefix }}_{{ part }} {{ drain if loop.last else prefix ~ "_" ~ (part + 1) }} iref {{ "vss" if loop.first else prefix ~ "_" ~ part }} vss {{ wide(name, copies * count(name)) }}
 {%- endfor %}
 {%- endmacro -%}
+{#- branches that take switching charge run at this many times their quiet copy's current -#}
+{%- set copies = 8 -%}
 {%- macro inverter(name, output, input, low, high) %}
 x{{ name }}_p {{ output }} {{ input }} {{ high }} vdd {{ device("logic_p") }}
 x{{ name }}_n {{ output }} {{ input }} {{ low }} vss {{ device("logic_n") }}
@@ -27,6 +29,13 @@ x{{ name }}_p1 {{ output }} {{ first }} vdd vdd {{ device("logic_p") }}
 x{{ name }}_p2 {{ output }} {{ second }} vdd vdd {{ device("logic_p") }}
 x{{ name }}_n1 {{ output }} {{ first }} {{ name }}_series vss {{ device("logic_n") }}
 x{{ name }}_n2 {{ name }}_series {{ second }} vss vss {{ device("logic_n") }}
+{%- endmacro -%}
+{#- a gate driven between vss and a bias rail: a pass nfet with a full-swing gate lifts it, the rail's own
+    pfet holds it at the rail -#}
+{%- macro rail_driver(name, output, on, off, rail) %}
+x{{ name }}_p {{ output }} {{ off }} {{ rail }} {{ rail }} {{ wide("logic_p", 4) }}
+x{{ name }}_pass {{ rail }} {{ on }} {{ output }} vss {{ wide("logic_n", 4) }}
+x{{ name }}_n {{ output }} {{ off }} vss vss {{ device("logic_n") }}
 {%- endmacro -%}
 {#- output = not (row_current and column or row_full) -#}
 {%- macro select(name, output, current, column, full) %}
@@ -52,16 +61,22 @@ x{{ name }}_dump vss {{ name }}_dump_gate {{ name }} vdd {{ device(switch) }}
 {{- bias("reference", "reference_drain", "reference") }}
 xreference_cascode iref cascode_reference reference_drain vss {{ device("reference_cascode") }}
 
-* bias of the switches and cascodes: low level of the core switches, gates of the nfet and pfet cascodes,
-* and a lower gate for the cascodes of the iref mirror, whose unit reference sits near 0.4 V at ss_cold
-{{- bias("switch_low_pull", "switch_low", "switch_low_pull") }}
-xswitch_low_diode switch_low switch_low vdd vdd {{ device("switch_low_diode") }}
-xcascode_n_feed cascode_n switch_low vdd vdd {{ device("cascode_n_feed") }}
+* bias of the cascodes and the follower: gates of the nfet and pfet cascodes, and a lower gate for the cascodes
+* of the iref mirror, whose unit reference sits near 0.4 V at ss_cold
+* The pfet feeds sit on a quiet branch of their own. On switch_low they would take up the charge that the
+* core switch drivers dump there at each code step, and a 1 uA diode takes microseconds to remove it.
+{{- bias("feed_pull", "feed_gate", "switch_low_pull") }}
+xfeed_diode feed_gate feed_gate vdd vdd {{ device("switch_low_diode") }}
+xcascode_n_feed cascode_n feed_gate vdd vdd {{ device("cascode_n_feed") }}
 xcascode_n_diode cascode_n cascode_n vss vss {{ device("cascode_n_diode") }}
-xcascode_reference_feed cascode_reference switch_low vdd vdd {{ device("cascode_reference_feed") }}
+xcascode_reference_feed cascode_reference feed_gate vdd vdd {{ device("cascode_reference_feed") }}
 xcascode_reference_diode cascode_reference cascode_reference vss vss {{ device("cascode_reference_diode") }}
 {{- bias("cascode_p_pull", "cascode_p", "cascode_p_pull") }}
 xcascode_p_diode cascode_p cascode_p vdd vdd {{ device("cascode_p_diode") }}
+
+* low level of the core switches, a copy of the feed branch at eight times its current
+{{- bias("switch_low_pull", "switch_low", "switch_low_pull", copies) }}
+xswitch_low_diode switch_low switch_low vdd vdd {{ wide("switch_low_diode", copies) }}
 
 * unit reference: the iref copy pulls its units through an always-on switch
 {{- bias("unit_pull", "unit_pull_drain", "unit_pull") }}
@@ -111,19 +126,30 @@ xmirror_output mirror_output_drain sum vss vss {{ device("mirror_output") }}
 
 * sign: the output unit sinks from out or feeds the source mirror, the zero cancel the other way;
 * the cancel's switches are its cascodes, driven to the iref mirror's cascode level so its units sit as the reference does
-{{- inverter("sign_inverter", "sign_b", "code6", "vss", "cascode_n") }}
-{{- inverter("sign_buffer", "sign", "sign_b", "vss", "cascode_n") }}
+* The sign switches' high levels are copies of cascode_n and cascode_reference at eight times their current,
+* so a sign change charges the switch gates in a few ns and leaves the mirrors' cascodes alone. All four
+* gates are driven from code6 through the same two inverters, so the output unit and the zero cancel
+* change over together. The rail pfets sit in wells tied to their rails, since with the well at vdd they
+* barely conduct at ss_cold.
+xsign_high_feed sign_high feed_gate vdd vdd {{ wide("cascode_n_feed", copies * count("cascode_n_feed")) }}
+xsign_high_diode sign_high sign_high vss vss {{ wide("cascode_n_diode", copies) }}
+xzero_high_feed zero_high feed_gate vdd vdd {{ wide("cascode_reference_feed", copies * count("cascode_reference_feed")) }}
+xzero_high_diode zero_high zero_high vss vss {{ wide("cascode_reference_diode", copies) }}
+{{- inverter("sign_inverter", "code6_b", "code6", "vss", "vdd") }}
+{{- inverter("sign_buffer", "code6_d", "code6_b", "vss", "vdd") }}
+{{- rail_driver("sink_driver", "sign_b", "code6_b", "code6_d", "sign_high") }}
+{{- rail_driver("source_driver", "sign", "code6_d", "code6_b", "sign_high") }}
 xsink_switch out sign_b mirror_output_drain vss {{ device("sink_switch") }}
 xsource_switch source_input sign mirror_output_drain vss {{ device("source_switch") }}
 {{- bias("zero_cancel", "zero_drain", "zero_cancel") }}
-{{- inverter("zero_sign_inverter", "zero_sign_b", "code6", "vss", "cascode_reference") }}
-{{- inverter("zero_sign_buffer", "zero_sign", "zero_sign_b", "vss", "cascode_reference") }}
+{{- rail_driver("zero_in_driver", "zero_sign_b", "code6_b", "code6_d", "zero_high") }}
+{{- rail_driver("zero_out_driver", "zero_sign", "code6_d", "code6_b", "zero_high") }}
 xzero_out out zero_sign zero_drain vss {{ device("zero_switch") }}
 xzero_in source_input zero_sign_b zero_drain vss {{ device("zero_switch") }}
 
 * source mirror of equal units, cascoded; a follower drives its gates, so its input sits near out,
 * and a MOS capacitor on the input keeps the loop through the follower from ringing
-xfollower_feed follower_bias switch_low vdd vdd {{ device("follower_feed") }}
+xfollower_feed follower_bias feed_gate vdd vdd {{ device("follower_feed") }}
 xfollower_diode follower_bias follower_bias vss vss {{ device("follower_diode") }}
 xsource_input source_input_drain source_gate vdd vdd {{ wide("source_input", count("source_input")) }}
 xsource_input_cascode source_input cascode_p source_input_drain vdd {{ device("source_cascode") }}
