@@ -21,6 +21,8 @@ SEED = 1222
 # units switched by each magnitude step, lower two bits 0 to 3 and the carry into the matrix
 SWITCHED = (1, 3, 1, 7)
 DRAWS = 20000
+# the template's bias copies that take switching charge run at this many times their quiet branch
+RAIL_COPIES = 8
 LINE = re.compile(r"^(\S+)\s*=\s*(\S+)$")
 
 
@@ -850,7 +852,9 @@ def supply_a(candidate, choices):
     cascode_feed = max(1, round(choices.cascode_feed_a / switch_low_a))
     follower = max(1, round(choices.follower_a / choices.follower_diode_a)) * choices.follower_diode_a
     core = (TOP_CODE + counts.standing + counts.unit_reference) * unit_a
-    diodes = (1 + follower_feed + 2 * cascode_feed) * switch_low_a + choices.switch_low_units * bias_a
+    # the quiet feed branch, switch_low at eight times it, and the sign rails at eight times the cascode feeds
+    quiet = 2 * switch_low_a + RAIL_COPIES * switch_low_a + 2 * RAIL_COPIES * cascode_feed * switch_low_a
+    diodes = quiet + (follower_feed + 2 * cascode_feed) * switch_low_a + choices.switch_low_units * bias_a
     # the source mirror carries the standing current at code 0, on both sides
     source = 2 * counts.standing * unit_a / RATIO
     return choices.iref_a + core + diodes + follower + source

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25, and DR-26 was found when the integrator's loop was measured inside the cell. A fresh reading of the amplifier's new sizing for that loop against the plan and the specification found DR-27 to DR-30. A fresh reading of the DAC as built, against the plan and the specification, found DR-31 to DR-35, and DR-36 was found while the DAC's mismatch was modelled. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
+The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25, and DR-26 was found when the integrator's loop was measured inside the cell. A fresh reading of the amplifier's new sizing for that loop against the plan and the specification found DR-27 to DR-30. A fresh reading of the DAC as built, against the plan and the specification, found DR-31 to DR-35. DR-36 was found while the DAC's mismatch was modelled and DR-37 when its testbench was timed. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
 
 Severity is the worst outcome if the fix were left out:
 
@@ -198,6 +198,11 @@ Severity is the worst outcome if the fix were left out:
      - medium
      - ``dac7`` writes ``m`` and ``mult`` together for every device that stands for several units. The amplifier's netlist takes ``mult`` too once LVS is checked with it; until then its offset figure is an upper bound.
      - ``dac7``: tests/test_dac.py renders the cell, and the mismatch of the 40 samples follows the tool's fits (doc/dac7.md, Results). ``ota``: not changed in this issue; listed here as a find.
+   * - **DR-37** One ``dac_static`` run takes about 80 s, not the budget table's 15 s.
+     - The 128 operating points of the schematic each need dynamic gmin stepping, about 0.4 s apiece with the decoder's 200 logic devices and the bias loops, so one run takes about 80 s on one core of this machine, and 47 runs take about 60 core-minutes. A DC sweep of the code through behavioural bit sources took 85 s for 128 points, slower still, because each point jumps.
+     - low
+     - None in this change. CI still ends inside its 60 minute plan on 2 cores with the DAC added (closing note of this landing). Options are fewer logic devices in the bench's cell, a warm start per code, or splitting the 40 samples over more cores; samples are never cut.
+     - The CI log's time per check, quoted in the closing note of every landing.
 
 Checks of the second review
 ---------------------------

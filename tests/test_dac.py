@@ -116,7 +116,7 @@ def test_read_values_fails_on_a_garbled_line(line):
 
 
 class Flat:
-    def __init__(self, gm_id, cgg=1e-12):
+    def __init__(self, gm_id, cgg=1e-13):
         self.value, self.cgg = gm_id, cgg
 
     def gm_id_at(self, current):
@@ -168,7 +168,7 @@ def test_sum_by_hand():
 
 def test_source_loop_damping_by_hand():
     terms = planted_candidate().terms
-    gates = 2 * 4 * 1e-12
+    gates = 2 * 4 * 1e-13
     gm = 30 * dac.Counts(51, 38, 3, 38, 30).unit_a(10e-6) / 10 * 8.0
     assert terms["source_tau_s"] == pytest.approx(2.0 * gates / 1e-3)
     assert terms["compensation_f"] == pytest.approx(2.0 * gates * gm / 1e-3)
@@ -307,7 +307,7 @@ def cases_of(text):
         if len(parts) == 2 and parts[0] == "case":
             case = int(parts[1])
             found[case] = {}
-        elif case is not None and " = " in line:
+        elif case is not None and line.startswith("v(") and " = " in line:
             name, value = line.split(" = ")
             found[case][name.strip()] = float(value)
     return found

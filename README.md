@@ -10,7 +10,7 @@ The gm/ID tables of nfet_01v8 and pfet_01v8, how they are built and checked and 
 
 You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
 
-Run the main job (print the budget, build the gm/ID tables, check the amplifier's predictions, render the netlists, lay out the cells and sign off):
+Run the main job (print the budget, build the gm/ID tables, check the amplifier's predictions, render the netlists, lay out the cells, sign off, and compare the DAC sizing's predictions with the sign-off):
 
 ```
 make

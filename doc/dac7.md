@@ -41,7 +41,9 @@ A current into the pixel node drives the integrator's output down, so a sourcing
 
 **Standing current.** 30 standing units steer to the sum node at every code, so the output mirror carries 74.5 uA at code 0 and its output unit 7.45 uA (design review, DR-10). A zero cancel of 38 bias units (10 uA × 38 / 51 = 7.45 uA, equal by counts) is steered opposite to the output unit. Sinking, the output unit takes code and standing current from `out` and the cancel feeds the source mirror, which returns 7.45 uA into `out`. Sourcing, the output unit feeds the source mirror and the cancel takes 7.45 uA from `out`. Both mirrors therefore carry at least 7.45 uA at every code, and the two zeros differ only by twice the mismatch of the standing current against its cancel. The cancel's switches are its cascodes, with their gates at `cascode_reference`, so its units sit at the drain voltage of the reference units.
 
-**Bias.** `switch_low` and `cascode_p` come from pfet diodes pulled by iref copies, and `cascode_n` and `cascode_reference` from nfet diodes fed by pfet copies of `switch_low`'s diode, so no bias loop can rest at zero.
+**Sign drive.** All four sign switches are driven in one stage from `code6` and its complement, so the output unit and the zero cancel change routes within a fraction of a nanosecond of each other. Each driver is a pass nfet and a pull-down, with a pfet whose well is tied to its own rail. The high levels come from two rails of their own, `sign_high` and `zero_high`, copies of `cascode_n` and `cascode_reference` at eight times their current, so a sign change charges the switch gates in a few nanoseconds and leaves the mirrors' cascode gates alone.
+
+**Bias.** `cascode_p` comes from a pfet diode pulled by an iref copy. `cascode_n`, `cascode_reference`, the sign rails and the follower's bias are fed by pfet copies of a quiet diode branch (`feed_gate`). That branch carries no switch gates, because the core's drivers dump charge into `switch_low` at every code step, and a 1 uA diode takes microseconds to remove it. `switch_low` itself runs at eight times the quiet branch's current. No bias loop can rest at zero, because every feed starts from iref.
 
 ## Sizing
 
