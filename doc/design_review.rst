@@ -184,10 +184,10 @@ Severity is the worst outcome if the fix were left out:
      - The pair is removed: the source mirror carries the zero cancel or the output unit's standing current at every code. The standing devices run at low gm/ID where the headroom at ``out`` = 0.85 V allows, and the noise sizing counts ``dac7``.
      - Partly covered: the sizing without the pair (doc/dac7.md, Circuit). The noise-sizing test against ``.noise`` of the channel at codes −0, +0 and ±1 comes with the noise sizing (pending row ``brief:noise:trnoise_sizing``).
    * - **DR-34** The DAC does not settle within 0.005 LSB after a code step.
-     - ``dac_settling`` on the schematic gives errors far over 0.005 LSB × 250 ns, worst at the sign changes (0 to +1 and +1 to −1), where the output unit and the zero cancel change routes on one edge (doc/dac7.md, Settling). The first schematic's source loop through the follower oscillated with no code change at all, which the bench found.
+     - ``dac_settling`` on the schematic gives 0.046 to 0.110 LSB × 250 ns over the corners, 9 to 22 times the row, worst at ff_hot from +3 to +4. The steps through the source mirror are the slow ones: its 28/20 um units have an f_T near 1 MHz, and its loop through the follower had 33° of margin. The first schematic gave up to 56 at ss_cold, and its source loop oscillated with no code change at all.
      - high
-     - The source loop is damped by a MOS capacitor on its input node, sized by ``size dac7``. The remaining error is the subject of further work on the sign drive and the bias rails (doc/dac7.md, Settling).
-     - Open: ``dac_settling_error`` stands in ``signoff/pending`` with its figure.
+     - Done in this change: a MOS capacitor damps the source loop, every pfet feed sits on a quiet branch, ``switch_low`` runs at eight times its current, and the sign drive has rails of its own and drivers of one stage (doc/dac7.md, Settling). Still to do: source units of 11.2/8 um came to 0.0114 at three corners, but their matching puts the full scale under its row, so the source path needs a faster structure at the same area, for example a split of the mirror's gate drive or a cascode that isolates the input node.
+     - Open: ``dac_settling_error`` stands in ``signoff/pending`` with its figure, and ``dac_settling`` runs at every corner in ``signoff run``.
    * - **DR-35** The DAC's supply current and area are far over any channel budget.
      - The DAC draws about 320 uA at every code (231 uA in the core, 40 uA in the follower), and its precision devices take about 0.39 mm², most of it the 96 unit stacks of 3600 um². The channel then draws about 600 uA against the stretch row of 150 uA, and ``aardvark-sizer budget`` still counts the DAC core as ten times the cancelled current with a 10 uA standing allowance, from the plan before the DAC was sized.
      - low

@@ -89,3 +89,124 @@ It searches counts, unit stacks of one to three parts, output mirror lengths and
 The row `dac_largest_step` and its 40-sample row hold each side's largest step to 0.992, the bound rounded down. A test checks the rows against the sizes file.
 
 The allowance d is far below the plan's 1.3 nA. The unit stack alone takes 3.5 × √7 × 0.072 % = 0.67 % of the sum at the carry, and both mirrors add their threshold sigma times gm/ID at code 4, where the currents are lowest. A stack of two parts gives d = 0.0006 LSB, and one part leaves no d at all. The full-scale rows set the mean step: a lower mean step would leave more d but put the lowest full scale under 15.52 uA. Design review DR-32 records what this does to the comparator's decisions.
+
+## Testbenches
+
+`dac_static` sets all 128 codes in one ngspice run by `alter` of the seven code sources and `op`, with `out` held at 0.9 V by a voltage source, and then codes 0, 63, 64 and 127 with `out` at 0.85 V and at 0.95 V. It writes each current to `dac_levels.txt` in its run folder, and its post script `benches/dac_levels.py` prints the figures.
+
+| figure | meaning |
+|---|---|
+| `dnl_lsb` | largest absolute DNL over the 127 signed levels, in average LSB; level 0 is the mean of +0 and −0 |
+| `inl_lsb` | largest absolute end-point INL over the 127 signed levels, in average LSB |
+| `full_scale_source_ua`, `full_scale_sink_ua` | current at +63 and at −63 (the sink as a positive number) |
+| `largest_step_source_lsb`, `largest_step_sink_lsb` | each side's largest step from its own zero (+0 is code 64, −0 is code 0), in nominal LSB |
+| `largest_step_lsb` | the larger of the two, which the rows `dac_largest_step` and `dac_largest_step_mismatch` judge |
+| `level_zero_na`, `zero_split_lsb` | level 0, and +0 − (−0) in nominal LSB (design review, DR-31) |
+| `source_change_085_pct` and the like | change of each full scale, and of level 0 in nA, for `out` at 0.85 V and 0.95 V against 0.9 V |
+
+`dac_settling` steps the code at time 0 through 0 → +1, 0 → −1, +1 → −1, +3 → +4 and −3 → −4, each from the operating point at its first code. It integrates the output current from 250 ns to 500 ns after the step, as the integrator will after a code change at the start of reset, and compares that charge with the final current (an operating point at the second code) times 250 ns. `settling_error_lsb` is the worst difference in nominal LSB × 250 ns, and each step's own figure is printed as well. The row `dac_settling_error` holds it to 0.005 at every corner (design review, DR-5 and DR-10).
+
+One `dac_static` run takes about 80 s on one core and one `dac_settling` run about 35 s (design review, DR-37).
+
+## Results
+
+The figures below are from `signoff run signoff/frontend.toml` on 2f70b14, on the schematic, since the cell has no layout yet (its `[[cell]]` entry has `layout = ""`). Signoff holds the schematic to every DAC row and reports each row as met on the schematic, while the rows themselves stay open in `signoff/pending` until the layout exists.
+
+| corner | DNL (LSB) | INL (LSB) | full scale, source (uA) | full scale, sink (uA) | largest step (LSB) | settling (LSB × 250 ns) |
+|---|---|---|---|---|---|---|
+| tt | 0.0020 | 0.0050 | 15.6474 | 15.6445 | 0.9781 | 0.046 |
+| ss_hot | 0.0012 | 0.0044 | 15.6480 | 15.6446 | 0.9781 | 0.074 |
+| ss_cold | 0.0046 | 0.0077 | 15.6452 | 15.6423 | 0.9781 | 0.080 |
+| ff_hot | 0.0005 | 0.0043 | 15.6492 | 15.6457 | 0.9785 | 0.110 |
+| ff_cold | 0.0035 | 0.0066 | 15.6468 | 15.6438 | 0.9781 | 0.053 |
+| sf | 0.0026 | 0.0029 | 15.6453 | 15.6445 | 0.9781 | 0.050 |
+| fs | 0.0017 | 0.0078 | 15.6492 | 15.6442 | 0.9785 | 0.047 |
+| limit | 0.5 | 0.5 | 15.52 to 16.48 | 15.52 to 16.48 | 0.992 | 0.005 |
+
+Over the 40 mismatch samples at tt:
+
+| row | least | greatest | limit |
+|---|---|---|---|
+| `dac_dnl_mismatch` | 0.0038 | 0.1623 (sample 21) | 0.5 |
+| `dac_inl_mismatch` | 0.0046 | 0.1894 (sample 21) | 0.5 |
+| `dac_full_scale_source_mismatch` | 15.556 (sample 17) | 15.739 | 15.52 to 16.48 |
+| `dac_full_scale_sink_mismatch` | 15.552 (sample 31) | 15.720 | 15.52 to 16.48 |
+| `dac_largest_step_mismatch` | 0.9773 | 0.9848 (sample 4) | 0.992 |
+
+Every static row is met at every corner and in every sample. The worst DNL and INL come from the split between the two zeros, −0.27 to +0.32 LSB over the samples (sigma 0.13 LSB), of which level 0, the mean of the two, takes half on each side (design review, DR-31). The plot shows it for the worst sample.
+
+![DNL and INL against the signed level](dac7_levels.png)
+
+The plot is drawn by `doc/dac7_levels_plot.py` from the `dac_levels.txt` of the tt run and of sample 21; the command that drew it is printed at its foot.
+
+The supply current is 391.9 uA at tt at every code, from the tool's own operating point; the sizer's branch sum gives 394.5 uA.
+
+## Predictions against the sign-off
+
+`aardvark-sizer check dac7` reads the `dac_static` runs of the last sign-off and compares them with `sizes/dac7.json`. It prints every figure that is more than 25 % off, and each side's largest-step sigma that is more than 30 % off. On the run above:
+
+| figure | predicted | sign-off | ratio |
+|---|---|---|---|
+| full scale, source and sink, every corner | 15.6471 uA | 15.6423 to 15.6492 uA | 1.00 |
+| largest step, source, mean over 40 samples | 0.98063 | 0.98072 | 1.00 |
+| largest step, source, sigma | 0.00157 | 0.00190 | 0.82 |
+| largest step, sink, mean | 0.98061 | 0.98059 | 1.00 |
+| largest step, sink, sigma | 0.00144 | 0.00170 | 0.84 |
+| level-0 INL, sigma | 0.0199 | 0.0249 | 0.80 |
+
+No prediction misses by more than 25 %. The sigmas read about 18 % low, because the draws of the sizer model the units and both mirrors, not the sign switches' own rails, whose mismatch shifts the output unit's drain against the inputs'. CI runs the command after the sign-off.
+
+## Settling
+
+`dac_settling_error` is not met on the schematic. The run above gives, in LSB × 250 ns:
+
+| corner | 0 → +1 | 0 → −1 | +1 → −1 | +3 → +4 | −3 → −4 |
+|---|---|---|---|---|---|
+| tt | 0.046 | 0.0017 | 0.0056 | 0.015 | 0.0094 |
+| ss_hot | 0.032 | 0.0023 | 0.051 | 0.074 | 0.013 |
+| ss_cold | 0.042 | 0.0022 | 0.080 | 0.035 | 0.013 |
+| ff_hot | 0.025 | 0.0001 | 0.050 | 0.110 | 0.0010 |
+| ff_cold | 0.037 | 0.0006 | 0.053 | 0.032 | 0.0019 |
+| sf | 0.050 | 0.0039 | 0.015 | 0.0022 | 0.026 |
+| fs | 0.047 | 0.0002 | 0.0029 | 0.022 | 0.0012 |
+
+The sinking steps nearly meet the row, and the steps that pass through the source mirror do not. The source mirror's loop through its follower is limited by the mirror's own units: four 28/20 um pfets a side, with about 11 pF of gate for 69 uS, an f_T near 1 MHz. Breaking that loop at the follower's gate gave 33° of phase margin before the damping capacitor was sized up, and the sizer's single-pole estimate of 45 ns cannot be reached with these units.
+
+The first schematic was far worse (up to 56 LSB × 250 ns at ss_cold, and its source loop oscillated with no code change). Four fixes brought it here: a quiet feed branch for every pfet feed, `switch_low` at eight times its current, rails of their own for the sign drive, and sign drivers of one stage with their pfets' wells tied to their rails.
+
+A settling study on the same schematic, at tt, ss_cold and ff_hot only, found the trade. Twice the damping capacitor (53/20 um) gives a worst 0.055 LSB × 250 ns, and source units of 11.2/8 um with a 6/20 um capacitor give 0.0114, close to the row. Those units, however, match about seven times worse in area, so their gain and offset put the lowest full scale under 15.52 uA at three sigma, and the sizer refuses them. The study's decks were scratch runs and are not committed. The row stays open in `signoff/pending` with these figures, and design review DR-34 records it.
+
+## Crossings
+
+`aardvark-sizer crossings benches/dac_static.sp --netlist build/cells/dac7.spice --post "python3 benches/dac_levels.py"` ran `dac_static` on the schematic at every process at −40, 27 and 85 °C (15 crossings; the cell has no resistors or capacitors whose corners could cross its transistors'). No crossing misses a row:
+
+| crossing | corner | DNL (LSB) | INL (LSB) | full scale, source (uA) | full scale, sink (uA) | largest step (LSB) | zero split (LSB) | source change at 0.85 V (%) | sink change at 0.95 V (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_cold | - | 0.004 | 0.0071 | 15.646 | 15.643 | 0.9781 | -0.0079 | 0.0051 | 0.0051 |
+| tt | tt | 0.002 | 0.005 | 15.647 | 15.645 | 0.9781 | -0.0039 | 0.0045 | 0.0045 |
+| tt_hot | - | 0.0008 | 0.0042 | 15.649 | 15.645 | 0.9781 | -0.0013 | 0.0045 | 0.0038 |
+| ss_cold | - | 0.0046 | 0.0077 | 15.645 | 15.642 | 0.9781 | -0.0092 | 0.0051 | 0.0051 |
+| ss | - | 0.0025 | 0.0053 | 15.647 | 15.644 | 0.9781 | -0.0048 | 0.0045 | 0.0038 |
+| ss_hot | - | 0.0012 | 0.0044 | 15.648 | 15.645 | 0.9781 | -0.0021 | 0.0038 | 0.0038 |
+| ff_cold | - | 0.0035 | 0.0066 | 15.647 | 15.644 | 0.9781 | -0.0067 | 0.0051 | 0.0058 |
+| ff | - | 0.0015 | 0.0046 | 15.648 | 15.645 | 0.9782 | -0.003 | 0.0051 | 0.0045 |
+| ff_hot | - | 0.0005 | 0.0043 | 15.649 | 15.646 | 0.9785 | -0.0006 | 0.0045 | 0.0045 |
+| sf_cold | - | 0.005 | 0.0061 | 15.643 | 15.643 | 0.9781 | -0.0099 | 0.0058 | 0.0058 |
+| sf | sf | 0.0026 | 0.0029 | 15.645 | 15.645 | 0.9781 | -0.0051 | 0.0045 | 0.0045 |
+| sf_hot | - | 0.001 | 0.0013 | 15.647 | 15.646 | 0.9781 | -0.002 | 0.0045 | 0.0038 |
+| fs_cold | - | 0.0035 | 0.0105 | 15.648 | 15.643 | 0.9785 | -0.0068 | 0.0045 | 0.0051 |
+| fs | fs | 0.0017 | 0.0078 | 15.649 | 15.644 | 0.9785 | -0.0032 | 0.0045 | 0.0038 |
+| fs_hot | - | 0.0015 | 0.0091 | 15.65 | 15.643 | 0.9785 | -0.0009 | 0.0045 | 0.0038 |
+
+The worst crossing is fs_cold for INL (0.0105 LSB) and sf_cold for DNL (0.0050 LSB). The full scale stays within 15.643 to 15.650 uA, and it moves by at most 0.006 % for `out` at 0.85 V or 0.95 V. The run took about 6 minutes, four crossings at a time, on 2f70b14. `dac_settling`, whose row is open, was not run at the crossings.
+
+## Open rows
+
+| pending row | why |
+|---|---|
+| `frontend:spec:dac_dnl*`, `dac_inl*`, `dac_full_scale_source*`, `dac_full_scale_sink*`, `dac_largest_step*` | met on the schematic; the layout is missing |
+| `frontend:spec:dac_settling_error*` | the layout is missing, and the schematic misses the row (Settling) |
+| `brief:fault:mirror_unit_deleted` | the fault's `[[fault]]` entry comes with the layout, since the row is judged on the extracted netlist; tests/test_dac.py applies the patch to a copy and shows `full_scale_sink_ua` at 18.2 uA on the schematic, out of its row |
+| `brief:layout:dac7`, `brief:layout:common_centroid` | no layout yet. The layout must tie the inner nodes of each cell's unit stacks together (the netlist draws a cell as one stack), and the sign drive's rail pfets need two n-wells of their own |
+
+`brief:sizing:dac` left the list with this change.
