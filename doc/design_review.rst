@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25, and DR-26 was found when the integrator's loop was measured inside the cell. A fresh reading of the amplifier's new sizing for that loop against the plan and the specification found DR-27 to DR-30. A fresh reading of the DAC as built, against the plan and the specification, found DR-31 to DR-35. DR-36 was found while the DAC's mismatch was modelled and DR-37 when its testbench was timed. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
+The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25, and DR-26 was found when the integrator's loop was measured inside the cell. A fresh reading of the amplifier's new sizing for that loop against the plan and the specification found DR-27 to DR-30. A fresh reading of the DAC as built, against the plan and the specification, found DR-31 to DR-35. DR-36 was found while the DAC's mismatch was modelled and DR-37 when its testbench was timed. DR-38 and DR-39 were found by ``.noise`` of the channel's schematic while the comparator's decisions were sized, and a fresh reading of the decision scheme against the plan, the specification and the comparator's requirement found DR-40 to DR-44, with DR-41 timed here. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
 
 Severity is the worst outcome if the fix were left out:
 
@@ -137,12 +137,12 @@ Severity is the worst outcome if the fix were left out:
      - With d near 1 nA, the resistors' 2.6 nA rms per 250 ns alone needs about 17 to 30 integrations of 250 ns per decision at 2σ. Nine pixels then take at least 120 us of simulated time, about 15 times ``ctia_transfer``. At the integrator's measured speed one run takes one to two minutes, and 47 runs plus the benches that the budget table left out pass 60 minutes on 2 cores. A coarser noise step is barred by DR-13, and fewer search steps do not shorten the integration of each decision.
      - low
      - A decision is one reset and one integration of N × 250 ns, with the window's replica integrated over the same time, and N is set by the tool from the noise budget. One decision and one calibration are timed on the schematic channel before ``dac7`` and ``comparator`` are laid out, and the budget table lists every bench. CI must end within 120 minutes on 2 cores and is planned at 60. Samples, offsets and noise are never cut to fit.
-     - Comes with the comparator and the noise sizing (pending rows ``brief:layout:comparator`` and ``brief:noise:trnoise_sizing``), which time one decision, and with the calibration state machine (pending row ``brief:calibration:cosimulation``), which times one run. The CI log's time per check is quoted in the closing note of every landing.
+     - Partly covered. The decision scheme is fixed (doc/comparator.md, Decision scheme) and one decision is timed on the schematic at tt, 2.8 s at N = 64 and 40 s at N = 1024, in the budget table of doc/budget.md, CI cost of the calibration. The count that noise asks for does not fit (DR-39, DR-41). One whole calibration is timed with the state machine (pending row ``brief:calibration:cosimulation``). The CI log's time per check is quoted in the closing note of every landing.
    * - **DR-25** The residual is read in the same run that carries the decision noise.
      - At tt over 40 samples, a found code that leaves 0.49 LSB is read from one 250 ns ramp with at least 2.6 nA (0.010 LSB rms) of injected noise on it, so it reads over 0.5 LSB about 16 % of the time. About 2 % of the 360 pixel draws end within 0.01 LSB of the edge, so ``calibration_residual_mismatch`` fails on the fixed seeds with no fault present about every other time.
      - medium
      - The residual and its test-current scale are measured with the noise sources gated off (each source multiplied by a gate signal of the testbench), or from an operating point with the final code. Noise is applied to the decisions only.
-     - Comes with the calibration loop (pending row ``frontend:spec:calibration_residual*``): a test that measures the residual twice with different noise seeds and gets the same figure.
+     - Partly covered. Every noise source of ``aardvark-sizer noise`` is written as a trnoise source in series with a block pin and multiplied by a testbench gate (doc/comparator.md, Noise). The test that measures the residual twice with different noise seeds comes with the calibration loop (pending row ``frontend:spec:calibration_residual*``).
    * - **DR-26** The integrator's loop is measured only on the amplifier, broken by a voltage source at its gate.
      - ``ota_loop`` runs ``ota`` alone with a lumped ``Ci`` and breaks the loop with a voltage source at the inverting input. The pair's gate is not small against the node that drives it (0.90 pF against 3.16 pF on the pixel node seen from the break, extracted ``ctia`` at tt), so the source counts the gate's own current as returned signal and the margin reads about 10° high. On the schematic at tt ``ota_loop`` gives 70.2° and both injections at the same break give 59.7°. The bench also leaves out everything of ``ctia`` around the loop. On the extracted ``ctia`` the margin is 53.8° at ss_cold and under 60° at six corners, and two sizing mutations that kept every binding row (``bias_cascode_n`` doubled, ``source_p`` fingers doubled) give about 51° and 50° there. The ``in`` bus over the pair row is not the cause. It adds less than 0.2 fF to the pair's own 14.7 fF to ``fold_right`` and moves the margin by 0.01°.
      - medium
@@ -203,6 +203,41 @@ Severity is the worst outcome if the fix were left out:
      - low
      - None in this change. CI still ends inside its 60 minute plan on 2 cores with the DAC added (closing note of this landing). Options are fewer logic devices in the bench's cell, a warm start per code, or splitting the 40 samples over more cores; samples are never cut.
      - The CI log's time per check, quoted in the closing note of every landing.
+   * - **DR-38** The kit's res_xhigh_po body carries no thermal noise in ngspice.
+     - The kit writes the body's resistance as an expression of node voltages, which ngspice turns into a noiseless behavioural element, so only the heads are noisy. Two w = 5.73 um, l = 31.2 um resistors on a held 0.9 V node give 1.2e-13 A/√Hz in ``.noise`` at tt, 14 times less than the 1.74e-12 A/√Hz of 4kT × 2/R. A noise sizing read from ``.noise`` alone would leave out the resistors that DR-11 is about.
+     - high
+     - ``aardvark-sizer noise`` adds each resistor's 4kT/R by hand, with R from the same run's operating point, and a test shows that the kit resistor is still noiseless in ``.noise``, so the day ngspice changes this, the test tells.
+     - tests/test_noise.py, with the noise sizing (doc/comparator.md, Noise).
+   * - **DR-39** The amplifier's flicker noise sets a floor on the decision noise above the noise share of d.
+     - ``.noise`` of the schematic ``ctia``, ``dac7`` at +0 and both resistors at tt gives 6.05e-22 A²/Hz at the pixel node at 1 kHz and 1.47e-23 A²/Hz at 1 MHz, against the resistors' 3.0e-24 A²/Hz. The amplifier's flicker noise through 2/R does not average with N, so the decision noise is 0.91 nA rms at N = 64, 0.66 nA at 512 and 0.55 nA at 4096, counting noise slower than 1/(4 N × 250 ns) as part of the pixel offset. The noise share of d at two sigma is 0.23 nA for 2σ ≤ d/2, so no count meets it, and DR-27's estimate of 1.4 nA at N = 17 was of the same kind. The white part alone (the resistors and ``dac7``, about 1.3e-23 A²/Hz) would still need N near 2000.
+     - high
+     - Not fixed in this change. The flicker floor needs about 12 to 25 times less flicker power of ``ota`` at the pixel node (more input-pair and folding-source area, or a chopped or auto-zeroed amplifier), and the white part a larger d from ``dac7`` (a largest step near 0.98 LSB gives d near 1.3 nA) or lower standing currents in ``dac7``. ``aardvark-sizer noise`` prints the shortfall and the floor and writes that the allowance is not met.
+     - Open. The figures are in doc/comparator.md, Noise, and the calibration residual row (pending) must show the outcome.
+   * - **DR-40** The testbench applies noise slower than the search, which the prediction leaves out.
+     - The trnoise 1/f source runs down to about 1/t_stop, about 145 Hz for a calibration of 6.9 ms, while the residual is read with the noise gated off. Noise between 1/t_stop and 1/(4 N × 250 ns) shifts the decisions, but not the noise-off residual, and adds about 0.98 nA rms at N = 1024 to the 0.62 nA predicted (fresh review of the decision scheme).
+     - medium
+     - The prediction that ``decision_noise_na`` is compared with integrates down to 1/t_stop of the run that measures it, or the 1/f source of the testbench starts at the first decision of each pixel.
+     - Comes with ``comparator_decision`` (pending row ``frontend:spec:comparator_*``).
+   * - **DR-41** A count chosen by the noise allowance breaks the CI limit.
+     - One decision at N = 1024 is 256 us of simulated time and took 34.5 s on one core of this machine on the schematic ``ctia`` and ``dac7`` (doc/review/decision_time.sp). A calibration of about 27 decisions then takes about 16 minutes, and 47 runs about 12 core-hours, against 240 core-minutes for the whole of CI on 2 cores. A spread measured from latched bits at w ± d needs about 200 decisions a point.
+     - low
+     - The spread is measured from the analog change of ``in`` at each decision, about 32 a point. The count follows DR-39: once the floor is lowered, N sits where the white noise meets the flicker floor (near 64, 2.8 s a decision). The search starts on the right code and tests short decisions first (DR-32).
+     - The measured time of one decision in the budget table of doc/budget.md, and the CI log's time per check in every closing note.
+   * - **DR-42** Testing one edge a decision accepts an overshoot when a decision errs.
+     - A residual 1.4 nA under w reads above about 1.3 % of the time at 0.62 nA rms. The step of about 252 nA then leaves the residual under −0.5 LSB, and if only the upper edge is tested after that step, the code is accepted (fresh review of the decision scheme).
+     - medium
+     - The state machine accepts inside only after both edges are tested at the final code, which costs one more decision a pixel (doc/comparator.md, Decision scheme).
+     - Comes with the state machine (pending row ``brief:calibration:state_machine``): a test that forces a false above at w − 1.4 nA must not end under −0.5 LSB.
+   * - **DR-43** The replica's reference pin has no source of its own in ``channel``.
+     - ``channel`` has one ``iref``, 10 uA into ``dac7``. Tying the comparator's ``iref`` to the same net splits the current between the two diodes, and a 0.8 % share moves the DAC's full scale from 15.65 uA to 15.52 uA, the edge of its row, while w follows its share rather than 10 uA (fresh review of the decision scheme).
+     - high
+     - ``channel`` gets a second precision pin for the comparator's ``iref`` (its ports table changes when ``channel`` is built), or the replica takes its reference from a copy of ``dac7``'s reference mirror.
+     - Comes with ``channel`` (pending row ``brief:layout:channel``): ``dac_static`` and ``comparator_decision`` on the ``channel`` netlist.
+   * - **DR-44** The integrator saturates in most long decisions and recovers in a short reset.
+     - At N = 1024 any net current above 14 nA drives ``out`` past 0.4 V to 1.4 V, so an inside pixel tested on its upper edge (126.5 nA net) saturates within 29 us. The reset must then recover from either rail, and a store only 10 ns after release would keep an unsettled tail that depends on the previous decision, which double sampling does not cancel (fresh review of the decision scheme).
+     - medium
+     - ``rst`` falls at t0 + 200 ns and ``sample`` at t0 + 250 ns, so the store comes 50 ns after release on the 250 ns grid, and ``clk`` leads the new reset by 10 ns (doc/comparator.md, Timing). The count comes down with DR-39 and DR-41.
+     - Comes with ``comparator_decision``: each threshold trial is preceded by a decision saturated high and one saturated low, at ss_cold and ff_hot.
 
 Checks of the second review
 ---------------------------

@@ -116,3 +116,24 @@ The standing current and the comparator are allowances until `dac7` and `compara
 ## Tests
 
 `tests/test_arithmetic.py` recomputes every row of the arithmetic with the paper's and the channel's numbers, solves two equations for another unknown and checks that bad inputs fail. `tests/test_budget.py` checks the headroom sum at ff_hot by hand from the kit's values, a sum just past 15.52 uA and a bias one grid step above the chosen one (both fail), the limiting corner and the largest offset with unequal values in both orders, a missing or garbled kit file and a row in another unit (all fail), the resistor against ngspice, the three integrator runs above, an end gain 1 % either side of the need, and the command itself, with and without a kit.
+
+## CI cost of the calibration
+
+CI must end within 120 minutes on a machine of 2 cores and is planned at 60. The calibration's share is its 47 runs (seven corners and 40 samples) times the time of one run, and one run is a model load (about 7 s) plus its decisions. A decision is one reset and one integration of N × 250 ns (see [comparator](comparator.md), Decision scheme). A nine-pixel search takes two decisions a pixel when the loaded code is inside, and one more for each step and one for the final check of both edges, so about 27 decisions when the loaded code is about one step off and 54 when it is three steps off.
+
+The time of one decision was measured with doc/review/decision_time.sp, which runs two decisions of the schematic `ctia`, `dac7` at +0 and both resistors at tt with a trnoise current on the pixel node, one thread, saving only `out`. The comparator is not in that deck, and its 150 or so devices will add to the time.
+
+| N | simulated time of a decision | wall time of a decision, one core | calibration run, 27 to 54 decisions | 47 runs |
+|---|---|---|---|---|
+| 64 | 16.25 us | 2.8 s | 83 s to 158 s | 65 to 124 core-minutes |
+| 256 | 64.25 us | 14.2 s | 6.5 to 13 minutes | 5 to 10 core-hours |
+| 1024 | 256.25 us | 40 s | 18 to 36 minutes | 14 to 28 core-hours |
+
+The runs were made on 2026-12-22 on one core each of this machine, while other work used other cores: count 64 alone (5.6 s for two decisions), count 256 alone (28.4 s) and count 1024 beside two other runs (80.0 s). The rest of CI took 1147 s on 8 cores at the landing of the DAC, of which 649 s was the sign-off.
+
+The noise allowance asks for more than any count gives (design review, DR-39), so the count of the decision scheme is not settled by noise. At N = 1024 the calibration alone takes 7 to 14 hours on 2 cores, far past the limit. At N = 64 it takes 33 to 62 minutes on 2 cores, which fits the limit only beside the present 20 or so minutes of the rest of CI. What shortens the simulated time, without fewer samples, offsets or noise and without a longer trnoise step:
+
+- a measure that loads the right code, so a pixel takes two or three decisions, not six;
+- short decisions first: one integration of a few 250 ns steps decides every residual more than three of its sigmas from the edge, and the long integration runs only for the few codes near an edge (DR-32);
+- a lower noise floor, so that a shorter N meets the allowance (DR-39);
+- saving only the nets that the testbench measures, as the timing deck does.
