@@ -10,7 +10,7 @@ GMID_TT = build/gmid/gmid_tt.csv
 JOBS ?= 2
 CORNERS ?=
 
-.PHONY: all venv budget tables size netlists check check-dac layout signoff ctia-rc test clean
+.PHONY: all venv budget tables size netlists noise check check-dac layout signoff ctia-rc test clean
 
 all: budget tables check signoff check-dac
 
@@ -43,6 +43,10 @@ size: $(GMID_TT)
 	$(PYTHON) -m aardvark_sizer.cli size ota
 	$(PYTHON) -m aardvark_sizer.cli size ctia
 	$(PYTHON) -m aardvark_sizer.cli size dac7
+
+# testbench noise sources of a decision, from .noise of the channel
+noise: netlists
+	$(PYTHON) -m aardvark_sizer.cli noise
 
 check: netlists $(GMID_TT)
 	$(PYTHON) -m aardvark_sizer.cli check ota

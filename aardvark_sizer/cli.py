@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import amplifier, budget, checking, crossings, dac, dac_check, hand, integrator, kit, netlists, tables
+from . import amplifier, budget, checking, crossings, dac, dac_check, hand, integrator, kit, netlists, noise, tables
 from .specification import Specification, SpecificationError
 
 
@@ -31,6 +31,7 @@ def main(argv=None):
     crossing.add_argument("--figures", help="comma-separated figures to print (default: all)")
     crossing.add_argument("--script", help="command of a command bench, run at each crossing with the header and cells signoff would give it")
     crossing.add_argument("--post", help="the bench's post script, run in each crossing's folder after the deck, as signoff runs it")
+    commands.add_parser("noise", help="size the testbench noise sources of a decision from .noise and write sizes/noise.json")
     tables.add_arguments(commands.add_parser("tables", help="simulate the gm/ID tables of nfet_01v8 and pfet_01v8, one ngspice run per corner"))
     arguments = parser.parse_args(argv)
 
@@ -63,6 +64,8 @@ def main(argv=None):
         netlists_ = arguments.netlist or ["build/cells/ota.spice"]
         figures = arguments.figures.split(",") if arguments.figures else None
         return crossings.command(root, arguments.bench, netlists_, corners, arguments.passives, figures, arguments.script, arguments.post)
+    elif arguments.command == "noise":
+        return noise.command(root)
     elif arguments.command == "check":
         if arguments.cell == "dac7":
             return dac_check.command(root, root / arguments.runs)

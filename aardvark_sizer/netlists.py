@@ -10,6 +10,8 @@ TEMPLATES = PACKAGE / "templates"
 MODELS = {"nfet_01v8", "pfet_01v8", "cap_mim_m3_1"}
 CAPACITORS = {"cap_mim_m3_1"}
 GROUP_KEYS = {"model", "w", "l", "fingers"}
+# sizes files of testbench sources, with no netlist of their own
+NOT_CELLS = ("noise",)
 
 
 class SizesError(Exception):
@@ -147,7 +149,7 @@ def _relative(path, root):
 
 def render_all(root, output):
     root = Path(root)
-    sizes_files = sorted((root / "sizes").glob("*.json"))
+    sizes_files = sorted(path for path in (root / "sizes").glob("*.json") if path.stem not in NOT_CELLS)
     if not sizes_files:
         raise SizesError(f"{root / 'sizes'}: no sizes files")
 
