@@ -38,11 +38,12 @@ $(GMID_TT): aardvark_sizer/tables.py | venv
 netlists: venv
 	$(PYTHON) -m aardvark_sizer.cli netlists
 
-# amplifier, integrator and DAC sizing, and the amplifier's predictions against ngspice
+# amplifier, integrator, DAC and comparator sizing, and the amplifier's predictions against ngspice
 size: $(GMID_TT)
 	$(PYTHON) -m aardvark_sizer.cli size ota
 	$(PYTHON) -m aardvark_sizer.cli size ctia
 	$(PYTHON) -m aardvark_sizer.cli size dac7
+	$(PYTHON) -m aardvark_sizer.cli size comparator
 
 check: netlists $(GMID_TT)
 	$(PYTHON) -m aardvark_sizer.cli check ota

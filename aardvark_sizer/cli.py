@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import amplifier, budget, checking, crossings, dac, dac_check, hand, integrator, kit, netlists, tables
+from . import amplifier, budget, checking, comparator, crossings, dac, dac_check, hand, integrator, kit, netlists, tables
 from .specification import Specification, SpecificationError
 
 
@@ -18,7 +18,7 @@ def main(argv=None):
     compare.add_argument("cell", choices=["ota"])
     commands.add_parser("budget", help="print the front-end arithmetic, the bias headroom, the loop gain and the supply current")
     sizer = commands.add_parser("size", help="size a cell from the gm/ID tables and write sizes/CELL.json")
-    sizer.add_argument("cell", choices=["ota", "ctia", "dac7"])
+    sizer.add_argument("cell", choices=["ota", "ctia", "dac7", "comparator"])
     sizer.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
     checker = commands.add_parser("check", help="compare a sized cell's predictions with ngspice (ota) or with the last sign-off run (dac7)")
     checker.add_argument("cell", choices=["ota", "dac7"])
@@ -102,6 +102,8 @@ def size_command(root, arguments):
         return size_integrator(root, arguments)
     if arguments.cell == "dac7":
         return size_dac(root)
+    if arguments.cell == "comparator":
+        return size_comparator(root)
     try:
         sized, needs, predictions, margins, study, inputs, output = amplifier.run(root, table_folder=root / arguments.tables)
     except amplifier.SizingError as error:
@@ -141,6 +143,19 @@ def size_dac(root):
     print(lines)
     output = root / "sizes/dac7.json"
     dac.write(output, sizes)
+    print(f"wrote {output}")
+    return 0
+
+
+def size_comparator(root):
+    try:
+        sizes, lines = comparator.run(root, runs=root / "build/comparator_sizing")
+    except comparator.ComparatorError as error:
+        print(f"aardvark-sizer: {error}", file=sys.stderr)
+        return 1
+    print(lines)
+    output = root / "sizes/comparator.json"
+    comparator.write(output, sizes)
     print(f"wrote {output}")
     return 0
 
