@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25, and DR-26 was found when the integrator's loop was measured inside the cell. A fresh reading of the amplifier's new sizing for that loop against the plan and the specification found DR-27 to DR-30. A fresh reading of the DAC as built, against the plan and the specification, found DR-31 to DR-35. DR-36 was found while the DAC's mismatch was modelled and DR-37 when its testbench was timed. DR-38 and DR-39 were found by ``.noise`` of the channel's schematic while the comparator's decisions were sized, and a fresh reading of the decision scheme against the plan, the specification and the comparator's requirement found DR-40 to DR-44, with DR-41 timed here. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
+The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25, and DR-26 was found when the integrator's loop was measured inside the cell. A fresh reading of the amplifier's new sizing for that loop against the plan and the specification found DR-27 to DR-30. A fresh reading of the DAC as built, against the plan and the specification, found DR-31 to DR-35. DR-36 was found while the DAC's mismatch was modelled and DR-37 when its testbench was timed. DR-38 and DR-39 were found by ``.noise`` of the channel's schematic while the comparator's decisions were sized, and a fresh reading of the decision scheme against the plan, the specification and the comparator's requirement found DR-40 to DR-44, with DR-41 timed here. The window was then changed from a replica current to the midpoints between adjacent DAC levels, and a fresh reading of the changed plan against the specification found DR-45 to DR-49, whose fixes replace those of DR-32 and DR-43 and change that of DR-39. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
 
 Severity is the worst outcome if the fix were left out:
 
@@ -176,8 +176,8 @@ Severity is the worst outcome if the fix were left out:
    * - **DR-32** A decision allowance near 0.5 nA needs over a hundred integrations a decision.
      - ``size dac7`` leaves d = 0.0018 LSB (0.46 nA), not the plan's 1.3 nA. The resistors alone give 2.6 nA rms per 250 ns, so 2σ needs N ≈ (2 × 2.6 / 0.46)² ≈ 130 integrations, 32 us a decision, and a calibration of nine pixels takes over half a millisecond of simulated time, several times the budget table's plan. The window edge is pinned at 0.5 − d as well, so its own error also comes out of d.
      - high
-     - The comparator's scheme decides in two stages: one 250 ns read against edges widened by a guard band, and the long integration only for a residual inside the band. d is split into a noise share and a window share, both printed by ``size dac7`` and ``aardvark-sizer noise``.
-     - Comes with the comparator and the noise sizing (pending rows ``brief:layout:comparator`` and ``brief:noise:trnoise_sizing``), with one timed ``calibration`` at tt.
+     - Replaced. The guard-band scheme and the split of d were the first fix. The plan now forms the window from the DAC's own levels: one decision integrates the present level and its neighbour across the edge and judges the midpoint, so no replica or window edge takes a share. The allowance is e = (1 − s)/2 = 0.00365 LSB (0.93 nA), twice d (DR-45), and its noise share is treated as a yield (DR-46).
+     - Comes with the comparator by adjacent levels (pending row ``frontend:spec:comparator_*``): ``aardvark-sizer noise`` prints σ of one decision against N, and one decision is timed with the comparator at the chosen N in doc/budget.md.
    * - **DR-33** The DAC's standing currents add to the decision noise.
      - At codes ±0 ``out`` carries the output unit, the zero cancel and both sides of the source mirror. Each gives about 1e-24 A²/Hz, comparable with the two resistors' 3.0e-24 A²/Hz, so N rises further (DR-32). The plan's first DAC also had a 5 uA standing pair in the source mirror, which added more.
      - medium
@@ -211,8 +211,8 @@ Severity is the worst outcome if the fix were left out:
    * - **DR-39** The amplifier's flicker noise sets a floor on the decision noise above the noise share of d.
      - ``.noise`` of the schematic ``ctia``, ``dac7`` at +0 and both resistors at tt gives 6.05e-22 A²/Hz at the pixel node at 1 kHz and 1.47e-23 A²/Hz at 1 MHz, against the resistors' 3.0e-24 A²/Hz. The amplifier's flicker noise through 2/R does not average with N, so the decision noise is 0.91 nA rms at N = 64, 0.66 nA at 512 and 0.55 nA at 4096, counting noise slower than 1/(4 N × 250 ns) as part of the pixel offset. The noise share of d at two sigma is 0.23 nA for 2σ ≤ d/2, so no count meets it, and DR-27's estimate of 1.4 nA at N = 17 was of the same kind. The white part alone (the resistors and ``dac7``, about 1.3e-23 A²/Hz) would still need N near 2000.
      - high
-     - Not fixed in this change. The flicker floor needs about 12 to 25 times less flicker power of ``ota`` at the pixel node (more input-pair and folding-source area, or a chopped or auto-zeroed amplifier), and the white part a larger d from ``dac7`` (a largest step near 0.98 LSB gives d near 1.3 nA) or lower standing currents in ``dac7``. ``aardvark-sizer noise`` prints the shortfall and the floor and writes that the allowance is not met.
-     - Open. The figures are in doc/comparator.md, Noise, and the calibration residual row (pending) must show the outcome.
+     - The floor is not removed, and the plan no longer asks that a count meet the noise share at two sigma. The noise share is a yield (DR-46): N is the least count at which doubling N lowers σ by less than a tenth, the calibration's design study gives the expected count of pixels over 0.5 LSB from σ(N) and the measured steps, and the amplifier's flicker and ``dac7``'s standing currents are lowered where the rows allow, each with its effect on that count. ``aardvark-sizer noise`` prints the shortfall and the floor.
+     - Open. The figures are in doc/comparator.md, Noise. σ against N comes with the comparator, and the yield study and ``calibration_residual`` with the full noise come with the calibration loop (pending rows ``frontend:spec:comparator_*`` and ``frontend:spec:calibration_residual*``).
    * - **DR-40** The testbench applies noise slower than the search, which the prediction leaves out.
      - The trnoise 1/f source runs down to about 1/t_stop, about 145 Hz for a calibration of 6.9 ms, while the residual is read with the noise gated off. Noise between 1/t_stop and 1/(4 N × 250 ns) shifts the decisions, but not the noise-off residual, and adds about 0.98 nA rms at N = 1024 to the 0.62 nA predicted (fresh review of the decision scheme).
      - medium
@@ -231,13 +231,38 @@ Severity is the worst outcome if the fix were left out:
    * - **DR-43** The replica's reference pin has no source of its own in ``channel``.
      - ``channel`` has one ``iref``, 10 uA into ``dac7``. Tying the comparator's ``iref`` to the same net splits the current between the two diodes, and a 0.8 % share moves the DAC's full scale from 15.65 uA to 15.52 uA, the edge of its row, while w follows its share rather than 10 uA (fresh review of the decision scheme).
      - high
-     - ``channel`` gets a second precision pin for the comparator's ``iref`` (its ports table changes when ``channel`` is built), or the replica takes its reference from a copy of ``dac7``'s reference mirror.
-     - Comes with ``channel`` (pending row ``brief:layout:channel``): ``dac_static`` and ``comparator_decision`` on the ``channel`` netlist.
+     - Replaced. The comparator has no replica, because the window is formed from ``dac7``'s own levels (DR-45), so ``channel`` keeps one ``iref`` and it feeds ``dac7`` alone. The comparator takes a bias pin only if its stages need one, and that pin never shares ``iref``.
+     - Comes with ``channel`` (pending row ``brief:layout:channel``): ``dac_static`` on the ``channel`` netlist gives the full scale of ``dac7`` alone.
    * - **DR-44** The integrator saturates in most long decisions and recovers in a short reset.
      - At N = 1024 any net current above 14 nA drives ``out`` past 0.4 V to 1.4 V, so an inside pixel tested on its upper edge (126.5 nA net) saturates within 29 us. The reset must then recover from either rail, and a store only 10 ns after release would keep an unsettled tail that depends on the previous decision, which double sampling does not cancel (fresh review of the decision scheme).
      - medium
      - ``rst`` falls at t0 + 200 ns and ``sample`` at t0 + 250 ns, so the store comes 50 ns after release on the 250 ns grid, and ``clk`` leads the new reset by 10 ns (doc/comparator.md, Timing). The count comes down with DR-39 and DR-41.
      - Comes with ``comparator_decision``: each threshold trial is preceded by a decision saturated high and one saturated low, at ss_cold and ff_hot.
+   * - **DR-45** The residual budget counts half of the error of an edge decision.
+     - An upper edge decision at level L reads the midpoint of the residuals r(L) and r(L − 1). With s = 0.9927, a pixel with r(L) = 0.5029 LSB and r(L − 1) = −0.4898 LSB has its midpoint 0.0066 LSB (1.67 nA) above zero, a change of ``out`` of 3.46 mV at N = 32. The first plan of the scheme let the comparator err by 3.8 mV, so L would be accepted with 0.503 LSB left.
+     - high
+     - An error e at the midpoint moves the accepted residual by e, so the sum is s/2 + e ≤ 0.5 and e = (1 − s)/2, 0.00365 LSB or 0.93 nA for today's ``dac7``. The DAC's sum carries 2e in place of 4d, which leaves the DAC's sizing where it is. The static share of e is at most e/4 (0.23 nA), the bound of ``comparator_edge_error``.
+     - Comes with the comparator by adjacent levels (pending row ``frontend:spec:comparator_*``): ``size dac7`` writes e, ``comparator_decision`` holds the whole static error of an edge decision to e/4 at every corner and over 40 samples, and ``calibration_residual`` holds the result with the noise (pending row ``frontend:spec:calibration_residual*``).
+   * - **DR-46** No count meets the noise share at e = 0.93 nA.
+     - The white density at the pixel node is 1.85e-23 A²/Hz (the resistors alone 3.0e-24), 0.76 nA rms over 16 us, and the amplifier's flicker adds a floor of 0.6 to 1.1 nA over the band of one calibration. Two sigma within 3e/4 needs about 0.35 nA, which no count reaches.
+     - high
+     - The noise share is treated as a yield. The design study gives the expected count of pixels over 0.5 LSB in the CI set, in 500 samples and in a 256 × 256 array from σ(N) and the measured distribution of the steps. N is chosen where σ stops falling, the noise is lowered at its sources (amplifier flicker, ``dac7``'s standing currents) with the effect of each change on that count, and every noise source is seeded.
+     - Comes with the comparator and the calibration loop (pending rows ``frontend:spec:comparator_*``, ``brief:noise:trnoise_sizing`` and ``frontend:spec:calibration_residual*``): σ against N, the study in doc/calibration.md, and ``calibration_residual`` and ``calibration_residual_mismatch`` with the full noise.
+   * - **DR-47** Integrating the present level first lets the amplifier's finite gain widen each tread.
+     - Near an edge ``out`` moves 0.13 V (0.15 V at ff) in the first half of a decision at N = 32 and comes back in the second. The pixel node follows out/A, and 2/R leaks a current in proportion, so the edge moves by 0.017 LSB at 70 dB of gain and by 0.0084 LSB at ff_hot at 80 dB. At ff_cold the −5 % pixel sits 3.67 nA past the midpoint of +17 and +18, and +17 leaves 0.5034 LSB, so below 73 dB the search can end on +17.
+     - high
+     - The decision runs in symmetric order: N/2 at the present level, N at the neighbour across the edge and N/2 at the present level again. The excursion of ``out`` is then odd about the middle of the integration, so the leak cancels to first order and the peak excursion halves.
+     - Comes with ``comparator_decision`` (pending row ``frontend:spec:comparator_*``): ``comparator_edge_error`` at every corner on the schematic ``ctia``, which holds the leak together with the other static terms.
+   * - **DR-48** The DAC's lag after a code change inside the integration is larger than the static share.
+     - ``dac_settling`` integrates the error from 250 ns to 500 ns after a step. A change inside the integration keeps the whole lag, at least twice that figure: 0.22 LSB × 250 ns at ff_hot from +3 to +4, or 0.0034 LSB (0.87 nA) over 2N = 64, nearly four times e/4. The step from −0 to +0 was not among the testbench's steps.
+     - high
+     - With the symmetric order each decision holds one change each way of the same step, so only the difference of the two lags counts. ``comparator_decision`` measures edges across −0/+0, ±0/±1 and a carry, and ``dac7``'s source path is made faster with its layout (DR-34).
+     - Partly covered. ``dac_settling`` drives the sign apart from the magnitude and steps −0 to +0, 0 to ±63 and +63 to −63 at every corner in ``signoff run`` (doc/dac7.md, Settling). ``comparator_edge_error`` with those edges comes with the comparator (pending row ``frontend:spec:comparator_*``).
+   * - **DR-49** The swapped-steps fault passes when the loaded code is already the centre.
+     - At ff_hot the eight non-zero planted pixels lie 30 to 120 nA from the nearest midpoint, so each one loads on its centre, tests both edges and stops. A state machine with its steps swapped returns the same codes, and over all corners about 23 to 42 % of the runs take no step at all.
+     - medium
+     - The testbench loads the measured code two levels high for the odd pixels and two levels low for the even ones, so every search steps both ways at every corner and the swapped search walks to its step limit.
+     - Comes with the calibration loop (pending rows ``brief:fault:steps_swapped`` and ``frontend:spec:calibration_residual*``): the ``steps_swapped`` fault entry must fail ``calibration_residual`` at all seven corners.
 
 Checks of the second review
 ---------------------------
