@@ -72,7 +72,7 @@ Severity is the worst outcome if the fix were left out:
      - The two 10 kΩ resistors give about 2.6 nA rms over 250 ns at 27 °C, against a decision budget of about 3 nA. A transient analysis carries no device noise, so a pixel that leaves 0.51 LSB with the window edge at 0.49 LSB passes in the testbench but is read inside by 2σ of noise on silicon.
      - high
      - The injected noise carries the resistor, amplifier and DAC noise over 250 ns, and the decision budget counts it. A decision repeats its integration where the budget needs it.
-     - Comes with the noise sizing (pending row ``brief:noise:trnoise_sizing``): a test of the sizing against ``.noise`` on a static case, and ``calibration`` with the full noise.
+     - Partly covered. ``aardvark-sizer noise`` sizes the pixel current's trnoise source from ``.noise`` of the schematic channel with each resistor's 4kT/R added by hand (DR-38), and tests/test_noise.py compares the density with an independent run within 5 % and the resistor term with 4kT × 2/R within 1 %. ``calibration`` with the full noise comes with the calibration loop (pending row ``frontend:spec:calibration_residual*``).
    * - **DR-12** A window of half the DAC's own LSB leaves some pixels with no code inside.
      - With the mean LSB at 0.975 nominal, the window edges sit at ±0.4875 LSB while the largest step can reach almost 1.0 LSB. A pixel between codes with residuals of +0.49 and −0.51 is judged above at one code and below at the next, so the search swings between them until the step limit and can end at −0.51, outside the row, even without noise.
      - high
@@ -82,7 +82,7 @@ Severity is the worst outcome if the fix were left out:
      - With one trnoise value per 500 ns, ngspice interpolates linearly, so the sample stored at reset release holds (a + b)/2 and the decision sees b. Their difference has about half the 1.41σ of independent wideband noise, so the testbench applies half the noise.
      - medium
      - The trnoise step is 250 ns, aligned to both the ``sample`` instant and the ``clk`` decision.
-     - Comes with the co-simulation (pending row ``brief:calibration:cosimulation``): a test of the rms of the difference of the two samples against ``.noise``.
+     - Partly covered. tests/test_noise.py drives the sized source with a 250 ns step into an ideal capacitor and checks the rms of the difference of two samples against the prediction from ``.noise`` within 15 %, and checks that a 500 ns step misses it. The alignment to ``sample`` and ``clk`` in the calibration run comes with the co-simulation (pending row ``brief:calibration:cosimulation``).
    * - **DR-14** ngspice drops the temperature coefficient of the res_xhigh_po body.
      - The kit writes the body's resistance as an expression of node voltages, and ngspice applies no tc1 or tc2 to such a resistor. An operating point of one resistor at ff_hot and 85 °C gives 0.853 of its tt value instead of the 0.744 that the kit's coefficients give. ``calibration`` at ff_hot would then see a −10 % pixel that needs 13 % less DAC current than on silicon, and the DAC's saturation there would not show.
      - medium
@@ -182,7 +182,7 @@ Severity is the worst outcome if the fix were left out:
      - At codes ±0 ``out`` carries the output unit, the zero cancel and both sides of the source mirror. Each gives about 1e-24 A²/Hz, comparable with the two resistors' 3.0e-24 A²/Hz, so N rises further (DR-32). The plan's first DAC also had a 5 uA standing pair in the source mirror, which added more.
      - medium
      - The pair is removed: the source mirror carries the zero cancel or the output unit's standing current at every code. The standing devices run at low gm/ID where the headroom at ``out`` = 0.85 V allows, and the noise sizing counts ``dac7``.
-     - Partly covered: the sizing without the pair (doc/dac7.md, Circuit). The noise-sizing test against ``.noise`` of the channel at codes −0, +0 and ±1 comes with the noise sizing (pending row ``brief:noise:trnoise_sizing``).
+     - Partly covered: the sizing without the pair (doc/dac7.md, Circuit), and ``aardvark-sizer noise`` runs ``.noise`` of the channel with ``dac7`` at +0, so the standing currents are in the sized source (doc/noise.md). The comparison at codes −0 and ±1 comes with the comparator (pending row ``frontend:spec:comparator_*``).
    * - **DR-34** The DAC does not settle within 0.005 LSB after a code step.
      - ``dac_settling`` on the schematic gives 0.046 to 0.110 LSB × 250 ns over the corners, 9 to 22 times the row, worst at ff_hot from +3 to +4. The steps through the source mirror are the slow ones: its 28/20 um units have an f_T near 1 MHz, and its loop through the follower had 33° of margin. The first schematic gave up to 56 at ss_cold, and its source loop oscillated with no code change at all.
      - high
