@@ -72,11 +72,12 @@ def _count(value):
     return isinstance(value, int) and not isinstance(value, bool) and value > 0
 
 
-def device_line(sizes, name):
+def device_line(sizes, name, mult=False):
     device = sizes["devices"][name]
     group = sizes["groups"][device["group"]]
     multiplier = group["fingers"] * device["count"]
-    return f"sky130_fd_pr__{group['model']} w={_number(group['w'])} l={_number(group['l'])} m={multiplier}"
+    line = f"sky130_fd_pr__{group['model']} w={_number(group['w'])} l={_number(group['l'])} m={multiplier}"
+    return f"{line} mult={multiplier}" if mult else line
 
 
 def _number(value):
@@ -119,6 +120,12 @@ def render(cell, sizes_path, root):
         multiplier = group["fingers"] * units
         return f"sky130_fd_pr__{group['model']} w={_number(group['w'])} l={_number(group['l'])} m={multiplier} mult={multiplier}"
 
+    # a device whose fingers and copies draw the mismatch of their sum, as in the layout, where each
+    # finger is a device of its own: the kit scales mismatch by mult, which m does not set
+    def whole(name):
+        device(name)
+        return device_line(sizes, name, mult=True)
+
     def count(name):
         device(name)
         return sizes["devices"][name]["count"]
@@ -127,6 +134,7 @@ def render(cell, sizes_path, root):
         device=device,
         each=each,
         wide=wide,
+        whole=whole,
         count=count,
         array=sizes.get("array", {}),
         template=f"{PACKAGE.name}/{TEMPLATES.name}/{template_path.name}",

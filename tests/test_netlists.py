@@ -36,12 +36,13 @@ def test_every_sized_device_is_present(project):
     sizes = json.loads((project / "sizes/ota.json").read_text())
     for name, device in sizes["devices"].items():
         group = sizes["groups"][device["group"]]
-        match = re.search(rf"^x{name} \S+ \S+ \S+ \S+ sky130_fd_pr__(\S+) w=(\S+) l=(\S+) m=(\d+)$", text, re.M)
+        match = re.search(rf"^x{name} \S+ \S+ \S+ \S+ sky130_fd_pr__(\S+) w=(\S+) l=(\S+) m=(\d+) mult=(\d+)$", text, re.M)
         assert match, name
         assert match.group(1) == group["model"]
         assert float(match.group(2)) == group["w"]
         assert float(match.group(3)) == group["l"]
         assert int(match.group(4)) == group["fingers"] * device["count"]
+        assert match.group(5) == match.group(4)
 
 
 def test_templates_are_package_data():
@@ -128,7 +129,41 @@ def integrator(project):
 def test_capacitor_units_set_the_multiplier(integrator):
     text = netlists.render("ctia", integrator / "sizes/ctia.json", integrator)
     count = json.loads((integrator / "sizes/ctia.json").read_text())["devices"]["capacitor"]["count"]
-    assert re.search(rf"^xcapacitor in out sky130_fd_pr__cap_mim_m3_1 w=\S+ l=\S+ m={count}$", text, re.M)
+    assert re.search(rf"^xcapacitor in out sky130_fd_pr__cap_mim_m3_1 w=\S+ l=\S+ m={count} mult={count}$", text, re.M)
+
+
+def kit_lines(text):
+    return [line for line in text.splitlines() if line.startswith("x") and " sky130_fd_pr__" in line]
+
+
+def test_every_kit_device_of_the_integrator_carries_mult(integrator):
+    # the kit scales mismatch by mult, which ngspice's m does not set
+    for cell in ("ota", "ctia"):
+        lines = kit_lines(netlists.render(cell, integrator / f"sizes/{cell}.json", integrator))
+        assert lines, cell
+        for line in lines:
+            match = re.search(r" m=(\d+) mult=(\d+)$", line)
+            assert match and match.group(1) == match.group(2), line
+
+
+def test_device_writes_m_alone():
+    # dac7 and the comparator draw their logic with device, whose lines must not change
+    sizes = json.loads((ROOT / "sizes/ota.json").read_text())
+    tail = sizes["devices"]["tail"]
+    multiplier = sizes["groups"][tail["group"]]["fingers"] * tail["count"]
+    assert multiplier > 1
+    assert netlists.device_line(sizes, "tail").endswith(f" m={multiplier}")
+    assert netlists.device_line(sizes, "tail", mult=True).endswith(f" m={multiplier} mult={multiplier}")
+
+
+def test_dac_keeps_mult_only_on_its_wide_devices(tmp_path):
+    (tmp_path / "sizes").mkdir()
+    shutil.copy(ROOT / "sizes/dac7.json", tmp_path / "sizes/dac7.json")
+    lines = kit_lines(netlists.render("dac7", tmp_path / "sizes/dac7.json", tmp_path))
+    wide = [line for line in lines if " mult=" in line]
+    assert 0 < len(wide) < len(lines)
+    for line in wide:
+        assert re.search(r" m=(\d+) mult=\1$", line), line
 
 
 @pytest.mark.parametrize("fingers", [2, 3])

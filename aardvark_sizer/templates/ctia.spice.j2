@@ -6,10 +6,10 @@
 xamplifier vref in out ibias vdd vss ota
 
 * Ci, top plates on the pixel node
-xcapacitor in out {{ device("capacitor") }}
+xcapacitor in out {{ whole("capacitor") }}
 
 * reset gate across Ci
-xreset_n in rst out vss {{ device("reset_n") }}
-xreset_p in rst_b out vdd {{ device("reset_p") }}
+xreset_n in rst out vss {{ whole("reset_n") }}
+xreset_p in rst_b out vdd {{ whole("reset_p") }}
 
 .ends ctia
