@@ -83,6 +83,8 @@ When `rst` falls, the channel charge of both devices and their overlap capacitan
 
 The unit count comes from `sizes/ctia.json`, so halving `Ci` removes whole units from both the netlist and the array. 16 units give a 4 × 4 block in a 6 × 6 array. A MIM unit has no fingers, so the capacitor group's `fingers` must be 1. The netlist renderer and the generator both stop on any other value, since the renderer would multiply it into `m` while the array draws one unit for each count.
 
+The netlist writes the unit count as both `m` and `mult`. The kit's cap_mim_m3_1 in the library that ngspice loads scales its capacitance mismatch by 1/√(area · mult), so `Ci` draws the mismatch of all 32 units (design review, DR-36). That model has no `mf`, and ngspice takes `mf` on it without a warning and leaves the mismatch of one unit, so the netlist does not write it.
+
 ## Layout
 
 `make layout` builds `build/gds/ota.gds` and then `build/gds/ctia.gds`. The generator reads the amplifier's GDS unchanged and places it mirrored, with its `out` column facing the array. It finds every point where it joins the amplifier from the amplifier's labels and paint, so a new amplifier sizing needs no change here. The reset gate stands in a column between the array and the amplifier, nfet below the `in` bus and pfet above it in its own n-well, with its own taps. `rst` and `rst_b` run straight to the bottom and top edges on metal2.

@@ -291,7 +291,16 @@ The specification rows are 60 dB and 60 uV rms, and the sizer's targets were 70 
 
 The first `ota_loop` held the output's DC level only through a 1 GΩ resistor against the 5 kΩ of the pixel node, so the output rested wherever the amplifier's systematic offset times its gain put it, and the crossover and the margin followed that level. In one signoff run it read 61.4° to 67.2° with the loads' halves mirrored and 63.9° to 70.0° with them interdigitated, while `ota_ac`, which holds the output at `vref`, moved by at most 0.05 dB of DC gain and 2.1 MHz of unity gain, and `ctia_loop`, whose inductor holds `out` at the pixel level, by less than 0.1°. The inductor now holds the output at the pixel level in `ota_loop` too, and the table above is read there.
 
-`ota_offset` connects the amplifier as a unity-gain follower and prints its input offset. The project's stretch row `amplifier_offset_mismatch` runs it on 40 fixed-seed mismatch samples at tt and bounds three sigma at 6 mV. The samples give a mean of −0.04 mV and a sigma of 0.73 mV, from −1.96 mV to +1.21 mV. The integrator's headroom sum takes the row's bound times 2/R as a current.
+`ota_offset` connects the amplifier as a unity-gain follower and prints its input offset. The project's stretch row `amplifier_offset_mismatch` runs it on 40 fixed-seed mismatch samples at tt and bounds three sigma at 6 mV. On the extracted amplifier the samples give a mean of −0.04 mV and a sigma of 0.73 mV, from −1.96 mV to +1.21 mV, so the row reads 2.15 mV. The integrator's headroom sum takes the row's bound times 2/R as a current.
+
+The kit scales a transistor's threshold mismatch by 1/√(l·w·mult), and ngspice's `m` does not set `mult`. The netlist therefore writes `mult` equal to `m` on every device of `ota` and `ctia`, so that the 16 fingers of an input device draw the mismatch of their summed area and not that of one finger (design review, DR-36). The extracted netlist holds every finger as a device of its own, so the row's figure did not move. Only a schematic run read high before the change. You can repeat both runs with `signoff sim signoff/frontend.toml ota_offset --samples 40`, which takes the extracted netlist and the 40 fixed seeds of the row, and add `--schematic` for the schematic:
+
+| netlist | three sigma at bd490f0, before | three sigma at 30ab7ec, after |
+|---|---|---|
+| extracted | 2.145 mV (σ 0.729 mV) | 2.145 mV (σ 0.729 mV) |
+| schematic | 8.07 mV (σ 2.68 mV) | 1.88 mV (σ 0.61 mV) |
+
+On the schematic the sigma fell 4.4 times, between the √16 = 4 of the input pair and the √30 = 5.5 of the folding sources, which dominate it. A hand sum gives the same split. Each matched pair adds √2 times its devices' threshold sigma, scaled by their gm over the pair's gm, with the kit's constants of 3.36 mV·um for nfet_01v8 and 5.86 mV·um for pfet_01v8 and the gm of one operating point of `ota_offset` on the schematic at tt. The folding sources give 2.6 mV before and 0.48 mV after, the input pair 1.4 mV and 0.35 mV, and the mirror sinks (m = 3) 0.58 mV and 0.34 mV, for 3.0 mV and 0.68 mV in all, against the 2.68 mV and 0.61 mV simulated. The cascodes are left out, because a cascode's threshold error moves its source and hardly its current.
 
 ## Crossings
 
