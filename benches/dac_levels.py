@@ -1,12 +1,14 @@
-"""Static levels of dac7"""
+"""Static levels and saturation margin of dac7"""
 
 import math
 import os
 import sys
 from pathlib import Path
 
-USAGE = "usage: dac_levels.py [LEVELS_FILE]"
+USAGE = "usage: dac_levels.py [LEVELS_FILE [SATURATION_FILE]]"
 FILE_NAME = "dac_levels.txt"
+SATURATION_FILE_NAME = "dac_saturation.txt"
+SATURATION_HEADER = "* vout code device id vds vdsat"
 HELD = 0.9
 EDGES = (0.85, 0.95)
 END_CODES = (0, 63, 64, 127)
@@ -15,6 +17,19 @@ HALF = 64
 NOMINAL_LSB = 16e-6 / 63
 # the deck echoes 6 significant digits, so a held voltage is matched to well within that
 VOLTAGE_TOLERANCE = 1e-6
+SIGNED_CODES = {0: "-0", 63: "-63", 64: "+0", 127: "+63"}
+
+# the deck's devices in its saturation file, the sizer's CHECKED at unit_series and bias_series of 3
+DEVICES = (
+    "xreference_2", "xreference_cascode", "xunit_pull_2", "xunit_pull_cascode", "xzero_cancel_2", "xzero_out", "xzero_in",
+    "xmirror_input", "xmirror_cascode", "xmirror_output", "xsink_switch", "xsource_switch", "xsource_follower",
+    "xsource_follower_sink",
+    "xreference_units_2", "xreference_switch", "xmatrix_0_units_2", "xmatrix_14_units_2", "xbinary_one_units_2",
+    "xstanding_units_2", "xmatrix_0_sum", "xmatrix_0_dump", "xmatrix_14_sum", "xstanding_sum",
+    "xsource_input", "xsource_input_cascode", "xsource_output", "xsource_output_cascode",
+)
+# a switch that is off, or a device that carries no current, is left out as the sizer does
+CONDUCTING_A = 1e-9
 
 
 class LevelsError(Exception):
@@ -87,6 +102,73 @@ def read_points(path):
         if missing:
             raise LevelsError(f"{path}: no point at {voltage} V for code {' '.join(str(code) for code in missing)}")
     return points
+
+
+def value_of(text, name, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LevelsError(f"{where}: {name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise LevelsError(f"{where}: {name} {text} is not finite")
+    return value
+
+
+def read_saturation(path):
+    """Current, VDS and vdsat of every device by held voltage and code, with every point the bench must write."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LevelsError(f"{path}: cannot read ({error.strerror or error})") from None
+
+    lines = text.splitlines()
+    if not lines or lines[0].strip() != SATURATION_HEADER:
+        raise LevelsError(f"{path}: line 1 is not the header {SATURATION_HEADER!r}")
+    points = {(voltage, code): {} for voltage in (HELD, *EDGES) for code in END_CODES}
+    for index, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words:
+            continue
+        where = f"{path}: line {index}"
+        if len(words) != 6:
+            raise LevelsError(f"{where}: {len(words)} fields, not VOUT CODE DEVICE ID VDS VDSAT")
+
+        # voltage, code and device, then the three values
+        voltage = held_voltage(value_of(words[0], "VOUT", where))
+        if voltage is None:
+            raise LevelsError(f"{where}: VOUT {words[0]} is none of 0.9, 0.85 and 0.95 V")
+        try:
+            code = int(words[1])
+        except ValueError:
+            raise LevelsError(f"{where}: CODE {words[1]!r} is not an integer") from None
+        if code not in END_CODES:
+            raise LevelsError(f"{where}: CODE {code} is not one of codes 0, 63, 64 and 127")
+        device = words[2]
+        if device not in DEVICES:
+            raise LevelsError(f"{where}: DEVICE {device} is not one of the checked devices")
+        values = tuple(value_of(text, name, where) for text, name in zip(words[3:], ("ID", "VDS", "VDSAT")))
+        if device in points[(voltage, code)]:
+            raise LevelsError(f"{where}: {device} at code {code} and {voltage} V appears twice")
+        points[(voltage, code)][device] = values
+
+    # every device at every end code and held voltage
+    for (voltage, code), devices in points.items():
+        missing = [device for device in DEVICES if device not in devices]
+        if missing:
+            shown = " ".join(missing[:4]) + (" ..." if len(missing) > 4 else "")
+            raise LevelsError(f"{path}: {len(missing)} devices missing at code {code} and {voltage} V ({shown})")
+    return points
+
+
+def least_margin(points):
+    """The least |VDS| - |vdsat| over the conducting devices, with its voltage, code and device."""
+    margins = [(abs(vds) - abs(vdsat), voltage, code, device)
+               for (voltage, code), devices in points.items()
+               for device, (current, vds, vdsat) in devices.items() if abs(current) >= CONDUCTING_A]
+    if not margins:
+        raise LevelsError(f"no checked device conducts {CONDUCTING_A:g} A or more")
+    return min(margins, key=lambda margin: margin[0])
 
 
 # Arithmetic
@@ -168,26 +250,39 @@ def figures(points):
 # Main
 
 
-def levels_path(arguments):
-    if len(arguments) > 1:
+def paths(arguments):
+    """The levels file and the saturation file, by default in the same folder."""
+    if len(arguments) > 2:
         raise LevelsError(USAGE)
     if arguments:
-        return Path(arguments[0])
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise LevelsError(f"SIGNOFF_DIR is not set and no levels file is given ({USAGE})")
-    return Path(folder) / FILE_NAME
+        levels = Path(arguments[0])
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise LevelsError(f"SIGNOFF_DIR is not set and no levels file is given ({USAGE})")
+        levels = Path(folder) / FILE_NAME
+    saturation = Path(arguments[1]) if len(arguments) == 2 else levels.parent / SATURATION_FILE_NAME
+    return levels, saturation
 
 
 def main(arguments):
-    path = levels_path(arguments)
+    path, saturation_path = paths(arguments)
     points = read_points(path)
     try:
         found = figures(points)
     except LevelsError as error:
         raise LevelsError(f"{path}: {error}") from None
+    saturation = read_saturation(saturation_path)
+    try:
+        margin, voltage, code, device = least_margin(saturation)
+    except LevelsError as error:
+        raise LevelsError(f"{saturation_path}: {error}") from None
+
+    # every figure, then where the least margin lies, which is no figure
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
+    print(f"saturation_margin_v = {margin:.6f}")
+    print(f"least margin above saturation: {device} at code {code} ({SIGNED_CODES[code]}) with out at {voltage:g} V")
 
 
 if __name__ == "__main__":

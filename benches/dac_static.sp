@@ -1,4 +1,4 @@
-* dac_static: output current of dac7 at every code with out held at 0.9 V, and at the ends and both zeros at 0.85 V and 0.95 V
+* dac_static: output current of dac7 at every code with out held at 0.9 V, and at the ends and both zeros at 0.85 V and 0.95 V, with the margin above saturation there
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -21,6 +21,7 @@ let supply = @vdd[dc]
 let code = 0
 let held = 0
 let current = 0
+echo "* vout code device id vds vdsat" > dac_saturation.txt
 
 * every code at 0.9 V, then codes 0, 63, 64 and 127 at 0.85 V and 0.95 V
 foreach voltage 0.9 0.85 0.95
@@ -43,6 +44,25 @@ foreach voltage 0.9 0.85 0.95
         echo "$&held $&code $&current" > dac_levels.txt
       else
         echo "$&held $&code $&current" >> dac_levels.txt
+      end
+
+      * the devices that the sizer checks in saturation, at its unit_series and bias_series of 3
+      if ends
+        foreach device xreference_2 xreference_cascode xunit_pull_2 xunit_pull_cascode xzero_cancel_2 xzero_out xzero_in
+        + xmirror_input xmirror_cascode xmirror_output xsink_switch xsource_switch xsource_follower xsource_follower_sink
+          let sat_id = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[id]
+          let sat_vds = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]
+          let sat_vdsat = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+          echo "$&held $&code $device $&sat_id $&sat_vds $&sat_vdsat" >> dac_saturation.txt
+        end
+        foreach device xreference_units_2 xreference_switch xmatrix_0_units_2 xmatrix_14_units_2 xbinary_one_units_2
+        + xstanding_units_2 xmatrix_0_sum xmatrix_0_dump xmatrix_14_sum xstanding_sum
+        + xsource_input xsource_input_cascode xsource_output xsource_output_cascode
+          let sat_id = @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[id]
+          let sat_vds = @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]
+          let sat_vdsat = @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+          echo "$&held $&code $device $&sat_id $&sat_vds $&sat_vdsat" >> dac_saturation.txt
+        end
       end
     end
     let code = code + 1

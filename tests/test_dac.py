@@ -1,12 +1,15 @@
 """Tests of the DAC sizing: counts, mismatch fits, the residual budget, the sizes file and the cell."""
 
 import dataclasses
+import importlib.util
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -18,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "sizes/dac7.json"
 NETLIST = ROOT / "build/cells/dac7.spice"
 PATCH = ROOT / "tests/faults/mirror_unit_deleted.patch"
+SATURATION_PATCH = ROOT / "tests/faults/source_cascode_halved.patch"
 RUNS = ROOT / "build/tests/dac7"
 CHOICES = dac.Choices()
 
@@ -266,6 +270,16 @@ def test_largest_step_rows_hold_the_sizings_bound(sizes):
         assert rows[name]["figure"] == "dac_static.largest_step_lsb"
 
 
+def test_saturation_row_holds_the_sizers_margin():
+    configuration = tomllib.loads((ROOT / "signoff/frontend.toml").read_text())
+    row = next(row for row in configuration["spec"] if row["name"] == "dac_saturation_margin")
+    assert row["min"] == pytest.approx(CHOICES.saturation_margin_v)
+    assert "max" not in row
+    assert (row["figure"], row["unit"], row["cell"]) == ("dac_static.saturation_margin_v", "V", "dac7")
+    # every corner, and no samples
+    assert "samples" not in row and "corners" not in row
+
+
 def test_full_scale_against_the_unit_current_by_hand(sizes):
     counts = counts_of(sizes)
     unit = 10e-6 * counts.pull / (counts.reference * counts.unit_reference)
@@ -352,3 +366,91 @@ def test_fault_patch_moves_the_sink_full_scale_out_of_its_row(tmp_path):
     counts = counts_of(patched)
     expected = counts.unit_a(10e-6) * ((63 + counts.standing) / 9 - counts.standing / 10)
     assert found["full_scale_sink_ua"] == pytest.approx(expected * 1e6, rel=0.01)
+
+
+# Saturation margin at ss_cold, with the source cascodes halved and as sized
+
+
+def load_levels():
+    specification = importlib.util.spec_from_file_location("dac_levels", ROOT / "benches/dac_levels.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def patched_netlist(folder, patch):
+    """The cell rendered from a copy of the sizes file with a planted fault applied."""
+    (folder / "sizes").mkdir(parents=True)
+    shutil.copy(SIZES, folder / "sizes/dac7.json")
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=folder, check=True)
+    netlist = folder / "dac7.spice"
+    netlist.write_text(netlists.render("dac7", folder / "sizes/dac7.json", folder))
+    return netlist
+
+
+def static_at_ss_cold(netlist, folder):
+    """dac_static and its post script at ss, -40 C and 1.8 V; the cell has no resistor or capacitor to cross."""
+    spice.run(spice.bench_deck(ROOT / "benches/dac_static.sp", netlist, "ss", -40, 1.8), folder, "dac_static")
+    result = subprocess.run([sys.executable, str(ROOT / "benches/dac_levels.py"), str(folder / "dac_levels.txt")],
+                            capture_output=True, text=True, check=True)
+    return result.stdout
+
+
+def sizers_run_at_ss_cold(netlist, folder):
+    text = netlist.read_text()
+    deck = dac.saturation_deck(netlist, text, "ss", -40, 3, 3, (0.85, 0.9, 0.95))
+    return dac.read_saturation(spice.run(deck, folder, "saturation"), "saturation run ss-40")
+
+
+@pytest.fixture(scope="module")
+def ss_cold_runs(tmp_path_factory):
+    assert NETLIST.is_file(), "run aardvark-sizer netlists first"
+    folder = tmp_path_factory.mktemp("source_cascode_halved")
+    patched = patched_netlist(folder, SATURATION_PATCH)
+    print("dac_static at ss_cold on the patched copy and on the cell, two at a time, then the sizer's saturation deck")
+
+    def cell():
+        stdout = static_at_ss_cold(NETLIST, RUNS / "saturation_cell")
+        return stdout, sizers_run_at_ss_cold(NETLIST, RUNS / "saturation_sizer")
+
+    with ThreadPoolExecutor(2) as pool:
+        patched_job = pool.submit(static_at_ss_cold, patched, RUNS / "source_cascode_halved")
+        cell_job = pool.submit(cell)
+        cell_stdout, sizer_cases = cell_job.result()
+        return {"patched": patched_job.result(), "cell": cell_stdout, "sizer": sizer_cases}
+
+
+def test_fault_patch_halves_the_source_cascodes(tmp_path):
+    assert SATURATION_PATCH.read_text().lower().startswith("deliberate test bug")
+    text = patched_netlist(tmp_path, SATURATION_PATCH).read_text()
+    for name in ("xsource_input_cascode", "xsource_output_cascode"):
+        assert re.search(rf"^{name} .* w=24 l=1 m=2$", text, re.M), name
+    # the sizer's deck below renders its devices at these series
+    assert json.loads(SIZES.read_text())["array"] == {"unit_series": 3, "bias_series": 3}
+
+
+def test_source_cascodes_halved_fail_the_saturation_row(ss_cold_runs):
+    configuration = tomllib.loads((ROOT / "signoff/frontend.toml").read_text())
+    row = next(row for row in configuration["spec"] if row["name"] == "dac_saturation_margin")
+    patched = spice.figures(ss_cold_runs["patched"])["saturation_margin_v"]
+    cell = spice.figures(ss_cold_runs["cell"])["saturation_margin_v"]
+    print(f"saturation_margin_v at ss_cold: {cell:.4f} V as sized, {patched:.4f} V with the source cascodes halved")
+    assert patched < row["min"] <= cell
+
+
+def test_margin_agrees_with_the_sizers_saturation_run(ss_cold_runs):
+    # the same devices at the same corner, so each margin agrees to well within a millivolt
+    levels = load_levels()
+    points = levels.read_saturation(RUNS / "saturation_cell/dac_saturation.txt")
+    sizer = ss_cold_runs["sizer"]
+    least = levels.least_margin(points)
+    for (voltage, code), devices in points.items():
+        values = sizer[(voltage, code)]
+        for device, (current, vds, vdsat) in devices.items():
+            name = next(key.rsplit("[", 1)[0] for key in values if key.startswith(f"@m.xdut.{device}."))
+            assert (abs(values[f"{name}[id]"]) >= 1e-9) == (abs(current) >= levels.CONDUCTING_A), (voltage, code, device)
+            found = abs(values[f"{name}[vds]"]) - abs(values[f"{name}[vdsat]"])
+            assert found == pytest.approx(abs(vds) - abs(vdsat), abs=1e-3), (voltage, code, device)
+    assert spice.figures(ss_cold_runs["cell"])["saturation_margin_v"] == pytest.approx(least[0], abs=1e-6)
+    misses = dac.saturation_misses({key: sizer[key] for key in points}, 3, 3, CHOICES.saturation_margin_v, "ss-40")
+    assert (misses == []) == (least[0] >= CHOICES.saturation_margin_v)

@@ -1,7 +1,9 @@
 """Tests of the dac7 static levels bench, its post script and its plot."""
 
 import importlib.util
+import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -10,13 +12,15 @@ from pathlib import Path
 import numpy
 import pytest
 
-from aardvark_sizer import spice
+from aardvark_sizer import dac, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/dac_static.sp"
 SCRIPT = ROOT / "benches/dac_levels.py"
 PLOT = ROOT / "doc/dac7_levels_plot.py"
 STUB = ROOT / "tests/cases/dac7_stub.spice"
+SIZES = ROOT / "sizes/dac7.json"
+NETLIST = ROOT / "build/cells/dac7.spice"
 RUNS = ROOT / "build/tests/dac_static"
 UNIT = 16e-6 / 63
 END_CODES = (0, 63, 64, 127)
@@ -85,6 +89,24 @@ def write(path, lines):
     return path
 
 
+def saturation_lines(changes=None, vds=0.5, vdsat=0.2, current=1e-6):
+    """A saturation file with every device at every point, some of them changed to (id, vds, vdsat)."""
+    changes = changes or {}
+    lines = [levels.SATURATION_HEADER]
+    for voltage in (0.9, 0.85, 0.95):
+        for code in END_CODES:
+            for device in levels.DEVICES:
+                values = changes.get((voltage, code, device), (current, vds, vdsat))
+                lines.append(f"{voltage} {code} {device} " + " ".join(f"{value:.9g}" for value in values))
+    return lines
+
+
+def write_run(folder, currents, saturation=None):
+    """A levels file and its saturation file in one folder, as the deck leaves them."""
+    write(folder / "dac_saturation.txt", saturation if saturation is not None else saturation_lines())
+    return write(folder / "levels.txt", lines_of(currents, edges_of(currents)))
+
+
 def points_of(currents, edges):
     return {0.9: dict(enumerate(currents)), **edges}
 
@@ -142,9 +164,10 @@ def test_scattered_list_matches_numpy():
 def test_script_prints_the_same_figures(tmp_path):
     currents = scattered(11)
     edges = edges_of(currents)
-    result = run_post(write(tmp_path / "levels.txt", lines_of(currents, edges)))
+    result = run_post(write_run(tmp_path, currents))
     assert result.returncode == 0, result.stderr
-    assert_figures_match(spice.figures(result.stdout), by_numpy(currents, edges), 1e-4)
+    expected = by_numpy(currents, edges) | {"saturation_margin_v": 0.3}
+    assert_figures_match(spice.figures(result.stdout), expected, 1e-4)
 
 
 def test_ideal_list_by_hand():
@@ -280,6 +303,7 @@ def test_voltage_within_tolerance_passes(tmp_path):
     currents = ideal()
     lines = lines_of(currents, edges_of(currents))
     lines[9] = f"0.9000009 9 {currents[9]:.17g}"
+    write(tmp_path / "dac_saturation.txt", saturation_lines())
     assert run_post(write(tmp_path / "levels.txt", lines)).returncode == 0
 
 
@@ -297,10 +321,149 @@ def test_no_folder_and_no_file_fails():
     assert "SIGNOFF_DIR is not set" in result.stderr
 
 
-def test_two_files_fail(tmp_path):
-    result = run_post(tmp_path / "a.txt", tmp_path / "b.txt")
+def test_three_files_fail(tmp_path):
+    result = run_post(tmp_path / "a.txt", tmp_path / "b.txt", tmp_path / "c.txt")
     assert result.returncode != 0
     assert "usage" in result.stderr
+
+
+# Saturation margin
+
+
+def least_of(changes, **defaults):
+    points = {(voltage, code): {} for voltage in (0.9, 0.85, 0.95) for code in END_CODES}
+    for line in saturation_lines(changes, **defaults)[1:]:
+        voltage, code, device, *values = line.split()
+        points[(float(voltage), int(code))][device] = tuple(float(value) for value in values)
+    return levels.least_margin(points)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.04), (0.04, 0.05)], ids=["second_less", "first_less"])
+def test_least_margin_in_either_order(first, second):
+    # two devices lowered at different points, each taken when it is the lower
+    changes = {(0.85, 127, "xsource_output_cascode"): (-8e-6, -(0.2 + first), -0.2),
+               (0.95, 63, "xmirror_output"): (4e-6, 0.2 + second, 0.2)}
+    margin, voltage, code, device = least_of(changes)
+    assert margin == pytest.approx(min(first, second))
+    expected = (0.85, 127, "xsource_output_cascode") if first < second else (0.95, 63, "xmirror_output")
+    assert (voltage, code, device) == expected
+
+
+def test_least_margin_takes_magnitudes():
+    # a pfet prints negative vds and vdsat, and a device whose drain passes its source counts by magnitude
+    margin, _, _, device = least_of({(0.9, 0, "xstanding_sum"): (-3e-5, -0.31, -0.25)}, vds=-0.6, vdsat=-0.2)
+    assert margin == pytest.approx(0.06)
+    assert device == "xstanding_sum"
+
+
+def test_device_off_is_left_out():
+    # a switch at 0.9 nA with no margin is off; at 1 nA it counts
+    off = {(0.9, 0, "xsource_switch"): (0.9e-9, 0.1, 0.2)}
+    assert least_of(off)[0] == pytest.approx(0.3)
+    on = {(0.9, 0, "xsource_switch"): (-1e-9, 0.1, 0.2)}
+    assert least_of(on)[0] == pytest.approx(-0.1)
+
+
+def run_margin(tmp_path, changes=None, **defaults):
+    path = write_run(tmp_path, ideal(), saturation_lines(changes, **defaults))
+    return run_post(path)
+
+
+@pytest.mark.parametrize("vds, below", [(0.22999, True), (0.23001, False)], ids=["just_below", "just_above"])
+def test_margin_just_past_the_rows_bound(tmp_path, vds, below):
+    # 10 uV either side of the row's 30 mV, as printed for signoff to judge
+    result = run_margin(tmp_path, {(0.95, 127, "xsource_output_cascode"): (-8e-6, -vds, -0.2)})
+    assert result.returncode == 0, result.stderr
+    margin = spice.figures(result.stdout)["saturation_margin_v"]
+    assert margin == pytest.approx(vds - 0.2, abs=1e-6)
+    assert (margin < dac.Choices().saturation_margin_v) == below
+    assert "least margin above saturation: xsource_output_cascode at code 127 (+63) with out at 0.95 V" in result.stdout
+
+
+def no_current(lines):
+    return [lines[0]] + [" ".join(line.split()[:3] + ["1e-12", "0.5", "0.2"]) for line in lines[1:]]
+
+
+BAD_SATURATION = {
+    "device_missing": (lambda lines: [line for line in lines if not line.startswith("0.85 63 xsource_input ")],
+                       "1 devices missing at code 63 and 0.85 V (xsource_input)"),
+    "device_missing_everywhere": (lambda lines: [line for line in lines if " xzero_in " not in line],
+                                  "1 devices missing at code 0 and 0.9 V (xzero_in)"),
+    "garbled_vdsat": (lambda lines: lines[:5] + [lines[5].rsplit(" ", 1)[0] + " 0.2V"] + lines[6:], "line 6: VDSAT '0.2V' is not a number"),
+    "nan_vds": (lambda lines: lines[:5] + [" ".join(lines[5].split()[:4] + ["nan", "0.2"])] + lines[6:], "line 6: VDS nan is not finite"),
+    "five_fields": (lambda lines: lines[:5] + [lines[5].rsplit(" ", 1)[0]] + lines[6:], "line 6: 5 fields"),
+    "unknown_device": (lambda lines: lines + ["0.9 0 xno_such 1e-6 0.5 0.2"], "DEVICE xno_such is not one of"),
+    "duplicated_device": (lambda lines: lines + [lines[3]], "appears twice"),
+    "other_code": (lambda lines: lines + ["0.9 12 xzero_in 1e-6 0.5 0.2"], "CODE 12 is not one of"),
+    "other_voltage": (lambda lines: lines + ["0.8 0 xzero_in 1e-6 0.5 0.2"], "VOUT 0.8 is none of"),
+    "no_header": (lambda lines: lines[1:], "line 1 is not the header"),
+    "empty": (lambda lines: [], "line 1 is not the header"),
+    "nothing_conducts": (no_current, "no checked device conducts"),
+}
+
+
+@pytest.mark.parametrize("edit, reason", BAD_SATURATION.values(), ids=BAD_SATURATION.keys())
+def test_bad_saturation_file_fails(tmp_path, edit, reason):
+    path = write_run(tmp_path, ideal(), edit(saturation_lines()))
+    result = run_post(path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.count("\n") == 1
+    assert str(tmp_path / "dac_saturation.txt") in result.stderr
+    assert reason in result.stderr
+
+
+def test_missing_saturation_file_fails(tmp_path):
+    currents = ideal()
+    result = run_post(write(tmp_path / "levels.txt", lines_of(currents, edges_of(currents))))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip() == f"dac_levels: {tmp_path / 'dac_saturation.txt'}: cannot read (No such file or directory)"
+
+
+def test_saturation_file_given_apart(tmp_path):
+    currents = ideal()
+    levels_path = write(tmp_path / "levels.txt", lines_of(currents, edges_of(currents)))
+    other = write(tmp_path / "elsewhere.txt", saturation_lines(vds=0.45))
+    result = run_post(levels_path, other)
+    assert result.returncode == 0, result.stderr
+    assert spice.figures(result.stdout)["saturation_margin_v"] == pytest.approx(0.25)
+
+
+def deck_devices():
+    """The deck's devices by model, from its two foreach lists and their continuation lines."""
+    found = {}
+    lines = BENCH.read_text().splitlines()
+    for index, line in enumerate(lines):
+        if not line.strip().startswith("foreach device "):
+            continue
+        names = line.split()[2:]
+        following = index + 1
+        while lines[following].strip().startswith("+"):
+            names += lines[following].split()[1:]
+            following += 1
+        model = re.search(r"@m\.xdut\.\{\$device\}\.msky130_fd_pr__(\w+)\[id\]", lines[following]).group(1)
+        found[model] = names
+    return found
+
+
+def test_deck_devices_are_the_sizers_checked_devices():
+    sizes = json.loads(SIZES.read_text())
+    series, bias_series = sizes["array"]["unit_series"], sizes["array"]["bias_series"]
+    checked = [template.format(last=series - 1, bias=bias_series - 1) for template, _ in dac.CHECKED]
+    found = deck_devices()
+    assert sorted(found) == ["nfet_01v8", "pfet_01v8"]
+    listed = found["nfet_01v8"] + found["pfet_01v8"]
+    assert len(listed) == len(set(listed))
+    assert sorted(listed) == sorted(checked)
+    assert sorted(levels.DEVICES) == sorted(checked)
+
+    # each list holds only devices of its own model in the rendered netlist
+    assert NETLIST.is_file(), "run aardvark-sizer netlists first"
+    text = NETLIST.read_text()
+    for model, names in found.items():
+        for name in names:
+            assert re.search(rf"^{name} .* sky130_fd_pr__{model} ", text, re.M), name
 
 
 # Deck on the stub
@@ -338,13 +501,29 @@ def test_deck_writes_every_point(stub_run):
             assert current == pytest.approx(stub_current(code, voltage), rel=1e-5, abs=1e-12), (voltage, code)
 
 
+def test_deck_writes_every_saturation_point(stub_run):
+    points = levels.read_saturation(stub_run / "dac_saturation.txt")
+    assert all(sorted(devices) == sorted(levels.DEVICES) for devices in points.values())
+
+    # the stub's switch drain follows its code and out, so each line belongs to its own operating point
+    for (voltage, code), devices in points.items():
+        drain = 0.1 + 0.4 * (code >= 64) + 0.05 * (code % 2) + 0.2 * (voltage - 0.9)
+        assert devices["xsource_switch"][1] == pytest.approx(drain, abs=1e-3), (voltage, code)
+        assert abs(devices["xzero_in"][0]) < levels.CONDUCTING_A
+
+
 def test_deck_figures_match_stub(stub_run):
     result = run_post(folder=stub_run)
     assert result.returncode == 0, result.stderr
     currents = [stub_current(code, 0.9) for code in range(128)]
     edges = {voltage: {code: stub_current(code, voltage) for code in END_CODES} for voltage in (0.85, 0.95)}
-    expected = by_numpy(currents, edges)
+
+    # the off device would be the least if it counted, and the stub's switch at code 0 and 0.85 V is
+    points = levels.read_saturation(stub_run / "dac_saturation.txt")
+    switch = points[(0.85, 0)]["xsource_switch"]
+    expected = by_numpy(currents, edges) | {"saturation_margin_v": abs(switch[1]) - abs(switch[2])}
     assert_figures_match(spice.figures(result.stdout), expected, 2e-3)
+    assert "least margin above saturation: xsource_switch at code 0 (-0) with out at 0.85 V" in result.stdout
 
 
 # Plot

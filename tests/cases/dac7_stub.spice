@@ -29,4 +29,43 @@ bout vss out i = v(iref, vss) / 50k * 16 / 630 * (
 + v(sign, vss) * gain_source * v(magnitude_source, vss) * (1 - slope_source * (v(out, vss) - 0.9))
 + - (1 - v(sign, vss)) * gain_sink * v(magnitude_sink, vss) * (1 + slope_sink * (v(out, vss) - 0.9)))
 + + (2 * v(sign, vss) - 1) * zero_split + leak - leak_slope * (v(out, vss) - 0.9)
+
+* kit devices under the names of dac7's saturation-checked devices, none of them on out:
+* nfets at 0.5 V, pfets at 0.5 V from vdd, xzero_in off at 20 mV, and xsource_switch on with its drain
+* lowest at code 0 with out at 0.85 V, where it is the least margin
+vstub_n_drain stub_n_drain vss 0.5
+vstub_n_gate stub_n_gate vss 0.7
+vstub_low stub_low vss 0.02
+vstub_p_drain vdd stub_p_drain 0.5
+vstub_p_gate vdd stub_p_gate 0.7
+bstub_switch stub_switch vss v = 0.1 + 0.4 * v(code6, vss) / v(vdd, vss) + 0.05 * v(code0, vss) / v(vdd, vss)
++ + 0.2 * (v(out, vss) - 0.9)
+xreference_2 stub_n_drain stub_n_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xreference_cascode stub_n_drain stub_n_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xunit_pull_2 stub_n_drain stub_n_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xunit_pull_cascode stub_n_drain stub_n_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xzero_cancel_2 stub_n_drain stub_n_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xzero_out stub_n_drain stub_n_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xmirror_input stub_n_drain stub_n_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xmirror_cascode stub_n_drain stub_n_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xmirror_output stub_n_drain stub_n_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xsink_switch stub_n_drain stub_n_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xsource_follower stub_n_drain stub_n_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xsource_follower_sink stub_n_drain stub_n_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xzero_in stub_low vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xsource_switch stub_switch stub_n_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xreference_units_2 stub_p_drain stub_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+xreference_switch stub_p_drain stub_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+xmatrix_0_units_2 stub_p_drain stub_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+xmatrix_14_units_2 stub_p_drain stub_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+xbinary_one_units_2 stub_p_drain stub_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+xstanding_units_2 stub_p_drain stub_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+xmatrix_0_sum stub_p_drain stub_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+xmatrix_0_dump stub_p_drain stub_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+xmatrix_14_sum stub_p_drain stub_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+xstanding_sum stub_p_drain stub_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+xsource_input stub_p_drain stub_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+xsource_input_cascode stub_p_drain stub_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+xsource_output stub_p_drain stub_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+xsource_output_cascode stub_p_drain stub_p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 .ends dac7

@@ -63,7 +63,7 @@ A missing or garbled sizes file stops `netlists` with a one-line error and write
 | `aardvark_sizer/` | the tool and its templates |
 | `sizes/` | sizes files of the cells |
 | `layout/` | Magic Tcl layout generators, with the drawing helpers that both share in `draw.tcl` |
-| `benches/` | sign-off testbenches, `loop_gain.py`, which breaks the integrator's loop inside `ctia` for the `ctia_loop` bench, and `dac_levels.py`, which turns the levels file of `dac_static` into the DAC's DNL, INL, full-scale and zero figures |
+| `benches/` | sign-off testbenches, `loop_gain.py`, which breaks the integrator's loop inside `ctia` for the `ctia_loop` bench, and `dac_levels.py`, which turns the levels and saturation files of `dac_static` into the DAC's DNL, INL, full-scale and zero figures and its least margin above saturation |
 | `signoff/` | `frontend.toml`, the locked specification `frontend.limits.toml` and `pending` |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes and `faults/` for the planted faults that `signoff run` applies to a copy |
 | `doc/` | design notes, the design review table and its check decks in `doc/review/`, and `dac7_levels_plot.py`, which draws DNL and INL from one or two levels files of `dac_static` (`.venv/bin/python doc/dac7_levels_plot.py OUT.png [LABEL=]FILE [[LABEL=]FILE]`) |
