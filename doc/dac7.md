@@ -92,7 +92,7 @@ The allowance d is far below the plan's 1.3 nA. The unit stack alone takes 3.5 �
 
 ## Testbenches
 
-`dac_static` sets all 128 codes in one ngspice run by `alter` of the seven code sources and `op`, with `out` held at 0.9 V by a voltage source, and then codes 0, 63, 64 and 127 with `out` at 0.85 V and at 0.95 V. It writes each current to `dac_levels.txt` in its run folder, and its post script `benches/dac_levels.py` prints the figures.
+`dac_static` sets all 128 codes in one ngspice run by `alter` of the seven code sources and `op`, with `out` held at 0.9 V by a voltage source, and then codes 0, 63, 64 and 127 with `out` at 0.85 V and at 0.95 V. It writes each current to `dac_levels.txt` in its run folder, and the operating points of the devices that the sizer checks in saturation, at the four end codes, to `dac_saturation.txt`. Its post script `benches/dac_levels.py` prints the figures.
 
 | figure | meaning |
 |---|---|
@@ -103,6 +103,7 @@ The allowance d is far below the plan's 1.3 nA. The unit stack alone takes 3.5 �
 | `largest_step_lsb` | the larger of the two, which the rows `dac_largest_step` and `dac_largest_step_mismatch` judge |
 | `level_zero_na`, `zero_split_lsb` | level 0, and +0 − (−0) in nominal LSB (design review, DR-31) |
 | `source_change_085_pct` and the like | change of each full scale, and of level 0 in nA, for `out` at 0.85 V and 0.95 V against 0.9 V |
+| `saturation_margin_v` | least \|VDS\| − \|vdsat\| over the checked devices that conduct, at codes ±0 and ±63 and all three `out` voltages (Saturation margin) |
 
 `dac_settling` steps the code at time 0 through 0 → +1, 0 → −1, +1 → −1, +3 → +4 and −3 → −4, each from the operating point at its first code. It integrates the output current from 250 ns to 500 ns after the step, as the integrator will after a code change at the start of reset, and compares that charge with the final current (an operating point at the second code) times 250 ns. `settling_error_lsb` is the worst difference in nominal LSB × 250 ns, and each step's own figure is printed as well. The row `dac_settling_error` holds it to 0.005 at every corner (design review, DR-5 and DR-10).
 
@@ -156,6 +157,50 @@ The supply current is 391.9 uA at tt at every code, from the tool's own operatin
 
 No prediction misses by more than 25 %. The sigmas read about 18 % low, because the draws of the sizer model the units and both mirrors, not the sign switches' own rails, whose mismatch shifts the output unit's drain against the inputs'. CI runs the command after the sign-off.
 
+## Saturation margin
+
+`dac_static` also records how far each current-carrying device sits above saturation. At codes −0, +0, −63 and +63, with `out` at each of its three voltages, the deck writes the current, VDS and vdsat of the 28 devices that `aardvark-sizer size dac7` checks: the drain-side part of every bias and unit stack, the switches of the first and last matrix cells and of the standing and reference cells, both mirrors with their cascodes, the sign switches and the source follower. The post script prints the least |VDS| − |vdsat| over the devices that carry 1 nA or more as `saturation_margin_v`, and names that device, its code and the `out` voltage on a line of its own. A switch that is off is left out, as in the sizer.
+
+The deck names the devices as rendered at the sizing's `unit_series` and `bias_series` of 3. A test compares its two lists, and the post script's own list, with the sizer's at the series of the sizes file, so when a new sizing changes either series you must change the deck and the post script with it. A device missing from the file, an unparsed value or no conducting device stops the post script with one line, which voids the run.
+
+The row `dac_saturation_margin` holds the figure to at least 30 mV at every corner, the margin that the sizer demands at ss_cold and ff_hot. The figures below are from `signoff sim signoff/frontend.toml dac_static --corner CORNER --schematic --samples 0` on 776637c:
+
+| corner | margin (mV) | device | code |
+|---|---|---|---|
+| tt | 52.4 | `xsource_input` | +63 |
+| ss_hot | 48.7 | `xsource_input_cascode` | +0 |
+| ss_cold | 42.4 | `xsource_input` | +63 |
+| ff_hot | 58.2 | `xsource_input` | +63 |
+| ff_cold | 40.8 | `xsource_input` | +63 |
+| sf | 49.2 | `xunit_pull_cascode` | −0 |
+| fs | 55.1 | `xsource_input` | +63 |
+
+Where the least margin does not depend on `out` or on the code, the post script names the first of the equal points. The source mirror's input side does not see `out`, and the unit pull's cascode sees neither, so every corner's least is named at 0.9 V and the one at sf at −0. At ss_cold the sizer's own saturation deck (`dac.saturation_deck`) gives every device's margin within 4 uV of the testbench's, and the same least, 42.37 mV at `xsource_input` at +63. A test in tests/test_dac.py repeats that comparison.
+
+The planted fault `tests/faults/source_cascode_halved.patch` draws each cascode of the source mirror as two pfets of 24/1 um in place of four. Its cascodes then run at twice the current density, their |VGS| grows, and the mirror's units lose drain voltage. A test applies the patch to a copy and runs `dac_static` at ss_cold on the patched schematic and on the cell, two at a time. The margin falls from 42.4 mV to 8.5 mV (`xsource_input` at +63), under the row, while the patched cell meets every other static row (DNL 0.0047 LSB, full scale 15.646 and 15.642 uA, largest step 0.9781 LSB).
+
+### Edits that meet every row
+
+A random draw of four edits of the sizes file (seed 20261223), judged by `dac_static` at tt and ff_hot and `dac_settling` at tt, left three that make the DAC worse and meet every static row. The first is the planted fault above, which `dac_saturation_margin` now catches. The other two were run again with `signoff sim signoff/frontend.toml dac_static --corner tt,ff_hot --schematic --samples 0` on a copy of 776637c with the one count changed. The first two rows are the cell's own runs above.
+
+| edit | corner | zero split (LSB) | DNL (LSB) | full scale, source (uA) | largest step (LSB) | margin (mV) |
+|---|---|---|---|---|---|---|
+| none | tt | −0.0039 | 0.0020 | 15.6474 | 0.9781 | 52.4 |
+| none | ff_hot | −0.0006 | 0.0005 | 15.6492 | 0.9785 | 58.2 |
+| `standing_switch` 30 → 15 | tt | −0.0567 | 0.0286 | 15.6406 | 0.9781 | 52.5 |
+| `standing_switch` 30 → 15 | ff_hot | −0.0555 | 0.0280 | 15.6420 | 0.9785 | 58.3 |
+| `reference_switch` 3 → 2 | tt | +0.0232 | 0.0117 | 15.6581 | 0.9785 | 52.3 |
+| `reference_switch` 3 → 2 | ff_hot | +0.0276 | 0.0138 | 15.6600 | 0.9789 | 58.1 |
+
+Both edits break one rule of the design. Every unit stack (the core cells, the standing cell and the unit reference) has one 4/0.5 um switch per unit, so all their drains sit at the same voltage. With 15 standing switches, the standing units' |VDS| falls from 0.323 V to 0.281 V at tt. The standing current then falls by about 0.09 % against its cancel, which is equal by counts, and the two zeros move apart by twice that. With 2 reference switches, the reference units' |VDS| falls from 0.325 V to 0.302 V, and the unit gate moves so that they still carry the pulled current at that lower drain voltage. Every other unit then carries about 0.05 % more, the full scale grows by 0.07 % because the cancel does not follow, and the split changes sign.
+
+Neither edit should fail a row of the specification:
+
+- The calibration walks −1, −0, +0 and +1 as adjacent levels (design review, DR-31), and it accepts a level whose residual lies within the midpoints to its neighbours, widened by the decision error e (design review, DR-45). The residual at either zero is then at most half the larger of its two steps, plus e, and one of those steps is the split. A negative split is a short step back, and the treads stay in order while it is shorter than the steps to ±1. The split enters the residual only when |split| exceeds s, the largest-step bound of 0.992 LSB, which is 17 times the −0.057 LSB of the halved standing switch. The DNL of 0.029 LSB is the same split, shared between the two sides by level 0.
+- The full scale of the halved reference switch stays well inside 15.52 to 16.48 uA, and the largest step moves by 0.0004 LSB, a small part of the 0.013 LSB left under its bound. The reference switch itself is 0.79 V above saturation, so `saturation_margin_v` cannot see it.
+
+The draw judged the testbenches alone, and the test suite does catch the edits themselves. `test_sizes_file_is_written_by_the_tool` compares the sizes file with what the sizer writes for its chosen candidate, and it fails on each of the three. A check in the circuit that catches both would compare the drain voltages of the unit stacks in `dac_static` (the reference, a core cell and the standing cell): about 2 mV apart as sized, 44 mV and 21 mV apart under the two edits. It is not written, because no row of the specification needs it.
+
 ## Settling
 
 `dac_settling_error` is not met on the schematic. The run above gives, in LSB × 250 ns:
@@ -205,6 +250,7 @@ The worst crossing is fs_cold for INL (0.0105 LSB) and sf_cold for DNL (0.0050 L
 | pending row | why |
 |---|---|
 | `frontend:spec:dac_dnl*`, `dac_inl*`, `dac_full_scale_source*`, `dac_full_scale_sink*`, `dac_largest_step*` | met on the schematic; the layout is missing |
+| `frontend:spec:dac_saturation_margin*` | met on the schematic at every corner (Saturation margin); the layout is missing |
 | `frontend:spec:dac_settling_error*` | the layout is missing, and the schematic misses the row (Settling) |
 | `brief:fault:mirror_unit_deleted` | the fault's `[[fault]]` entry comes with the layout, since the row is judged on the extracted netlist; tests/test_dac.py applies the patch to a copy and shows `full_scale_sink_ua` at 18.2 uA on the schematic, out of its row |
 | `brief:layout:dac7`, `brief:layout:common_centroid` | no layout yet. The layout must tie the inner nodes of each cell's unit stacks together (the netlist draws a cell as one stack), and the sign drive's rail pfets need two n-wells of their own |
