@@ -1,7 +1,9 @@
 """Channel budget: bias headroom, the integrator's loop gain and the supply current."""
 
+import json
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy
 from scipy.optimize import brentq
@@ -48,11 +50,9 @@ class Channel:
     # share of the nonlinearity row for the pair's bend, the rest for the gain drop over the swing
     pair_share: float = 0.5
     bias_grid_a: float = 1e-6
-    mirror_ratio: int = 10
     # ota_ac supply_ua at tt on the extracted ota (signoff run of the tool-sized amplifier)
     amplifier_supply_a: float = 219e-6
-    # allowances until dac7 and comparator are sized
-    standing_supply_a: float = 10e-6
+    # allowance until the comparator is sized
     comparator_supply_a: float = 10e-6
 
 
@@ -336,18 +336,87 @@ def integrator_capacitor(rows, channel, values):
 # Supply current
 
 
-def supply(row, channel, values):
-    """Branches of the channel's vdd current at one corner, with the DAC at each planted offset."""
-    cancel = [abs(1 / (1 + offset) - 1) * row.bias_a for offset in channel.planted_offsets]
-    core = [channel.mirror_ratio * current for current in cancel]
-    branches = {
+DAC_SIZES = "sizes/dac7.json"
+DAC_FIELDS = ("vdd_ua", "full_source_vdd_ua", "full_scale_source_ua")
+
+
+@dataclass(frozen=True)
+class DacSupply:
+    """The DAC's vdd current at -0 and at +63, where it sources its full scale."""
+
+    zero_a: float
+    full_source_a: float
+    full_scale_a: float
+
+    def sourcing_a(self, current):
+        """Extra vdd current while sourcing a current: the source mirror's two sides grow with it."""
+        return (self.full_source_a - self.zero_a) * current / self.full_scale_a
+
+
+def dac_supplies(path, corners, shown=DAC_SIZES):
+    """The DAC's vdd current at each corner, from the operating points that size dac7 writes."""
+    try:
+        sizes = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise BudgetError(f"{shown}: cannot read ({error.strerror}), run aardvark-sizer size dac7") from None
+    except json.JSONDecodeError as error:
+        raise BudgetError(f"{shown}: not JSON ({error})") from None
+    supply = sizes.get("supply") if isinstance(sizes, dict) else None
+    found = supply.get("corners") if isinstance(supply, dict) else None
+    if not isinstance(found, dict):
+        raise BudgetError(f"{shown}: no supply.corners, run aardvark-sizer size dac7")
+    supplies = {}
+    for corner in corners:
+        field_name = f"supply.corners.{corner.name}"
+        entry = found.get(corner.name)
+        if not isinstance(entry, dict):
+            raise BudgetError(f"{shown}: no {field_name}, run aardvark-sizer size dac7")
+
+        # the operating points must be at the specification's process and temperature
+        temp = entry.get("temp")
+        if entry.get("process") != corner.process or isinstance(temp, bool) or not isinstance(temp, (int, float)) or temp != corner.temp:
+            raise BudgetError(f"{shown}: {field_name} was run at {entry.get('process')!r} and {temp!r} C, "
+                              f"not at {corner.process} and {corner.temp:g} C as the specification gives")
+        values = []
+        for key in DAC_FIELDS:
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise BudgetError(f"{shown}: {field_name}.{key} is {value!r}, not a positive current")
+            values.append(value * 1e-6)
+        supplies[corner.name] = DacSupply(*values)
+    return supplies
+
+
+def cancelled(row, channel):
+    """Output current of the DAC that cancels each planted offset at one corner, positive when it sources.
+
+    A bolometer low in resistance draws more than the reference resistor gives, so the DAC sources the rest.
+    """
+    return [(1 / (1 + offset) - 1) * row.bias_a for offset in channel.planted_offsets]
+
+
+def supply(row, channel, dac):
+    """Branches of the channel's vdd current at one corner, for the pixel whose DAC code draws the most."""
+    sourced = max(0.0, *cancelled(row, channel))
+    return {
         "amplifier": channel.amplifier_supply_a,
         "reference resistor": (channel.vdd - channel.vref) / row.resistance,
-        "DAC core": max(core),
-        "DAC standing current": channel.standing_supply_a,
+        "DAC at -0": dac.zero_a,
+        "DAC sourcing": dac.sourcing_a(sourced),
         "comparator": channel.comparator_supply_a,
     }
-    return branches, cancel, core
+
+
+def largest_supply(supplies):
+    """The corner whose branches add up to the most current."""
+    if not supplies:
+        raise BudgetError("no corners to add the supply at")
+    return max(supplies, key=lambda name: sum(supplies[name].values()))
+
+
+def stretch_line(total_a, limit_a):
+    over = total_a - limit_a
+    return f"stretch row: {'over by' if over > 0 else 'met with'} {abs(over) * 1e6:.1f} uA"
 
 
 # Whole budget
@@ -365,10 +434,12 @@ class Budget:
     capacitor: float
     needs: list
     supplies: dict
+    dacs: dict
 
 
-def run(root, channel=Channel(), paper=Paper(), resistor=None):
+def run(root, channel=Channel(), paper=Paper(), resistor=None, dac_sizes=None):
     specification = Specification(root)
+    dac = dac_supplies(dac_sizes or Path(root) / DAC_SIZES, specification.corners)
     values = design(specification, channel, paper)
     resistor = resistor or kit.load_resistor()
     nominal = specification.corner("tt")
@@ -391,8 +462,8 @@ def run(root, channel=Channel(), paper=Paper(), resistor=None):
 
     capacitor = integrator_capacitor(rows, channel, values)
     needs = [loop_need(row.corner, row.resistance, capacitor, channel, values) for row in rows]
-    supplies = {row.corner.name: supply(row, channel, values) for row in rows}
-    return Budget(values, paper_figures(paper), width, length, bias, rows, widths, capacitor, needs, supplies)
+    supplies = {row.corner.name: supply(row, channel, dac[row.corner.name]) for row in rows}
+    return Budget(values, paper_figures(paper), width, length, bias, rows, widths, capacitor, needs, supplies, dac)
 
 
 def report(budget, channel=Channel()):
@@ -444,18 +515,22 @@ def report(budget, channel=Channel()):
         )
 
     # supply
-    names = ["tt", max(budget.supplies, key=lambda name: sum(budget.supplies[name][0].values()))]
-    if names[1] == names[0]:
-        names = names[:1]
-    lines += ["", f"Supply current from vdd against the stretch row of {values.supply_limit_a * 1e6:g} uA"]
-    lines.append(f"{'branch':<22}" + "".join(f" {name:>9}" for name in names))
-    for branch in budget.supplies[names[0]][0]:
-        lines.append(f"{branch:<22}" + "".join(f" {budget.supplies[name][0][branch] * 1e6:>9.1f}" for name in names))
-    totals = [sum(budget.supplies[name][0].values()) for name in names]
-    lines.append(f"{'total':<22}" + "".join(f" {total * 1e6:>9.1f}" for total in totals))
-    lines.append("DAC at tt for each planted offset (uA out, uA core):")
-    _, cancel, core = budget.supplies["tt"]
-    lines.append("  " + ", ".join(f"{offset * 100:+.1f} %: {out * 1e6:.2f}/{inner * 1e6:.1f}" for offset, out, inner in zip(channel.planted_offsets, cancel, core)))
-    over = max(totals) - values.supply_limit_a
-    lines.append(f"stretch row: {'over by' if over > 0 else 'met with'} {abs(over) * 1e6:.1f} uA")
+    names = list(budget.supplies)
+    lines += ["", f"Supply current from vdd against the stretch row of {values.supply_limit_a * 1e6:g} uA",
+              f"(DAC from the operating points of size dac7 in {DAC_SIZES}, comparator an allowance)"]
+    lines.append(f"{'branch':<20}" + "".join(f" {name:>8}" for name in names))
+    for branch in budget.supplies[names[0]]:
+        lines.append(f"{branch:<20}" + "".join(f" {budget.supplies[name][branch] * 1e6:>8.1f}" for name in names))
+    totals = {name: sum(budget.supplies[name].values()) for name in names}
+    lines.append(f"{'total':<20}" + "".join(f" {totals[name] * 1e6:>8.1f}" for name in names))
+    worst = largest_supply(budget.supplies)
+    lines.append(f"largest total: {worst}")
+    tt = next(row for row in budget.rows if row.corner.name == "tt")
+    dac = budget.dacs["tt"]
+    lines.append(f"DAC sourcing: the largest planted offset's cancel current times {(dac.full_source_a - dac.zero_a) / dac.full_scale_a:.3f} at tt, "
+                 "from the DAC's vdd current at +63")
+    lines.append("DAC at tt for each planted offset (uA out of the DAC, positive when sourcing, and uA from vdd):")
+    lines.append("  " + ", ".join(f"{offset * 100:+.1f} %: {current * 1e6:+.2f}/{(dac.zero_a + dac.sourcing_a(max(current, 0))) * 1e6:.1f}"
+                                  for offset, current in zip(channel.planted_offsets, cancelled(tt, channel))))
+    lines.append(stretch_line(totals[worst], values.supply_limit_a))
     return "\n".join(lines)

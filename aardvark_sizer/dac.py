@@ -683,6 +683,71 @@ def saturation_misses(cases, series, bias_series, margin, corner):
     return misses
 
 
+# codes of the supply runs: -0, where every sinking code draws the same, and +63, the full-scale source
+SUPPLY_CODES = (0, 127)
+
+
+def supply_deck(netlist_path, process, temperatures):
+    """Current into vdd at -0 and +63 with out at 0.9 V, each temperature in turn; iref comes from a source of its own."""
+    lines = ["* dac7 supply current", f".lib {_models()} {process}", f".temp {temperatures[0]:g}", f".include {netlist_path}",
+             "vdd vdd 0 1.8", "vss vss 0 0", "viref iref_supply 0 1.8", "iiref iref_supply iref dc 10u", "vout out 0 dc 0.9"]
+    lines += [f"vcode{bit} code{bit} 0 dc 0" for bit in range(7)]
+    lines.append("xdut code6 code5 code4 code3 code2 code1 code0 out iref vdd vss dac7")
+    lines.append(".control")
+    for temperature in temperatures:
+        lines.append(f"option temp={temperature:g}")
+        for code in SUPPLY_CODES:
+            lines += [f"alter vcode{bit} dc = {1.8 if code >> bit & 1 else 0}" for bit in range(7)]
+            lines += ["op", f"echo case {temperature:g} {code}", "print i(vdd) i(vout)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_supply(text, temperatures, where):
+    """The vdd current, as a positive number, and the output current at each temperature and code of a supply run."""
+    found, case = {}, None
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[0] == "case":
+            case = (float(parts[1]), int(parts[2]))
+            found[case] = {}
+            continue
+        match = LINE.match(line.strip())
+        if match and case is not None:
+            try:
+                found[case][match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise DacError(f"{where}: unparsed value in line: {line.strip()}") from None
+    currents = {}
+    for temperature in temperatures:
+        for code in SUPPLY_CODES:
+            values = found.get((float(temperature), code), {})
+            if set(values) != {"i(vdd)", "i(vout)"}:
+                raise DacError(f"{where}: no vdd and output current at {temperature:g} C, code {code}")
+            if not all(math.isfinite(value) for value in values.values()) or values["i(vdd)"] >= 0:
+                raise DacError(f"{where}: vdd current at {temperature:g} C, code {code} is {values['i(vdd)']}, not a current drawn from vdd")
+            currents[(float(temperature), code)] = (-values["i(vdd)"], values["i(vout)"])
+    return currents
+
+
+def corner_supplies(netlist_path, corners, folder):
+    """The vdd current of the rendered cell at -0 and +63 at every corner of the specification, one run per process."""
+    processes = {}
+    for corner in corners:
+        processes.setdefault(corner.process, []).append(corner.temp)
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {process: pool.submit(_run, supply_deck(netlist_path, process, temperatures), folder / f"supply_{process}", "supply")
+                for process, temperatures in processes.items()}
+        found = {process: read_supply(job.result(), processes[process], f"supply run {process}") for process, job in jobs.items()}
+    supplies = {}
+    for corner in corners:
+        zero, _ = found[corner.process][(corner.temp, 0)]
+        full, source = found[corner.process][(corner.temp, 127)]
+        supplies[corner.name] = {"process": corner.process, "temp": corner.temp, "vdd_ua": round(zero * 1e6, 2),
+                                 "full_source_vdd_ua": round(full * 1e6, 2), "full_scale_source_ua": round(source * 1e6, 4)}
+    return supplies
+
+
 def full_scales(cases, level=0.9):
     source = cases[(level, 127)]["i(vout)"]
     sink = -cases[(level, 63)]["i(vout)"]
@@ -774,7 +839,8 @@ def run(root, choices=Choices(), runs=None):
     for chosen in ranked(candidates, choices, full_scale_min)[:choices.operating_point_tries]:
         groups, devices, array = sizes_for(chosen, choices)
         sizes = {"cell": "dac7", "groups": groups, "devices": devices, "array": array}
-        misses, scales = operating_points(root, sizes, choices, folder / f"candidate_{len(rejected)}")
+        place = folder / f"candidate_{len(rejected)}"
+        misses, scales = operating_points(root, sizes, choices, place)
         if not misses:
             break
         rejected.append((chosen, misses))
@@ -786,6 +852,9 @@ def run(root, choices=Choices(), runs=None):
                 for value, reference in zip(values[:2], (typical_source, typical_sink)))
     if drift > choices.corner_gain:
         raise DacError(f"full scale moves {drift * 100:.3f} % over the corners, more than the budget's {choices.corner_gain * 100:g} %")
+
+    # supply of the chosen cell at every corner of the specification
+    supplies = corner_supplies(place / "dac7.spice", specification.corners, place)
 
     steps = largest_steps(chosen, choices, sweep.curves)
     counts = chosen.counts
@@ -826,7 +895,9 @@ def run(root, choices=Choices(), runs=None):
     }
     sizes["operating_points"] = {name: {"full_scale_source_ua": round(values[0] * 1e6, 4), "full_scale_sink_ua": round(values[1] * 1e6, 4),
                                         "supply_ua": round(values[2] * 1e6, 2)} for name, values in scales.items()}
-    ordered = {key: sizes[key] for key in ("cell", "written_by", "inputs", "groups", "devices", "array", "mismatch", "budget", "predictions", "operating_points")}
+    sizes["supply"] = {"codes": {"vdd_ua": 0, "full_source_vdd_ua": 127}, "out_v": 0.9, "iref_ua": choices.iref_a * 1e6, "corners": supplies}
+    ordered = {key: sizes[key] for key in ("cell", "written_by", "inputs", "groups", "devices", "array", "mismatch", "budget", "predictions",
+                                           "operating_points", "supply")}
     return ordered, report(ordered, chosen, len(candidates), rejected)
 
 
@@ -897,6 +968,8 @@ def report(sizes, chosen, evaluated, rejected=()):
                  f"settling tau {predictions['mirror_tau_ns']:.1f} and {predictions['source_tau_ns']:.1f} ns, area {predictions['area_um2']} um2")
     for name, values in sizes["operating_points"].items():
         lines.append(f"  operating point {name}: source {values['full_scale_source_ua']:.4f} uA, sink {values['full_scale_sink_ua']:.4f} uA, supply {values['supply_ua']:.1f} uA")
+    lines.append("  vdd current without iref at -0 and +63 (uA): "
+                 + ", ".join(f"{name} {values['vdd_ua']:.1f}/{values['full_source_vdd_ua']:.1f}" for name, values in sizes["supply"]["corners"].items()))
     return "\n".join(lines)
 
 

@@ -1,6 +1,8 @@
 """Tests of the channel budget: the kit's resistor, the headroom sum, the loop gain and the supply."""
 
+import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -316,10 +318,175 @@ def test_end_gain_just_past_need_fails(result, specification):
 # Supply and command
 
 
-def test_supply_counts_ten_times_the_dac_output(result):
-    branches, cancel, core = result.supplies["tt"]
-    assert branches["DAC core"] == pytest.approx(10 * max(cancel))
-    assert branches["reference resistor"] == pytest.approx(result.bias_a, rel=1e-6)
+def sizes_copy(folder, change=None):
+    """A copy of the DAC's sizes file, changed by a function of its parsed text."""
+    sizes = json.loads((ROOT / budget.DAC_SIZES).read_text())
+    if change:
+        change(sizes)
+    path = folder / budget.DAC_SIZES
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(sizes))
+    return path
+
+
+def test_supply_takes_the_dac_from_the_sizes_file(result):
+    sizes = json.loads((ROOT / budget.DAC_SIZES).read_text())
+    assert set(result.supplies) == {entry.corner.name for entry in result.rows}
+    for entry in result.rows:
+        branches = result.supplies[entry.corner.name]
+        found = sizes["supply"]["corners"][entry.corner.name]
+        assert list(branches) == ["amplifier", "reference resistor", "DAC at -0", "DAC sourcing", "comparator"]
+        assert branches["DAC at -0"] == pytest.approx(found["vdd_ua"] * 1e-6, rel=1e-12)
+
+        # the -10 % pixel sources a ninth of the bias, and the rise to +63 scales with it
+        rise = (found["full_source_vdd_ua"] - found["vdd_ua"]) / found["full_scale_source_ua"]
+        assert branches["DAC sourcing"] == pytest.approx(rise * entry.bias_a / 9, rel=1e-9)
+    assert result.supplies["tt"]["reference resistor"] == pytest.approx(result.bias_a, rel=1e-6)
+
+
+def test_only_low_pixels_source(result):
+    tt = next(entry for entry in result.rows if entry.corner.name == "tt")
+    currents = dict(zip(budget.Channel().planted_offsets, budget.cancelled(tt, budget.Channel())))
+    assert currents[-0.10] == pytest.approx(tt.bias_a / 9)
+    assert currents[0.10] == pytest.approx(-tt.bias_a / 11)
+    assert currents[0.0] == 0
+
+
+# codes of the supply run: code6 is the sign, high for the source side; +37 sources about what the -10 % pixel needs
+SUPPLY_CODES = {"+0": 64, "+63": 127, "-63": 63, "+37": 101}
+
+
+@pytest.fixture(scope="module")
+def dac_currents():
+    """vdd and output current of the schematic dac7 at tt at each supply code, in one run."""
+    netlist = ROOT / "build/cells/dac7.spice"
+    assert netlist.is_file(), "run aardvark-sizer netlists first"
+    lines = ["* dac7 vdd current at four codes", f".lib {spice.models()} tt", ".temp 27", f".include {netlist}",
+             "vdd vdd 0 1.8", "vss vss 0 0", "viref iref_supply 0 1.8", "iiref iref_supply iref dc 10u", "vout out 0 dc 0.9"]
+    lines += [f"vcode{bit} code{bit} 0 dc 0" for bit in range(7)]
+    lines += ["xdut code6 code5 code4 code3 code2 code1 code0 out iref vdd vss dac7", ".control"]
+    for name, code in SUPPLY_CODES.items():
+        lines += [f"alter vcode{bit} dc = {1.8 if code >> bit & 1 else 0}" for bit in range(7)]
+        lines += ["op", f"echo code {name}", "print i(vdd) i(vout)"]
+    lines += [".endc", ".end"]
+    print("dac7 at tt, codes " + ", ".join(SUPPLY_CODES))
+    text = spice.run("\n".join(lines) + "\n", RUNS / "dac_supply", "dac_supply")
+
+    found, code = {}, None
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) == 2 and parts[0] == "code":
+            code = parts[1]
+            found[code] = {}
+        elif code is not None and line.startswith("i(") and " = " in line:
+            key, value = line.split(" = ")
+            found[code][key.strip()] = float(value)
+    assert sorted(found) == sorted(SUPPLY_CODES)
+    assert all(set(values) == {"i(vdd)", "i(vout)"} for values in found.values())
+
+    # the output current tells the codes apart, so a swapped sign or magnitude fails here
+    assert found["+0"]["i(vout)"] == pytest.approx(0, abs=0.1e-6)
+    assert found["+63"]["i(vout)"] == pytest.approx(15.6e-6, rel=0.01)
+    assert found["-63"]["i(vout)"] == pytest.approx(-15.6e-6, rel=0.01)
+    assert found["+37"]["i(vout)"] == pytest.approx(37 / 63 * 15.6e-6, rel=0.01)
+    return {name: (-values["i(vdd)"], values["i(vout)"]) for name, values in found.items()}
+
+
+@pytest.mark.parametrize("code", list(SUPPLY_CODES))
+def test_dac_supply_against_ngspice(result, dac_currents, code):
+    # the budget's DAC at the output current of each code: -0 and the sourcing rise
+    dac = result.dacs["tt"]
+    vdd, out = dac_currents[code]
+    figure = dac.zero_a + dac.sourcing_a(max(out, 0.0))
+    print(f"code {code}: {vdd * 1e6:.2f} uA simulated against the budget's {figure * 1e6:.2f} uA")
+    assert vdd == pytest.approx(figure, rel=0.05)
+
+
+@pytest.mark.parametrize("code", [
+    "+0", "-63",
+    pytest.param("+63", marks=pytest.mark.xfail(strict=True, reason="listed miss: the source mirror's two sides draw about twice the sourced "
+                                                                    "current from vdd, so the DAC at +63 is 8 % above its figure at -0")),
+])
+def test_dac_zero_figure_at_every_code(result, dac_currents, code):
+    vdd, _ = dac_currents[code]
+    print(f"code {code}: {vdd * 1e6:.2f} uA simulated against {result.dacs['tt'].zero_a * 1e6:.2f} uA at -0")
+    assert vdd == pytest.approx(result.dacs["tt"].zero_a, rel=0.05)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_largest_supply_in_either_order(order):
+    supplies = {"a": {"DAC at -0": 380e-6, "amplifier": 219e-6}, "b": {"DAC at -0": 382e-6, "amplifier": 219e-6}}
+    assert budget.largest_supply({name: supplies[name] for name in order}) == "b"
+
+
+def test_largest_supply_of_nothing_fails():
+    with pytest.raises(budget.BudgetError):
+        budget.largest_supply({})
+
+
+def test_stretch_line_just_past_the_row():
+    assert budget.stretch_line(150.1e-6, 150e-6) == "stretch row: over by 0.1 uA"
+    assert budget.stretch_line(149.9e-6, 150e-6) == "stretch row: met with 0.1 uA"
+
+
+def set_field(keys, value):
+    def change(sizes):
+        place = sizes
+        for key in keys[:-1]:
+            place = place[key]
+        place[keys[-1]] = value
+    return change
+
+
+def drop_field(keys):
+    def change(sizes):
+        place = sizes
+        for key in keys[:-1]:
+            place = place[key]
+        del place[keys[-1]]
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop_field(["supply"]), "no supply.corners"),
+    (drop_field(["supply", "corners", "ff_hot"]), "no supply.corners.ff_hot,"),
+    (drop_field(["supply", "corners", "tt", "vdd_ua"]), "supply.corners.tt.vdd_ua is None"),
+    (set_field(["supply", "corners", "tt", "vdd_ua"], "381.9 uA"), "supply.corners.tt.vdd_ua is '381.9 uA'"),
+    (set_field(["supply", "corners", "sf", "full_source_vdd_ua"], float("nan")), "supply.corners.sf.full_source_vdd_ua is nan"),
+    (set_field(["supply", "corners", "fs", "full_scale_source_ua"], 0), "supply.corners.fs.full_scale_source_ua is 0"),
+    (set_field(["supply", "corners", "ss_hot", "temp"], 84.9), "supply.corners.ss_hot was run at 'ss' and 84.9 C"),
+    (set_field(["supply", "corners", "ss_cold", "process"], "ff"), "supply.corners.ss_cold was run at 'ff'"),
+], ids=["no_supply", "no_corner", "no_current", "garbled", "nan", "zero", "temperature_just_off", "process"])
+def test_bad_dac_supply_fails(tmp_path, specification, change, message):
+    path = sizes_copy(tmp_path, change)
+    with pytest.raises(budget.BudgetError, match=re.escape(message)):
+        budget.dac_supplies(path, specification.corners)
+
+
+def test_good_dac_supply_copy_passes(tmp_path, specification):
+    # the same copy unchanged, and a temperature written as an integer
+    assert budget.dac_supplies(sizes_copy(tmp_path), specification.corners)["tt"].zero_a == pytest.approx(381.85e-6)
+    path = sizes_copy(tmp_path, set_field(["supply", "corners", "ss_hot", "temp"], 85))
+    assert "ss_hot" in budget.dac_supplies(path, specification.corners)
+
+
+def test_missing_or_garbled_sizes_file_fails(tmp_path, specification):
+    with pytest.raises(budget.BudgetError, match="sizes/dac7.json: cannot read"):
+        budget.dac_supplies(tmp_path / "none.json", specification.corners)
+    garbled = tmp_path / "dac7.json"
+    garbled.write_text('{"supply": ')
+    with pytest.raises(budget.BudgetError, match="sizes/dac7.json: not JSON"):
+        budget.dac_supplies(garbled, specification.corners)
+
+
+def test_budget_command_stops_on_a_garbled_dac_supply(tmp_path):
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    sizes_copy(tmp_path, set_field(["supply", "corners", "ff_hot", "vdd_ua"], "garbled"))
+    done = subprocess.run([sys.executable, "-m", "aardvark_sizer.cli", "--root", str(tmp_path), "budget"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    error = done.stderr.strip().splitlines()
+    assert len(error) == 1 and "supply.corners.ff_hot.vdd_ua" in error[0]
 
 
 def test_budget_command_prints_limiting_corner():
@@ -327,6 +494,8 @@ def test_budget_command_prints_limiting_corner():
     assert done.returncode == 0, done.stderr
     assert "limiting corner: ff_hot" in done.stdout
     assert "chosen bias:" in done.stdout
+    assert "DAC core" not in done.stdout and "standing" not in done.stdout
+    assert "largest total:" in done.stdout
 
 
 def test_budget_command_without_kit_fails(tmp_path):

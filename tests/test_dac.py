@@ -276,6 +276,63 @@ def test_full_scale_against_the_unit_current_by_hand(sizes):
             assert values[side] == pytest.approx(63 * unit / 10 * 1e6, rel=3e-3)
 
 
+def test_sizing_is_the_committed_one(sizes):
+    # adding the supply at every corner must leave every count, group and device as it was
+    case = json.loads((ROOT / "tests/cases/dac7_sizing.json").read_text())
+    for key in ("inputs", "groups", "devices", "array"):
+        assert sizes[key] == case[key], key
+
+
+def test_supply_at_every_corner_of_the_specification(sizes):
+    configuration = tomllib.loads((ROOT / "signoff/frontend.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in configuration["corner"]}
+    found = sizes["supply"]["corners"]
+    assert set(found) == set(corners)
+    for name, corner in corners.items():
+        assert (found[name]["process"], found[name]["temp"]) == (corner["process"], corner["temp"])
+
+    # the saturation runs draw iref from vdd, the supply runs from a source of their own
+    for name, point in (("tt", "tt+27"), ("ss_cold", "ss-40"), ("ff_hot", "ff+85")):
+        with_iref = sizes["operating_points"][point]["supply_ua"]
+        assert found[name]["vdd_ua"] == pytest.approx(with_iref - sizes["supply"]["iref_ua"], abs=0.02)
+        assert found[name]["full_scale_source_ua"] == sizes["operating_points"][point]["full_scale_source_ua"]
+
+
+def test_supply_deck_sets_each_temperature_and_code():
+    deck = dac.supply_deck(Path("dac7.spice"), "ss", [85.0, -40.0])
+    assert deck.index("option temp=85") < deck.index("echo case 85 127") < deck.index("option temp=-40") < deck.index("echo case -40 0")
+    assert "iiref iref_supply iref dc 10u" in deck and "vdd iref" not in deck
+
+
+def supply_output(drop=None, garble=None, vdd=-3.8e-4):
+    """ngspice's printout of a supply run at 85 and -40 C, less one case or with one value garbled."""
+    lines = []
+    for temperature in (85, -40):
+        for code in (0, 127):
+            lines.append(f"case {temperature} {code}")
+            if (temperature, code) == drop:
+                continue
+            lines.append(f"i(vdd) = {garble if garble and (temperature, code) == (85, 0) else vdd}")
+            lines.append(f"i(vout) = {15.6e-6 if code else 0.0}")
+    return "\n".join(lines) + "\n"
+
+
+def test_read_supply_takes_each_temperature_and_code():
+    found = dac.read_supply(supply_output(), [85.0, -40.0], "supply run ss")
+    assert found[(-40.0, 127)] == pytest.approx((3.8e-4, 15.6e-6))
+    assert sorted(found) == [(-40.0, 0), (-40.0, 127), (85.0, 0), (85.0, 127)]
+
+
+@pytest.mark.parametrize("text, message", [
+    (supply_output(drop=(-40, 127)), "no vdd and output current at -40 C, code 127"),
+    (supply_output(garble="garbled"), "unparsed value"),
+    (supply_output(vdd=1e-9), "not a current drawn from vdd"),
+], ids=["missing", "garbled", "wrong_sign"])
+def test_read_supply_fails_on_bad_output(text, message):
+    with pytest.raises(dac.DacError, match=message):
+        dac.read_supply(text, [85.0, -40.0], "supply run ss")
+
+
 def test_bad_spec_stops_the_sizer(tmp_path, capsys):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff/frontend.toml").write_text("not = [toml")
