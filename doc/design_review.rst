@@ -191,8 +191,8 @@ Severity is the worst outcome if the fix were left out:
    * - **DR-35** The DAC's supply current and area are far over any channel budget.
      - The DAC draws about 320 uA at every code (231 uA in the core, 40 uA in the follower), and its precision devices take about 0.39 mm², most of it the 96 unit stacks of 3600 um². The channel then draws about 600 uA against the stretch row of 150 uA, and ``aardvark-sizer budget`` still counts the DAC core as ten times the cancelled current with a 10 uA standing allowance, from the plan before the DAC was sized.
      - low
-     - None in this change: the matching that the residual budget asks for sets the area, and steering keeps the core current constant. The budget takes the DAC's supply from ``sizes/dac7.json`` when the channel supply is built; a 5:1 output mirror with units of five LSB is the alternative to study.
-     - Comes with the channel supply bench (pending row ``brief:stretch:supply_current``).
+     - The current and area stay: the matching that the residual budget asks for sets the area, and steering keeps the core current constant. ``aardvark-sizer budget`` now takes the DAC's supply at every corner from the operating points that ``size dac7`` writes to ``sizes/dac7.json``, at −0 and with the rise while it sources, which is about twice the sourced current. On 6968e34 the DAC draws 381.8 uA at −0 and 18.0 uA more for the −10 % pixel at tt, and the channel 710.9 uA at tt and 747.1 uA at ff_hot (`the channel budget <budget.md>`_, Supply current). A 5:1 output mirror with units of five LSB is the alternative to study.
+     - Partly covered. tests/test_budget.py compares the budget's DAC at tt with operating points of the schematic ``dac7`` at +0, +63, −63 and +37, within 5 % (0.01 % or closer on 6968e34), and keeps the −0 figure alone at +63 (8.1 % off) as a listed miss. tests/test_dac.py checks the supply runs against the sizer's saturation runs at tt, ss_cold and ff_hot and that the sizing did not move. The channel's own supply comes with the channel supply bench (pending row ``brief:stretch:supply_current``).
    * - **DR-36** An ``m`` multiplier on a kit device scales its current but not its mismatch.
      - The kit scales each device's threshold mismatch by 1/√(l·w·mult), where ``mult`` is a parameter of its own, and ngspice's ``m`` does not set it. A device of ``m`` = 10 then draws the mismatch of one finger for ten times the current, √10 too much. The netlists of ``ota`` and ``ctia`` write ``m`` alone, so ``amplifier_offset_mismatch`` (3σ of 2.15 mV) reads high.
      - medium

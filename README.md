@@ -29,11 +29,11 @@ Both commands create the Python environment in `.venv` on first use. `.ci/run` a
 | command | what it does |
 |---|---|
 | `aardvark-sizer netlists` | renders `build/cells/*.spice` from `aardvark_sizer/templates/` and `sizes/*.json` |
-| `aardvark-sizer budget` | prints the front-end arithmetic, the bias headroom sum at every corner with the chosen bias, the integrator's loop gain and end-of-swing gain needs, and the supply current branch by branch |
+| `aardvark-sizer budget` | prints the front-end arithmetic, the bias headroom sum at every corner with the chosen bias, the integrator's loop gain and end-of-swing gain needs, and the supply current branch by branch at every corner, with the DAC's from `sizes/dac7.json` |
 | `aardvark-sizer hand ota` | compares the amplifier's hand calculation with ngspice at tt and lists every miss over 30 % |
 | `aardvark-sizer size ota` | sizes the amplifier from the gm/ID tables for the integrator and writes `sizes/ota.json`, or writes nothing when a target is missed |
 | `aardvark-sizer size ctia` | sizes the integrator around the sized amplifier (Ci units, reset gate) and writes `sizes/ctia.json` with its predictions of k, span and bend at every corner |
-| `aardvark-sizer size dac7` | sizes the DAC from the residual budget, with mismatch from its own ngspice runs, checks every unit, switch, cascode and mirror device in saturation at ss_cold and ff_hot, and writes `sizes/dac7.json` with its predictions, or writes nothing |
+| `aardvark-sizer size dac7` | sizes the DAC from the residual budget, with mismatch from its own ngspice runs, checks every unit, switch, cascode and mirror device in saturation at ss_cold and ff_hot, and writes `sizes/dac7.json` with its predictions and its supply current at −0 and +63 at every corner, or writes nothing |
 | `aardvark-sizer check ota` | simulates the sized amplifier at tt, ss and ff and prints every prediction more than 25 % off |
 | `aardvark-sizer check dac7` | compares the DAC sizing's predictions with the `dac_static` runs of the last sign-off and prints every one more than 25 % off |
 | `aardvark-sizer crossings BENCH --netlist N` | runs a bench at every process at -40, 27 and 85 C; `--passives` also crosses R and C, both low and both high; give `--netlist` once for each netlist the bench needs; `--script COMMAND` runs a command bench such as `ctia_loop` with the header and cells that signoff gives it; `--post COMMAND` runs a bench's post script, such as `dac_static`'s, in each crossing's folder |

@@ -100,22 +100,37 @@ One run of the same deck outside the tests, with 30 uA into `ibias`, gave gm 108
 
 ## Supply current
 
-The stretch row `supply_current` (at most 150 uA) is the average current that `channel` draws from `vdd`. It counts the amplifier, the reference resistor (the bias flows from `vdd` through it into the pixel node), the DAC core, the DAC's standing current and the comparator. It does not count the currents into `ibias` and `iref`, which come from outside the channel, or the bolometer's own current, which is the reference resistor's current on its way to `vss`. The DAC core draws ten times the output current, because the output mirror is ten input units against one output unit, so the core current follows the pixel offset that the DAC cancels.
+The stretch row `supply_current` (at most 150 uA) is the average current that `channel` draws from `vdd`. The budget counts the amplifier, the reference resistor (the bias flows from `vdd` through it into the pixel node), the DAC and the comparator. It does not count the currents into `ibias` and `iref`, which come from outside the channel, or the bolometer's own current, which is the reference resistor's current on its way to `vss`.
 
-| branch | tt (uA) | ff_hot (uA) |
-|---|---|---|
-| amplifier (`ota_ac` at tt) | 219.0 | 219.0 |
-| reference resistor | 82.0 | 110.2 |
-| DAC core, −10 % pixel | 91.1 | 122.5 |
-| DAC standing current (allowance) | 10.0 | 10.0 |
-| comparator (allowance) | 10.0 | 10.0 |
-| total | 412.1 | 471.7 |
+The DAC's figures come from the `supply` section of `sizes/dac7.json`. `aardvark-sizer size dac7` writes it from operating points of the chosen cell at each of the seven corners of the specification, at that corner's process and temperature, with `out` at 0.9 V and the 10 uA of `iref` drawn from a source of its own. It records the current into `vdd` at −0 and at +63, and the full-scale current at +63. The core's units are steered and never turned off, so the DAC draws the same at −0 and at every sinking code. When the DAC sources, the source mirror's input and output both carry the sourced current, so the supply rises by about twice that current (1.978 times at tt). The budget takes the DAC at −0 and adds this rise, scaled linearly from +63, for the pixel that sources the most. That is the −10 % pixel, which sources a ninth of the bias. A missing or garbled field of the `supply` section, or a corner that was run at another process or temperature than the specification gives, stops `aardvark-sizer budget` with one line that names the field.
 
-The standing current and the comparator are allowances until `dac7` and `comparator` are sized. The total is over the stretch row at every planted offset, three times it for the −10 % pixel, and the amplifier and the bias alone take 301 uA. The amplifier's 219 uA is what the integrator's loop gain costs (see [ota](ota.md), One stage or two). Design review finding DR-16 records it. The row stays a printed stretch figure, and `brief:stretch:supply_current` stays in `signoff/pending`.
+The figures below are the output of `aardvark-sizer budget` on 6968e34, with the sizes that `size dac7` wrote on that commit:
+
+| branch (uA) | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|---|
+| amplifier (`ota_ac` at tt) | 219.0 | 219.0 | 219.0 | 219.0 | 219.0 | 219.0 | 219.0 |
+| reference resistor | 82.0 | 83.2 | 60.1 | 110.2 | 82.7 | 82.0 | 82.0 |
+| DAC at −0 | 381.8 | 381.8 | 381.3 | 382.7 | 381.8 | 381.2 | 382.1 |
+| DAC sourcing for the −10 % pixel | 18.0 | 18.3 | 13.2 | 25.2 | 18.2 | 18.0 | 18.1 |
+| comparator (allowance) | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 |
+| total | 710.9 | 712.3 | 683.6 | 747.1 | 711.6 | 710.2 | 711.2 |
+
+The comparator is an allowance until `comparator` is sized. The total is over the stretch row at every corner, by 597 uA at ff_hot, and the DAC alone draws two and a half times the row. The DAC's current follows from the matching that the residual budget asks for (see [dac7](dac7.md), Sizing), and the amplifier's 219 uA is what the integrator's loop gain costs (see [ota](ota.md), One stage or two). Design review findings DR-16 and DR-35 record them. The row stays a printed stretch figure until the channel supply testbench measures it, and `brief:stretch:supply_current` stays in `signoff/pending`.
+
+`tests/test_budget.py::test_dac_supply_against_ngspice` checks the DAC's figures against one ngspice run of the schematic `dac7` at tt, with `out` at 0.9 V and 10 uA into `iref` (run on 6968e34). It compares the current into `vdd` at each code with the budget's DAC at that code's output current, within 5 %:
+
+| code | output current (uA) | simulated (uA) | budget (uA) |
+|---|---|---|---|
+| +0 | 0.00 | 381.85 | 381.85 |
+| +63 | +15.65 | 412.80 | 412.80 |
+| −63 | −15.64 | 381.85 | 381.85 |
+| +37 | +9.19 | 400.02 | 400.03 |
+
+Code +37 sources about what the −10 % pixel needs. The DAC at −0 alone misses +63 by 8.1 %, which `test_dac_zero_figure_at_every_code` keeps as a listed miss. `tests/test_dac.py` checks that the supply runs agree with the sizer's own saturation runs at tt, ss_cold and ff_hot, which draw `iref` from `vdd` and so read 10 uA higher, and that adding the supply left every count, group and device of the sizing as it was.
 
 ## Tests
 
-`tests/test_arithmetic.py` recomputes every row of the arithmetic with the paper's and the channel's numbers, solves two equations for another unknown and checks that bad inputs fail. `tests/test_budget.py` checks the headroom sum at ff_hot by hand from the kit's values, a sum just past 15.52 uA and a bias one grid step above the chosen one (both fail), the limiting corner and the largest offset with unequal values in both orders, a missing or garbled kit file and a row in another unit (all fail), the resistor against ngspice, the three integrator runs above, an end gain 1 % either side of the need, and the command itself, with and without a kit.
+`tests/test_arithmetic.py` recomputes every row of the arithmetic with the paper's and the channel's numbers, solves two equations for another unknown and checks that bad inputs fail. `tests/test_budget.py` checks the headroom sum at ff_hot by hand from the kit's values, a sum just past 15.52 uA and a bias one grid step above the chosen one (both fail), the limiting corner and the largest offset with unequal values in both orders, a missing or garbled kit file and a row in another unit (all fail), the resistor against ngspice, the three integrator runs above, an end gain 1 % either side of the need, the DAC's supply against ngspice, the largest supply with unequal totals in both orders, a total just past the stretch row, a missing or garbled `supply` field and a corner run at 84.9 °C in place of 85 °C (all fail), and the command itself, with and without a kit and with a garbled DAC supply.
 
 ## CI cost of the calibration
 

@@ -75,7 +75,7 @@ mean step + each side's gain spread + 3.5 σ of the step error + 4 d ≤ 1.
 - The step error at each code is the switched units' sigma (one, three, one or seven units in turn, seven at a carry) and each mirror's threshold sigma times gm/ID at that code's current (design review, DR-23). The sum takes 3.5 times the worst, which is the carry from code 3 to 4 on the source side.
 - d is what is left, a quarter of it.
 
-It searches counts, unit stacks of one to three parts, output mirror lengths and source mirror lengths, and keeps the candidates whose lowest full scale (three sigma of gain and offset together, less the corner drift) stays at or above 15.52 uA, whose output mirror settles with a time constant of at most 45 ns at code 0, whose source loop does the same, and whose precision devices take at most 0.4 mm². It takes the largest d, renders the netlist, and checks every unit, conducting switch, cascode and mirror device in saturation at ss_cold and ff_hot with `out` at 0.85, 0.9 and 0.95 V, at codes 0, 64, ±1 and ±63. The first two candidates failed that check (the source mirror's input cascode at ff_hot), and the third is the sizing.
+It searches counts, unit stacks of one to three parts, output mirror lengths and source mirror lengths, and keeps the candidates whose lowest full scale (three sigma of gain and offset together, less the corner drift) stays at or above 15.52 uA, whose output mirror settles with a time constant of at most 45 ns at code 0, whose source loop does the same, and whose precision devices take at most 0.4 mm². It takes the largest d, renders the netlist, and checks every unit, conducting switch, cascode and mirror device in saturation at ss_cold and ff_hot with `out` at 0.85, 0.9 and 0.95 V, at codes 0, 64, ±1 and ±63. The first two candidates failed that check (the source mirror's input cascode at ff_hot), and the third is the sizing. Last, it runs an operating point of the chosen cell at each of the seven corners of the specification, at −0 and at +63 with `out` at 0.9 V and `iref` from a source of its own, and writes the current into `vdd` and the full scale to the `supply` section of `sizes/dac7.json`, which `aardvark-sizer budget` reads (see [budget](budget.md), Supply current).
 
 | term | nominal LSB |
 |---|---|
@@ -139,7 +139,7 @@ Every static row is met at every corner and in every sample. The worst DNL and I
 
 The plot is drawn by `doc/dac7_levels_plot.py` from the `dac_levels.txt` of the tt run and of sample 21; the command that drew it is printed at its foot.
 
-The supply current is 391.9 uA at tt at every code, from the tool's own operating point; the sizer's branch sum gives 394.5 uA.
+The supply current at tt is 391.9 uA at −0, from the tool's own operating point with `iref` drawn from `vdd`, and the sizer's branch sum gives 394.5 uA. It is the same at every sinking code, because the core's units are steered. When the DAC sources, the source mirror's two sides carry the sourced current, so the current into `vdd` rises by 1.978 times it, from 381.85 uA at −0 to 412.80 uA at +63 without `iref` (the `supply` section of `sizes/dac7.json`, written by `aardvark-sizer size dac7` on 6968e34). Over the seven corners the cell draws 381.2 to 382.7 uA at −0 and 412.1 to 414.9 uA at +63.
 
 ## Predictions against the sign-off
 
