@@ -547,7 +547,7 @@ def run(root, output=None, table_folder=None, choices=Choices(), channel=budget.
     root = Path(root)
     try:
         specification = Specification(root)
-        result = budget.run(root, channel)
+        result = budget.run(root, channel, with_supply=False)
     except (budget.BudgetError, kit.KitError, SpecificationError) as error:
         raise SizingError(str(error)) from None
     folder = Path(table_folder) if table_folder else root / "build/gmid"

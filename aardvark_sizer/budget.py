@@ -437,9 +437,10 @@ class Budget:
     dacs: dict
 
 
-def run(root, channel=Channel(), paper=Paper(), resistor=None, dac_sizes=None):
+def run(root, channel=Channel(), paper=Paper(), resistor=None, with_supply=True, dac_sizes=None):
+    """The whole budget; the sizers of the amplifier and the integrator leave out the supply, which needs the sized DAC."""
     specification = Specification(root)
-    dac = dac_supplies(dac_sizes or Path(root) / DAC_SIZES, specification.corners)
+    dac = dac_supplies(dac_sizes or Path(root) / DAC_SIZES, specification.corners) if with_supply else {}
     values = design(specification, channel, paper)
     resistor = resistor or kit.load_resistor()
     nominal = specification.corner("tt")
@@ -462,7 +463,7 @@ def run(root, channel=Channel(), paper=Paper(), resistor=None, dac_sizes=None):
 
     capacitor = integrator_capacitor(rows, channel, values)
     needs = [loop_need(row.corner, row.resistance, capacitor, channel, values) for row in rows]
-    supplies = {row.corner.name: supply(row, channel, dac[row.corner.name]) for row in rows}
+    supplies = {row.corner.name: supply(row, channel, dac[row.corner.name]) for row in rows} if with_supply else {}
     return Budget(values, paper_figures(paper), width, length, bias, rows, widths, capacitor, needs, supplies, dac)
 
 

@@ -64,7 +64,7 @@ def run(root, table_folder=None, choices=amplifiers.Choices(), reset=ResetChoice
     root = Path(root)
     try:
         specification = Specification(root)
-        result = budget.run(root, channel)
+        result = budget.run(root, channel, with_supply=False)
         amplifier = amplifiers.load_amplifier(root / "sizes/ota.json", choices)
     except (budget.BudgetError, kit.KitError, SpecificationError, amplifiers.SizingError) as error:
         raise IntegratorError(str(error)) from None

@@ -479,6 +479,14 @@ def test_missing_or_garbled_sizes_file_fails(tmp_path, specification):
         budget.dac_supplies(garbled, specification.corners)
 
 
+def test_sizers_budget_needs_no_dac(tmp_path, resistor):
+    # size ota and size ctia take the bias and the loop gain without a sized DAC
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    assert budget.run(tmp_path, resistor=resistor, with_supply=False).supplies == {}
+    with pytest.raises(budget.BudgetError, match="sizes/dac7.json: cannot read"):
+        budget.run(tmp_path, resistor=resistor)
+
+
 def test_budget_command_stops_on_a_garbled_dac_supply(tmp_path):
     shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
     sizes_copy(tmp_path, set_field(["supply", "corners", "ff_hot", "vdd_ua"], "garbled"))

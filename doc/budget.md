@@ -102,7 +102,7 @@ One run of the same deck outside the tests, with 30 uA into `ibias`, gave gm 108
 
 The stretch row `supply_current` (at most 150 uA) is the average current that `channel` draws from `vdd`. The budget counts the amplifier, the reference resistor (the bias flows from `vdd` through it into the pixel node), the DAC and the comparator. It does not count the currents into `ibias` and `iref`, which come from outside the channel, or the bolometer's own current, which is the reference resistor's current on its way to `vss`.
 
-The DAC's figures come from the `supply` section of `sizes/dac7.json`. `aardvark-sizer size dac7` writes it from operating points of the chosen cell at each of the seven corners of the specification, at that corner's process and temperature, with `out` at 0.9 V and the 10 uA of `iref` drawn from a source of its own. It records the current into `vdd` at −0 and at +63, and the full-scale current at +63. The core's units are steered and never turned off, so the DAC draws the same at −0 and at every sinking code. When the DAC sources, the source mirror's input and output both carry the sourced current, so the supply rises by about twice that current (1.978 times at tt). The budget takes the DAC at −0 and adds this rise, scaled linearly from +63, for the pixel that sources the most. That is the −10 % pixel, which sources a ninth of the bias. A missing or garbled field of the `supply` section, or a corner that was run at another process or temperature than the specification gives, stops `aardvark-sizer budget` with one line that names the field.
+The DAC's figures come from the `supply` section of `sizes/dac7.json`. `aardvark-sizer size dac7` writes it from operating points of the chosen cell at each of the seven corners of the specification, at that corner's process and temperature, with `out` at 0.9 V and the 10 uA of `iref` drawn from a source of its own. It records the current into `vdd` at −0 and at +63, and the full-scale current at +63. The core's units are steered and never turned off, so the DAC draws the same at −0 and at every sinking code. When the DAC sources, the source mirror's input and output both carry the sourced current, so the supply rises by about twice that current (1.978 times at tt). The budget takes the DAC at −0 and adds this rise, scaled linearly from +63, for the pixel that sources the most. That is the −10 % pixel, which sources a ninth of the bias. A missing or garbled field of the `supply` section, or a corner that was run at another process or temperature than the specification gives, stops `aardvark-sizer budget` with one line that names the field. `size ota` and `size ctia` take the bias and the loop gain from the budget without its supply, so they do not need a sized DAC.
 
 The figures below are the output of `aardvark-sizer budget` on 6968e34, with the sizes that `size dac7` wrote on that commit:
 
