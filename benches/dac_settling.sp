@@ -1,4 +1,4 @@
-* dac_settling: charge of the 250 ns to 500 ns window after five code steps, against each step's final current
+* dac_settling: charge of the 250 ns to 500 ns window after nine code steps, against each step's final current
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -6,43 +6,52 @@ iiref vdd iref dc 10u
 vout out 0 dc 0.9
 xdut code6 code5 code4 code3 code2 code1 code0 out iref vdd vss dac7
 
-* signed codes before and after the step, decoded into sign and magnitude bits at 0 and vdd
+* sign and magnitude before and after the step, each from its own source, so -0 and +0 are two codes
 * The edge source is 0 at time 0 and 1 in dc, so each transient starts from the operating point at
 * the first code, and op solves the second.
-vfirst first_code 0 dc 0
-vsecond second_code 0 dc 0
+vfirst_sign first_sign 0 dc 0
+vfirst_magnitude first_magnitude 0 dc 0
+vsecond_sign second_sign 0 dc 0
+vsecond_magnitude second_magnitude 0 dc 0
 vedge edge 0 dc 1 pwl(0 0 1n 1)
-.func sign(code) {code > 0 ? 1 : 0}
-.func bit(code, weight) {floor(abs(code) / weight) - 2 * floor(abs(code) / (2 * weight))}
-bcode6 code6 0 v = v(vdd) * (sign(v(first_code)) + (sign(v(second_code)) - sign(v(first_code))) * v(edge))
-bcode5 code5 0 v = v(vdd) * (bit(v(first_code), 32) + (bit(v(second_code), 32) - bit(v(first_code), 32)) * v(edge))
-bcode4 code4 0 v = v(vdd) * (bit(v(first_code), 16) + (bit(v(second_code), 16) - bit(v(first_code), 16)) * v(edge))
-bcode3 code3 0 v = v(vdd) * (bit(v(first_code), 8) + (bit(v(second_code), 8) - bit(v(first_code), 8)) * v(edge))
-bcode2 code2 0 v = v(vdd) * (bit(v(first_code), 4) + (bit(v(second_code), 4) - bit(v(first_code), 4)) * v(edge))
-bcode1 code1 0 v = v(vdd) * (bit(v(first_code), 2) + (bit(v(second_code), 2) - bit(v(first_code), 2)) * v(edge))
-bcode0 code0 0 v = v(vdd) * (bit(v(first_code), 1) + (bit(v(second_code), 1) - bit(v(first_code), 1)) * v(edge))
+.func bit(magnitude, weight) {floor(magnitude / weight) - 2 * floor(magnitude / (2 * weight))}
+bcode6 code6 0 v = v(vdd) * (v(first_sign) + (v(second_sign) - v(first_sign)) * v(edge))
+bcode5 code5 0 v = v(vdd) * (bit(v(first_magnitude), 32) + (bit(v(second_magnitude), 32) - bit(v(first_magnitude), 32)) * v(edge))
+bcode4 code4 0 v = v(vdd) * (bit(v(first_magnitude), 16) + (bit(v(second_magnitude), 16) - bit(v(first_magnitude), 16)) * v(edge))
+bcode3 code3 0 v = v(vdd) * (bit(v(first_magnitude), 8) + (bit(v(second_magnitude), 8) - bit(v(first_magnitude), 8)) * v(edge))
+bcode2 code2 0 v = v(vdd) * (bit(v(first_magnitude), 4) + (bit(v(second_magnitude), 4) - bit(v(first_magnitude), 4)) * v(edge))
+bcode1 code1 0 v = v(vdd) * (bit(v(first_magnitude), 2) + (bit(v(second_magnitude), 2) - bit(v(first_magnitude), 2)) * v(edge))
+bcode0 code0 0 v = v(vdd) * (bit(v(first_magnitude), 1) + (bit(v(second_magnitude), 1) - bit(v(first_magnitude), 1)) * v(edge))
 
 .control
 * keep only the output current, and skip the node listing of each transient's operating point
 save i(vout)
 option noinit
 
+* steps as sign (1 sources, 0 sinks) and magnitude: -0 to +1, -0 to -1, +1 to -1, +3 to +4, -3 to -4,
+* -0 to +0, -0 to +63, -0 to -63 and +63 to -63
 setplot new
 set results = $curplot
-compose firsts values 0 0 1 3 (-3)
-compose seconds values 1 (-1) (-1) 4 (-4)
-let error = vector(5)
-let final = vector(5)
+compose first_signs values 0 0 1 1 0 0 0 0 1
+compose first_magnitudes values 0 0 1 3 3 0 0 0 63
+compose second_signs values 1 0 0 1 0 1 1 0 0
+compose second_magnitudes values 1 1 1 4 4 0 63 63 63
+let error = vector(9)
+let final = vector(9)
 let lsb = 16u / 63
 
 * run each step, the final current first
 * A maximum step of 0.25 ns resolves every figure to about 3e-5 LSB, since halving it moves none
 * of them by more than that on a transistor-level stand-in. A step of 1 ns errs by up to 7e-4 LSB.
-foreach index 0 1 2 3 4
-  let first = {$results}.firsts[$index]
-  let second = {$results}.seconds[$index]
-  alter vfirst dc = $&first
-  alter vsecond dc = $&second
+foreach index 0 1 2 3 4 5 6 7 8
+  let first_sign = {$results}.first_signs[$index]
+  let first_magnitude = {$results}.first_magnitudes[$index]
+  let second_sign = {$results}.second_signs[$index]
+  let second_magnitude = {$results}.second_magnitudes[$index]
+  alter vfirst_sign dc = $&first_sign
+  alter vfirst_magnitude dc = $&first_magnitude
+  alter vsecond_sign dc = $&second_sign
+  alter vsecond_magnitude dc = $&second_magnitude
   op
   let {$results}.final[$index] = i(vout)
   tran 0.25n 505n 0 0.25n
@@ -52,13 +61,19 @@ end
 
 * figures in nominal LSB x 250 ns
 setplot $results
-let settling_zero_to_plus1_lsb = error[0]
-let settling_zero_to_minus1_lsb = error[1]
+let settling_minus0_to_plus1_lsb = error[0]
+let settling_minus0_to_minus1_lsb = error[1]
 let settling_plus1_to_minus1_lsb = error[2]
 let settling_plus3_to_plus4_lsb = error[3]
 let settling_minus3_to_minus4_lsb = error[4]
+let settling_minus0_to_plus0_lsb = error[5]
+let settling_minus0_to_plus63_lsb = error[6]
+let settling_minus0_to_minus63_lsb = error[7]
+let settling_plus63_to_minus63_lsb = error[8]
 let settling_error_lsb = vecmax(error)
-print settling_zero_to_plus1_lsb settling_zero_to_minus1_lsb settling_plus1_to_minus1_lsb
-print settling_plus3_to_plus4_lsb settling_minus3_to_minus4_lsb settling_error_lsb
+print settling_minus0_to_plus1_lsb settling_minus0_to_minus1_lsb settling_plus1_to_minus1_lsb
+print settling_plus3_to_plus4_lsb settling_minus3_to_minus4_lsb settling_minus0_to_plus0_lsb
+print settling_minus0_to_plus63_lsb settling_minus0_to_minus63_lsb settling_plus63_to_minus63_lsb
+print settling_error_lsb
 .endc
 .end
