@@ -41,8 +41,10 @@ let final = vector(9)
 let lsb = 16u / 63
 
 * run each step, the final current first
-* A maximum step of 0.25 ns resolves every figure to about 3e-5 LSB, since halving it moves none
-* of them by more than that on a transistor-level stand-in. A step of 1 ns errs by up to 7e-4 LSB.
+* A maximum step of 0.25 ns resolves every figure to about 6e-5 LSB, since halving it moves none
+* of them by more than that on a transistor-level stand-in. A step of 1 ns errs by up to 1.3e-3 LSB.
+* On dac7's schematic the trapezoidal rule leaves the output current alternating from step to step,
+* so +1 to -1 reads 0.0056 at tt here against 0.014 with reltol=1e-4 or Gear. Small steps hold to about 0.01.
 foreach index 0 1 2 3 4 5 6 7 8
   let first_sign = {$results}.first_signs[$index]
   let first_magnitude = {$results}.first_magnitudes[$index]

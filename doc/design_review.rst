@@ -42,7 +42,7 @@ Severity is the worst outcome if the fix were left out:
      - End-point INL at level 0 is 31.5 times the source-to-sink gain difference, so the INL row holds the mirror to 1.6 % while each full-scale row allows 3 %. A matched PMOS mirror has about 5 pF of gate. Left off during sink or zero codes, it takes about 6 us to reach code +1 against a reset of 250 ns, so the search overshoots around the 0 % pixel. ``dac_static`` runs operating points and cannot see it.
      - high
      - ``size dac7`` sizes the sign path from the INL row. The sign is steered at the output, and the unused branch goes to a dump node near ``vref``. The code changes at the start of reset and must settle from 0 to ±1 within it at ss_cold.
-     - Partly covered. ``dac_inl_mismatch`` holds the schematic of ``dac7`` in ``signoff run``, and ``size dac7`` sizes the sign path from the residual budget, which is tighter than the INL row (doc/dac7.md, Sizing). ``dac_settling`` steps 0 to ±1, +1 to −1 and ±3 to ±4 at every corner, and its row ``dac_settling_error`` is not met on the schematic (DR-34). ``calibration`` with the 0 % pixel comes with the calibration loop.
+     - Partly covered. ``dac_inl_mismatch`` holds the schematic of ``dac7`` in ``signoff run``, and ``size dac7`` sizes the sign path from the residual budget, which is tighter than the INL row (doc/dac7.md, Sizing). ``dac_settling`` steps −0 to ±1, ±3 to ±4, +1 to −1, −0 to +0, −0 to ±63 and +63 to −63 at every corner, and its row ``dac_settling_error`` is not met on the schematic (DR-34). ``calibration`` with the 0 % pixel comes with the calibration loop.
    * - **DR-6** Half an LSB leaves no room for a DAC step larger than one LSB.
      - With the mean LSB at exactly 16 uA / 63, about half the corners and samples have a mean step above one nominal LSB. An offset within (s − 1)/2 of the midpoint of a step s leaves s/2 > 0.5 LSB even with perfect decisions, and some of the 360 offset draws in 40 samples land there.
      - high
@@ -67,7 +67,7 @@ Severity is the worst outcome if the fix were left out:
      - At magnitude 0 all 63 core units are off, so neither mirror carries current, whichever branch the sign selects, and every calibration starts there. A pixel that needs +1 gets 0.25 uA to charge about 5 pF of mirror gate, which takes about 6 us against a reset of 250 ns. The comparator judges a current that has not arrived and the search steps to a wrong code. ``dac_static`` cannot see it.
      - high
      - A fixed standing current runs through both mirrors at every code and is cancelled at ``out`` by a matched opposite current. Its mismatch is counted in the level-0 INL budget.
-     - Partly covered. 30 standing units carry 74.5 uA through the output mirror at every code and a zero cancel of 7.45 uA, equal by counts, keeps the source mirror on (doc/dac7.md, Circuit; tests/test_dac.py checks the counts). ``dac_settling`` steps 0 to +1 and to −1 at every corner, and its row is not met on the schematic (DR-34). ``calibration`` with the 0 % pixel comes with the calibration loop.
+     - Partly covered. 30 standing units carry 74.5 uA through the output mirror at every code and a zero cancel of 7.45 uA, equal by counts, keeps the source mirror on (doc/dac7.md, Circuit; tests/test_dac.py checks the counts). ``dac_settling`` steps −0 to +1, to −1 and to +0 at every corner, and its row is not met on the schematic (DR-34). ``calibration`` with the 0 % pixel comes with the calibration loop.
    * - **DR-11** The calibration testbench leaves out resistor noise, which alone fills the decision budget.
      - The two 10 kΩ resistors give about 2.6 nA rms over 250 ns at 27 °C, against a decision budget of about 3 nA. A transient analysis carries no device noise, so a pixel that leaves 0.51 LSB with the window edge at 0.49 LSB passes in the testbench but is read inside by 2σ of noise on silicon.
      - high
@@ -184,10 +184,10 @@ Severity is the worst outcome if the fix were left out:
      - The pair is removed: the source mirror carries the zero cancel or the output unit's standing current at every code. The standing devices run at low gm/ID where the headroom at ``out`` = 0.85 V allows, and the noise sizing counts ``dac7``.
      - Partly covered: the sizing without the pair (doc/dac7.md, Circuit). The noise-sizing test against ``.noise`` of the channel at codes −0, +0 and ±1 comes with the noise sizing (pending row ``brief:noise:trnoise_sizing``).
    * - **DR-34** The DAC does not settle within 0.005 LSB after a code step.
-     - ``dac_settling`` on the schematic gives 0.046 to 0.110 LSB × 250 ns over the corners, 9 to 22 times the row, worst at ff_hot from +3 to +4. The steps through the source mirror are the slow ones: its 28/20 um units have an f_T near 1 MHz, and its loop through the follower had 33° of margin. The first schematic gave up to 56 at ss_cold, and its source loop oscillated with no code change at all.
+     - ``dac_settling`` on the schematic gives a worst 3.05 to 14.5 LSB × 250 ns over the corners, 600 to 2900 times the row, at ff_hot from −0 to +63. +63 to −63 gives 2.15 to 3.41 and the small steps up to 0.110 (ff_hot, +3 to +4), with −0 to +0 at up to 0.091. The full-scale steps ring in the source mirror's loop through its follower, which has 27° of margin at 2.3 MHz at the standing current and 8° at 3.7 MHz at +63, where the mirror carries 23.1 uA (tt). +63 to −63 rings at 3.2 MHz with a decay time of about 200 ns and its first peak 5.8 uA past the final current, and −0 to +63, which ends at the point of 8°, decays in about 700 ns (dac7: 7-bit current DAC, Settling). The first schematic gave up to 56 at ss_cold, and its source loop oscillated with no code change at all.
      - high
-     - Done in this change: a MOS capacitor damps the source loop, every pfet feed sits on a quiet branch, ``switch_low`` runs at eight times its current, and the sign drive has rails of its own and drivers of one stage (doc/dac7.md, Settling). Still to do: source units of 11.2/8 um came to 0.0114 at three corners, but their matching puts the full scale under its row, so the source path needs a faster structure at the same area, for example a split of the mirror's gate drive or a cascode that isolates the input node.
-     - Open: ``dac_settling_error`` stands in ``signoff/pending`` with its figure, and ``dac_settling`` runs at every corner in ``signoff run``.
+     - Done in this change: a MOS capacitor damps the source loop, every pfet feed sits on a quiet branch, ``switch_low`` runs at eight times its current, and the sign drive has rails of its own and drivers of one stage (doc/dac7.md, Settling). Still to do: source units of 11.2/8 um came to 0.0114 at three corners on the five small steps, but their matching puts the full scale under its row, so the source path needs a faster structure at the same area, for example a split of the mirror's gate drive or a cascode that isolates the input node.
+     - Open: ``dac_settling_error`` stands in ``signoff/pending`` with its figure, and ``dac_settling`` runs its nine steps at every corner in ``signoff run``.
    * - **DR-35** The DAC's supply current and area are far over any channel budget.
      - The DAC draws about 320 uA at every code (231 uA in the core, 40 uA in the follower), and its precision devices take about 0.39 mm², most of it the 96 unit stacks of 3600 um². The channel then draws about 600 uA against the stretch row of 150 uA, and ``aardvark-sizer budget`` still counts the DAC core as ten times the cancelled current with a 10 uA standing allowance, from the plan before the DAC was sized.
      - low
