@@ -28,6 +28,10 @@ bcode0 code0 0 v = v(vdd) * (bit(v(first_magnitude), 1) + (bit(v(second_magnitud
 save i(vout)
 option noinit
 
+* integrate with Gear at reltol=2e-5, since the trapezoidal rule at the default reltol leaves dac7's
+* output current alternating from step to step, which read +1 to -1 at tt as 0.0056 against 0.016
+option method=gear reltol=2e-5
+
 * steps as sign (1 sources, 0 sinks) and magnitude: -0 to +1, -0 to -1, +1 to -1, +3 to +4, -3 to -4,
 * -0 to +0, -0 to +63, -0 to -63 and +63 to -63
 setplot new
@@ -41,10 +45,8 @@ let final = vector(9)
 let lsb = 16u / 63
 
 * run each step, the final current first
-* A maximum step of 0.25 ns resolves every figure to about 6e-5 LSB, since halving it moves none
-* of them by more than that on a transistor-level stand-in. A step of 1 ns errs by up to 1.3e-3 LSB.
-* On dac7's schematic the trapezoidal rule leaves the output current alternating from step to step,
-* so +1 to -1 reads 0.0056 at tt here against 0.014 with reltol=1e-4 or Gear. Small steps hold to about 0.01.
+* A maximum step of 0.5 ns holds every figure of dac7's schematic within 2.5 % of runs at 0.125 ns and
+* reltol=1e-5 (tt, ff_hot). A step of 1 ns moves +1 to -1 by 4.9 % at tt.
 foreach index 0 1 2 3 4 5 6 7 8
   let first_sign = {$results}.first_signs[$index]
   let first_magnitude = {$results}.first_magnitudes[$index]
@@ -56,7 +58,7 @@ foreach index 0 1 2 3 4 5 6 7 8
   alter vsecond_magnitude dc = $&second_magnitude
   op
   let {$results}.final[$index] = i(vout)
-  tran 0.25n 505n 0 0.25n
+  tran 0.5n 505n 0 0.5n
   meas tran window_charge integ i(vout) from=250n to=500n
   let {$results}.error[$index] = abs(window_charge - {$results}.final[$index] * 250n) / ({$results}.lsb * 250n)
 end

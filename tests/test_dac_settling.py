@@ -142,12 +142,13 @@ print bits_37
 
 
 def test_halved_step_moves_no_figure(tmp_path):
+    # on the stand-in, halving the step moves no figure by more than 2e-5
     text = BENCH.read_text()
-    halved = text.replace("tran 0.25n 505n 0 0.25n", "tran 0.125n 505n 0 0.125n")
+    halved = text.replace("tran 0.5n 505n 0 0.5n", "tran 0.25n 505n 0 0.25n")
     assert halved != text
     (tmp_path / "dac_settling.sp").write_text(halved)
-    plain = settling(MIRRORS, RUNS / "dac_settling", "the stand-in, 0.25 ns steps")
-    fine = settling(MIRRORS, tmp_path, "the stand-in, 0.125 ns steps", tmp_path / "dac_settling.sp")
+    plain = settling(MIRRORS, RUNS / "dac_settling", "the stand-in, 0.5 ns steps")
+    fine = settling(MIRRORS, tmp_path, "the stand-in, 0.25 ns steps", tmp_path / "dac_settling.sp")
     assert plain["settling_error_lsb"] > 0.005
     for step in STEPS:
         assert fine[f"settling_{step}_lsb"] == pytest.approx(plain[f"settling_{step}_lsb"], abs=1e-4)
