@@ -184,9 +184,9 @@ Severity is the worst outcome if the fix were left out:
      - The pair is removed: the source mirror carries the zero cancel or the output unit's standing current at every code. The standing devices run at low gm/ID where the headroom at ``out`` = 0.85 V allows, and the noise sizing counts ``dac7``.
      - Partly covered: the sizing without the pair (doc/dac7.md, Circuit). The noise-sizing test against ``.noise`` of the channel at codes −0, +0 and ±1 comes with the noise sizing (pending row ``brief:noise:trnoise_sizing``).
    * - **DR-34** The DAC does not settle within 0.005 LSB after a code step.
-     - ``dac_settling`` on the schematic gives a worst 3.05 to 14.5 LSB × 250 ns over the corners, 600 to 2900 times the row, at ff_hot from −0 to +63. +63 to −63 gives 2.15 to 3.41 and the small steps up to 0.110 (ff_hot, +3 to +4), with −0 to +0 at up to 0.091. The full-scale steps ring in the source mirror's loop through its follower, which has 27° of margin at 2.3 MHz at the standing current and 8° at 3.7 MHz at +63, where the mirror carries 23.1 uA (tt). +63 to −63 rings at 3.2 MHz with a decay time of about 200 ns and its first peak 5.8 uA past the final current, and −0 to +63, which ends at the point of 8°, decays in about 700 ns (dac7: 7-bit current DAC, Settling). The first schematic gave up to 56 at ss_cold, and its source loop oscillated with no code change at all.
+     - ``dac_settling`` on the schematic gives a worst 2.94 to 14.0 LSB × 250 ns over the corners, 590 to 2800 times the row, at ff_hot from −0 to +63 (``signoff sim`` at every corner on 62484d3). +63 to −63 gives 2.15 to 3.41 and the small steps up to 0.104 (ff_hot, +3 to +4), with −0 to +0 at up to 0.090. The bench integrates with Gear's rule at reltol=2e-5, which resolves every figure to 2.5 % at tt and ff_hot, where the trapezoidal rule had misread the small steps by up to 0.010 either way. The full-scale steps ring in the source mirror's loop through its follower, which has 27° of margin at 2.3 MHz at the standing current and 8° at 3.7 MHz at +63, where the mirror carries 23.1 uA (tt). +63 to −63 rings at 3.2 MHz with a decay time of about 200 ns and its first peak 5.8 uA past the final current, and −0 to +63, which ends at the point of 8°, decays in about 700 ns (dac7: 7-bit current DAC, Settling). The first schematic gave up to 56 at ss_cold, and its source loop oscillated with no code change at all.
      - high
-     - Done in this change: a MOS capacitor damps the source loop, every pfet feed sits on a quiet branch, ``switch_low`` runs at eight times its current, and the sign drive has rails of its own and drivers of one stage (doc/dac7.md, Settling). Still to do: source units of 11.2/8 um came to 0.0114 at three corners on the five small steps, but their matching puts the full scale under its row, so the source path needs a faster structure at the same area, for example a split of the mirror's gate drive or a cascode that isolates the input node.
+     - Done in this change: a MOS capacitor damps the source loop, every pfet feed sits on a quiet branch, ``switch_low`` runs at eight times its current, and the sign drive has rails of its own and drivers of one stage (dac7: 7-bit current DAC, Settling). Still to do: source units of 11.2/8 um came to 0.0114 at three corners on the five small steps, in a study run before the bench moved to Gear's rule, but their matching puts the full scale under its row, so the source path needs a faster structure at the same area, for example a split of the mirror's gate drive or a cascode that isolates the input node.
      - Open: ``dac_settling_error`` stands in ``signoff/pending`` with its figure, and ``dac_settling`` runs its nine steps at every corner in ``signoff run``.
    * - **DR-35** The DAC's supply current and area are far over any channel budget.
      - The DAC draws about 320 uA at every code (231 uA in the core, 40 uA in the follower), and its precision devices take about 0.39 mm², most of it the 96 unit stacks of 3600 um². The channel then draws about 600 uA against the stretch row of 150 uA, and ``aardvark-sizer budget`` still counts the DAC core as ten times the cancelled current with a 10 uA standing allowance, from the plan before the DAC was sized.

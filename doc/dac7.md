@@ -117,7 +117,9 @@ The allowance d is far below the plan's 1.3 nA. The unit stack alone takes 3.5 �
 
 The bench integrates the output current from 250 ns to 500 ns after the step, as the integrator will after a code change at the start of reset, and compares that charge with the final current (an operating point at the second code) times 250 ns. Each step's figure is printed in nominal LSB × 250 ns, named by its codes with the zero's sign spelt out (`settling_minus0_to_plus63_lsb`), and `settling_error_lsb` is the worst of the nine. The row `dac_settling_error` holds it to 0.005 at every corner (design review, DR-5 and DR-10).
 
-One `dac_static` run takes about 80 s on one core (design review, DR-37), and one `dac_settling` run of the nine steps takes 43 s at tt (`signoff sim signoff/frontend.toml dac_settling --corner tt --schematic` on 4d8de6d), 40 to 46 s at the other corners with three runs at a time.
+The bench integrates with Gear's rule at `reltol=2e-5` and a maximum step of 0.5 ns, because the trapezoidal rule leaves the current in `vout` alternating from one time step to the next (see Settling).
+
+One `dac_static` run takes about 80 s on one core (design review, DR-37), and one `dac_settling` run of the nine steps takes 29 s at tt when it runs alone (`signoff sim signoff/frontend.toml dac_settling --corner tt --schematic --samples 0 -j 1` on 62484d3), 32 to 47 s at the seven corners with three runs at a time.
 
 ## Results
 
@@ -169,30 +171,30 @@ No prediction misses by more than 25 %. The sigmas read about 18 % low, because 
 
 ## Settling
 
-`dac_settling_error` is not met on the schematic. The figures below, in LSB × 250 ns, are from `signoff sim signoff/frontend.toml dac_settling --corner CORNER --schematic` at each corner on 4d8de6d:
+`dac_settling_error` is not met on the schematic. The figures below, in LSB × 250 ns, are from `signoff sim signoff/frontend.toml dac_settling --corner CORNER --schematic --samples 0 -j 1` at each corner on 62484d3:
 
 | step | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|---|
-| −0 → +1 | 0.044 | 0.032 | 0.041 | 0.025 | 0.037 | 0.050 | 0.047 |
-| −0 → −1 | 0.0017 | 0.0023 | 0.0022 | 0.0001 | 0.0006 | 0.0039 | 0.0002 |
-| +1 → −1 | 0.0056 | 0.051 | 0.080 | 0.051 | 0.053 | 0.014 | 0.0042 |
-| +3 → +4 | 0.015 | 0.074 | 0.035 | 0.110 | 0.032 | 0.0022 | 0.022 |
-| −3 → −4 | 0.0094 | 0.013 | 0.013 | 0.0010 | 0.0019 | 0.026 | 0.0012 |
-| −0 → +0 | 0.043 | 0.091 | 0.0001 | 0.089 | 0.0049 | 0.047 | 0.046 |
-| −0 → +63 | 7.86 | 11.26 | 3.05 | 14.51 | 4.83 | 6.25 | 7.91 |
-| −0 → −63 | 0.079 | 0.074 | 0.078 | 0.151 | 0.098 | 0.013 | 0.088 |
-| +63 → −63 | 3.18 | 2.15 | 2.95 | 2.27 | 3.00 | 3.41 | 2.60 |
-| worst | 7.86 | 11.26 | 3.05 | 14.51 | 4.83 | 6.25 | 7.91 |
+| −0 → +1 | 0.047 | 0.030 | 0.042 | 0.025 | 0.037 | 0.050 | 0.044 |
+| −0 → −1 | 0.0017 | 0.0022 | 0.0023 | 0.0001 | 0.0006 | 0.0040 | 0.0004 |
+| +1 → −1 | 0.016 | 0.060 | 0.080 | 0.061 | 0.047 | 0.023 | 0.010 |
+| +3 → +4 | 0.015 | 0.074 | 0.035 | 0.104 | 0.032 | 0.0030 | 0.021 |
+| −3 → −4 | 0.0094 | 0.013 | 0.013 | 0.0009 | 0.0019 | 0.026 | 0.0013 |
+| −0 → +0 | 0.044 | 0.090 | 0.0026 | 0.086 | 0.0078 | 0.044 | 0.044 |
+| −0 → +63 | 7.74 | 11.12 | 2.81 | 14.01 | 4.85 | 6.14 | 7.87 |
+| −0 → −63 | 0.077 | 0.069 | 0.070 | 0.141 | 0.086 | 0.011 | 0.085 |
+| +63 → −63 | 3.18 | 2.15 | 2.94 | 2.27 | 3.00 | 3.41 | 2.60 |
+| worst | 7.74 | 11.12 | 2.94 | 14.01 | 4.85 | 6.14 | 7.87 |
 
-Only −0 → −1 meets the row at every corner. The other small steps miss it by up to 22 times (+3 → +4 at ff_hot), −0 → −63 by up to 30 times, and the two full-scale steps through the source mirror by 430 to 2900 times, because the source mirror's loop through its follower rings. The loop runs from the mirror's input node (`source_input`) through the follower to the mirror's gates (`source_gate`, about 14 pF) and back through the input units. Broken at the gates on `source_input` (the follower's and the damping capacitor's) by `benches/loop_gain.py` on a scratch copy of the cell with `source_input` brought out as a port, at tt on 4d8de6d, the loop crosses 0 dB at 2.3 MHz with 27° of margin at −63, −0, +0 and +1, where the mirror carries about the standing 7.45 uA. At +63 the mirror carries 23.1 uA, and the loop crosses at 3.7 MHz with only 8°, because the higher current raises the mirror's gm and moves the crossover up toward the pole that the follower makes with the mirror's gates.
+Only −0 → −1 meets the row at every corner. The other small steps miss it by up to 21 times (+3 → +4 at ff_hot), −0 → −63 by up to 28 times, and the two full-scale steps through the source mirror by 430 to 2800 times, because the source mirror's loop through its follower rings. The loop runs from the mirror's input node (`source_input`) through the follower to the mirror's gates (`source_gate`, about 14 pF) and back through the input units. Broken at the gates on `source_input` (the follower's and the damping capacitor's) by `benches/loop_gain.py` on a scratch copy of the cell with `source_input` brought out as a port, at tt on 4d8de6d, the loop crosses 0 dB at 2.3 MHz with 27° of margin at −63, −0, +0 and +1, where the mirror carries about the standing 7.45 uA. At +63 the mirror carries 23.1 uA, and the loop crosses at 3.7 MHz with only 8°, because the higher current raises the mirror's gm and moves the crossover up toward the pole that the follower makes with the mirror's gates.
 
 In a scratch transient at tt on 4d8de6d (Gear integration, 0.25 ns steps), +63 → −63 rings at 3.2 MHz with a decay time of about 200 ns. The output first reaches −21.4 uA at 159 ns against a final −15.64 uA, the overshoot falls by about half every 155 ns, and the output stays within 0.1 LSB of its final value only after 1.26 us. The follower's gate and the mirror's gate ring with it (`source_input` peaks at 1.27 V against 1.18 V, `source_gate` at 0.64 V against 0.56 V), while the output mirror's gate and cascodes stay still. −0 → +63 ends at +63 with 8° of margin, so it rings at 3.7 MHz with a decay time of about 700 ns, and is still 6.8 uA off at 1.44 us. The pfet cascode bias `cascode_p` is kicked by up to 75 mV through the cascodes' gates, but holding it with 1 nF in a scratch copy moves +63 → −63 only from 3.18 to 3.14 and −0 → +63 from 7.71 to 6.39 (both with Gear integration), so it is not the cause. A small step excites the same loop, but it moves the mirror's current by one LSB and its gate by a few millivolts. +63 → −63 moves the current by 15.6 uA and the gate by 0.16 V, so the same ring carries about sixty times the charge, and −0 → +63 also ends at the point of 8°, which decays three to four times slower. The scratch decks are not committed.
 
-With the trapezoidal integration that the bench uses, the current in `vout` alternates from one time step to the next after each edge (by about ±0.85 uA through the whole window of +1 → −1 at tt, in a scratch run with the bench's settings), and the window's integral does not fully cancel it. −0 → +63 and +63 → −63 move by less than 2 % with `reltol=1e-4`, a 0.125 ns step or Gear integration (scratch runs of the bench at tt on 4d8de6d), but +1 → −1 reads 0.014 to 0.016 with any of them against the bench's 0.0056, and −0 → +1 reads 0.047 to 0.048 against 0.044. On this schematic the small steps are therefore resolved only to about 0.01 LSB × 250 ns, while on the stand-in of the bench's time-step test halving the step moves no figure by more than 6e-5.
+Before 62484d3 the bench integrated with the trapezoidal rule at the default `reltol`. On this schematic that rule leaves the current in `vout` alternating from one time step to the next after each edge (by about ±0.85 uA through the whole window of +1 → −1 at tt), and the window's integral does not fully cancel it, so +1 → −1 read 0.0056 at tt against 0.015 to 0.016 with `reltol=1e-4` or tighter, with either rule. With Gear's rule at `reltol=2e-5` and 0.5 ns steps, every figure lies within 2.5 % of runs at `reltol=1e-5` with 0.125 ns steps, with Gear's rule and with the trapezoidal one, at tt and at ff_hot (scratch runs of the bench's deck on the schematic of 62484d3). Every figure in the table is therefore resolved. Against the trapezoidal rule's table on 4d8de6d, the small steps moved by up to 0.010 either way, −0 → −63 by up to 0.012 and −0 → +63 by up to 8 % (ss_cold). A 1 ns step would move +1 → −1 by 4.9 % at tt.
 
 The first schematic was far worse (up to 56 LSB × 250 ns at ss_cold on the five small steps, and its source loop oscillated with no code change). Four fixes brought it here: a quiet feed branch for every pfet feed, `switch_low` at eight times its current, rails of their own for the sign drive, and sign drivers of one stage with their pfets' wells tied to their rails.
 
-A settling study on the same schematic, at tt, ss_cold and ff_hot only and on the five small steps, found the trade. Twice the damping capacitor (53/20 um) gives a worst 0.055 LSB × 250 ns, and source units of 11.2/8 um with a 6/20 um capacitor give 0.0114, close to the row. Those units, however, match about seven times worse in area, so their gain and offset put the lowest full scale under 15.52 uA at three sigma, and the sizer refuses them. The study's decks were scratch runs and are not committed. The row stays open in `signoff/pending` with these figures, and design review DR-34 records it.
+A settling study on the same schematic, at tt, ss_cold and ff_hot only and on the five small steps, found the trade. Twice the damping capacitor (53/20 um) gives a worst 0.055 LSB × 250 ns, and source units of 11.2/8 um with a 6/20 um capacitor give 0.0114, close to the row. Those units, however, match about seven times worse in area, so their gain and offset put the lowest full scale under 15.52 uA at three sigma, and the sizer refuses them. The study's decks were scratch runs and are not committed. They ran before the bench moved to Gear's rule and have not been rerun with it. The row stays open in `signoff/pending` with these figures, and design review DR-34 records it.
 
 ## Crossings
 
