@@ -709,7 +709,10 @@ def read_supply(text, temperatures, where):
     for line in text.splitlines():
         parts = line.split()
         if len(parts) == 3 and parts[0] == "case":
-            case = (float(parts[1]), int(parts[2]))
+            try:
+                case = (float(parts[1]), int(parts[2]))
+            except ValueError:
+                raise DacError(f"{where}: unparsed case line: {line.strip()}") from None
             found[case] = {}
             continue
         match = LINE.match(line.strip())

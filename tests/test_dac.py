@@ -341,7 +341,8 @@ def test_read_supply_takes_each_temperature_and_code():
     (supply_output(drop=(-40, 127)), "no vdd and output current at -40 C, code 127"),
     (supply_output(garble="garbled"), "unparsed value"),
     (supply_output(vdd=1e-9), "not a current drawn from vdd"),
-], ids=["missing", "garbled", "wrong_sign"])
+    (supply_output().replace("case -40 127", "case cold 127"), "unparsed case line"),
+], ids=["missing", "garbled", "wrong_sign", "garbled_case"])
 def test_read_supply_fails_on_bad_output(text, message):
     with pytest.raises(dac.DacError, match=message):
         dac.read_supply(text, [85.0, -40.0], "supply run ss")

@@ -142,7 +142,7 @@ print bits_37
 
 
 def test_halved_step_moves_no_figure(tmp_path):
-    # on the stand-in, halving the step moves no figure by more than 2e-5
+    # on the stand-in, halving the step moved no figure by more than 2e-5, well inside the 1e-4 checked
     text = BENCH.read_text()
     halved = text.replace("tran 0.5n 505n 0 0.5n", "tran 0.25n 505n 0 0.25n")
     assert halved != text

@@ -147,7 +147,7 @@ def test_every_kit_device_of_the_integrator_carries_mult(integrator):
 
 
 def test_device_writes_m_alone():
-    # dac7 and the comparator draw their logic with device, whose lines must not change
+    # the comparator's template draws with device and each, whose lines keep m alone
     sizes = json.loads((ROOT / "sizes/ota.json").read_text())
     tail = sizes["devices"]["tail"]
     multiplier = sizes["groups"][tail["group"]]["fingers"] * tail["count"]
@@ -156,13 +156,12 @@ def test_device_writes_m_alone():
     assert netlists.device_line(sizes, "tail", mult=True).endswith(f" m={multiplier} mult={multiplier}")
 
 
-def test_dac_keeps_mult_only_on_its_wide_devices(tmp_path):
+def test_every_kit_device_of_the_dac_carries_mult(tmp_path):
     (tmp_path / "sizes").mkdir()
     shutil.copy(ROOT / "sizes/dac7.json", tmp_path / "sizes/dac7.json")
     lines = kit_lines(netlists.render("dac7", tmp_path / "sizes/dac7.json", tmp_path))
-    wide = [line for line in lines if " mult=" in line]
-    assert 0 < len(wide) < len(lines)
-    for line in wide:
+    assert lines
+    for line in lines:
         assert re.search(r" m=(\d+) mult=\1$", line), line
 
 
