@@ -126,7 +126,7 @@ The comparator is an allowance until `comparator` is sized. The total is over th
 | −63 | −15.64 | 381.85 | 381.85 |
 | +37 | +9.19 | 400.02 | 400.03 |
 
-Code +37 sources about what the −10 % pixel needs. The DAC at −0 alone misses +63 by 8.1 %, which `test_dac_zero_figure_at_every_code` keeps as a listed miss. `tests/test_dac.py` checks that the supply runs agree with the sizer's own saturation runs at tt, ss_cold and ff_hot, which draw `iref` from `vdd` and so read 10 uA higher, and that adding the supply left every count, group and device of the sizing as it was.
+The sourcing rise is taken from the +63 point, so +0, −63 and +37 are the independent checks, and code +37 sources about what the −10 % pixel needs. The DAC at −0 alone misses +63 by 8.1 %, which `test_dac_zero_figure_at_every_code` keeps as a listed miss. `tests/test_dac.py` checks that the supply runs agree with the sizer's own saturation runs at tt, ss_cold and ff_hot, which draw `iref` from `vdd` and so read 10 uA higher, and that adding the supply left every count, group and device of the sizing as it was.
 
 ## Tests
 

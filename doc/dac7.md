@@ -176,6 +176,8 @@ No prediction misses by more than 25 %. The sigmas read about 18 % low, because 
 
 The deck names the devices as rendered at the sizing's `unit_series` and `bias_series` of 3. A test compares its two lists, and the post script's own list, with the sizer's at the series of the sizes file, so when a new sizing changes either series you must change the deck and the post script with it. A device missing from the file, an unparsed value or no conducting device stops the post script with one line, which voids the run.
 
+The probes name the schematic's devices, and signoff renumbers the devices of an extracted netlist. Once `dac7` is laid out, the bench must read its margins another way, or every static DAC row fails on the extracted netlist (design review, DR-50).
+
 The row `dac_saturation_margin` holds the figure to at least 30 mV at every corner, the margin that the sizer demands at ss_cold and ff_hot. The figures below are from `signoff sim signoff/frontend.toml dac_static --corner CORNER --schematic --samples 0` on 776637c:
 
 | corner | margin (mV) | device | code |
@@ -233,7 +235,7 @@ The draw judged the testbenches alone, and the test suite does catch the edits t
 
 Only −0 → −1 meets the row at every corner. The other small steps miss it by up to 21 times (+3 → +4 at ff_hot), −0 → −63 by up to 28 times, and the two full-scale steps through the source mirror by 430 to 2800 times, because the source mirror's loop through its follower rings. The loop runs from the mirror's input node (`source_input`) through the follower to the mirror's gates (`source_gate`, about 14 pF) and back through the input units. Broken at the gates on `source_input` (the follower's and the damping capacitor's) by `benches/loop_gain.py` on a scratch copy of the cell with `source_input` brought out as a port, at tt on 4d8de6d, the loop crosses 0 dB at 2.3 MHz with 27° of margin at −63, −0, +0 and +1, where the mirror carries about the standing 7.45 uA. At +63 the mirror carries 23.1 uA, and the loop crosses at 3.7 MHz with only 8°, because the higher current raises the mirror's gm and moves the crossover up toward the pole that the follower makes with the mirror's gates.
 
-In a scratch transient at tt on 4d8de6d (Gear integration, 0.25 ns steps), +63 → −63 rings at 3.2 MHz with a decay time of about 200 ns. The output first reaches −21.4 uA at 159 ns against a final −15.64 uA, the overshoot falls by about half every 155 ns, and the output stays within 0.1 LSB of its final value only after 1.26 us. The follower's gate and the mirror's gate ring with it (`source_input` peaks at 1.27 V against 1.18 V, `source_gate` at 0.64 V against 0.56 V), while the output mirror's gate and cascodes stay still. −0 → +63 ends at +63 with 8° of margin, so it rings at 3.7 MHz with a decay time of about 700 ns, and is still 6.8 uA off at 1.44 us. The pfet cascode bias `cascode_p` is kicked by up to 75 mV through the cascodes' gates, but holding it with 1 nF in a scratch copy moves +63 → −63 only from 3.18 to 3.14 and −0 → +63 from 7.71 to 6.39 (both with Gear integration), so it is not the cause. A small step excites the same loop, but it moves the mirror's current by one LSB and its gate by a few millivolts. +63 → −63 moves the current by 15.6 uA and the gate by 0.16 V, so the same ring carries about sixty times the charge, and −0 → +63 also ends at the point of 8°, which decays three to four times slower. The scratch decks are not committed.
+In a scratch transient at tt on 4d8de6d (Gear integration, 0.25 ns steps), +63 → −63 rings at 3.2 MHz with a decay time of about 200 ns. The output first reaches −21.4 uA at 159 ns against a final −15.64 uA, the overshoot falls by about half every 155 ns, and the output stays within 0.1 LSB of its final value only after 1.26 us. The follower's gate and the mirror's gate ring with it (`source_input` peaks at 1.27 V against 1.18 V, `source_gate` at 0.64 V against 0.56 V), while the output mirror's gate and cascodes stay still. −0 → +63 ends at +63 with 8° of margin, so it rings at 3.7 MHz with a decay time of about 700 ns, and is still 6.8 uA off at 1.44 us. The pfet cascode bias `cascode_p` is kicked by up to 75 mV through the cascodes' gates, but holding it with 1 nF in a scratch copy moves +63 → −63 only from 3.18 to 3.14 and −0 → +63 from 7.71 to 6.39 (both with Gear integration), so it is not the main cause, although it adds about a sixth to −0 → +63. A small step excites the same loop, but it moves the mirror's current by one LSB and its gate by a few millivolts. +63 → −63 moves the current by 15.6 uA and the gate by 0.16 V, so the same ring carries about sixty times the charge, and −0 → +63 also ends at the point of 8°, which decays three to four times slower. The scratch decks are not committed.
 
 Before 62484d3 the bench integrated with the trapezoidal rule at the default `reltol`. On this schematic that rule leaves the current in `vout` alternating from one time step to the next after each edge (by about ±0.85 uA through the whole window of +1 → −1 at tt), and the window's integral does not fully cancel it, so +1 → −1 read 0.0056 at tt against 0.015 to 0.016 with `reltol=1e-4` or tighter, with either rule. With Gear's rule at `reltol=2e-5` and 0.5 ns steps, every figure lies within 2.5 % of runs at `reltol=1e-5` with 0.125 ns steps, with Gear's rule and with the trapezoidal one, at tt and at ff_hot (scratch runs of the bench's deck on the schematic of 62484d3). Every figure in the table is therefore resolved. Against the trapezoidal rule's table on 4d8de6d, the small steps moved by up to 0.010 either way, −0 → −63 by up to 0.012 and −0 → +63 by up to 8 % (ss_cold). A 1 ns step would move +1 → −1 by 4.9 % at tt.
 
