@@ -196,8 +196,8 @@ Severity is the worst outcome if the fix were left out:
    * - **DR-36** An ``m`` multiplier on a kit device scales its current but not its mismatch.
      - The kit scales each device's threshold mismatch by 1/√(l·w·mult), where ``mult`` is a parameter of its own, and ngspice's ``m`` does not set it. A device of ``m`` = 10 then draws the mismatch of one finger for ten times the current, √10 too much. The netlists of ``ota`` and ``ctia`` wrote ``m`` alone, so ``amplifier_offset_mismatch`` read 8.07 mV of 3σ on the schematic. The extracted netlist holds every finger as a device of its own, so the row's figure of 2.15 mV was not high.
      - medium
-     - ``dac7`` writes ``m`` and ``mult`` together for every device that stands for several units. ``ota`` and ``ctia`` write ``mult`` equal to ``m`` on every kit device, the MIM units of ``Ci`` included, whose model in the kit's combined library scales its mismatch by ``mult`` and has no ``mf``. signoff's LVS compares sizes by ``m`` alone and passes both cells, and the kit's netgen setup deletes ``mult`` and ``mf`` too.
-     - ``dac7``: tests/test_dac.py renders the cell, and the mismatch of the 40 samples follows the tool's fits (*dac7: 7-bit current DAC*, Results). ``ota`` and ``ctia``: tests/test_netlists.py checks ``mult`` = ``m`` on every kit device, and tests/test_mismatch.py checks the threshold sigma of one nfet_01v8 over 40 samples at ``m`` = ``mult`` = 1 and 10 against the kit's formula. ``signoff sim signoff/frontend.toml ota_offset --samples 40`` reads 2.15 mV before and after on the extracted amplifier, and with ``--schematic`` 8.07 mV before and 1.88 mV after (ota, Results).
+     - ``dac7``, ``ota`` and ``ctia`` write ``mult`` equal to ``m`` on every kit device. Until 242a8bc ``dac7`` did so only for its units, mirrors and bias stacks, and its cascodes, switches and feeds drew one unit's mismatch. In ``ctia`` the MIM units of ``Ci`` carry it too, because their model in the kit's combined library scales its mismatch by ``mult`` and has no ``mf``. signoff's LVS compares sizes by ``m`` alone and passes ``ota`` and ``ctia``, and the kit's netgen setup deletes ``mult`` and ``mf`` too.
+     - tests/test_netlists.py checks ``mult`` = ``m`` on every kit device of ``dac7``, ``ota`` and ``ctia``. For ``dac7`` the sign-off runs of 2116ae8 and 242a8bc, before and after, give a worst INL over the 40 samples of 0.1894 and 0.1854 LSB, and the sigma of each side's largest step moved from 0.82 and 0.84 of the sizer's prediction to 0.87 (*dac7: 7-bit current DAC*, Results). tests/test_mismatch.py checks the threshold sigma of one nfet_01v8 over 40 samples at ``m`` = ``mult`` = 1 and 10 against the kit's formula. ``signoff sim signoff/frontend.toml ota_offset --samples 40`` reads 2.15 mV before and after on the extracted amplifier, and with ``--schematic`` 8.07 mV before and 1.88 mV after (*ota: folded-cascode amplifier*, Results).
    * - **DR-37** One ``dac_static`` run takes about 80 s, not the budget table's 15 s.
      - The 128 operating points of the schematic each need dynamic gmin stepping, about 0.4 s apiece with the decoder's 200 logic devices and the bias loops, so one run takes about 80 s on one core of this machine, and 47 runs take about 60 core-minutes. A DC sweep of the code through behavioural bit sources took 85 s for 128 points, slower still, because each point jumps.
      - low

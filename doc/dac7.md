@@ -124,7 +124,7 @@ One `dac_static` run takes about 80 s on one core (design review, DR-37), and on
 
 ## Results
 
-The figures below are from `signoff run signoff/frontend.toml` on 2f70b14, on the schematic, since the cell has no layout yet (its `[[cell]]` entry has `layout = ""`). Signoff holds the schematic to every DAC row and reports each static row as met on the schematic (the settling row is not, see Settling), while the rows themselves stay open in `signoff/pending` until the layout exists.
+The figures below are from `signoff run signoff/frontend.toml` on 242a8bc, on the schematic, since the cell has no layout yet (its `[[cell]]` entry has `layout = ""`). Signoff holds the schematic to every DAC row and reports each static row as met on the schematic (the settling row is not, see Settling), while the rows themselves stay open in `signoff/pending` until the layout exists.
 
 | corner | DNL (LSB) | INL (LSB) | full scale, source (uA) | full scale, sink (uA) | largest step (LSB) |
 |---|---|---|---|---|---|
@@ -141,17 +141,19 @@ Over the 40 mismatch samples at tt:
 
 | row | least | greatest | limit |
 |---|---|---|---|
-| `dac_dnl_mismatch` | 0.0038 | 0.1623 (sample 21) | 0.5 |
-| `dac_inl_mismatch` | 0.0046 | 0.1894 (sample 21) | 0.5 |
-| `dac_full_scale_source_mismatch` | 15.556 (sample 17) | 15.739 | 15.52 to 16.48 |
-| `dac_full_scale_sink_mismatch` | 15.552 (sample 31) | 15.720 | 15.52 to 16.48 |
-| `dac_largest_step_mismatch` | 0.9773 | 0.9848 (sample 4) | 0.992 |
+| `dac_dnl_mismatch` | 0.0037 | 0.1617 (sample 21) | 0.5 |
+| `dac_inl_mismatch` | 0.0045 | 0.1854 (sample 21) | 0.5 |
+| `dac_full_scale_source_mismatch` | 15.557 (sample 17) | 15.739 | 15.52 to 16.48 |
+| `dac_full_scale_sink_mismatch` | 15.553 (sample 31) | 15.718 | 15.52 to 16.48 |
+| `dac_largest_step_mismatch` | 0.9772 | 0.9843 (sample 4) | 0.992 |
 
 Every static row is met at every corner and in every sample. The worst DNL and INL come from the split between the two zeros, −0.27 to +0.32 LSB over the samples (sigma 0.13 LSB), of which level 0, the mean of the two, takes half on each side (design review, DR-31). The plot shows it for the worst sample.
 
+Every kit device of the cell carries `mult` equal to its `m`, so a cascode, switch or feed drawn as one instance of several units draws the mismatch of all of them (design review, DR-36). Before 242a8bc only the units, the mirrors and the bias stacks did, and the sign-off run of 2116ae8 read a little wider over the same 40 samples: the worst INL 0.1894 LSB, the lowest full scales 15.556 and 15.552 uA and the largest step 0.9848 LSB.
+
 ![DNL and INL against the signed level](dac7_levels.png)
 
-The plot is drawn by `doc/dac7_levels_plot.py` from the `dac_levels.txt` of the tt run and of sample 21; the command that drew it is printed at its foot.
+The plot is drawn by `doc/dac7_levels_plot.py` from the `dac_levels.txt` of the tt run and of sample 21 of the sign-off run of 242a8bc, and the command that drew it is printed at its foot.
 
 The supply current at tt is 391.9 uA at −0, from the tool's own operating point with `iref` drawn from `vdd`, and the sizer's branch sum gives 394.5 uA. It is the same at every sinking code, because the core's units are steered. When the DAC sources, the source mirror's two sides carry the sourced current, so the current into `vdd` rises by 1.978 times it, from 381.85 uA at −0 to 412.80 uA at +63 without `iref` (the `supply` section of `sizes/dac7.json`, written by `aardvark-sizer size dac7` on 6968e34). Over the seven corners the cell draws 381.2 to 382.7 uA at −0 and 412.1 to 414.9 uA at +63.
 
@@ -162,13 +164,13 @@ The supply current at tt is 391.9 uA at −0, from the tool's own operating poin
 | figure | predicted | sign-off | ratio |
 |---|---|---|---|
 | full scale, source and sink, every corner | 15.6471 uA | 15.6423 to 15.6492 uA | 1.00 |
-| largest step, source, mean over 40 samples | 0.98063 | 0.98072 | 1.00 |
-| largest step, source, sigma | 0.00157 | 0.00190 | 0.82 |
-| largest step, sink, mean | 0.98061 | 0.98059 | 1.00 |
-| largest step, sink, sigma | 0.00144 | 0.00170 | 0.84 |
-| level-0 INL, sigma | 0.0199 | 0.0249 | 0.80 |
+| largest step, source, mean over 40 samples | 0.98063 | 0.98060 | 1.00 |
+| largest step, source, sigma | 0.00157 | 0.00180 | 0.87 |
+| largest step, sink, mean | 0.98061 | 0.98054 | 1.00 |
+| largest step, sink, sigma | 0.00144 | 0.00166 | 0.87 |
+| level-0 INL, sigma | 0.0199 | 0.0224 | 0.89 |
 
-No prediction misses by more than 25 %. The sigmas read about 18 % low, because the draws of the sizer model the units and both mirrors, not the sign switches' own rails, whose mismatch shifts the output unit's drain against the inputs'. CI runs the command after the sign-off.
+No prediction misses by more than 25 %. The sigmas read 11 to 13 % low (18 to 20 % on 2116ae8, before the cascodes and switches drew the mismatch of all their units), because the draws of the sizer model the units and both mirrors, not the sign switches' own rails, whose mismatch shifts the output unit's drain against the inputs'. CI runs the command after the sign-off.
 
 ## Saturation margin
 
@@ -178,7 +180,7 @@ The deck names the devices as rendered at the sizing's `unit_series` and `bias_s
 
 The probes name the schematic's devices, and signoff renumbers the devices of an extracted netlist. Once `dac7` is laid out, the bench must read its margins another way, or every static DAC row fails on the extracted netlist (design review, DR-50).
 
-The row `dac_saturation_margin` holds the figure to at least 30 mV at every corner, the margin that the sizer demands at ss_cold and ff_hot. The figures below are from `signoff sim signoff/frontend.toml dac_static --corner CORNER --schematic --samples 0` on 776637c:
+The row `dac_saturation_margin` holds the figure to at least 30 mV at every corner, the margin that the sizer demands at ss_cold and ff_hot. The figures below are from `signoff sim signoff/frontend.toml dac_static --corner CORNER --schematic --samples 0` on 776637c, and the sign-off run of 242a8bc gives the same at every corner:
 
 | corner | margin (mV) | device | code |
 |---|---|---|---|
@@ -218,7 +220,7 @@ The draw judged the testbenches alone, and the test suite does catch the edits t
 
 ## Settling
 
-`dac_settling_error` is not met on the schematic. The figures below, in LSB × 250 ns, are from `signoff sim signoff/frontend.toml dac_settling --corner CORNER --schematic --samples 0 -j 1` at each corner on 62484d3:
+`dac_settling_error` is not met on the schematic. The figures below, in LSB × 250 ns, are from `signoff sim signoff/frontend.toml dac_settling --corner CORNER --schematic --samples 0 -j 1` at each corner on 62484d3, and the sign-off run of 242a8bc gives the same:
 
 | step | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|---|
@@ -272,9 +274,8 @@ The worst crossing is fs_cold for INL (0.0105 LSB) and sf_cold for DNL (0.0050 L
 | pending row | why |
 |---|---|
 | `frontend:spec:dac_dnl*`, `dac_inl*`, `dac_full_scale_source*`, `dac_full_scale_sink*`, `dac_largest_step*` | met on the schematic; the layout is missing |
-| `frontend:spec:dac_saturation_margin*` | met on the schematic at every corner (Saturation margin); the layout is missing |
+| `frontend:spec:dac_saturation_margin*` | met on the schematic at every corner (Saturation margin); the layout is missing, and the bench's probes must then be read another way (design review, DR-50) |
 | `frontend:spec:dac_settling_error*` | the layout is missing, and the schematic misses the row (Settling) |
-| `brief:fault:mirror_unit_deleted` | the fault's `[[fault]]` entry comes with the layout, since the row is judged on the extracted netlist; tests/test_dac.py applies the patch to a copy and shows `full_scale_sink_ua` at 18.2 uA on the schematic, out of its row |
+| `brief:fault:mirror_unit_deleted` | the fault's `[[fault]]` entry comes with the layout, because until then the row it must fail is open without it; tests/test_dac.py applies the patch to a copy and shows `full_scale_sink_ua` at 18.2 uA on the schematic, out of its row |
 | `brief:layout:dac7`, `brief:layout:common_centroid` | no layout yet. The layout must tie the inner nodes of each cell's unit stacks together (the netlist draws a cell as one stack), and the sign drive's rail pfets need two n-wells of their own |
 
-`brief:sizing:dac` left the list with this change.
