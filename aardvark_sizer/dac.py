@@ -647,13 +647,17 @@ def saturation_deck(netlist_path, netlist_text, process, temperature, series, bi
     return "\n".join(lines) + "\n"
 
 
-def read_saturation(text, where):
+def read_cases(text, where):
+    """Printed values of a run by its "case LEVEL CODE" lines."""
     cases = {}
     case = None
     for line in text.splitlines():
         parts = line.split()
         if len(parts) == 3 and parts[0] == "case":
-            case = (float(parts[1]), int(parts[2]))
+            try:
+                case = (float(parts[1]), int(parts[2]))
+            except ValueError:
+                raise DacError(f"{where}: unparsed case line: {line.strip()}") from None
             cases[case] = {}
             continue
         match = LINE.match(line.strip())
@@ -705,22 +709,7 @@ def supply_deck(netlist_path, process, temperatures):
 
 def read_supply(text, temperatures, where):
     """The vdd current, as a positive number, and the output current at each temperature and code of a supply run."""
-    found, case = {}, None
-    for line in text.splitlines():
-        parts = line.split()
-        if len(parts) == 3 and parts[0] == "case":
-            try:
-                case = (float(parts[1]), int(parts[2]))
-            except ValueError:
-                raise DacError(f"{where}: unparsed case line: {line.strip()}") from None
-            found[case] = {}
-            continue
-        match = LINE.match(line.strip())
-        if match and case is not None:
-            try:
-                found[case][match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise DacError(f"{where}: unparsed value in line: {line.strip()}") from None
+    found = read_cases(text, where)
     currents = {}
     for temperature in temperatures:
         for code in SUPPLY_CODES:
@@ -811,7 +800,7 @@ def operating_points(root, sizes, choices, folder):
         jobs = {f"{process}{temperature:+d}": pool.submit(_run, saturation_deck(netlist_path, text, process, temperature, series, bias_series, levels),
                                                          folder / f"saturation_{process}", "saturation")
                 for process, temperature in SATURATION_CORNERS}
-        cases = {name: read_saturation(job.result(), f"saturation run {name}") for name, job in jobs.items()}
+        cases = {name: read_cases(job.result(), f"saturation run {name}") for name, job in jobs.items()}
     misses = []
     for name, found in cases.items():
         if name != "tt+27":

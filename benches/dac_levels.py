@@ -47,13 +47,41 @@ def held_voltage(value):
     return None
 
 
+def value_of(text, name, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LevelsError(f"{where}: {name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise LevelsError(f"{where}: {name} {text} is not finite")
+    return value
+
+
+def held_of(text, where):
+    voltage = held_voltage(value_of(text, "VOUT", where))
+    if voltage is None:
+        raise LevelsError(f"{where}: VOUT {text} is none of 0.9, 0.85 and 0.95 V")
+    return voltage
+
+
+def code_of(text, where):
+    try:
+        return int(text)
+    except ValueError:
+        raise LevelsError(f"{where}: CODE {text!r} is not an integer") from None
+
+
+def read_text(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise LevelsError(f"{path}: cannot read ({error.strerror or error})") from None
+
+
 def read_points(path):
     """Currents of the levels file by held voltage and code, with every point the bench must write."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LevelsError(f"{path}: cannot read ({error.strerror or error})") from None
+    text = read_text(path)
 
     points = {HELD: {}, **{voltage: {} for voltage in EDGES}}
     for number, line in enumerate(text.splitlines(), 1):
@@ -65,29 +93,13 @@ def read_points(path):
             raise LevelsError(f"{where}: {len(words)} fields, not VOUT CODE CURRENT")
 
         # voltage, code and current, each in turn
-        try:
-            value = float(words[0])
-        except ValueError:
-            raise LevelsError(f"{where}: VOUT {words[0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise LevelsError(f"{where}: VOUT {words[0]} is not finite")
-        voltage = held_voltage(value)
-        if voltage is None:
-            raise LevelsError(f"{where}: VOUT {words[0]} is none of 0.9, 0.85 and 0.95 V")
-        try:
-            code = int(words[1])
-        except ValueError:
-            raise LevelsError(f"{where}: CODE {words[1]!r} is not an integer") from None
+        voltage = held_of(words[0], where)
+        code = code_of(words[1], where)
         if not 0 <= code < CODES:
             raise LevelsError(f"{where}: CODE {code} is outside 0..127")
         if voltage != HELD and code not in END_CODES:
             raise LevelsError(f"{where}: CODE {code} at {voltage} V is not one of codes 0, 63, 64 and 127")
-        try:
-            current = float(words[2])
-        except ValueError:
-            raise LevelsError(f"{where}: CURRENT {words[2]!r} is not a number") from None
-        if not math.isfinite(current):
-            raise LevelsError(f"{where}: CURRENT {words[2]} is not finite")
+        current = value_of(words[2], "CURRENT", where)
         if code in points[voltage]:
             raise LevelsError(f"{where}: CODE {code} at {voltage} V appears twice")
         points[voltage][code] = current
@@ -104,23 +116,10 @@ def read_points(path):
     return points
 
 
-def value_of(text, name, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise LevelsError(f"{where}: {name} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise LevelsError(f"{where}: {name} {text} is not finite")
-    return value
-
-
 def read_saturation(path):
     """Current, VDS and vdsat of every device by held voltage and code, with every point the bench must write."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LevelsError(f"{path}: cannot read ({error.strerror or error})") from None
+    text = read_text(path)
 
     lines = text.splitlines()
     if not lines or lines[0].strip() != SATURATION_HEADER:
@@ -135,13 +134,8 @@ def read_saturation(path):
             raise LevelsError(f"{where}: {len(words)} fields, not VOUT CODE DEVICE ID VDS VDSAT")
 
         # voltage, code and device, then the three values
-        voltage = held_voltage(value_of(words[0], "VOUT", where))
-        if voltage is None:
-            raise LevelsError(f"{where}: VOUT {words[0]} is none of 0.9, 0.85 and 0.95 V")
-        try:
-            code = int(words[1])
-        except ValueError:
-            raise LevelsError(f"{where}: CODE {words[1]!r} is not an integer") from None
+        voltage = held_of(words[0], where)
+        code = code_of(words[1], where)
         if code not in END_CODES:
             raise LevelsError(f"{where}: CODE {code} is not one of codes 0, 63, 64 and 127")
         device = words[2]

@@ -457,7 +457,7 @@ def static_at_ss_cold(netlist, folder):
 def sizers_run_at_ss_cold(netlist, folder):
     text = netlist.read_text()
     deck = dac.saturation_deck(netlist, text, "ss", -40, 3, 3, (0.85, 0.9, 0.95))
-    return dac.read_saturation(spice.run(deck, folder, "saturation"), "saturation run ss-40")
+    return dac.read_cases(spice.run(deck, folder, "saturation"), "saturation run ss-40")
 
 
 @pytest.fixture(scope="module")
