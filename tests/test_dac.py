@@ -482,7 +482,7 @@ def test_fault_patch_halves_the_source_cascodes(tmp_path):
     assert SATURATION_PATCH.read_text().lower().startswith("deliberate test bug")
     text = patched_netlist(tmp_path, SATURATION_PATCH).read_text()
     for name in ("xsource_input_cascode", "xsource_output_cascode"):
-        assert re.search(rf"^{name} .* w=24 l=1 m=2$", text, re.M), name
+        assert re.search(rf"^{name} .* w=24 l=1 m=2 mult=2$", text, re.M), name
     # the sizer's deck below renders its devices at these series
     assert json.loads(SIZES.read_text())["array"] == {"unit_series": 3, "bias_series": 3}
 
