@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25, and DR-26 was found when the integrator's loop was measured inside the cell. A fresh reading of the amplifier's new sizing for that loop against the plan and the specification found DR-27 to DR-30. A fresh reading of the DAC as built, against the plan and the specification, found DR-31 to DR-35. DR-36 was found while the DAC's mismatch was modelled and DR-37 when its testbench was timed. DR-38 and DR-39 were found by ``.noise`` of the channel's schematic while the comparator's decisions were sized, and a fresh reading of the decision scheme against the plan, the specification and the comparator's requirement found DR-40 to DR-44, with DR-41 timed here. The window was then changed from a replica current to the midpoints between adjacent DAC levels, and a fresh reading of the changed plan against the specification found DR-45 to DR-49, whose fixes replace those of DR-32 and DR-43 and change that of DR-39. DR-50 was found when the repairs of the DAC were read once more. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
+The plan of the readout front end was read twice against the specification. The first reading found DR-1 to DR-9 and the second found DR-10 to DR-13. DR-14 to DR-16 were found while the channel budget was built, DR-17 to DR-19 while the amplifier was sized by the tool, and DR-20 and DR-21 while the integrator was built, each by the runs named in its row. A third reading, of the plan of the DAC, the comparator and the calibration against the built integrator, found DR-22 to DR-25, and DR-26 was found when the integrator's loop was measured inside the cell. A fresh reading of the amplifier's new sizing for that loop against the plan and the specification found DR-27 to DR-30. A fresh reading of the DAC as built, against the plan and the specification, found DR-31 to DR-35. DR-36 was found while the DAC's mismatch was modelled and DR-37 when its testbench was timed. DR-38 and DR-39 were found by ``.noise`` of the channel's schematic while the comparator's decisions were sized, and a fresh reading of the decision scheme against the plan, the specification and the comparator's requirement found DR-40 to DR-44, with DR-41 timed here. The window was then changed from a replica current to the midpoints between adjacent DAC levels, and a fresh reading of the changed plan against the specification found DR-45 to DR-49, whose fixes replace those of DR-32 and DR-43 and change that of DR-39. DR-50 was found when the repairs of the DAC were read once more, and DR-51 when the documents of the DAC and the integrator were checked against runs. Every finding has a fix in the plan and a test or run that must show that it stays fixed. A finding counts as covered once that test or run is in place and passes. Until then its row names the cell or release that brings it, and you should move the row to covered when you land that cell.
 
 Severity is the worst outcome if the fix were left out:
 
@@ -186,7 +186,7 @@ Severity is the worst outcome if the fix were left out:
    * - **DR-34** The DAC does not settle within 0.005 LSB after a code step.
      - ``dac_settling`` on the schematic gives a worst 2.94 to 14.0 LSB × 250 ns over the corners, 590 to 2800 times the row, at ff_hot from −0 to +63 (``signoff sim`` at every corner on 62484d3). +63 to −63 gives 2.15 to 3.41 and the small steps up to 0.104 (ff_hot, +3 to +4), with −0 to +0 at up to 0.090. The bench integrates with Gear's rule at reltol=2e-5, which resolves every figure to 2.5 % at tt and ff_hot, where the trapezoidal rule had misread the small steps by up to 0.010 either way. The full-scale steps ring in the source mirror's loop through its follower, which has 27° of margin at 2.3 MHz at the standing current and 8° at 3.7 MHz at +63, where the mirror carries 23.1 uA (tt). +63 to −63 rings at 3.2 MHz with a decay time of about 200 ns and its first peak 5.8 uA past the final current, and −0 to +63, which ends at the point of 8°, decays in about 700 ns (dac7: 7-bit current DAC, Settling). The first schematic gave up to 56 at ss_cold, and its source loop oscillated with no code change at all.
      - high
-     - Done in this change: a MOS capacitor damps the source loop, every pfet feed sits on a quiet branch, ``switch_low`` runs at eight times its current, and the sign drive has rails of its own and drivers of one stage (dac7: 7-bit current DAC, Settling). Still to do: source units of 11.2/8 um came to 0.0114 at three corners on the five small steps, in a study run before the bench moved to Gear's rule, but their matching puts the full scale under its row, so the source path needs a faster structure at the same area, for example a split of the mirror's gate drive or a cascode that isolates the input node.
+     - Done in this change: a MOS capacitor sits on the source loop's input node, every pfet feed sits on a quiet branch, ``switch_low`` runs at eight times its current, and the sign drive has rails of its own and drivers of one stage (dac7: 7-bit current DAC, Settling). Still to do: source units of 11.2/8 um came to 0.0114 at three corners on the five small steps, in a study run before the bench moved to Gear's rule, but their matching puts the full scale under its row, so the source path needs a faster structure at the same area, for example a split of the mirror's gate drive or a cascode that isolates the input node.
      - Open: ``dac_settling_error`` stands in ``signoff/pending`` with its figure, and ``dac_settling`` runs its nine steps at every corner in ``signoff run``.
    * - **DR-35** The DAC's supply current and area are far over any channel budget.
      - When this was found the DAC drew about 320 uA at every code (231 uA in the core, 40 uA in the follower), and ``aardvark-sizer budget`` still counted the DAC core as ten times the cancelled current with a 10 uA standing allowance, from the plan before the DAC was sized. The sized cell draws 381.8 uA at −0 and 412.8 uA at +63 at tt, and its precision devices take about 0.39 mm², most of it the 96 unit stacks of 3600 um². The channel then draws about 710 uA against the stretch row of 150 uA.
@@ -268,6 +268,11 @@ Severity is the worst outcome if the fix were left out:
      - low
      - None in this change, because ``dac7`` has no layout. With the layout, the margins must be read from devices that keep their names in the extracted netlist (for example by labelling each checked device's drain and source nets in the top cell and printing node voltages against a vdsat read from the schematic run), or the saturation figure moves to a bench of its own on the schematic.
      - Comes with the DAC's layout (pending rows ``brief:layout:dac7`` and ``frontend:spec:dac_saturation_margin*``). The pending reason of the saturation row names the fault.
+   * - **DR-51** The documents claimed a damped source loop and omitted ``iref``, supply and start-up conditions.
+     - A 1 % reference, 1.75 V at ss_cold, or calibrating at power-up fails rows.
+     - high
+     - Documents corrected; circuit unchanged.
+     - Documents only; no test.
 
 Checks of the second review
 ---------------------------

@@ -13,7 +13,7 @@ The integrator inverts. A current into the pixel node drives `out` down, by abou
 | `out` | out | integrator output |
 | `rst`, `rst_b` | in | reset, asserted high, and its complement |
 | `ibias` | in | 10 uA into the pin, for `ota` |
-| `vdd`, `vss` | supply | 1.8 V and ground |
+| `vdd`, `vss` | supply | 1.8 V and ground (for a lower supply, see Reset gate and charge injection) |
 
 ## Circuit
 
@@ -68,6 +68,8 @@ The gate closes across `Ci` while `rst` is high. It carries the pixel current du
 | 32 / 64 | 0.036 | 0.057 | 0.046 | 0.72 |
 
 The bend since the release stays between 0.015 % and 0.043 % in every case, so the misses are the reset level alone. The gate is 16 / 32 um, the narrowest with margin at ss_cold (`ResetChoices` in `aardvark_sizer/integrator.py`).
+
+The figures hold at 1.8 V. At ss_cold the integrator fails its nonlinearity row at 1.75 V, because the reset gate loses drive. With `vref` at half the supply and ±16 uA, the extracted cell gives a nonlinearity of 0.058 % at 1.8 V, 0.119 % at 1.75 V and 1.23 % at 1.71 V, with the reset level spread over 15, 34 and 72 mV, while the change since the release bends by at most 0.026 % (scratch copies of the `signoff sim` deck of `ctia_transfer` at ss_cold on 04fefc0, with the supply and `vref` changed).
 
 When `rst` falls, the channel charge of both devices and their overlap capacitance feed into `in` and `out`. The nfet and the pfet inject charges of opposite sign and partly cancel. The charge that reaches `in` is integrated on `Ci` and appears as a step of `out` at the release. `ctia_transfer` prints it as `reset_step_mv`, the change of `out` from 1 ns before the release to 10 ns after it with no input current. It is −0.1 mV to 0.6 mV over the corners on the extracted cell. The comparator judges the change of `out` since the release, so the step cancels there. The kT/C noise sampled on `Ci` at the release (25 uV rms at 27 °C) does not appear in a transient run.
 

@@ -12,6 +12,8 @@
 | `iref` | in | 10 uA into the pin from a precision reference |
 | `vdd`, `vss` | supply | 1.8 V and ground |
 
+The full scale follows `iref`. The full-scale rows hold with exactly 10 uA, and the least full scales in Results leave the reference about 0.8 % at the corners and 0.2 % with mismatch, less than the tolerance of an ordinary 1 % reference.
+
 The cell needs no other pin. Its bias voltages, the dump of the steered units and the cancel of its standing current are all inside.
 
 ## Sign convention
@@ -37,13 +39,13 @@ A current into the pixel node drives the integrator's output down, so a sourcing
 
 **Output mirror.** The sum node feeds ten equal nfet input units of 34/17 um against one equal output unit, never a ratioed W/L. The inputs sit in a low-voltage cascode (gates on the sum node). The output unit's cascode is one of two nfet sign switches in saturation, with their gates at `cascode_n` when on: to `out` when `code6` = 0, or to the source mirror's input when `code6` = 1.
 
-**Source mirror.** Four equal pfet units a side (28/20 um) mirror the output unit's current into `out`, both sides cascoded. A source follower of 800/0.5 um (40 uA) drives the mirror's gates from its input node. The input node then sits near 1.1 V to 1.3 V, where the nfet switches that feed it stay in saturation, and the follower's current, not the mirror's, charges the 14 pF of gate. The loop through the follower has two poles. An nfet capacitor of 26.5/20 um (3.1 pF) on the input node damps it, sized by the tool as damping × gates × gm of the mirror / gm of the follower with a damping factor of 2.
+**Source mirror.** Four equal pfet units a side (28/20 um) mirror the output unit's current into `out`, both sides cascoded. A source follower of 800/0.5 um (40 uA) drives the mirror's gates from its input node. The input node then sits near 1.1 V to 1.3 V, where the nfet switches that feed it stay in saturation, and the follower's current, not the mirror's, charges the 14 pF of gate. The loop through the follower has two poles. The tool sizes an nfet capacitor of 26.5/20 um (3.1 pF) on the input node as 2 × gates × gm of the mirror / gm of the follower. The loop stays underdamped and rings after every code change (see Settling).
 
 **Standing current.** 30 standing units steer to the sum node at every code, so the output mirror carries 74.5 uA at code 0 and its output unit 7.45 uA (design review, DR-10). A zero cancel of 38 bias units (10 uA × 38 / 51 = 7.45 uA, equal by counts) is steered opposite to the output unit. Sinking, the output unit takes code and standing current from `out` and the cancel feeds the source mirror, which returns 7.45 uA into `out`. Sourcing, the output unit feeds the source mirror and the cancel takes 7.45 uA from `out`. Both mirrors therefore carry at least 7.45 uA at every code, and the two zeros differ only by twice the mismatch of the standing current against its cancel. The cancel's switches are its cascodes, with their gates at `cascode_reference`, so its units sit at the drain voltage of the reference units.
 
 **Sign drive.** All four sign switches are driven in one stage from `code6` and its complement, so the output unit and the zero cancel change routes within a fraction of a nanosecond of each other. Each driver is a pass nfet and a pull-down, with a pfet whose well is tied to its own rail. The high levels come from two rails of their own, `sign_high` and `zero_high`, copies of `cascode_n` and `cascode_reference` at eight times their current, so a sign change charges the switch gates in a few nanoseconds and leaves the mirrors' cascode gates alone.
 
-**Bias.** `cascode_p` comes from a pfet diode pulled by an iref copy. `cascode_n`, `cascode_reference`, the sign rails and the follower's bias are fed by pfet copies of a quiet diode branch (`feed_gate`). That branch carries no switch gates, because the core's drivers dump charge into `switch_low` at every code step, and a 1 uA diode takes microseconds to remove it. `switch_low` itself runs at eight times the quiet branch's current. No bias loop can rest at zero, because every feed starts from iref.
+**Bias.** `cascode_p` comes from a pfet diode pulled by an iref copy. `cascode_n`, `cascode_reference`, the sign rails and the follower's bias are fed by pfet copies of a quiet diode branch (`feed_gate`). That branch carries no switch gates, because the core's drivers dump charge into `switch_low` at every code step, and a 1 uA diode takes microseconds to remove it. `switch_low` itself runs at eight times the quiet branch's current. No bias loop can rest at zero, because every feed starts from iref. The unit gates charge slowly, so the levels settle only some hundreds of microseconds after power-up or after `iref` returns, and a calibration must start after that.
 
 ## Sizing
 
@@ -75,7 +77,7 @@ mean step + each side's gain spread + 3.5 σ of the step error + 4 d ≤ 1.
 - The step error at each code is the switched units' sigma (one, three, one or seven units in turn, seven at a carry) and each mirror's threshold sigma times gm/ID at that code's current (design review, DR-23). The sum takes 3.5 times the worst, which is the carry from code 3 to 4 on the source side.
 - d is what is left, a quarter of it.
 
-It searches counts, unit stacks of one to three parts, output mirror lengths and source mirror lengths, and keeps the candidates whose lowest full scale (three sigma of gain and offset together, less the corner drift) stays at or above 15.52 uA, whose output mirror settles with a time constant of at most 45 ns at code 0, whose source loop does the same, and whose precision devices take at most 0.4 mm². It takes the largest d, renders the netlist, and checks every unit, conducting switch, cascode and mirror device in saturation at ss_cold and ff_hot with `out` at 0.85, 0.9 and 0.95 V, at codes 0, 64, ±1 and ±63. The first two candidates failed that check (the source mirror's input cascode at ff_hot), and the third is the sizing. Last, it runs an operating point of the chosen cell at each of the seven corners of the specification, at −0 and at +63 with `out` at 0.9 V and `iref` from a source of its own, and writes the current into `vdd` and the full scale to the `supply` section of `sizes/dac7.json`, which `aardvark-sizer budget` reads (see [budget](budget.md), Supply current).
+It searches counts, unit stacks of one to three parts, output mirror lengths and source mirror lengths, and keeps the candidates whose lowest full scale (three sigma of gain and offset together, less the corner drift) stays at or above 15.52 uA, whose output mirror settles with a time constant of at most 45 ns at code 0, whose source loop's first-order estimate (2 × gates / gm of the follower, as if the input node were the loop's only pole) is at most 45 ns too, and whose precision devices take at most 0.4 mm². The 45 ns bound of the source loop applies to that estimate, not to the loop's settling: the loop has two poles near its crossover and rings for longer (see Settling). It takes the largest d, renders the netlist, and checks every unit, conducting switch, cascode and mirror device in saturation at ss_cold and ff_hot with `out` at 0.85, 0.9 and 0.95 V, at codes 0, 64, ±1 and ±63. The first two candidates failed that check (the source mirror's input cascode at ff_hot), and the third is the sizing. Last, it runs an operating point of the chosen cell at each of the seven corners of the specification, at −0 and at +63 with `out` at 0.9 V and `iref` from a source of its own, and writes the current into `vdd` and the full scale to the `supply` section of `sizes/dac7.json`, which `aardvark-sizer budget` reads (see [budget](budget.md), Supply current).
 
 | term | nominal LSB |
 |---|---|
@@ -235,7 +237,7 @@ The draw judged the testbenches alone, and the test suite does catch the edits t
 | +63 → −63 | 3.18 | 2.15 | 2.94 | 2.27 | 3.00 | 3.41 | 2.60 |
 | worst | 7.74 | 11.12 | 2.94 | 14.01 | 4.85 | 6.14 | 7.87 |
 
-Only −0 → −1 meets the row at every corner. The other small steps miss it by up to 21 times (+3 → +4 at ff_hot), −0 → −63 by up to 28 times, and the two full-scale steps through the source mirror by 430 to 2800 times, because the source mirror's loop through its follower rings. The loop runs from the mirror's input node (`source_input`) through the follower to the mirror's gates (`source_gate`, about 14 pF) and back through the input units. Broken at the gates on `source_input` (the follower's and the damping capacitor's) by `benches/loop_gain.py` on a scratch copy of the cell with `source_input` brought out as a port, at tt on 4d8de6d, the loop crosses 0 dB at 2.3 MHz with 27° of margin at −63, −0, +0 and +1, where the mirror carries about the standing 7.45 uA. At +63 the mirror carries 23.1 uA, and the loop crosses at 3.7 MHz with only 8°, because the higher current raises the mirror's gm and moves the crossover up toward the pole that the follower makes with the mirror's gates.
+Only −0 → −1 meets the row at every corner. The other small steps miss it by up to 21 times (+3 → +4 at ff_hot), −0 → −63 by up to 28 times, and the two full-scale steps through the source mirror by 430 to 2800 times, because the source mirror's loop through its follower rings. The loop runs from the mirror's input node (`source_input`) through the follower to the mirror's gates (`source_gate`, about 14 pF) and back through the input units. Broken at the gates on `source_input` (the follower's and the damping capacitor's) by `benches/loop_gain.py` on a scratch copy of the cell with `source_input` brought out as a port, at tt on 4d8de6d, the loop crosses 0 dB at 2.3 MHz with 27° of margin at −63, −0, +0 and +1, where the mirror carries about the standing 7.45 uA. At +63 the mirror carries 23.1 uA, and the loop crosses at 3.7 MHz with only 8°, because the higher current raises the mirror's gm and moves the crossover up toward the pole that the follower makes with the mirror's gates. These margins and the decay times below are at tt. At +63 the margin is lower at the cold corners than at tt, so a load near full scale rings longer there.
 
 In a scratch transient at tt on 4d8de6d (Gear integration, 0.25 ns steps), +63 → −63 rings at 3.2 MHz with a decay time of about 200 ns. The output first reaches −21.4 uA at 159 ns against a final −15.64 uA, the overshoot falls by about half every 155 ns, and the output stays within 0.1 LSB of its final value only after 1.26 us. The follower's gate and the mirror's gate ring with it (`source_input` peaks at 1.27 V against 1.18 V, `source_gate` at 0.64 V against 0.56 V), while the output mirror's gate and cascodes stay still. −0 → +63 ends at +63 with 8° of margin, so it rings at 3.7 MHz with a decay time of about 700 ns, and is still 6.8 uA off at 1.44 us. The pfet cascode bias `cascode_p` is kicked by up to 75 mV through the cascodes' gates, but holding it with 1 nF in a scratch copy moves +63 → −63 only from 3.18 to 3.14 and −0 → +63 from 7.71 to 6.39 (both with Gear integration), so it is not the main cause, although it adds about a sixth to −0 → +63. A small step excites the same loop, but it moves the mirror's current by one LSB and its gate by a few millivolts. +63 → −63 moves the current by 15.6 uA and the gate by 0.16 V, so the same ring carries about sixty times the charge, and −0 → +63 also ends at the point of 8°, which decays three to four times slower. The scratch decks are not committed.
 
