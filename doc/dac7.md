@@ -77,7 +77,7 @@ mean step + each side's gain spread + 3.5 σ of the step error + 4 d ≤ 1.
 - The step error at each code is the switched units' sigma (one, three, one or seven units in turn, seven at a carry) and each mirror's threshold sigma times gm/ID at that code's current (design review, DR-23). The sum takes 3.5 times the worst, which is the carry from code 3 to 4 on the source side.
 - d is what is left, a quarter of it.
 
-It searches counts, unit stacks of one to three parts, output mirror lengths and source mirror lengths, and keeps the candidates whose lowest full scale (three sigma of gain and offset together, less the corner drift) stays at or above 15.52 uA, whose output mirror settles with a time constant of at most 45 ns at code 0, whose source loop's first-order estimate (2 × gates / gm of the follower, as if the input node were the loop's only pole) is at most 45 ns too, and whose precision devices take at most 0.4 mm². The 45 ns bound of the source loop applies to that estimate, not to the loop's settling: the loop has two poles near its crossover and rings for longer (see Settling). It takes the largest d, renders the netlist, and checks every unit, conducting switch, cascode and mirror device in saturation at ss_cold and ff_hot with `out` at 0.85, 0.9 and 0.95 V, at codes 0, 64, ±1 and ±63. The first two candidates failed that check (the source mirror's input cascode at ff_hot), and the third is the sizing. Last, it runs an operating point of the chosen cell at each of the seven corners of the specification, at −0 and at +63 with `out` at 0.9 V and `iref` from a source of its own, and writes the current into `vdd` and the full scale to the `supply` section of `sizes/dac7.json`, which `aardvark-sizer budget` reads (see [budget](budget.md), Supply current).
+It searches counts, unit stacks of one to three parts, output mirror lengths and source mirror lengths, and keeps the candidates whose lowest full scale (three sigma of gain and offset together, less the corner drift) stays at or above 15.52 uA, whose output mirror settles with a time constant of at most 45 ns at code 0, whose source loop's first-order estimate (2 × gates / gm of the follower, as if the input node were the loop's only pole) is at most 45 ns too, and whose precision devices take at most 0.4 mm². That bound is on the estimate, not on the loop's settling (see Settling). It takes the largest d, renders the netlist, and checks every unit, conducting switch, cascode and mirror device in saturation at ss_cold and ff_hot with `out` at 0.85, 0.9 and 0.95 V, at codes 0, 64, ±1 and ±63. The first two candidates failed that check (the source mirror's input cascode at ff_hot), and the third is the sizing. Last, it runs an operating point of the chosen cell at each of the seven corners of the specification, at −0 and at +63 with `out` at 0.9 V and `iref` from a source of its own, and writes the current into `vdd` and the full scale to the `supply` section of `sizes/dac7.json`, which `aardvark-sizer budget` reads (see [budget](budget.md), Supply current).
 
 | term | nominal LSB |
 |---|---|
